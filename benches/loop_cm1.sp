@@ -1,0 +1,39 @@
+herdcm common-mode loop one, loop gain at CTL1
+
+.include cells/herdcm.spice
+.include benches/gain2.spice
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 20u
+VCM src 0 {vdd/2}
+VT1 t1 0 {vdd*floor(code/2)}
+VT0 t0 0 {vdd*(code-2*floor(code/2))}
+RT1 t1 test1 1k
+RT0 t0 test0 1k
+CBUS atb 0 20p
+
+XNET src src inp inn outp outn 0 gain2
+
+* herdcm with its loop joint at CTL1 opened for injection
+XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 pgate ctl2 herdcm_core
+XMUX vdd 0 test1 test0 ctl1 ref1 ctl2 atb test_mux
+VINJ pgate ctl1 dc 0 ac 1
+IINJ 0 ctl1 dc 0 ac 0
+
+.control
+set num_threads=1
+ac dec 20 100 1e9
+let vret = v(ctl1)
+let vfwd = v(pgate)
+alter VINJ acmag=0
+alter IINJ acmag=1
+ac dec 20 100 1e9
+let ifwd = -i(VINJ)
+let iret = 1 - ifwd
+let vret = ac1.vret
+let vfwd = ac1.vfwd
+set wr_vecnames
+set wr_singlescale
+wrdata loop.txt vret vfwd iret ifwd
+.endc
+.end

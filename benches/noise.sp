@@ -1,0 +1,32 @@
+herdcm input-referred noise of the bare OTA
+
+.include cells/herdcm.spice
+.include benches/gain2.spice
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 20u
+VCM src 0 {vdd/2}
+VT1 t1 0 0
+VT0 t0 0 0
+RT1 t1 test1 1k
+RT0 t0 test0 1k
+CBUS atb 0 20p
+
+* loop opened at the gates, so the resistors' noise is shorted there
+XNET src src jp jn outp outn 0 gain2
+LBRKP jp inp 1e6
+LBRKN jn inn 1e6
+VIN acp 0 dc 0 ac 1
+CACP acp inp 1
+CACN 0 inn 1
+
+XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+
+.control
+set num_threads=1
+noise v(outp, outn) VIN lin 1 1e6 1e6
+setplot noise1
+let vn_nv = inoise_spectrum * 1e9
+echo "vn_nv = $&vn_nv"
+.endc
+.end

@@ -1,0 +1,27 @@
+herdcm input-referred offset, settled transient
+
+.include cells/herdcm.spice
+.include benches/gain2.spice
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 20u
+VCM src 0 {vdd/2}
+VT1 t1 0 0
+VT0 t0 0 0
+RT1 t1 test1 1k
+RT0 t0 test0 1k
+CBUS atb 0 20p
+
+XNET src src inp inn outp outn 0 gain2
+XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+
+.control
+set num_threads=1
+tran 20n 20u
+let outp = v(outp)
+let outn = v(outn)
+set wr_vecnames
+set wr_singlescale
+wrdata offset.txt outp outn
+.endc
+.end

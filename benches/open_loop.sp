@@ -1,0 +1,37 @@
+herdcm open-loop differential gain
+
+.include cells/herdcm.spice
+.include benches/gain2.spice
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 20u
+VCM src 0 {vdd/2}
+VT1 t1 0 0
+VT0 t0 0 0
+RT1 t1 test1 1k
+RT0 t0 test0 1k
+CBUS atb 0 20p
+
+* loop opened between each junction and its gate, the 60 kOhm loads kept
+XNET src src jp jn outp outn 0 gain2
+LBRKP jp inp 1e6
+LBRKN jn inn 1e6
+VACP acp 0 dc 0 ac 0.5
+VACN acn 0 dc 0 ac 0.5 180
+CACP acp inp 1
+CACN acn inn 1
+
+XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+
+.control
+set num_threads=1
+ac dec 20 1 1e9
+let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let gain_mag = db(gain)
+meas ac gain_db find gain_mag at=10
+meas ac ugf when gain_mag=0 fall=1
+let ugf_mhz = ugf / 1e6
+echo "gain_db = $&gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end

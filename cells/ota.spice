@@ -1,0 +1,32 @@
+.subckt ota VDD VSS INP INN OUTP OUTN IBIAS VO1P VO1N PGATE NGATE
+
+* bias diode
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* 1.25 uA/um keeps every NMOS source near weak inversion, low VDSsat at ss_cold
+
+* stage one
+XMT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=1 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+* 60 uA tail
+XM1 VO1P INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XM2 VO1N INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* 20 um2 a device for 1.7 mV pair sigma, L = 1 for stage-one gain
+XM3 VO1P PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM4 VO1N PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* long loads for gain and small gm3/gm1
+
+* stage two
+XM5 OUTP VO1P VDD VDD sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=232.0 as=232.0 pd=1646.4 ps=1646.4
+XM6 OUTN VO1N VDD VDD sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=232.0 as=232.0 pd=1646.4 ps=1646.4
+* 0.28 uA/um at 220 uA keeps VSG low at ss_cold, L = 0.25 for ro
+XM9 OUTP NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=1 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32
+XM10 OUTN NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=1 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32
+* whole sink on loop two, a fixed part from IBIAS would hold a latched state with the outputs at VSS
+
+* miller compensation
+XCC1 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=23.4 L=23.4
+XCC2 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=23.4 L=23.4
+* 1.1 pF for gm1/(2 pi Cc) near 67 MHz
+XRZ1 VO1P ZP VSS sky130_fd_pr__res_high_po W=1.41 L=2.5
+XRZ2 VO1N ZN VSS sky130_fd_pr__res_high_po W=1.41 L=2.5
+* 850 Ohm, zero above p2
+.ends

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata import InputError, fail, read, resolve  # noqa: E402
+
+WINDOW = 0.100
+COVER_TOLERANCE = 0.001
+HALF_TOLERANCE = 1e-6
+NAME = re.compile(r"[A-Za-z_][\w.-]*")
+
+
+def measure(sweep, outp, outn, half):
+    if np.ptp(half) > HALF_TOLERANCE:
+        raise InputError(f"half varies by {1000 * np.ptp(half):.3g} mV down the column")
+    centre = float(np.mean(half))
+    low = centre - WINDOW
+    high = centre + WINDOW
+    if sweep[0] > low + COVER_TOLERANCE or sweep[-1] < high - COVER_TOLERANCE:
+        raise InputError(
+            f"sweep does not cover {low:.4g} V to {high:.4g} V, it runs from {sweep[0]:.4g} V to {sweep[-1]:.4g} V"
+        )
+
+    # the error is piecewise linear, so its peak is at a sample or at a window edge
+    error = (outp + outn) / 2 - centre
+    start = max(low, sweep[0])
+    stop = min(high, sweep[-1])
+    inside = error[(sweep > start) & (sweep < stop)]
+    edges = np.interp([start, stop], sweep, error)
+    return 1000 * float(np.max(np.abs(np.concatenate((edges, inside)))))
+
+
+def parse_pair(text):
+    name, separator, path = text.partition("=")
+    if not separator or not path or not NAME.fullmatch(name):
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME=PATH")
+    return name, path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Output common-mode error over an input common-mode sweep.")
+    parser.add_argument("pairs", nargs="+", type=parse_pair, metavar="NAME=PATH", help="figure name and wrdata file")
+    args = parser.parse_args(argv)
+    names = [name for name, _ in args.pairs]
+    if len(set(names)) != len(names):
+        parser.error("figure names must be unique")
+
+    # measure every file before printing, so a bad file leaves stdout empty
+    figures = []
+    for name, given in args.pairs:
+        path = resolve(given)
+        try:
+            data = read(path, real_columns=("outp", "outn", "half"))
+            sweep = data[next(iter(data))]
+            figures.append((name, measure(sweep, data["outp"], data["outn"], data["half"])))
+        except InputError as error:
+            return fail("cm_error", f"{path}: {error}")
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
