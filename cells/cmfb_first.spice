@@ -27,6 +27,12 @@ XMND NMIR NMIR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd
 XMNO CTL1 NMIR VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * a rise of vo1 raises CTL1 and cuts the load current
 
+* common-mode load
+XRLP VO1P REF1 VSS sky130_fd_pr__res_high_po W=0.35 L=646
+XRLN VO1N REF1 VSS sky130_fd_pr__res_high_po W=0.35 L=646
+* 600 kOhm to REF1 carries no current once loop one settles, and it halves the
+* first-stage common-mode gain that closes a positive loop through the gain-2 network
+
 * loop compensation
 XRC CTL1 COMP VSS sky130_fd_pr__res_high_po W=0.69 L=57
 XCC COMP VDD sky130_fd_pr__cap_mim_m3_1 W=70.5 L=70.5

@@ -25,8 +25,8 @@ The plan was reviewed before any design work by reviewers who received only the 
    * - DR3
      - tt, loop two closed: CTL1 and the first-stage common mode are both integrators, with 4 to 46 degrees of margin.
      - serious
-     - A 27 kOhm and 10 pF series network from CTL1 to VDD makes CTL1 resistive at the crossover, the mirror outputs are scaled 1:4 to set the crossover near 10 MHz, and 0.1 pF across each load holds the margin over corners.
-     - pm_cm_first at every corner and code. Code 11 at ss_hot and ss_cold still gives no value and is listed as pending.
+     - A 27 kOhm and 10 pF series network from CTL1 to VDD makes CTL1 resistive at the crossover, the mirror outputs are scaled 1:4 to set the crossover near 10 MHz, and 0.1 pF across each load holds the margin over corners. A 600 kOhm load from each first-stage output to REF1 halves the first-stage common-mode gain, which otherwise closes a positive loop through the gain-2 network (see the design failures).
+     - pm_cm_first at every corner and code (at least 55.4 deg).
    * - DR4
      - ss_hot: gm1/(2 pi Cc) falls to 44 MHz and the unity-gain frequency to 39.7 MHz once p2 is counted.
      - serious

@@ -29,4 +29,4 @@ output_cm_swing read 25.7 mV at tt with the split pair on the outputs themselves
 
 Loop one with code 11 at the ss corners
 ---------------------------------------
-With code 11 the 20 pF bus on CTL2 lowers loop two's gain between 10 and 100 kHz by about 13 dB. At ss_hot and ss_cold the circuit with CTL1 opened then has an unstable pole pair near 50 kHz, so loop_cm1 has no margin to read. The closed circuit settles in the same case (test_bus recovery 10 us). This is not fixed yet and stands in the pending list.
+With code 11 the 20 pF bus on CTL2 lowers loop two's gain between 10 and 100 kHz by about 13 dB. At ss_hot and ss_cold the circuit with CTL1 opened then had an unstable pole pair near 50 kHz, so loop_cm1 had no margin to read, although the closed circuit settled (test_bus recovery 10 us). A res_high_po load from each first-stage output to REF1 lowers the first-stage common-mode gain and with it the positive path. At 1 MOhm it cleared ss_hot (62.5 deg) but not ss_cold, and at 600 kOhm both read about 60 deg. The load costs 1.4 dB of differential gain, and ff_hot now has 61.6 dB.

@@ -21,22 +21,22 @@ Two common-mode loops hold the two stages. Loop one senses the first-stage outpu
 
 ## Results
 
-Every figure below comes from `signoff run signoff/herdcm.toml` on the schematic netlists (estimated wire loads, no layout yet) at the five corners of the limits file, with each test code where the row asks for it. The pm_cm_first figures come from the same run's loop_cm1 post logs.
+Every figure below comes from `signoff run signoff/herdcm.toml` on the schematic netlists (estimated wire loads, no layout yet) at the five corners of the limits file, with each test code where the row asks for it.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| dc_gain | at least 60 dB | 63.8 dB | ff_hot |
-| unity_gain_freq | at least 40 MHz | 44.5 MHz | ss_hot |
+| dc_gain | at least 60 dB | 61.6 dB | ff_hot |
+| unity_gain_freq | at least 40 MHz | 44.4 MHz | ss_hot |
 | pm_differential | at least 50 deg | 65.0 deg | ff_cold, code 00 |
-| pm_cm_first | at least 50 deg | 55.1 deg, no value at ss_hot and ss_cold with code 11 | ff_cold, code 00 |
-| pm_cm_second | at least 50 deg | 91.3 deg | ff_cold, code 00 |
+| pm_cm_first | at least 50 deg | 55.4 deg | ff_cold, code 00 |
+| pm_cm_second | at least 50 deg | 91.7 deg | ff_cold, code 00 |
 | output_cm_error | at most 20 mV | 2.34 mV | ff_hot, code 01 |
-| output_cm_swing (own row) | at most 20 mV | 2.67 mV | ff_hot, code 01 |
+| output_cm_swing (own row) | at most 20 mV | 2.66 mV | ff_hot, code 01 |
 | offset_sigma | at most 3 mV | 2.50 mV | tt, 50 mismatch samples |
-| test_bus_error | at most 5 mV | 0.86 mV | ss_cold, code 11 |
+| test_bus_error | at most 5 mV | 0.87 mV | ss_cold, code 11 |
 | power | at most 1.6 mW | 1.24 mW | tt |
-| function_typical | at most 1 % | 0.18 % | tt |
-| function_corners | at most 1 % | 0.21 % | ff_hot |
+| function_typical | at most 1 % | 0.22 % | tt |
+| function_corners | at most 1 % | 0.27 % | ff_hot |
 | startup | at most 10 us | 5.3 us | ss_cold |
 | noise (stretch) | at most 20 nV/rtHz | 13.3 nV/rtHz | tt |
 
