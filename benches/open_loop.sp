@@ -28,10 +28,10 @@ set num_threads=1
 ac dec 20 1 1e9
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let gain_mag = db(gain)
-meas ac gain_db find gain_mag at=10
+meas ac gain_low find gain_mag at=10
 meas ac ugf when gain_mag=0 fall=1
 let ugf_mhz = ugf / 1e6
-echo "gain_db = $&gain_db"
+echo "gain_db = $&gain_low"
 echo "ugf_mhz = $&ugf_mhz"
 .endc
 .end

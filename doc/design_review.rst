@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who received only the 
      - An inductor in series with each feedback resistor leaves the outputs without their 60 kOhm load, so the gain reads about 2 dB high.
      - moderate
      - open_loop and noise open the loop between each Rin/Rf junction and its gate, with a large inductor to the gate and a large capacitor to the AC source.
-     - open_loop, noise, and the step bench's gain error against 1/(1 + A beta).
+     - open_loop and noise. The step bench's gain error agrees with 1/(1 + A beta) from dc_gain in the same run (0.27 % against 0.25 % at ff_hot, 0.16 % against 0.15 % at ss_cold).
    * - DR8
      - ff, 1.98 V, 125 C: the replica's VSG sits near VDD/2, the far end of its drain-voltage error, and no corner sampled it.
      - moderate

@@ -40,6 +40,8 @@ Every figure below comes from `signoff run signoff/herdcm.toml` on the schematic
 | startup | at most 10 us | 5.3 us | ss_cold |
 | noise (stretch) | at most 20 nV/rtHz | 13.3 nV/rtHz | tt |
 
+The thinnest margins are the DC gain at ff_hot (1.6 dB) and the unity-gain frequency at ss_hot (4.4 MHz), both before extraction.
+
 The rows that are not met or not built yet, and the parts still to come, are listed with their reasons in signoff/pending. The model, the decode RTL with its flow, the drawn core and the datasheet are among them.
 
 ## Use
