@@ -39,5 +39,5 @@ XCC COMP VDD sky130_fd_pr__cap_mim_m3_1 W=70.5 L=70.5
 * 27 kOhm and 10 pF to VDD, CTL1 is resistive at the 5 to 13 MHz crossover
 XCMP VO1P CTL1 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 XCMN VO1N CTL1 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
-* 0.1 pF across each load, the loop is stable over corners only with this
+* 0.1 pF across each load, needed for margin at ss_hot and ff_cold
 .ends
