@@ -56,4 +56,4 @@ The plan was reviewed before any design work by reviewers who received only the 
      - ss_cold with the outputs held 1.2 V apart: each split pair of loop two steers fully, their sum no longer follows the common mode, and the common mode can move by about 100 mV.
      - serious
      - The case held on the first cut (25.7 mV at tt). Loop two now senses taps of a 270k, 108k, 270k res_high_po string between OUTP and OUTN, which pass the whole common mode and a sixth of the signal. Capacitors of 0.5, 1.25 and 0.5 pF across the string keep the taps free of a pole inside loop two.
-     - output_cm_swing, a row of the project's own configuration, at every corner and code (at most 2.67 mV).
+     - output_cm_swing, a row of the project's own configuration, at every corner and code (at most 2.66 mV in the signoff run of the schematic).

@@ -21,12 +21,12 @@ While the sink was split into a part on IBIAS and a part on CTL2, ngspice found 
 
 Positive common-mode path through the feedback network
 ------------------------------------------------------
-With either loop opened, the output common mode reaches the input common mode through the gain-2 network (one third), changes the stage-one tail current through the tail's output conductance, and comes back through stage two in phase. This path had a gain of 40 dB at ss_cold, where the tail sat at 0.16 V near the edge of saturation, so the loop_cm benches saw an unstable opened circuit. The NMOS current sources now run at 1.25 uA/um for a lower saturation voltage, and loop two keeps about 58 dB of DC gain so that it outweighs the path. A longer tail did not help, because near 0.2 V its conductance is set by the saturation edge and not by the channel length.
+With either loop opened, the output common mode reaches the input common mode through the gain-2 network (one third), changes the stage-one tail current through the tail's output conductance, and comes back through stage two in phase. This path had a gain of 40 dB at ss_cold, where the tail sat at 0.16 V near the edge of saturation, so the loop_cm benches saw an unstable opened circuit. The NMOS current sources now run at 1.25 uA/um for a lower saturation voltage, and loop two keeps about 58 dB of DC gain so that it outweighs the path. A tail of L = 4 um was tried and measured about the same output conductance per unit current at 0.2 V (0.30 against 0.33 per volt), so the length stayed at 1 um.
 
 Loop two at full swing
 ----------------------
-output_cm_swing read 25.7 mV at tt with the split pair on the outputs themselves, which confirmed the second review's case. Source degeneration of 100 kOhm first fixed the swing (1.5 mV) but cut loop two's DC gain to 40 dB, below the positive path above at ss_cold. The compensated tap string keeps the full gain and gives at most 2.67 mV.
+output_cm_swing read 25.7 mV at tt with the split pair on the outputs themselves, which confirmed the second review's case. Source degeneration of 100 kOhm first fixed the swing (1.5 mV) but cut loop two's DC gain to 40 dB, below the positive path above at ss_cold. The compensated tap string keeps the full gain, and the signoff run of the schematic gives at most 2.66 mV.
 
 Loop one with code 11 at the ss corners
 ---------------------------------------
-With code 11 the 20 pF bus on CTL2 lowers loop two's gain between 10 and 100 kHz by about 13 dB. At ss_hot and ss_cold the circuit with CTL1 opened then had an unstable pole pair near 50 kHz, so loop_cm1 had no margin to read, although the closed circuit settled (test_bus recovery 10 us). A res_high_po load from each first-stage output to REF1 lowers the first-stage common-mode gain and with it the positive path. At 1 MOhm it cleared ss_hot (62.5 deg) but not ss_cold, and at 600 kOhm both read about 60 deg. The load costs 1.4 dB of differential gain, and ff_hot now has 61.6 dB.
+With code 11 the 20 pF bus on CTL2 lowers loop two's gain between 10 and 100 kHz by about 13 dB. At ss_hot and ss_cold the circuit with CTL1 opened then had an unstable pole pair near 50 kHz, so loop_cm1 had no margin to read, although the closed circuit settled (test_bus recovery 10 us). A res_high_po load from each first-stage output to REF1 lowers the first-stage common-mode gain and with it the positive path. At 1 MOhm it cleared ss_hot (62.5 deg) but not ss_cold, and at 600 kOhm the signoff run reads 62.7 deg at ss_hot and 59.8 deg at ss_cold. The load costs 1.4 dB of differential gain, and ff_hot now has 61.6 dB.
