@@ -3,9 +3,11 @@ herdcm common-mode loop one, loop gain at CTL1
 .include cells/herdcm.spice
 .include benches/gain2.spice
 
+* input common-mode offset, set by the rows that sweep the range
+.param cm_shift=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
-VCM src 0 {vdd/2}
+VCM src 0 {vdd/2 + cm_shift}
 VT1 t1 0 {vdd*floor(code/2)}
 VT0 t0 0 {vdd*(code-2*floor(code/2))}
 RT1 t1 test1 1k

@@ -21,9 +21,9 @@ SHIGH atb vdd relay high relay_model
 .model relay_model sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * one-hot weights pick the node that the code selects
-VW1 w1 0 {(code-2)*(code-3)/2}
-VW2 w2 0 {(code-1)*(3-code)}
-VW3 w3 0 {(code-1)*(code-2)/2}
+VW1 w1 0 {code*(code-2)*(code-3)/2}
+VW2 w2 0 {code*(code-1)*(3-code)/2}
+VW3 w3 0 {code*(code-1)*(code-2)/6}
 
 XNET src src inp inn outp outn 0 gain2
 XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
@@ -32,6 +32,7 @@ XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
 set num_threads=1
 let error_mv = 0
 let recovery_us = 0
+let excursion_mv = 0
 foreach rail 0 1
   if $rail = 1
     alter VLOW dc=1
@@ -47,6 +48,9 @@ foreach rail 0 1
   let errp = abs(v(outp) - half)
   let errn = abs(v(outn) - half)
   let worst = (errp + errn + abs(errp - errn)) / 2
+  let after = time gt 2u
+  let peak = 1000 * vecmax(after * worst)
+  let excursion_mv = (excursion_mv + peak + abs(excursion_mv - peak)) / 2
   let outside = worst gt 0.02
   let late = (vecmax(outside * time) - 2u) * 1e6
   let late = (late + abs(late)) / 2
@@ -54,5 +58,6 @@ foreach rail 0 1
 end
 echo "error_mv = $&error_mv"
 echo "recovery_us = $&recovery_us"
+echo "excursion_mv = $&excursion_mv"
 .endc
 .end

@@ -1,12 +1,12 @@
 .subckt ota VDD VSS INP INN OUTP OUTN IBIAS VO1P VO1N PGATE NGATE
 
 * bias diode
-XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-* 1.25 uA/um keeps every NMOS source near weak inversion, low VDSsat at ss_cold
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+* 0.31 uA/um keeps every NMOS source in weak inversion, VDSsat near 50 mV at ss_cold
 
 * stage one
-XMT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=1 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
-* 60 uA tail
+XMT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=1 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92
+* 60 uA tail, saturated at ss_cold with the input common mode 100 mV low
 XM1 VO1P INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XM2 VO1N INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * 20 um2 a device for 1.7 mV pair sigma, L = 1 for stage-one gain

@@ -15,7 +15,7 @@ HALF_TOLERANCE = 1e-6
 NAME = re.compile(r"[A-Za-z_][\w.-]*")
 
 
-def measure(sweep, outp, outn, half):
+def measure_signed(sweep, outp, outn, half):
     if np.ptp(half) > HALF_TOLERANCE:
         raise InputError(f"half varies by {1000 * np.ptp(half):.3g} mV down the column")
     centre = float(np.mean(half))
@@ -32,7 +32,12 @@ def measure(sweep, outp, outn, half):
     stop = min(high, sweep[-1])
     inside = error[(sweep > start) & (sweep < stop)]
     edges = np.interp([start, stop], sweep, error)
-    return 1000 * float(np.max(np.abs(np.concatenate((edges, inside)))))
+    candidates = np.concatenate((edges, inside))
+    return 1000 * float(candidates[np.argmax(np.abs(candidates))])
+
+
+def measure(sweep, outp, outn, half):
+    return abs(measure_signed(sweep, outp, outn, half))
 
 
 def parse_pair(text):
@@ -45,19 +50,29 @@ def parse_pair(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Output common-mode error over an input common-mode sweep.")
     parser.add_argument("pairs", nargs="+", type=parse_pair, metavar="NAME=PATH", help="figure name and wrdata file")
+    parser.add_argument(
+        "--signed",
+        action="append",
+        default=[],
+        type=parse_pair,
+        metavar="NAME=PATH",
+        help="also print the deviation of largest magnitude with its sign",
+    )
     args = parser.parse_args(argv)
-    names = [name for name, _ in args.pairs]
+    requests = [(name, path, False) for name, path in args.pairs] + [(name, path, True) for name, path in args.signed]
+    names = [name for name, _, _ in requests]
     if len(set(names)) != len(names):
         parser.error("figure names must be unique")
 
     # measure every file before printing, so a bad file leaves stdout empty
     figures = []
-    for name, given in args.pairs:
+    for name, given, signed in requests:
         path = resolve(given)
         try:
             data = read(path, real_columns=("outp", "outn", "half"))
             sweep = data[next(iter(data))]
-            figures.append((name, measure(sweep, data["outp"], data["outn"], data["half"])))
+            value = measure_signed(sweep, data["outp"], data["outn"], data["half"])
+            figures.append((name, value if signed else abs(value)))
         except InputError as error:
             return fail("cm_error", f"{path}: {error}")
 

@@ -206,3 +206,41 @@ def test_bad_case(name, fault):
     assert len(lines) == 1
     assert name in lines[0]
     assert fault in lines[0]
+
+
+# signed figures
+
+@pytest.mark.parametrize(
+    "low_error, high_error, expected",
+    [
+        (-0.015, 0.005, -15.0),
+        (0.005, -0.015, -15.0),
+        (0.015, -0.005, 15.0),
+        (-0.005, 0.015, 15.0),
+        (-0.010, -0.004, -10.0),
+    ],
+)
+def test_signed_keeps_the_sign_of_the_largest_deviation(tmp_path, low_error, high_error, expected):
+    sweep = grid()
+    path = write_sweep(tmp_path / "cm.txt", sweep, ramp(sweep, low_error, high_error))
+    result, figures = run("error_mv=" + str(path), "--signed", "signed_mv=" + str(path))
+    assert result.returncode == 0, result.stderr
+    assert figures["error_mv"] == pytest.approx(abs(expected), abs=1e-6)
+    assert figures["signed_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_signed_name_must_differ(tmp_path):
+    sweep = grid()
+    path = write_sweep(tmp_path / "cm.txt", sweep, ramp(sweep, 0.001, 0.002))
+    result, figures = run("error_mv=" + str(path), "--signed", "error_mv=" + str(path))
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_signed_bad_file_prints_nothing(tmp_path):
+    sweep = grid()
+    good = write_sweep(tmp_path / "good.txt", sweep, ramp(sweep, 0.001, 0.002))
+    short = write_sweep(tmp_path / "short.txt", grid(0.85, 0.95), 0.001)
+    result, figures = run("error_mv=" + str(good), "--signed", "signed_mv=" + str(short))
+    assert result.returncode != 0
+    assert figures == {}

@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Write a signoff configuration that runs the short benches at the crossing corners."""
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+BENCHES = ("open_loop", "loop_diff", "loop_cm1", "loop_cm2", "output_cm", "test_bus", "headroom")
+
+# the ranges' crossings, beside the five corners of the limits file
+CROSSINGS = [
+    {"name": "ff_hot_low", "process": "ff", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"},
+    {"name": "ff_cold_low", "process": "ff", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
+    {"name": "ss_cold_high", "process": "ss", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "ss_hot_rclow", "process": "ss", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"},
+    {"name": "ss_cold_rclow", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
+    {"name": "ff_hot_rchigh", "process": "ff", "vdd": 1.98, "temp": 125, "res": "high", "cap": "high"},
+    {"name": "ff_cold_rchigh", "process": "ff", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
+]
+
+
+def value(item):
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, (int, float)):
+        return repr(item)
+    if isinstance(item, str):
+        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(item, list):
+        return "[" + ", ".join(value(part) for part in item) + "]"
+    if isinstance(item, dict):
+        return "{" + ", ".join(f"{key} = {value(part)}" for key, part in item.items()) + "}"
+    raise TypeError(f"cannot write {item!r}")
+
+
+def table(name, entries):
+    lines = [f"[[{name}]]"]
+    lines += [f"{key} = {value(part)}" for key, part in entries.items()]
+    return "\n".join(lines)
+
+
+def crossing_config(limits, design, root):
+    benches = [bench for bench in design["bench"] if bench["name"] in BENCHES]
+    names = {bench["name"] for bench in benches}
+    rows = []
+    for row in limits.get("spec", []) + design.get("spec", []):
+        if row["figure"].split(".")[0] not in names or "samples" in row:
+            continue
+        row = dict(row)
+        row.pop("corners", None)
+        rows.append(row)
+    if not rows:
+        raise ValueError("no row reads a crossing bench")
+
+    parts = [f'kind = {value(limits["kind"])}', f'kit = {value(limits["kit"])}']
+    for key in ("models",):
+        if key in limits:
+            parts.append(f"[{key}]\n" + "\n".join(f"{k} = {value(v)}" for k, v in limits[key].items()))
+    parts += [table("corner", corner) for corner in CROSSINGS]
+    parts.append("[library]\n" + "\n".join(f"{k} = {value(v)}" for k, v in design["library"].items()))
+    for cell in design["cell"]:
+        cell = dict(cell)
+        for key in ("schematic", "layout"):
+            if key in cell:
+                paths = cell[key] if isinstance(cell[key], list) else [cell[key]]
+                paths = [str(root / path) if path else path for path in paths]
+                cell[key] = paths if isinstance(cell[key], list) else paths[0]
+        parts.append(table("cell", cell))
+    parts += [table("bench", bench) for bench in benches]
+    parts += [table("spec", row) for row in rows]
+    return "\n\n".join(parts) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--limits", default="signoff/herdcm.limits.toml")
+    parser.add_argument("--design", default="signoff/herdcm.toml")
+    parser.add_argument("--out", default="build/crossings/herdcm_crossings.toml")
+    args = parser.parse_args(argv)
+
+    try:
+        limits = tomllib.loads(Path(args.limits).read_text())
+        design = tomllib.loads(Path(args.design).read_text())
+        text = crossing_config(limits, design, Path.cwd())
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"crossings: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
