@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
 
-.PHONY: all setup function test clean
+.PHONY: all setup function layout layout_png crossings headroom test clean
 
 all: setup function
 
@@ -14,7 +15,32 @@ function:
 	signoff sim signoff/herdcm.toml function --corner tt
 	$(PYTHON) scripts/plot_function.py $(FUNCTION_RUN)/function.txt doc/function_tt.png
 
-test: setup
+# drawn core, built from its script, never committed
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+
+layout: build/layout/herdcm_core.gds
+
+build/layout/herdcm_core.gds: $(LAYOUT_SOURCES)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/herdcm_core.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	test -s $@ || (tail -20 build/layout/magic.log; exit 1)
+
+# picture of the drawn core for the documents
+layout_png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/herdcm_core.gds doc/layout.png
+
+# short benches at the crossings of the specification's ranges, outside CI
+crossings: layout
+	$(PYTHON) scripts/crossings.py
+	signoff run build/crossings/herdcm_crossings.toml
+
+# vds - vdsat of every current source and pair, schematic, all corners and crossings
+headroom:
+	$(PYTHON) scripts/crossings.py --out build/headroom/herdcm_headroom.toml --lock-corners --no-rows --bench headroom=benches/headroom.sp
+	$(PYTHON) scripts/headroom.py build/headroom/herdcm_headroom.toml
+
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

@@ -17,32 +17,22 @@ XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
 .control
 set num_threads=1
 op
-let margin_tail = 1000 * (@m.xdut.xcore.xota.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_pair = 1000 * (@m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_loop1_tail = 1000 * (@m.xdut.xcore.xloop1.xmta.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xloop1.xmta.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_loop1_pair = 1000 * (@m.xdut.xcore.xloop1.xma1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xloop1.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_loop2_tail = 1000 * (@m.xdut.xcore.xloop2.xmta.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xloop2.xmta.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_loop2_pair = 1000 * (@m.xdut.xcore.xloop2.xma1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xloop2.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_sink = 1000 * (@m.xdut.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_stage2 = 1000 * (@m.xdut.xcore.xota.xm5.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat])
-print margin_tail margin_pair margin_loop1_tail margin_loop1_pair margin_loop2_tail margin_loop2_pair margin_sink margin_stage2
-let n_ref1 = v(xdut.ref1)
-let n_vo1 = v(xdut.xcore.vo1p)
-let n_ctl1 = v(xdut.ctl1)
-let n_ctl2 = v(xdut.ctl2)
-let n_out = v(outp)
-let n_inp = v(inp)
-let n_tail1 = v(xdut.xcore.xloop1.taila)
-let vgs_loop1 = @m.xdut.xcore.xloop1.xma1.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let vdsat_loop1_tail = @m.xdut.xcore.xloop1.xmta.msky130_fd_pr__nfet_01v8[vdsat]
-let g1 = 1e6*@m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g3 = 1e6*@m.xdut.xcore.xota.xm3.msky130_fd_pr__pfet_01v8[gds]
-let g5 = 1e6*@m.xdut.xcore.xota.xm5.msky130_fd_pr__pfet_01v8[gds]
-let g9 = 1e6*@m.xdut.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[gds]
-let gm1 = 1e6*@m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm5 = 1e6*@m.xdut.xcore.xota.xm5.msky130_fd_pr__pfet_01v8[gm]
-let gdt = 1e6*@m.xdut.xcore.xota.xmt.msky130_fd_pr__nfet_01v8[gds]
-print g1 g3 g5 g9 gm1 gm5 gdt
-print n_ref1 n_vo1 n_ctl1 n_ctl2 n_out n_inp n_tail1 vgs_loop1 vdsat_loop1_tail
+
+* vds - vdsat of each device, in mV
+let tail_mv = 1000 * (@m.xdut.xcore.xota.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+let pair_p = @m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pair_n = @m.xdut.xcore.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pair_mv = 1000 * (pair_p + pair_n - abs(pair_p - pair_n)) / 2
+let loop1_a = @m.xdut.xcore.xloop1.xmta.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xloop1.xmta.msky130_fd_pr__nfet_01v8[vdsat]
+let loop1_b = @m.xdut.xcore.xloop1.xmtb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xloop1.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
+let loop1_tail_mv = 1000 * (loop1_a + loop1_b - abs(loop1_a - loop1_b)) / 2
+let loop2_a = @m.xdut.xcore.xloop2.xmta.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xloop2.xmta.msky130_fd_pr__nfet_01v8[vdsat]
+let loop2_b = @m.xdut.xcore.xloop2.xmtb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xloop2.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
+let loop2_tail_mv = 1000 * (loop2_a + loop2_b - abs(loop2_a - loop2_b)) / 2
+let sink_p = @m.xdut.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_n = @m.xdut.xcore.xota.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_mv = 1000 * (sink_p + sink_n - abs(sink_p - sink_n)) / 2
+let replica_source_mv = 1000 * (@m.xdut.xcore.xloop1.xmrs.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xloop1.xmrs.msky130_fd_pr__nfet_01v8[vdsat])
+print tail_mv pair_mv loop1_tail_mv loop2_tail_mv sink_mv replica_source_mv
 .endc
 .end

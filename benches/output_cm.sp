@@ -30,24 +30,6 @@ let half = v(mid)
 setscale vcm
 wrdata output_cm.txt outp outn half
 
-* least headroom over the sweep
-let tail_vds_min = vecmin(v(xdut.xcore.xota.tail))
-let pair_vds_min = vecmin(v(xdut.xcore.vo1p) - v(xdut.xcore.xota.tail))
-let loop1_tail_vds_min = vecmin(v(xdut.xcore.xloop1.taila))
-let loop1_sense_vds = vecmin(v(xdut.xcore.xloop1.sense) - v(xdut.xcore.xloop1.taila))
-let loop1_ref_vds = vecmin(v(xdut.xcore.xloop1.refside) - v(xdut.xcore.xloop1.taila))
-let loop1_pair_vds_min = (loop1_sense_vds + loop1_ref_vds - abs(loop1_sense_vds - loop1_ref_vds)) / 2
-let loop2_tail_vds_min = vecmin(v(xdut.xcore.xloop2.taila))
-let loop2_sense_vds = vecmin(v(xdut.xcore.xloop2.sense) - v(xdut.xcore.xloop2.taila))
-let loop2_ref_vds = vecmin(v(xdut.xcore.xloop2.refside) - v(xdut.xcore.xloop2.taila))
-let loop2_pair_vds_min = (loop2_sense_vds + loop2_ref_vds - abs(loop2_sense_vds - loop2_ref_vds)) / 2
-echo "tail_vds_min = $&tail_vds_min"
-echo "pair_vds_min = $&pair_vds_min"
-echo "loop1_tail_vds_min = $&loop1_tail_vds_min"
-echo "loop1_pair_vds_min = $&loop1_pair_vds_min"
-echo "loop2_tail_vds_min = $&loop2_tail_vds_min"
-echo "loop2_pair_vds_min = $&loop2_pair_vds_min"
-
 * rated swing, 1.2 Vpp differential output at its peak
 alter VDP dc=0.15
 alter VDN dc=0.15

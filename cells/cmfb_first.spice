@@ -10,11 +10,11 @@ XMR REF1 REF1 VDD VDD sky130_fd_pr__pfet_01v8 W=220 L=0.25 nf=22 ad=63.8 as=63.8
 XMTA TAILA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
 XMTB TAILB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
 * 20 uA tails, so CTL1 can source or sink up to 40 uA against the test bus
-XMA1 SENSE VO1P TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=1 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XMA2 REFSIDE REF1 TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=1 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XMB1 SENSE VO1N TAILB VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=1 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XMB2 REFSIDE REF1 TAILB VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=1 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
-* 48 um2 each, low density keeps VGS small so the tails stay saturated at ss_cold
+XMA1 SENSE VO1P TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XMA2 REFSIDE REF1 TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XMB1 SENSE VO1N TAILB VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XMB2 REFSIDE REF1 TAILB VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+* 64 um2 each, low density keeps VGS small so the tails stay saturated at ss_cold
 
 * mirror load
 XMDS SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.25 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32

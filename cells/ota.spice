@@ -23,9 +23,9 @@ XM10 OUTN NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=1 nf=4 ad=12.76 as=12.76 
 * whole sink on loop two, a fixed part from IBIAS would hold a latched state with the outputs at VSS
 
 * miller compensation
-XCC1 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCC2 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-* 1.0 pF, gm1/(2 pi Cc) near 70 MHz so that ss_hot keeps 40 MHz
+XCC1 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCC2 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* 0.82 pF, so that the extracted core keeps 40 MHz at ss_hot under mismatch
 XRZ1 VO1P ZP VSS sky130_fd_pr__res_high_po W=1.41 L=2.5
 XRZ2 VO1N ZN VSS sky130_fd_pr__res_high_po W=1.41 L=2.5
 * 850 Ohm, zero above p2

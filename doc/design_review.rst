@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who received only the requirements and the plan. A second review of the plan followed later. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the run or bench that covers it. DR1 to DR8 come from the first review and R2-1 from the second.
+The plan was reviewed before any design work by reviewers who received only the requirements and the plan. Two later reviews worked cases through the landed circuit. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the run or bench that covers it. DR1 to DR8 come from the first review, R2-1 from the second and R3-1 to R3-8 from the third. Figures named "the signoff run" come from ``signoff run signoff/herdcm.toml`` with herdcm_core extracted from its layout and test_mux simulated from its netlist, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who received only the 
      - ss, 1.62 V, -40 C: a pfet_01v8 at L = 1 um needs about 1.28 V of VSG, so the first-stage common mode falls near 0.34 V and loop one's LVT split pair is off.
      - serious
      - Stage two and the replica run short and wide in weak inversion (800/0.25 um at 220 uA, replica 220/0.25 um at 60 uA). L = 0.15 um was tried first and gave only 2.3 kOhm of output resistance (see the design failures), so 0.25 um is used. Both error amplifiers are mirror OTAs whose diodes share the stage-two length and density, so each split pair keeps a VDS near its own VGS.
-     - output_cm prints the least tail and pair VDS at every corner; pm_cm_first, output_cm_error and startup at ss_cold and ff_hot.
+     - ``make headroom`` prints VDS - VDSAT of every current source at every corner and crossing (R3-4); pm_cm_first, output_cm_error and startup at ss_cold and ff_hot.
    * - DR2
      - With CTL2 as an nfet diode loop two has a DC gain of 1.3 to 10, which misses 20 mV by two to five times against the replica's drain-voltage error.
      - serious
@@ -25,23 +25,23 @@ The plan was reviewed before any design work by reviewers who received only the 
    * - DR3
      - tt, loop two closed: CTL1 and the first-stage common mode are both integrators, with 4 to 46 degrees of margin.
      - serious
-     - A 27 kOhm and 10 pF series network from CTL1 to VDD makes CTL1 resistive at the crossover, the mirror outputs are scaled 1:4 to set the crossover near 10 MHz, and 0.1 pF across each load holds the margin over corners. A 600 kOhm load from each first-stage output to REF1 halves the first-stage common-mode gain, which otherwise closes a positive loop through the gain-2 network (see the design failures).
-     - pm_cm_first at every corner and code (at least 55.4 deg).
+     - A series network from CTL1 to VDD (now 4.2 kOhm and 20 pF) makes CTL1 resistive at the crossover, and 0.1 pF across each load holds the margin over corners. A 630 kOhm load from each first-stage output to REF1 lowers the first-stage common-mode gain, which otherwise closes a positive loop through the gain-2 network (see the design failures).
+     - pm_cm_first at every corner and code (at least 58.7 deg in the signoff run).
    * - DR4
      - ss_hot: gm1/(2 pi Cc) falls to 44 MHz and the unity-gain frequency to 39.7 MHz once p2 is counted.
      - serious
-     - Cc is 1.0 pF, so the schematic keeps 44.5 MHz at ss_hot.
-     - unity_gain_freq at ss_hot, pm_differential at ff_cold.
+     - Cc was 1.0 pF on the schematic. The extracted core gave 38.8 MHz at ss_hot with it, so Cc is now 0.82 pF.
+     - unity_gain_freq at ss_hot (43.0 MHz in the signoff run), unity_gain_freq_mismatch, pm_differential at ff_cold (53.9 deg).
    * - DR5
      - tt, code 10 from a bus at 0 V: the bus draws 8.4 uA from a 10 uA replica and the outputs leave VDD/2 for about 8 us.
      - serious
      - The replica runs at 60 uA. The test_bus bench runs each code from each rail and prints when both outputs are back within 20 mV of VDD/2, and the function bench takes its gain after each code has settled.
-     - test_bus_error at every corner and code (recovery at most 11.7 us), function_typical.
+     - test_bus_error at every corner and code, test_bus_recovery and test_bus_excursion (R3-6), function_typical.
    * - DR6
      - ff_cold: an input gate of 16 to 20 um2 carries 88 to 110 fF, more than the 80 fF in the phase budget.
      - moderate
-     - The budget carries 125 fF a gate, and the schematic adds an estimated 15 fF of wiring to each input.
-     - pm_differential at ff_cold, to be repeated on the extracted core.
+     - The budget carries 125 fF a gate. The estimated wire loads were dropped once the core was drawn.
+     - pm_differential at ff_cold on the extracted core (53.9 deg), core_pm_differential in the core's own configuration.
    * - DR7
      - An inductor in series with each feedback resistor leaves the outputs without their 60 kOhm load, so the gain reads about 2 dB high.
      - moderate
@@ -53,7 +53,260 @@ The plan was reviewed before any design work by reviewers who received only the 
      - ff_hot is a locked corner.
      - every row at ff_hot.
    * - R2-1
-     - ss_cold with the outputs held 1.2 V apart: each split pair of loop two steers fully, their sum no longer follows the common mode, and the common mode can move by about 100 mV.
+     - ss_cold with the outputs held 0.6 V apart (the peak of 1.2 Vpp differential): each split pair of loop two steers fully, their sum no longer follows the common mode, and the common mode can move by about 100 mV.
      - serious
      - The case held on the first cut (25.7 mV at tt). Loop two now senses taps of a 270k, 108k, 270k res_high_po string between OUTP and OUTN, which pass the whole common mode and a sixth of the signal. Capacitors of 0.5, 1.25 and 0.5 pF across the string keep the taps free of a pole inside loop two.
-     - output_cm_swing, a row of the project's own configuration, at every corner and code (at most 2.66 mV in the signoff run of the schematic).
+     - output_cm_swing, a row of the project's own configuration, at every corner and code (at most 1.63 mV in the signoff run).
+   * - R3-1
+     - output_cm at tt, 30 fixed-seed mismatch samples, code 00: the worst \|VOCM - VDD/2\| spread from 0.05 to 20.9 mV, and to 27.3 mV with the outputs at the swing peak. The scaled output mirrors of both error amplifiers (3/0.25 and 0.5/1 um in loop two) and the 0.35 um divider resistors set it.
+     - serious
+     - Both error amplifiers now have 1:1 output mirrors of equal devices (loop two 72/0.5 um pfets and 16/2 um nfets, loop one 36/0.25 um and 8/2 um), split pairs of 64 um2 a device, and the REF2 divider is 1.41 um wide.
+     - output_cm_mismatch and output_cm_swing_mismatch, own rows of 30 samples at tt held within plus or minus 20 mV at 3 sigma (7.06 and 9.05 mV in the signoff run).
+   * - R3-2
+     - open_loop in a crossing (ff, 1.62 V, 125 C, res and cap low) reads 60.70 dB, 61.57 dB at ff_hot. The 630 kOhm loads cost 1.4 dB.
+     - serious
+     - Not met. The loads stay, because every variant that removed them left loop one's opened circuit with an unstable pole at the cold corners (see the design failures, where the attempts are listed). The differential gain is set by the input pair's output conductance (4.1 uS of 7.3 uS at the first-stage output, ff_hot) and by stage two's pfets at L = 0.25 um (118 uS of 148 uS at the output).
+     - dc_gain_margin, an own row at 63 dB, listed as unmet in signoff/pending with its best figure (61.6 dB at ff_hot, extracted).
+   * - R3-3
+     - loop_cm1 reads 52.2 deg at ff, 1.98 V, -40 C with res and cap high, and the phase falls to about -165 deg near 100 kHz while the loop gain is still 55 dB (ss_cold, code 11).
+     - serious
+     - Loop one's tails are 20 uA, its mirror is 1:1 and its series network is 4.2 kOhm and 20 pF, so the phase stays near -120 deg between the poles and the crossover. The opened circuit no longer has an unstable pole at any code.
+     - pm_cm_first and pm_cm_first_cm_range at every corner and code (at least 58.7 deg in the signoff run, 55.5 deg in the crossing run), test_bus_recovery and startup. Waveforms of the test_bus and startup benches at ss_cold on the extracted core were read outside CI: with code 11 the output common mode returns from its 51 mV peak with no overshoot beyond 2 mV from either rail. With code 01 from the VDD rail it peaks at 69 mV, undershoots once by 20 mV 80 ns later and then settles with no further crossing. At start-up the outputs stay near VDD until 3.0 us, fall once to 0.60 V below VDD/2 at 3.16 us and are within 20 mV from 3.66 us, with no second crossing. The start-up undershoot is large and is left as it is, since the startup row holds with 1.56 us.
+   * - R3-4
+     - output_cm at ss_cold printed a stage-one tail VDS of 96 mV and a loop-one tail VDS of 68 mV, below its VDSAT of 82 mV.
+     - serious
+     - Every NMOS current source now runs at 0.31 uA/um, four times wider than before, which brings VDSAT at ss_cold from 83 to 52 mV, and loop one's split pair is 64/1 um a device.
+     - ``make headroom``, a schematic bench at every corner and crossing with the input common mode at VDD/2 and 100 mV either side. Its table is in the headroom section below.
+   * - R3-5
+     - power at tt over 20 mismatch samples spread from 1.05 to 1.56 mW (sigma 0.12 mW), and the unity-gain frequency at ss_hot from 42.3 to 47.5 MHz.
+     - moderate
+     - The larger mirrors of R3-1 lower loop one's input offset, which sets the stage-two current in weak inversion. The power sigma is now 0.04 mW.
+     - power_mismatch at tt (1.50 mW at 3 sigma in the signoff run) and unity_gain_freq_mismatch at ss_hot (41.7 MHz at 3 sigma), own rows of 30 samples.
+   * - R3-6
+     - test_bus at ss_cold, code 11, bus parked at 0 V: the output common mode rose from 0.81 to 1.617 V and came back after 7.5 us, because loop two's 1:12 mirror delivered at most 1.7 uA against the 5 to 7 uA the bus draws.
+     - serious
+     - Both mirrors are 1:1, so CTL2 can deliver 20 uA and CTL1 40 uA, above the 13 uA that a bus parked at a rail draws at ff. The test_bus bench prints the peak excursion and the recovery of each code from each rail.
+     - test_bus_excursion (at most 300 mV) and test_bus_recovery (at most 10 us), own rows at every corner and code (108 mV and 1.94 us at ff_hot, code 11, in the signoff run).
+   * - R3-7
+     - loop_cm1 at ss_cold with the input common mode at VDD/2 - 100 mV: 54.8 deg with code 00, and an unstable opened circuit with code 11.
+     - serious
+     - The repairs of R3-3 and R3-4.
+     - pm_differential_cm_range, pm_cm_first_cm_range and pm_cm_second_cm_range, own rows with cm_shift at -0.1 and 0.1 V beside the codes (at least 53.6, 58.7 and 86.8 deg in the signoff run).
+   * - R3-8
+     - XCC was netlisted as one 70.5 um square MIM, which the generator clamps to 30 um, and XRLP/XRLN were commented as 600 kOhm.
+     - moderate
+     - Every capacitor above 30 um a side is a set of units (XCC1 to XCC12 at 28.7 um). Each resistor's value in the comments was read from an ngspice operating point at tt (XRLP 629 kOhm, XRC 4.2 kOhm, XRD1 39 kOhm).
+     - LVS of the drawn core compares every MIM unit's size.
+
+Headroom
+--------
+
+VDS - VDSAT in mV from ``make headroom``, the least over the input common mode at VDD/2 and 100 mV either side, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage-one tail
+     - input pair
+     - loop-one tails
+     - loop-two tails
+     - sinks
+     - replica source
+   * - tt
+     - 167
+     - 493
+     - 360
+     - 344
+     - 714
+     - 883
+   * - ss_hot
+     - 90
+     - 513
+     - 371
+     - 291
+     - 569
+     - 856
+   * - ss_cold
+     - 54
+     - 288
+     - 14
+     - 214
+     - 663
+     - 545
+   * - ff_cold
+     - 247
+     - 520
+     - 411
+     - 408
+     - 843
+     - 966
+   * - ff_hot
+     - 285
+     - 747
+     - 783
+     - 487
+     - 747
+     - 1280
+   * - ff_hot_low
+     - 130
+     - 540
+     - 465
+     - 329
+     - 566
+     - 922
+   * - ff_cold_low
+     - 92
+     - 313
+     - 101
+     - 250
+     - 663
+     - 609
+   * - ss_cold_high
+     - 209
+     - 494
+     - 319
+     - 371
+     - 844
+     - 903
+   * - ss_hot_rclow
+     - 90
+     - 513
+     - 371
+     - 291
+     - 569
+     - 856
+   * - ss_cold_rclow
+     - 54
+     - 288
+     - 14
+     - 214
+     - 663
+     - 545
+   * - ff_hot_rchigh
+     - 285
+     - 747
+     - 783
+     - 487
+     - 747
+     - 1280
+   * - ff_cold_rchigh
+     - 247
+     - 520
+     - 411
+     - 408
+     - 843
+     - 966
+
+Crossings
+---------
+
+``make crossings`` writes a configuration under build/crossings with the corners below in place of the five of the limits file, and runs the short benches (open_loop, loop_diff, loop_cm1, loop_cm2, output_cm and test_bus) on the extracted core with every row that reads them. It is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - resistors and capacitors
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
+   * - ff_cold_low
+     - ff
+     - 1.62 V
+     - -40 C
+     - low
+   * - ss_cold_high
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - ss_hot_rclow
+     - ss
+     - 1.62 V
+     - 125 C
+     - low
+   * - ss_cold_rclow
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_hot_rchigh
+     - ff
+     - 1.98 V
+     - 125 C
+     - high
+   * - ff_cold_rchigh
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+
+The crossing run of this design ended with SIGNOFF PASS, every row met at every crossing and code. The worst figures were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+   * - dc_gain
+     - at least 60 dB
+     - 60.733 dB
+     - ff_hot_low
+   * - unity_gain_freq
+     - at least 40 MHz
+     - 45.005 MHz
+     - ff_hot_rchigh
+   * - pm_differential
+     - at least 50 deg
+     - 54.282 deg
+     - ss_cold_rclow code=0
+   * - pm_cm_first
+     - at least 50 deg
+     - 56.799 deg
+     - ff_cold_rchigh code=0
+   * - pm_cm_second
+     - at least 50 deg
+     - 85.604 deg
+     - ss_cold_high code=0
+   * - output_cm_error
+     - at most 20 mV
+     - 1.6376 mV
+     - ff_hot_low code=1
+   * - test_bus_error
+     - at most 5 mV
+     - 0.338 mV
+     - ff_hot_rchigh code=2
+   * - output_cm_swing
+     - at most 20 mV
+     - 1.8034 mV
+     - ff_hot_low code=1
+   * - test_bus_excursion
+     - at most 300 mV
+     - 99.855 mV
+     - ss_cold_rclow code=1
+   * - test_bus_recovery
+     - at most 10 us
+     - 1.9034 us
+     - ff_hot_rchigh code=3
+   * - pm_differential_cm_range
+     - at least 50 deg
+     - 53.864 deg
+     - ss_cold_rclow cm_shift=0.1 code=0
+   * - pm_cm_first_cm_range
+     - at least 50 deg
+     - 55.476 deg
+     - ss_cold_rclow cm_shift=-0.1 code=0
+   * - pm_cm_second_cm_range
+     - at least 50 deg
+     - 85.447 deg
+     - ss_cold_high cm_shift=-0.1 code=0
+
+The DC gain at ff_hot_low (60.7 dB) is the thinnest margin, and it misses the review's target of 63 dB (R3-2). The dc_gain_margin row was added after this run and is not in it.

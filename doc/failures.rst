@@ -13,7 +13,7 @@ With the planned 400/0.15 um second stage the tt operating point showed 361 uA a
 
 Common-mode oscillation of the first cut
 ----------------------------------------
-The first full netlist held its operating point but its idle transient left it within 2 us and swung the outputs rail to rail at about 1.3 MHz. Both common-mode loops crossed near 15 MHz with negative margin. Loop one now has a series RC from CTL1 to VDD and a 1:4 mirror, and loop two a 1:12 mirror with 1 pF Miller capacitors from CTL2 to each output. A parameter sweep over these elements at tt and ss_cold chose the values.
+The first full netlist held its operating point but its idle transient left it within 2 us and swung the outputs rail to rail at about 1.3 MHz. Both common-mode loops crossed near 15 MHz with negative margin. Loop one then got a series RC from CTL1 to VDD and a 1:4 mirror, and loop two a 1:12 mirror with 1 pF Miller capacitors from CTL2 to each output. A parameter sweep over these elements at tt and ss_cold chose the values. Both mirrors were later made 1:1 (see the test bus note below).
 
 Latched state with a fixed sink
 -------------------------------
@@ -21,7 +21,7 @@ While the sink was split into a part on IBIAS and a part on CTL2, ngspice found 
 
 Positive common-mode path through the feedback network
 ------------------------------------------------------
-With either loop opened, the output common mode reaches the input common mode through the gain-2 network (one third), changes the stage-one tail current through the tail's output conductance, and comes back through stage two in phase. This path had a gain of 40 dB at ss_cold, where the tail sat at 0.16 V near the edge of saturation, so the loop_cm benches saw an unstable opened circuit. The NMOS current sources now run at 1.25 uA/um for a lower saturation voltage, and loop two keeps about 58 dB of DC gain so that it outweighs the path. A tail of L = 4 um was tried and measured about the same output conductance per unit current at 0.2 V (0.30 against 0.33 per volt), so the length stayed at 1 um.
+With either loop opened, the output common mode reaches the input common mode through the gain-2 network (one third), changes the stage-one tail current through the tail's output conductance, and comes back through stage two in phase. This path had a gain of 40 dB at ss_cold, where the tail sat at 0.16 V near the edge of saturation, so the loop_cm benches saw an unstable opened circuit. The NMOS current sources then ran at 1.25 uA/um for a lower saturation voltage (now 0.31 uA/um), and loop two keeps about 58 dB of DC gain or more so that it outweighs the path. A tail of L = 4 um was tried and measured about the same output conductance per unit current at 0.2 V (0.30 against 0.33 per volt), so the length stayed at 1 um.
 
 Loop two at full swing
 ----------------------
@@ -30,3 +30,31 @@ output_cm_swing read 25.7 mV at tt with the split pair on the outputs themselves
 Loop one with code 11 at the ss corners
 ---------------------------------------
 With code 11 the 20 pF bus on CTL2 lowers loop two's gain between 10 and 100 kHz by about 13 dB. At ss_hot and ss_cold the circuit with CTL1 opened then had an unstable pole pair near 50 kHz, so loop_cm1 had no margin to read, although the closed circuit settled (test_bus recovery 10 us). A res_high_po load from each first-stage output to REF1 lowers the first-stage common-mode gain and with it the positive path. At 1 MOhm it cleared ss_hot (62.5 deg) but not ss_cold, and at 600 kOhm the signoff run reads 62.7 deg at ss_hot and 59.8 deg at ss_cold. The load costs 1.4 dB of differential gain, and ff_hot now has 61.6 dB.
+
+Error amplifiers without the current for a test access
+------------------------------------------------------
+With the bus parked at a rail, code 11 drew 5 to 7 uA from CTL2 (13 uA at ff), while loop two's 1:12 mirror could deliver 1.7 uA, so the output common mode ran to 1.6 V and back (third review, R3-6). A 1:2 mirror with 1.8 pF Miller capacitors brought the excursion to about 100 mV at ss_cold but read 428 mV at ff_cold, where the bus draws more than the 10 uA the mirror can give. The mirror is now 1:1. Loop one first took 1:1 with its 10 uA tails, which left 314 mV of excursion at ss_cold with code 01, so its tails are now 20 uA.
+
+Loop one's series network after the mirror change
+-------------------------------------------------
+With the 1:1 mirror loop one crossed near 20 MHz with 22 to 28 deg at 27 kOhm and 10 pF. Sweeps of the resistor gave 55 deg at 5.6 kOhm, and at 3.8 kOhm with 10 pF the opened circuit had an unstable pole with code 11 at ss_cold. Doubling the capacitor to 20 pF (twelve 28.7 um units) with 4.2 kOhm gave 66 to 70 deg at every corner and code.
+
+Loop-one tail at the edge of saturation
+---------------------------------------
+At 1.25 uA/um the loop-one tails had a VDSAT of 83 mV at ss_cold and sat at 68 mV of VDS, because REF1 is only 0.60 V there. Wider split pairs gain little (21 mV of VGS for twice the width in weak inversion), so every NMOS current source now runs at 0.31 uA/um (VDSAT 52 mV), and loop one's pairs are 64/1 um. With 20 uA tails the margin at ss_cold is 14 mV. An input pair of 40/1 um for the stage-one tail cost 16 deg of differential margin at ff_cold and was not kept.
+
+Unity-gain frequency of the extracted core
+------------------------------------------
+The first extracted run read 38.8 MHz at ss_hot with Cc = 1.0 pF (42.0 MHz on the schematic), and 37.3 MHz at 3 sigma over mismatch. Cc is now 0.82 pF, which gives 43.0 MHz and 41.7 MHz at 3 sigma, and leaves 53.9 deg of differential margin at ff_cold.
+
+DC gain target of 63 dB
+-----------------------
+The third review asked for 63 dB at every corner and crossing. The best figure is 61.6 dB at ff_hot, and the attempts were these, each run on the schematic with Cc = 1.0 pF through ``signoff sim``, with loop_cm1 at the cold corners and open_loop at ff_hot and at the ff, 1.62 V, 125 C crossing:
+
+1. Without the 630 kOhm loads the gain reached 63.9 dB at ff_hot, but loop one's opened circuit had an unstable pole at ss_cold and ff_cold with codes 00, 10 and 11.
+2. A stage-one tail of 384/2 um without the loads left only code 11 at the cold corners unstable. With loads of 1.3 MOhm it read 62.4 dB at ff_hot and 61.5 dB at the crossing.
+3. Loads of 40/2 um gave 62.6 dB and cost loop one 16 deg at ff_cold (49.8 deg).
+4. An input pair at L = 2 um gave up to 63.4 dB, but 20/2 um fell to 33.7 MHz at ss_hot and 40/2 um to 41 deg of differential margin.
+5. Stage two at L = 0.5 um gave 69.7 dB, but 39.1 MHz at ss_hot, 10 mV of loop-one tail headroom at ss_cold and an unstable opened circuit for loop two.
+
+The first-stage output conductance at ff_hot is 4.1 uS from the input pair, 1.5 uS from the load and 1.7 uS from the common-mode loads, and stage two's pfets at L = 0.25 um give 118 uS of the 148 uS at the output. A cascode on the input pair would raise the first term and is a change of the architecture, so the row stays open.

@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-BENCHES = ("open_loop", "loop_diff", "loop_cm1", "loop_cm2", "output_cm", "test_bus", "headroom")
+BENCHES = ("open_loop", "loop_diff", "loop_cm1", "loop_cm2", "output_cm", "test_bus")
 
 # the ranges' crossings, beside the five corners of the limits file
 CROSSINGS = [
@@ -39,8 +39,9 @@ def table(name, entries):
     return "\n".join(lines)
 
 
-def crossing_config(limits, design, root):
+def crossing_config(limits, design, root, extra=(), lock_corners=False):
     benches = [bench for bench in design["bench"] if bench["name"] in BENCHES]
+    benches += [{"name": name, "deck": deck} for name, deck in extra]
     names = {bench["name"] for bench in benches}
     rows = []
     for row in limits.get("spec", []) + design.get("spec", []):
@@ -49,14 +50,15 @@ def crossing_config(limits, design, root):
         row = dict(row)
         row.pop("corners", None)
         rows.append(row)
-    if not rows:
+    if not rows and not extra:
         raise ValueError("no row reads a crossing bench")
 
     parts = [f'kind = {value(limits["kind"])}', f'kit = {value(limits["kit"])}']
     for key in ("models",):
         if key in limits:
             parts.append(f"[{key}]\n" + "\n".join(f"{k} = {value(v)}" for k, v in limits[key].items()))
-    parts += [table("corner", corner) for corner in CROSSINGS]
+    corners = (limits["corner"] if lock_corners else []) + CROSSINGS
+    parts += [table("corner", corner) for corner in corners]
     parts.append("[library]\n" + "\n".join(f"{k} = {value(v)}" for k, v in design["library"].items()))
     for cell in design["cell"]:
         cell = dict(cell)
@@ -76,12 +78,24 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/herdcm.limits.toml")
     parser.add_argument("--design", default="signoff/herdcm.toml")
     parser.add_argument("--out", default="build/crossings/herdcm_crossings.toml")
+    parser.add_argument("--bench", action="append", default=[], metavar="NAME=DECK", help="a bench with no row of its own")
+    parser.add_argument("--lock-corners", action="store_true", help="add the limits file's corners")
+    parser.add_argument("--no-rows", action="store_true", help="list the benches alone")
     args = parser.parse_args(argv)
+    extra = []
+    for item in args.bench:
+        name, separator, deck = item.partition("=")
+        if not separator or not name or not deck:
+            parser.error(f"'{item}' is not NAME=DECK")
+        extra.append((name, deck))
 
     try:
         limits = tomllib.loads(Path(args.limits).read_text())
         design = tomllib.loads(Path(args.design).read_text())
-        text = crossing_config(limits, design, Path.cwd())
+        if args.no_rows:
+            design = dict(design, bench=[], spec=[])
+            limits = dict(limits, spec=[])
+        text = crossing_config(limits, design, Path.cwd(), extra, args.lock_corners)
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,134 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here ota.tcl]
+source [file join $here cmfb_first.tcl]
+source [file join $here cmfb_second.tcl]
+
+namespace eval herdcm_core {
+
+    # ports in the order of the subcircuit
+    variable ports {VDD VSS INP INN OUTP OUTN IBIAS CTL1 REF1 CTL2 PGATE NGATE}
+
+    # blocks west to east, and the block ports that each core net joins
+    variable blocks {ota cmfb_first cmfb_second}
+    variable pins {
+        ota         {VDD VSS INP INN OUTP OUTN IBIAS VO1P VO1N PGATE NGATE REF1}
+        cmfb_first  {VDD VSS IBIAS VO1P VO1N REF1 CTL1}
+        cmfb_second {VDD VSS IBIAS OUTP OUTN CTL2}
+    }
+
+    # channel tracks on metal3 from the blocks down, with their widths
+    variable tracks {
+        VDD 4.0 VSS 4.0 OUTP 2.0 OUTN 2.0 VO1P 1.0 VO1N 1.0 REF1 1.0
+        IBIAS 1.0 CTL1 1.0 CTL2 1.0 PGATE 1.0 NGATE 1.0 INP 1.0 INN 1.0
+    }
+    variable gap 6.0
+    variable spacing 1.2
+
+    proc snap5 {value} {
+        return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+    }
+
+    proc rect {layer x0 y0 x1 y1} {
+        box [snap5 $x0]um [snap5 $y0]um [snap5 $x1]um [snap5 $y1]um
+        paint $layer
+    }
+
+    # south-edge pins of the block just drawn, read back from its labels
+    proc pin_spans {cell names} {
+        if {[cellname list self] ne $cell} {
+            error "herdcm_core: $cell is not the cell in hand"
+        }
+        set spans {}
+        foreach name $names {
+            box 0 0 0 0
+            findlabel $name
+            lassign [box values] x0 y0 x1 y1
+            if {$x1 <= $x0} {
+                error "herdcm_core: $cell has no pin $name"
+            }
+            dict set spans $name [list $x0 $x1]
+        }
+        select top cell
+        dict set spans bbox [box values]
+        return $spans
+    }
+}
+
+proc draw_herdcm_core {} {
+    namespace upvar herdcm_core blocks blocks pins pins tracks tracks gap gap spacing spacing ports ports
+
+    units microns
+    snap internal
+    foreach block $blocks {
+        draw_$block
+        set spans($block) [herdcm_core::pin_spans $block [dict get $pins $block]]
+    }
+
+    # channel height from the track widths
+    set channel $spacing
+    foreach {net width} $tracks {
+        set channel [expr {$channel + $width + $spacing}]
+    }
+
+    load herdcm_core -silent
+    select top cell
+    select area
+    delete
+
+    # blocks side by side above the channel
+    set x 0.0
+    foreach block $blocks {
+        lassign [dict get $spans($block) bbox] bx0 by0 bx1 by1
+        set origin($block) [list [expr {$x - $bx0}] [expr {$channel - $by0}]]
+        box [herdcm_core::snap5 [lindex $origin($block) 0]]um [herdcm_core::snap5 [lindex $origin($block) 1]]um \
+            [herdcm_core::snap5 [lindex $origin($block) 0]]um [herdcm_core::snap5 [lindex $origin($block) 1]]um
+        getcell $block
+        set x [expr {$x + $bx1 - $bx0 + $gap}]
+    }
+
+    # track y positions, the first net nearest the blocks
+    set y [expr {$channel - $spacing}]
+    foreach {net width} $tracks {
+        set top($net) $y
+        set bottom($net) [expr {$y - $width}]
+        set y [expr {$bottom($net) - $spacing}]
+    }
+
+    # stubs down from every pin, one via2 where a stub meets its track
+    foreach block $blocks {
+        lassign $origin($block) ox oy
+        foreach name [dict get $pins $block] {
+            lassign [dict get $spans($block) $name] px0 px1
+            set net $name
+            set x0 [expr {$ox + $px0}]
+            set x1 [expr {$ox + $px1}]
+            herdcm_core::rect metal2 $x0 $bottom($net) $x1 [expr {$oy + 0.5}]
+            herdcm_core::rect via2 [expr {$x0 + 0.1}] [expr {$bottom($net) + 0.1}] [expr {$x1 - 0.1}] [expr {$top($net) - 0.1}]
+            lappend reach($net) $x0 $x1
+        }
+    }
+
+    # tracks from the westmost to the eastmost stub of each net
+    foreach {net width} $tracks {
+        set xs [lsort -real $reach($net)]
+        herdcm_core::rect metal3 [lindex $xs 0] $bottom($net) [lindex $xs end] $top($net)
+    }
+
+    # core ports labelled on their tracks
+    set index 0
+    foreach name $ports {
+        set xs [lsort -real $reach($name)]
+        set x0 [lindex $xs 0]
+        herdcm_core::rect metal3 $x0 $bottom($name) [expr {$x0 + 1.0}] $top($name)
+        label $name FreeSans 0.4 0 0 0 c metal3
+        port make [incr index]
+    }
+
+    select top cell
+    puts "herdcm_core: [box values]"
+    save herdcm_core
+}
+
+draw_herdcm_core
+gds write herdcm_core.gds
+quit -noprompt

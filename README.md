@@ -12,8 +12,8 @@ Two common-mode loops hold the two stages. Loop one senses the first-stage outpu
  INP --+--[stage 1: LVT pair, pfet loads]--VO1P/VO1N--[stage 2: pfet CS, nfet sinks]--+-- OUTP
  INN --+         ^ PGATE                 |              ^ NGATE     Cc + Rz           +-- OUTN
                  |                       v              |                             |
-           CTL1 [loop one: LVT split pair, 1:4 mirror OTA] <-- REF1 [replica pfet]    |
-           CTL2 [loop two: LVT split pair, 1:12 mirror OTA] <-- taps of OUTP, OUTN ---+
+           CTL1 [loop one: LVT split pair, 1:1 mirror OTA] <-- REF1 [replica pfet]    |
+           CTL2 [loop two: LVT split pair, 1:1 mirror OTA] <-- taps of OUTP, OUTN ----+
                                           ^ REF2 (res_high_po divider)
  CTL1, REF1, CTL2 --[R_iso]--[transmission gates]-- ATB
  TEST1, TEST0 --[decode]--^
@@ -21,37 +21,52 @@ Two common-mode loops hold the two stages. Loop one senses the first-stage outpu
 
 ## Results
 
-Every figure below comes from `signoff run signoff/herdcm.toml` on the schematic netlists (estimated wire loads, no layout yet) at the five corners of the limits file, with each test code where the row asks for it.
+The figures below come from one `signoff run signoff/herdcm.toml` at the five corners of the limits file, with each test code where the row asks for it. herdcm_core is simulated from the netlist that Magic extracts from its layout (capacitance only), and test_mux from its SPICE netlist, so every figure is marked extracted (the core) or schematic (the mux and decode stay schematic in every run). signoff labels these rows "met on the schematic" because test_mux has no layout. The row core_pm_differential comes from `signoff run signoff/herdcm_core.toml`, which also runs DRC, LVS and extraction of the core.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| dc_gain | at least 60 dB | 61.6 dB | ff_hot |
-| unity_gain_freq | at least 40 MHz | 44.4 MHz | ss_hot |
-| pm_differential | at least 50 deg | 65.0 deg | ff_cold, code 00 |
-| pm_cm_first | at least 50 deg | 55.4 deg | ff_cold, code 00 |
-| pm_cm_second | at least 50 deg | 91.7 deg | ff_cold, code 00 |
-| output_cm_error | at most 20 mV | 2.34 mV | ff_hot, code 01 |
-| output_cm_swing (own row) | at most 20 mV | 2.66 mV | ff_hot, code 01 |
-| offset_sigma | at most 3 mV | 2.50 mV | tt, 50 mismatch samples |
-| test_bus_error | at most 5 mV | 0.87 mV | ss_cold, code 11 |
-| power | at most 1.6 mW | 1.24 mW | tt |
-| function_typical | at most 1 % | 0.22 % | tt |
-| function_corners | at most 1 % | 0.27 % | ff_hot |
-| startup | at most 10 us | 5.3 us | ss_cold |
-| noise (stretch) | at most 20 nV/rtHz | 13.3 nV/rtHz | tt |
+| row | limit | worst | where | netlist |
+|---|---|---|---|---|
+| dc_gain | at least 60 dB | 61.6 dB | ff_hot | extracted core |
+| dc_gain_margin (own row, pending) | at least 63 dB | 61.6 dB | ff_hot | extracted core |
+| unity_gain_freq | at least 40 MHz | 43.0 MHz | ss_hot | extracted core |
+| unity_gain_freq_mismatch (own row) | at least 40 MHz at 3 sigma | 41.7 MHz | ss_hot, 30 samples | extracted core |
+| pm_differential | at least 50 deg | 53.9 deg | ff_cold, code 00 | extracted core |
+| pm_cm_first | at least 50 deg | 58.7 deg | ff_cold, code 00 | extracted core |
+| pm_cm_second | at least 50 deg | 89.4 deg | ss_cold, code 00 | extracted core |
+| pm rows at VDD/2 +-100 mV input common mode (own rows) | at least 50 deg | 53.6, 58.7, 86.8 deg | ff_cold, ff_cold, ss_cold | extracted core |
+| core_pm_differential | at least 50 deg | 53.9 deg | ff_cold | extracted core alone |
+| output_cm_error | at most 20 mV | 1.49 mV | ss_hot, code 01 | extracted core |
+| output_cm_swing (own row) | at most 20 mV | 1.63 mV | ff_hot, code 01 | extracted core |
+| output_cm_mismatch (own row) | within +-20 mV at 3 sigma | 7.06 mV | tt, 30 samples | extracted core |
+| output_cm_swing_mismatch (own row) | within +-20 mV at 3 sigma | 9.05 mV | tt, 30 samples | extracted core |
+| offset_sigma | at most 3 mV | 2.03 mV | tt, 50 mismatch samples | extracted core |
+| test_bus_error | at most 5 mV | 0.26 mV | ss_cold, code 11 | extracted core, schematic mux |
+| test_bus_excursion (own row) | at most 300 mV | 108 mV | ff_hot, code 11 | extracted core, schematic mux |
+| test_bus_recovery (own row) | at most 10 us | 1.94 us | ff_hot, code 11 | extracted core, schematic mux |
+| power | at most 1.6 mW | 1.39 mW | tt | extracted core |
+| power_mismatch (own row) | at most 1.6 mW at 3 sigma | 1.50 mW | tt, 30 samples | extracted core |
+| function_typical | at most 1 % | 0.17 % | tt | extracted core, schematic mux |
+| function_corners | at most 1 % | 0.26 % | ff_hot | extracted core |
+| startup | at most 10 us | 1.56 us | ss_cold | extracted core |
+| noise (stretch) | at most 20 nV/rtHz | 13.3 nV/rtHz | tt | extracted core |
 
-The thinnest margins are the DC gain at ff_hot (1.6 dB) and the unity-gain frequency at ss_hot (4.4 MHz), both before extraction.
+The thinnest margin is the DC gain, which misses the design review's target of 63 dB (the project's own row dc_gain_margin, on the pending list) and reads 60.7 dB at the ff, 1.62 V, 125 C crossing. The crossing run (`make crossings`) and the headroom table (`make headroom`) are recorded in the design review.
 
-The rows that are not met or not built yet, and the parts still to come, are listed with their reasons in signoff/pending. The model, the decode RTL with its flow, the drawn core and the datasheet are among them.
+The rows that are not met or not built yet, and the parts still to come, are listed with their reasons in signoff/pending. The model, the decode RTL with its flow and the datasheet are among them.
+
+## Layout
+
+herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, each split pair is interdigitated with its partner, and the replica sits beside the stage-two pfets. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 499 by 163 um.
+
+![herdcm_core layout](doc/layout.png)
 
 ## Use
 
 ```
 make          # installs the Python packages, runs the whole circuit at tt and writes doc/function_tt.png
-make test     # pytest on the measurement scripts, then signoff run on every configuration in signoff/
+make test     # builds the layout, runs pytest on the measurement scripts, then signoff run on every configuration in signoff/
 ```
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice and the SKY130 PDK under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout and the SKY130 PDK under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ![outputs and test bus at tt](doc/function_tt.png)
 
@@ -61,9 +76,10 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file: ota, cmfb_first, cmfb_second, herdcm_core, test_mux and the top level herdcm |
 | benches/ | plain ngspice decks, one for each row, and the gain-2 network they share |
-| scripts/ | phase margin, common-mode error and offset measurements, and the plot of the main job |
+| layout/ | the Magic scripts of the drawn core |
+| scripts/ | phase margin, common-mode error and offset measurements, the crossing and headroom runs, and the plots |
 | tests/ | pytest cases for the scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations of the whole circuit (herdcm) and of the drawn core (herdcm_core), and the pending list |
 | doc/ | design review table, design failures, plots |
 
-herdcm_core brings out the first-stage load gates (PGATE) and the output-sink gates (NGATE) beside CTL1 and CTL2. The top level joins each pair, and the loop_cm1 and loop_cm2 benches open that joint to inject, so the same core can be measured once it is drawn and extracted.
+herdcm_core brings out the first-stage load gates (PGATE) and the output-sink gates (NGATE) beside CTL1 and CTL2. The top level joins each pair, and the loop_cm1 and loop_cm2 benches open that joint to inject, so the drawn and extracted core is measured as it is built.
