@@ -11,7 +11,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: the whole circuit at tt, every test code in turn
-function:
+function: layout
 	signoff sim signoff/herdcm.toml function --corner tt
 	$(PYTHON) scripts/plot_function.py $(FUNCTION_RUN)/function.txt doc/function_tt.png
 

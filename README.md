@@ -62,7 +62,7 @@ herdcm_core (the OTA with both error amplifiers, their compensation, the replica
 ## Use
 
 ```
-make          # installs the Python packages, runs the whole circuit at tt and writes doc/function_tt.png
+make          # installs the Python packages, builds the layout, runs the whole circuit at tt and writes doc/function_tt.png
 make test     # builds the layout, runs pytest on the measurement scripts, then signoff run on every configuration in signoff/
 ```
 
