@@ -33,7 +33,7 @@ With code 11 the 20 pF bus on CTL2 lowers loop two's gain between 10 and 100 kHz
 
 Error amplifiers without the current for a test access
 ------------------------------------------------------
-With the bus parked at a rail, code 11 drew 5 to 7 uA from CTL2 (13 uA at ff), while loop two's 1:12 mirror could deliver 1.7 uA, so the output common mode ran to 1.6 V and back (third review, R3-6). A 1:2 mirror with 1.8 pF Miller capacitors brought the excursion to about 100 mV at ss_cold but read 428 mV at ff_cold, where the bus draws more than the 10 uA the mirror can give. The mirror is now 1:1. Loop one first took 1:1 with its 10 uA tails, which left 314 mV of excursion at ss_cold with code 01, so its tails are now 20 uA.
+With the bus parked at a rail, code 11 drew 5 to 7 uA from CTL2 (13 uA at ff), while loop two's 1:12 mirror could deliver 1.7 uA, so the output common mode ran to 1.6 V and back (third review, R3-6). A 1:1 mirror at L = 0.25 um with the 1 pF Miller capacitors left only 42 deg for loop two at tt, because its dominant pole moved up twelve times next to loop one's response near 700 kHz. A 1:2 mirror with 1.8 pF Miller capacitors brought the excursion to about 100 mV at ss_cold but read 428 mV at ff_cold, where the bus draws more than the 10 uA the mirror can give. The mirror is now 1:1 at L = 0.5 um, which after loop one's repair below keeps at least 86.8 deg over the corners, codes and input common-mode range in the signoff run. Loop one first took 1:1 with its 10 uA tails, which left 314 mV of excursion at ss_cold with code 01, so its tails are now 20 uA.
 
 Loop one's series network after the mirror change
 -------------------------------------------------
@@ -58,3 +58,15 @@ The third review asked for 63 dB at every corner and crossing. The best figure i
 5. Stage two at L = 0.5 um gave 69.7 dB, but 39.1 MHz at ss_hot, 10 mV of loop-one tail headroom at ss_cold and an unstable opened circuit for loop two.
 
 The first-stage output conductance at ff_hot is 4.1 uS from the input pair, 1.5 uS from the load and 1.7 uS from the common-mode loads, and stage two's pfets at L = 0.25 um give 118 uS of the 148 uS at the output. A cascode on the input pair would raise the first term and is a change of the architecture, so the row stays open.
+
+Core pins read from the wrong cell
+----------------------------------
+The first assembly of herdcm_core shorted every port to VSS in LVS. After the three block scripts had run, ``load`` of an earlier block left the last block in hand, ``findlabel`` then found no pin and the box kept the previous block's outline, so each stub and via2 spanned a whole block. The core script now reads each block's pins right after drawing it and stops when a pin is missing.
+
+Bench probes of inner nets after extraction
+-------------------------------------------
+The output_cm bench printed the least tail and pair VDS from inner nets of the schematic (xdut.xcore.xota.tail and others). On the extracted core those names are not there, ngspice refused the lines and the run gave no figure. The probes left the bench, and the headroom bench, which runs on the schematic only (``make headroom``), prints VDS - VDSAT instead.
+
+Circuit fault without effect on the extracted core
+--------------------------------------------------
+Once herdcm_core had its layout key, the loop_one_wrong_side patch to cells/cmfb_first.spice no longer changed any simulation, because the rows simulate the netlist extracted from the layout, and the fault caught nothing. The patch now makes the same slip in the layout script as well, and the fault rebuilds the layout.

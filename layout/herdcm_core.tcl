@@ -8,13 +8,8 @@ namespace eval herdcm_core {
     # ports in the order of the subcircuit
     variable ports {VDD VSS INP INN OUTP OUTN IBIAS CTL1 REF1 CTL2 PGATE NGATE}
 
-    # blocks west to east, and the block ports that each core net joins
+    # blocks west to east, each joined by its own south-edge pins
     variable blocks {ota cmfb_first cmfb_second}
-    variable pins {
-        ota         {VDD VSS INP INN OUTP OUTN IBIAS VO1P VO1N PGATE NGATE REF1}
-        cmfb_first  {VDD VSS IBIAS VO1P VO1N REF1 CTL1}
-        cmfb_second {VDD VSS IBIAS OUTP OUTN CTL2}
-    }
 
     # channel tracks on metal3 from the blocks down, with their widths
     variable tracks {
@@ -55,13 +50,14 @@ namespace eval herdcm_core {
 }
 
 proc draw_herdcm_core {} {
-    namespace upvar herdcm_core blocks blocks pins pins tracks tracks gap gap spacing spacing ports ports
+    namespace upvar herdcm_core blocks blocks tracks tracks gap gap spacing spacing ports ports
 
     units microns
     snap internal
     foreach block $blocks {
         draw_$block
-        set spans($block) [herdcm_core::pin_spans $block [dict get $pins $block]]
+        set pins($block) [set ${block}::ports]
+        set spans($block) [herdcm_core::pin_spans $block $pins($block)]
     }
 
     # channel height from the track widths
@@ -97,7 +93,7 @@ proc draw_herdcm_core {} {
     # stubs down from every pin, one via2 where a stub meets its track
     foreach block $blocks {
         lassign $origin($block) ox oy
-        foreach name [dict get $pins $block] {
+        foreach name $pins($block) {
             lassign [dict get $spans($block) $name] px0 px1
             set net $name
             set x0 [expr {$ox + $px0}]

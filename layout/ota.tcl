@@ -174,6 +174,28 @@ namespace eval ota {
         rect via1 $x0 [expr {$y0 + 0.15}] $x1 [expr {$y1 - 0.15}]
     }
 
+    # two devices interleaved in one gencell: even strips alternate A and B, odd
+    # strips are the common source on the supply track, tied to the ring at both ends
+    proc interleave {m} {
+        set bb [dict get $m bb]
+        set nf [dict get $m nf]
+        lassign [tracks $m 3] trackA trackB supply
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [strip $m $k]
+            if {$k % 2} {
+                tap $xs $supply
+            } elseif {($k / 2) % 2 == 0} {
+                tap $xs $trackA
+            } else {
+                tap $xs $trackB
+            }
+        }
+        track [lindex $bb 0] [lindex $bb 2] $supply
+        tie $bb w $supply
+        tie $bb e $supply
+        return [list $trackA $trackB $supply]
+    }
+
     # a vertical metal3 line with via2 onto each metal2 span it names
     proc column {x0 x1 y0 y1 spans} {
         foreach span $spans {
@@ -448,23 +470,10 @@ proc draw_ota {} {
     set m $dev(XM9)
     set bb [dict get $m bb]
     set nf [dict get $m nf]
-    lassign [ota::tracks $m 3] sinkP sinkN sinkS
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xs [ota::strip $m $k]
-        if {$k % 2} {
-            ota::tap $xs $sinkS
-        } elseif {($k / 2) % 2 == 0} {
-            ota::tap $xs $sinkP
-        } else {
-            ota::tap $xs $sinkN
-        }
-    }
+    lassign [ota::interleave $m] sinkP sinkN sinkS
     set trackEnd [expr {max([lindex $bb 2], $colNgate + 1.0)}]
     ota::track [expr {[ota::strip $m 0] - 0.2}] $trackEnd $sinkP
     ota::track [expr {[ota::strip $m 0] - 0.2}] $trackEnd $sinkN
-    ota::track [lindex $bb 0] [lindex $bb 2] $sinkS
-    ota::tie $bb w $sinkS
-    ota::tie $bb e $sinkS
     lassign [ota::padline $m] px0 px1 py
     set ngateLine [list [expr {$py - 0.165}] [expr {$py + 0.195}]]
     ota::track $px0 [expr {max($px1, $colNgate + 0.9)}] $ngateLine
@@ -496,25 +505,11 @@ proc draw_ota {} {
 
     # stage two, drain strips alternate XM5 and XM6 so that each gets nf fingers
     set m $dev(XM5)
-    set bb [dict get $m bb]
     set nf [dict get $m nf]
     set pad [dict get $m pad]
-    lassign [ota::tracks $m 3] outP outN supply
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xs [ota::strip $m $k]
-        if {$k % 2} {
-            ota::tap $xs $supply
-        } elseif {($k / 2) % 2 == 0} {
-            ota::tap $xs $outP
-        } else {
-            ota::tap $xs $outN
-        }
-    }
+    lassign [ota::interleave $m] outP outN supply
     ota::track [expr {[ota::strip $m 0] - 0.2}] [expr {[ota::strip $m $nf] + 0.2}] $outP
     ota::track [expr {[ota::strip $m 0] - 0.2}] [expr {[ota::strip $m $nf] + 0.2}] $outN
-    ota::track [lindex $bb 0] [lindex $bb 2] $supply
-    ota::tie $bb w $supply
-    ota::tie $bb e $supply
 
     # L = 0.25 puts the gate contacts on alternate ends, odd fingers at the bottom.
     # Each contact runs out in metal1 over the ring's li to its gate line.
@@ -538,24 +533,10 @@ proc draw_ota {} {
 
     # loads XM3 and XM4, drain strips A B A from the left
     set m $dev(XM3)
-    set bb [dict get $m bb]
     set nf [dict get $m nf]
-    lassign [ota::tracks $m 3] loadP loadN supply
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xs [ota::strip $m $k]
-        if {$k % 2} {
-            ota::tap $xs $supply
-        } elseif {($k / 2) % 2 == 0} {
-            ota::tap $xs $loadP
-        } else {
-            ota::tap $xs $loadN
-        }
-    }
+    lassign [ota::interleave $m] loadP loadN supply
     ota::track [expr {min([ota::strip $m 0] - 0.2, $colLoadP - 0.3)}] [expr {[ota::strip $m $nf] + 0.2}] $loadP
     ota::track [expr {min([ota::strip $m 0] - 0.2, $colLoadP - 0.3)}] [expr {[ota::strip $m $nf] + 0.2}] $loadN
-    ota::track [lindex $bb 0] [lindex $bb 2] $supply
-    ota::tie $bb w $supply
-    ota::tie $bb e $supply
     lassign [ota::padline $m] px0 px1 py
     set pgateLine [list [expr {$py - 0.165}] [expr {$py + 0.195}]]
     ota::track $px0 [expr {max($px1, $colPgate + 0.9)}] $pgateLine

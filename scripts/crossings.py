@@ -54,9 +54,8 @@ def crossing_config(limits, design, root, extra=(), lock_corners=False):
         raise ValueError("no row reads a crossing bench")
 
     parts = [f'kind = {value(limits["kind"])}', f'kit = {value(limits["kit"])}']
-    for key in ("models",):
-        if key in limits:
-            parts.append(f"[{key}]\n" + "\n".join(f"{k} = {value(v)}" for k, v in limits[key].items()))
+    if "models" in limits:
+        parts.append("[models]\n" + "\n".join(f"{k} = {value(v)}" for k, v in limits["models"].items()))
     corners = (limits["corner"] if lock_corners else []) + CROSSINGS
     parts += [table("corner", corner) for corner in corners]
     parts.append("[library]\n" + "\n".join(f"{k} = {value(v)}" for k, v in design["library"].items()))

@@ -55,7 +55,7 @@ The rows that are not met or not built yet, and the parts still to come, are lis
 
 ## Layout
 
-herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, each split pair is interdigitated with its partner, and the replica sits beside the stage-two pfets. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 499 by 163 um.
+herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, each split pair is interdigitated with its partner, and the replica sits beside the stage-two pfets. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 497 by 163 um.
 
 ![herdcm_core layout](doc/layout.png)
 
