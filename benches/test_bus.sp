@@ -33,6 +33,8 @@ set num_threads=1
 let error_mv = 0
 let recovery_us = 0
 let excursion_mv = 0
+let drift_mv = 0
+let settle_us = 0
 foreach rail 0 1
   if $rail = 1
     alter VLOW dc=1
@@ -42,8 +44,15 @@ foreach rail 0 1
   let selected = v(w1) * v(xdut.ctl1) + v(w2) * v(xdut.ref1) + v(w3) * v(xdut.ctl2)
   meas tran bus find v(atb) at=22u
   meas tran node find selected at=22u
+  * bus isolation, read at code 00 only
+  meas tran parked find v(atb) at=21.01u
+  let shift = 1000 * abs(parked - $rail * v(vdd)[0])
+  let drift_mv = (drift_mv + shift + abs(drift_mv - shift)) / 2
   let miss = 1000 * abs(bus - node)
   let error_mv = (error_mv + miss + abs(error_mv - miss)) / 2
+  let away = abs(v(atb) - selected) gt 0.005
+  let slow = (vecmax(away * time) - 2u) * 1e6
+  let settle_us = (settle_us + slow + abs(settle_us - slow)) / 2
   let half = v(vdd) / 2
   let errp = abs(v(outp) - half)
   let errn = abs(v(outn) - half)
@@ -59,5 +68,7 @@ end
 echo "error_mv = $&error_mv"
 echo "recovery_us = $&recovery_us"
 echo "excursion_mv = $&excursion_mv"
+echo "drift_mv = $&drift_mv"
+echo "settle_us = $&settle_us"
 .endc
 .end

@@ -31,25 +31,25 @@ XMn10 nand_ctl2 TEST0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24
 XMp11 on_ctl2 on_ctl2_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMn11 on_ctl2 on_ctl2_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* do not shrink the switches. between 0.85 and 0.95 v at ss, 1.62 v, -40 c they still reach about
-* 80 kohm, because vtn plus |vtp| with body effect nearly equals vdd there.
+* do not shrink the switches. at ss, 1.62 v, -40 c the nfet alone carries ctl2 (0.82 v), because
+* the long pfet is off at that level.
 
 * ctl1 switch
 * 95 kohm, bus tau near 2 us into 20 pf, and it caps the current drawn from the node
 XR1 CTL1 iso_ctl1 VSS sky130_fd_pr__res_high_po W=0.35 L=95
-* one wide finger, a narrow nfet has a higher threshold
-XMn12 iso_ctl1 on_ctl1 ATB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 1 um fingers lower the threshold, l=0.18 stops hot leakage from a node near vdd
-XMp12 iso_ctl1 on_ctl1_b ATB VDD sky130_fd_pr__pfet_01v8 W=16 L=0.18 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+* 10 um fingers, a narrow nfet has a higher threshold
+XMn12 iso_ctl1 on_ctl1 ATB VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* l=0.5 because at 0.18 each pfet leaked 28 na from a bus parked at vdd (ff, 125 c), 70 mv in 20 us
+XMp12 iso_ctl1 on_ctl1_b ATB VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 
 * ref1 switch
 XR2 REF1 iso_ref1 VSS sky130_fd_pr__res_high_po W=0.35 L=95
-XMn13 iso_ref1 on_ref1 ATB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMp13 iso_ref1 on_ref1_b ATB VDD sky130_fd_pr__pfet_01v8 W=16 L=0.18 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+XMn13 iso_ref1 on_ref1 ATB VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMp13 iso_ref1 on_ref1_b ATB VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 
 * ctl2 switch
 XR3 CTL2 iso_ctl2 VSS sky130_fd_pr__res_high_po W=0.35 L=95
-XMn14 iso_ctl2 on_ctl2 ATB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMp14 iso_ctl2 on_ctl2_b ATB VDD sky130_fd_pr__pfet_01v8 W=16 L=0.18 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+XMn14 iso_ctl2 on_ctl2 ATB VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMp14 iso_ctl2 on_ctl2_b ATB VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 
 .ends test_mux

@@ -70,3 +70,7 @@ The output_cm bench printed the least tail and pair VDS from inner nets of the s
 Circuit fault without effect on the extracted core
 --------------------------------------------------
 Once herdcm_core had its layout key, the loop_one_wrong_side patch to cells/cmfb_first.spice no longer changed any simulation, because the rows simulate the netlist extracted from the layout, and the fault caught nothing. The patch now makes the same slip in the layout script as well, and the fault rebuilds the layout.
+
+Test bus leakage with code 00
+-----------------------------
+The first run of the bus isolation row (test_bus at ff_hot, code 00) read 72 mV: a bus parked at VDD fell to 1.908 V in 20 us. Each off pfet of the transmission gates had VSG = 0 against the bus and, at L = 0.18 um, leaked 28 nA into its isolation resistor (about 84 nA for the three, into 20 pF). At L = 0.5 um the same pfet leaks 0.18 nA, but it is then off at mid-rail at ss_cold, and test_bus_error with code 11 at ss_cold rose from 0.26 to 1.39 mV because only the nfet carried CTL2. The nfets are now 20 um in two fingers, which gives 0.48 mV there and 1.15 mV of drift at ff_hot with code 00 (``signoff sim`` of test_bus, one corner at a time).
