@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
 
-.PHONY: all setup function layout layout_png crossings headroom test clean
+.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow test clean
 
 all: setup function
 
@@ -39,6 +39,13 @@ crossings: layout
 headroom:
 	$(PYTHON) scripts/crossings.py --out build/headroom/herdcm_headroom.toml --lock-corners --no-rows --bench headroom=benches/headroom.sp
 	$(PYTHON) scripts/headroom.py build/headroom/herdcm_headroom.toml
+
+# test decode: icarus testbench, then the orfs flow into build/decode_flow
+decode_bench:
+	$(PYTHON) scripts/decode_bench.py
+
+decode_flow:
+	flow/run.sh
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests

@@ -51,7 +51,33 @@ The figures below come from one `signoff run signoff/herdcm.toml` at the five co
 
 The thinnest margin is the DC gain, which misses the design review's target of 63 dB (the project's own row dc_gain_margin, on the pending list) and reads 60.7 dB at the ff, 1.62 V, 125 C crossing. The crossing run (`make crossings`) and the headroom table (`make headroom`) are recorded in the design review.
 
-The rows that are not met or not built yet, and the parts still to come, are listed with their reasons in signoff/pending. The model, the decode RTL with its flow and the datasheet are among them.
+The rows that are not met or not built yet, and the parts still to come, are listed with their reasons in signoff/pending. The model and the datasheet are among them.
+
+## Test decode
+
+The decode of the test mux is also written as synthesisable SystemVerilog (rtl/herdcm_decode.sv) for the digital flow. It is purely combinational and has the same function as the static CMOS decode in cells/test_mux.spice, with TEST1 as the high bit of the code.
+
+| port | direction | function |
+|---|---|---|
+| test[1:0] | input | test code, test[1] is TEST1 and test[0] is TEST0 |
+| on_ctl1 | output | CTL1 switch on, code 01 |
+| on_ref1 | output | REF1 switch on, code 10 |
+| on_ctl2 | output | CTL2 switch on, code 11 |
+
+Code 00 turns every switch off. The enables are written as gate equations rather than a case statement, so an unknown code gives unknown enables in simulation instead of hiding behind the default branch.
+
+The testbench (benches/herdcm_decode_tb.sv) compares the RTL with a reference model in Icarus. TEST is left unknown at time 0 and then driven to 00, after which the enables must be known and all off, and known at every code that follows (the reset test). The testbench then applies every ordered transition between two distinct codes and checks the enables before and after each one. It makes 29 checks, and any other count is a failure. scripts/decode_bench.py compiles and runs it and prints failures and unknown_outputs, the figures of the rows decode_bench and decode_reset.
+
+flow/run.sh takes the decode through the stock ORFS flow for sky130hd on a 60 by 60 um die and runs the flow's KLayout DRC on the GDS. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), and the SDC applies a 5% derate to both. A virtual clock at the tester's 10 MHz code rate, with 30 ns input and output delays, constrains the paths from TEST to the enables. flow/slack.tcl then times the final database with its extracted parasitics at both corners. scripts/flow_report.py reads the reports and prints slack_ns, the worst setup or hold slack, and violations, the sum of the routing, DRC and antenna violations. The flow's LVS target fails as installed on a pin-count mismatch in its CDL, so it is not run. The flow takes about a minute. The values below come from `signoff sim signoff/herdcm.toml` with the benches decode_bench and decode_flow.
+
+| row | limit | value | where |
+|---|---|---|---|
+| decode_bench | no failure | 0 of 29 checks | Icarus |
+| decode_reset | no unknown output | 0 | Icarus |
+| flow_slack | at least 0 ns | 38.55 ns | slow corner, setup |
+| flow_violations | none | 0 | routed decode |
+
+The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch) swaps codes 01 and 10 in the RTL, and decode_bench then counts 14 failures.
 
 ## Layout
 
@@ -64,9 +90,11 @@ herdcm_core (the OTA with both error amplifiers, their compensation, the replica
 ```
 make          # installs the Python packages, builds the layout, runs the whole circuit at tt and writes doc/function_tt.png
 make test     # builds the layout, runs pytest on the measurement scripts, then signoff run on every configuration in signoff/
+make decode_bench   # runs the decode testbench in Icarus
+make decode_flow    # runs the decode through ORFS into build/decode_flow
 ```
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout and the SKY130 PDK under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout and the SKY130 PDK under PDK_ROOT. The decode also needs Icarus Verilog, Yosys, OpenROAD and the ORFS flow under FLOW_HOME. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ![outputs and test bus at tt](doc/function_tt.png)
 
@@ -75,9 +103,11 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file: ota, cmfb_first, cmfb_second, herdcm_core, test_mux and the top level herdcm |
-| benches/ | plain ngspice decks, one for each row, and the gain-2 network they share |
+| rtl/ | the SystemVerilog of the test decode |
+| benches/ | plain ngspice decks, one for each row, the gain-2 network they share, and the testbench of the decode |
+| flow/ | the ORFS configuration, SDC, timing script and run script of the decode |
 | layout/ | the Magic scripts of the drawn core |
-| scripts/ | phase margin, common-mode error and offset measurements, the crossing and headroom runs, and the plots |
+| scripts/ | phase margin, common-mode error and offset measurements, the crossing and headroom runs, the plots, and the decode's testbench and flow report readers |
 | tests/ | pytest cases for the scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the whole circuit (herdcm) and of the drawn core (herdcm_core), and the pending list |
 | doc/ | design review table, design failures, plots |
