@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
 
-.PHONY: all setup function layout layout_png crossings headroom test clean
+.PHONY: all setup function layout layout_png crossings headroom datasheet_plots test clean
 
 all: setup function
 
@@ -39,6 +39,10 @@ crossings: layout
 headroom:
 	$(PYTHON) scripts/crossings.py --out build/headroom/herdcm_headroom.toml --lock-corners --no-rows --bench headroom=benches/headroom.sp
 	$(PYTHON) scripts/headroom.py build/headroom/herdcm_headroom.toml
+
+# datasheet plots from the last whole signoff run, outside CI
+datasheet_plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/herdcm/spec
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests

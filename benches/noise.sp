@@ -24,9 +24,23 @@ XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
 
 .control
 set num_threads=1
-noise v(outp, outn) VIN lin 1 1e6 1e6
+noise v(outp, outn) VIN dec 10 1e3 1e8
 setplot noise1
-let vn_nv = inoise_spectrum * 1e9
-echo "vn_nv = $&vn_nv"
+let vn = inoise_spectrum
+set wr_vecnames
+set wr_singlescale
+wrdata noise.txt vn
+
+* ngspice measures no noise plot, so the spectrum is read in an ac plot of the same sweep
+ac dec 10 1e3 1e8
+let vn = noise1.inoise_spectrum
+let vn_at = 0
+meas ac vn_at find vn at=1e6 > /dev/null
+if vn_at > 0
+  let vn_nv = vn_at * 1e9
+  echo "vn_nv = $&vn_nv"
+else
+  echo "no noise read at 1 MHz"
+end
 .endc
 .end

@@ -33,5 +33,9 @@ meas ac ugf when gain_mag=0 fall=1
 let ugf_mhz = ugf / 1e6
 echo "gain_db = $&gain_low"
 echo "ugf_mhz = $&ugf_mhz"
+let gain_phase = 180 / pi * cph(gain)
+set wr_vecnames
+set wr_singlescale
+wrdata open_loop.txt gain_mag gain_phase
 .endc
 .end

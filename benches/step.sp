@@ -30,5 +30,8 @@ let gain = (out_after - out_before) / (in_after - in_before)
 let gain_error_pct = 100 * abs(gain - 2) / 2
 echo "gain = $&gain"
 echo "gain_error_pct = $&gain_error_pct"
+set wr_vecnames
+set wr_singlescale
+wrdata step.txt vin vout
 .endc
 .end
