@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
 
-.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow test clean
+.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow datasheet_plots test clean
 
 all: setup function
 
@@ -46,6 +46,10 @@ decode_bench:
 
 decode_flow:
 	flow/run.sh
+
+# datasheet plots from the last whole signoff run, outside CI
+datasheet_plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/herdcm/spec
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests
