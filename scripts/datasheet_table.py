@@ -41,6 +41,10 @@ PARAMETERS = [
     ("test_bus_excursion", "Output excursion while the bus settles", "bus parked at either rail", "extracted core, schematic mux"),
     ("test_bus_recovery", "Output recovery after a code change", "bus parked at either rail", "extracted core, schematic mux"),
     ("test_bus_isolation", "Test bus drift with TEST at 00", "parked at either rail, 20 us into 20 pF", "extracted core, schematic mux"),
+    ("decode_bench", "Decode testbench failures", "every code, both orders of each pair", "RTL in Icarus"),
+    ("decode_reset", "Unknown decode outputs", "TEST driven to 00 from unknown, then every code", "RTL in Icarus"),
+    ("flow_slack", "Decode worst slack", "slow and fast corners, 5 % derate, setup and hold", "sky130hd flow"),
+    ("flow_violations", "Decode routing, DRC and antenna violations", "routed", "sky130hd flow"),
 ]
 
 TYPICAL = ("tt", "tt code=0")
@@ -152,12 +156,29 @@ def table(sources, limits, date):
     return "\n".join(lines) + "\n", found
 
 
+def markdown(sources, limits):
+    lines = [
+        "| parameter | condition | min | typ | max | unit | limit | netlist | run |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row, parameter, condition, netlist in PARAMETERS:
+        for name, values in sources:
+            if row in values:
+                low, typical, high = summarise(values[row])
+                cells = [parameter, condition, number(low), number(typical), number(high),
+                         values[row][0][2], limits.get(row, "own row"), netlist, name]
+                lines.append("| " + " | ".join(cells) + " |")
+                break
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the table of electrical characteristics.")
     parser.add_argument("values", nargs="+", help="NAME=build/signoff/NAME/spec/values.csv")
     parser.add_argument("--date", required=True, help="date of the runs, printed in the table's comment")
     parser.add_argument("--limits", action="append", required=True, help="configuration or limits file with the rows")
     parser.add_argument("--out", default="doc/characteristics.rst")
+    parser.add_argument("--markdown", help="also write the same table in Markdown, for the README")
     parser.add_argument("--require", action="append", default=[], help="row that must be in the values")
     args = parser.parse_args(argv)
 
@@ -179,6 +200,9 @@ def main(argv=None):
 
     with open(args.out, "w") as handle:
         handle.write(text)
+    if args.markdown:
+        with open(args.markdown, "w") as handle:
+            handle.write(markdown(sources, limits))
     print(f"datasheet_table: {found} rows written to {args.out}")
     return 0
 

@@ -1,0 +1,130 @@
+herdcm
+======
+
+Fully differential two-stage OTA with dual-loop common-mode feedback, SKY130
+
+Description
+-----------
+
+herdcm is a fully differential two-stage Miller OTA for the active-RC channel filters and ADC drivers of a low-IF receiver. It is specified in a gain-of-2 loop (20 kOhm input resistors, 40 kOhm feedback resistors, 1 pF on each output) and holds at least 60 dB of differential gain and 40 MHz of unity-gain frequency from 1.62 to 1.98 V and from -40 to 125 C, with 1.4 mW from a 1.8 V supply.
+
+The first stage is an nfet_01v8_lvt pair with pfet loads, and the second stage is a pfet common-source device on each side with an nfet sink. Each side is compensated by a MIM capacitor (0.82 pF) in series with a res_high_po nulling resistor. Two common-mode loops hold the two stages. Loop one senses the first-stage outputs with a split pair and drives the first-stage loads (CTL1), so that the first stage sits at REF1, the gate voltage that a diode-connected replica of the second stage needs for its current. Loop two senses the outputs through a compensated resistive tap string and drives the second-stage sinks (CTL2), so that the outputs sit at VDD/2 from a res_high_po divider. A transmission-gate mux with a static CMOS decode puts CTL1, REF1 or CTL2 on an analog test bus (ATB) for production test.
+
+.. code-block:: text
+
+                   IBIAS (20 uA)
+                     |
+              [bias diode] --+----------------+------------------+
+                     |       |                |                  |
+    INP --+--[stage 1: LVT pair, pfet loads]--VO1P/VO1N--[stage 2: pfet CS, nfet sinks]--+-- OUTP
+    INN --+         ^ CTL1                 |              ^ CTL2      Cc + Rz            +-- OUTN
+                    |                      v              |                              |
+              CTL1 [loop one: split pair, 1:1 mirror OTA] <-- REF1 [replica pfet]        |
+              CTL2 [loop two: split pair, 1:1 mirror OTA] <-- taps of OUTP, OUTN --------+
+                                             ^ REF2 (res_high_po divider)
+    CTL1, REF1, CTL2 --[R_iso]--[transmission gates]-- ATB
+    TEST1, TEST0 --[decode]--^
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, ground
+   * - INP, INN
+     - analog input
+     - gates of the input pair
+   * - OUTP, OUTN
+     - analog output
+     - differential output, OUTP follows INP, common mode held at VDD/2
+   * - IBIAS
+     - analog input
+     - 20 uA bias current, sunk by an nfet_01v8 diode
+   * - TEST1, TEST0
+     - digital input
+     - test code, CMOS levels at VDD (table under Test bus)
+   * - ATB
+     - analog output
+     - test bus, high impedance with code 00
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Bias current into IBIAS
+     -
+     - 20
+     -
+     - uA
+   * - Input resistors, feedback resistors
+     -
+     - 20, 40
+     -
+     - kOhm
+   * - Load capacitance on each output
+     -
+     - 1
+     -
+     - pF
+   * - Input common mode of the loop's sources
+     - VDD/2 - 0.1
+     - VDD/2
+     - VDD/2 + 0.1
+     - V
+   * - Differential output swing
+     -
+     -
+     - 1.2
+     - Vpp
+   * - Test bus load
+     -
+     - 20
+     -
+     - pF
+
+Electrical characteristics
+--------------------------
+
+The table below holds every row of the sign-off runs. Minimum and maximum are taken over the five corners (tt at 1.8 V and 27 C, ss at 1.62 V and 125 C or -40 C, ff at 1.98 V and -40 C or 125 C, with the passives' corner following the transistors'), over every test code and over the input common-mode range where the row asks for them. Typical is the tt value with code 00. The netlist column says whether a figure comes from the model, the netlist extracted from the layout of herdcm_core (capacitance only), or the SPICE netlist of the test mux, which is not drawn. The run column names the configuration of the ``signoff run`` that made the figure.
+
+.. include:: characteristics.rst
+
+Typical characteristics
+-----------------------
+
+The curves below are drawn by scripts/plot_datasheet.py from the bench outputs of the same ``signoff run signoff/herdcm.toml``, with herdcm_core extracted.
+
+Test bus
+--------
+
+TEST1 and TEST0 select one node at a time through a 95 kOhm res_high_po isolation resistor and a transmission gate. The resistor sits on the node side, so the 20 pF bus never loads a loop node directly. With code 00 every gate is off, and a bus parked at either rail by the tester stays there.
+
+Notes
+-----
+
+The design review's own target of 63 dB of DC gain (the project's row dc_gain_margin) is not met. Its best figure is 61.6 dB at ff_hot, and the attempts are recorded in the design failures (DC gain target of 63 dB).
