@@ -1,0 +1,466 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import herdcm  # noqa: E402
+import netlist  # noqa: E402
+from wrdata import InputError, read  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CORE = "xcore"
+PORTS = {
+    "vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
+    "ibias": "ibias", "ctl1": "ctl1", "ref1": "ref1", "ctl2": "ctl2", "pgate": "ctl1", "ngate": "ctl2",
+}
+MOS_PARAMETERS = ("gm", "gds", "id", "cgg", "cgso", "cgdo", "cgd", "cdd", "css", "capbd", "capbs")
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
+# ngspice reports errors in these forms, and carries on in batch mode
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|singular matrix|timestep too small|no convergence", re.I)
+# one resistor for the 4kTR check, the gain-2 network's unit
+NOISE_RESISTOR = ("sky130_fd_pr__res_high_po", 1.0, 60.4)
+
+
+class BenchError(Exception):
+    pass
+
+
+def top_net(node):
+    return PORTS.get(node, f"{CORE}.{node}")
+
+
+# decks
+
+def write_deck(name, directory, replacements):
+    text = (HERE / "benches" / name).read_text()
+    for key, value in replacements.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise BenchError(f"{name}: placeholder {left[0]} is not filled")
+    path = Path(directory) / name
+    path.write_text(text)
+    return path
+
+
+def probe_lines(devices, nodes):
+    lines = []
+    for device in devices:
+        for parameter in MOS_PARAMETERS:
+            lines.append(f"print {device.probe(CORE)}[{parameter}]")
+    for node in sorted(nodes - {"vss"}):
+        lines.append(f"print v({top_net(node)})")
+    return "\n".join(lines)
+
+
+def device_deck(resistors, capacitors):
+    lines = ["herdcm model, one device of each size at the corner", "", ".include @HEADER@", ""]
+    for index, (model, width, length) in enumerate(resistors):
+        size = f"l={length:g}" if model != "sky130_fd_pr__res_high_po" else f"w={width:g} l={length:g}"
+        lines += [f"VR{index} r{index} 0 dc 0.1", f"XR{index} r{index} 0 0 {model} {size}"]
+    for index, (width, length) in enumerate(capacitors):
+        lines += [f"VC{index} c{index} 0 dc 0 ac 1", f"XC{index} c{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}"]
+    model, width, length = NOISE_RESISTOR
+    lines += ["", "* 4kTR check", "IRN 0 rn dc 10n ac 1", f"XRN rn 0 0 {model} w={width:g} l={length:g}", ""]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print v(r{index})/(-i(VR{index}))" for index in range(len(resistors))]
+    lines += ["print v(rn)/10n"]
+    lines += ["ac lin 1 1e6 1e6"]
+    lines += [f"print imag(i(VC{index}))/(-2*pi*1e6)" for index in range(len(capacitors))]
+    lines += ["noise v(rn) IRN lin 1 1e6 1e6", "setplot noise1", "print onoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_decks(decks, directory):
+    def one(deck):
+        log = Path(directory) / (deck.stem + ".log")
+        errors = Path(directory) / (deck.stem + ".err")
+        with open(log, "w") as output, open(errors, "w") as messages:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=output,
+                                    stderr=messages, stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        bad = [line for line in (text + errors.read_text(errors="replace")).splitlines() if NGSPICE_ERROR.search(line)]
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+        if bad:
+            raise BenchError(f"{deck.name}: {bad[0].strip()}")
+        return text
+
+    # two at a time, the machine is shared
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip((deck.stem for deck in decks), pool.map(one, decks)))
+
+
+# logs
+
+def printed(text, deck):
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    if not values:
+        raise BenchError(f"{deck}: no printed values")
+    return values
+
+
+def need(values, name, deck):
+    key = name.lower()
+    if key not in values:
+        raise BenchError(f"{deck}: '{name}' not printed")
+    value = values[key]
+    if not math.isfinite(value):
+        raise BenchError(f"{deck}: '{name}' is not finite")
+    return value
+
+
+# device op values into half-circuit quantities
+
+class Operating:
+    def __init__(self, values):
+        self.values = values
+
+    def get(self, device, parameter):
+        return need(self.values, f"{device.probe(CORE)}[{parameter}]", "stages")
+
+    def voltage(self, node):
+        if node == "vss":
+            return 0.0
+        return need(self.values, f"v({top_net(node)})", "stages")
+
+    def normal(self, device):
+        drain, source = self.voltage(device.drain), self.voltage(device.source)
+        return drain >= source if device.model.startswith("n") else drain <= source
+
+    def terminal_cap(self, device, node):
+        """Capacitance from a drain or source node to everything else."""
+        forward = self.normal(device)
+        if node == device.drain:
+            intrinsic = self.get(device, "cdd" if forward else "css")
+            return intrinsic + self.get(device, "capbd") + self.get(device, "cgdo")
+        intrinsic = self.get(device, "css" if forward else "cdd")
+        return intrinsic + self.get(device, "capbs") + self.get(device, "cgso")
+
+    def gate_cap(self, device):
+        return self.get(device, "cgg") + self.get(device, "cgso") + self.get(device, "cgdo")
+
+    def gate_drain_cap(self, device, node):
+        """Gate to the given channel node, overlap and intrinsic."""
+        forward = self.normal(device)
+        overlap = self.get(device, "cgdo" if node == device.drain else "cgso")
+        drain_side = (node == device.drain) == forward
+        return overlap - self.get(device, "cgd" if drain_side else "cgs")
+
+    def total(self, devices, parameter):
+        # both halves are summed, so half of it belongs to one half circuit
+        return sum(abs(self.get(device, parameter)) for device in devices) / 2
+
+
+def channel_node(device, wanted):
+    if wanted not in device.channel:
+        raise BenchError(f"{device.name} has no channel node {wanted}")
+    return wanted
+
+
+def half_sum(roles, role, function):
+    return sum(function(device, half) for half in netlist.HALVES for device in roles[half][role]) / 2
+
+
+def stage_parameters(roles, wiring, op, resistance, capacitance, network):
+    ground, bridge = wiring
+    half = netlist.HALVES
+
+    def both(role):
+        return [device for side in half for device in roles[side][role]]
+
+    def mim(role):
+        return sum(capacitance[cap.size] for side in half for cap in roles[side][role]) / 2
+
+    def chain(role):
+        return sum(resistance[res.size] for side in half for res in roles[side][role]) / 2
+
+    gm1 = op.total(both("pair"), "gm")
+    go_pair = op.total(both("pair"), "gds")
+    go_load = op.total(both("load"), "gds")
+    r_cm_load = chain("cm_load")
+    gm2 = op.total(both("driver"), "gm")
+    go_driver = op.total(both("driver"), "gds")
+    go_sink = op.total(both("sink"), "gds")
+    r_tap = chain("tap_outer") + sum(resistance[res.size] for res in roles["tap_middle"]) / 2
+    r_network = network["rin_ohm"] + network["rf_ohm"]
+
+    c_pair_drain = half_sum(roles, "pair", lambda d, s: op.terminal_cap(d, channel_node(d, half[s]["vo1"])))
+    c_load_drain = half_sum(roles, "load", lambda d, s: op.terminal_cap(d, channel_node(d, half[s]["vo1"])))
+    c_driver_gate = half_sum(roles, "driver", lambda d, s: op.gate_cap(d))
+    c_driver_bridge = half_sum(roles, "driver", lambda d, s: op.gate_drain_cap(d, half[s]["out"]))
+    c_driver_drain = half_sum(roles, "driver", lambda d, s: op.terminal_cap(d, half[s]["out"]))
+    c_sink_drain = half_sum(roles, "sink", lambda d, s: op.terminal_cap(d, channel_node(d, half[s]["out"])))
+    c_sense1_gate = half_sum(roles, "sense1", lambda d, s: op.gate_cap(d))
+    c_sense2_gate = half_sum(roles, "sense2", lambda d, s: op.gate_cap(d))
+    c_pair_gate = half_sum(roles, "pair", lambda d, s: op.gate_cap(d))
+
+    # tap string, compensated, so its high-frequency part is two capacitors in series
+    c_tap_node = 2 * sum(capacitance[cap.size] for cap in roles["c_tap_middle"]) / 2 \
+        + ground.get("tap", 0.0) + c_sense2_gate
+    c_tap_series = mim("c_tap_outer") + bridge.get(("out", "tap"), 0.0)
+    c_tap = c_tap_series * c_tap_node / (c_tap_series + c_tap_node)
+
+    return {
+        "stage_one": {
+            "gm_s": gm1,
+            "go_s": go_pair + go_load + 1 / r_cm_load,
+            "c_f": c_pair_drain + c_load_drain + c_driver_gate - c_driver_bridge + c_sense1_gate
+            + mim("c_loop1") + ground.get("vo1", 0.0) + bridge.get(("in", "vo1"), 0.0)
+            + bridge.get(("vo1", "z"), 0.0),
+            "id_a": op.total(both("pair"), "id"),
+            "go_pair_s": go_pair, "go_load_s": go_load, "g_cm_load_s": 1 / r_cm_load,
+            "gm_load_s": op.total(both("load"), "gm"),
+        },
+        "stage_two": {
+            "gm_s": gm2,
+            "go_s": go_driver + go_sink + 1 / r_network + 1 / r_tap,
+            "c_f": c_driver_drain - c_driver_bridge + c_sink_drain + network["cload_f"] + mim("c_loop2")
+            + ground.get("out", 0.0) + c_tap + bridge.get(("in", "out"), 0.0),
+            "id_a": op.total(both("driver"), "id"),
+            "gm_sink_s": op.total(both("sink"), "gm"),
+            "go_driver_s": go_driver, "go_sink_s": go_sink, "g_network_s": 1 / r_network, "g_tap_s": 1 / r_tap,
+        },
+        "compensation": {
+            "cc_f": mim("cc") + bridge.get(("out", "z"), 0.0),
+            "cgd_f": c_driver_bridge + bridge.get(("out", "vo1"), 0.0),
+            "rz_ohm": chain("rz"),
+            "cz_f": ground.get("z", 0.0),
+        },
+        "input": {"cin_f": c_pair_gate + ground.get("in", 0.0)},
+    }
+
+
+# decks' results
+
+def read_network(path):
+    cell = netlist.read_cell(path, "gain2", transistors=False)
+    named = {res.name: res for res in cell.resistors}
+    loads = [cap for cap in cell.mim if "outp" in cap.ends]
+    for name in ("xrinp", "xrf1p", "xrf2p"):
+        if name not in named:
+            raise BenchError(f"{path}: no {name}")
+    if len(loads) != 1:
+        raise BenchError(f"{path}: one load capacitor on outp expected")
+    return named, loads[0]
+
+
+def cubic_fit(path, swing_v):
+    try:
+        data = read(path, real_columns=("vout", "vin", "vo1"), min_rows=9)
+    except InputError as error:
+        raise BenchError(f"{path}: {error}") from None
+    vout, vin = data["vout"], data["vin"]
+    inside = np.abs(vout) <= swing_v * 1.0001
+    if np.count_nonzero(inside) < 9 or vout.min() > -swing_v * 0.99 or vout.max() < swing_v * 0.99:
+        raise BenchError(f"{path}: the sweep does not cover +-{swing_v} V at the output")
+    # the input is fitted against the output, which the loop sets cleanly
+    c = np.polynomial.polynomial.polyfit(vout[inside], vin[inside], 3)
+    a1 = 1 / c[1]
+    a3 = -c[3] / c[1] ** 4
+    return a1, a3
+
+
+def kit_mismatch(header):
+    text = Path(header).read_text()
+    match = re.search(r"^\.include\s+(\S*models_global\.spice)", text, re.M)
+    if not match:
+        raise BenchError(f"{header}: no models_global include for the mismatch coefficients")
+    values = {}
+    for name in ("nfet_01v8_lvt", "pfet_01v8", "nfet_01v8"):
+        found = re.search(rf"sw_mm_vth0_sky130_fd_pr__{name}\s*=\s*({NUMBER})", Path(match.group(1)).read_text())
+        if not found:
+            raise BenchError(f"{match.group(1)}: no threshold mismatch for {name}")
+        values[name] = float(found.group(1)) * 1e-6
+    return values
+
+
+NOISE_PARTS = re.compile(r"\.(rs|rg|rd|rbsb|rbps|rbpd|rbpb|rbdb|igs|igd|igb|id|1overf)$|_(thermal|1overf)$")
+NOISE_NAME = re.compile(r"onoise(?:\.m\.|_r\.|_)(.+?)(?:\.msky130_fd_pr__\w+|\.(?:rbody|rhead))?$")
+
+
+def noise_grouping(core, roles):
+    group = {}
+    for half in netlist.HALVES:
+        for role, name in (("pair", "input pair"), ("load", "stage-one loads"), ("driver", "stage two"),
+                           ("sink", "stage two"), ("rz", "nulling resistor"), ("cm_load", "loop-one loads")):
+            for device in roles[half][role]:
+                group[device.name] = name
+    for device in roles["tail"]:
+        group[device.name] = "stage-one tail"
+
+    def by_nodes(nodes):
+        if any(node.startswith("xloop2_") or node in ("ctl2", "ngate") for node in nodes):
+            return "loop two"
+        if any(node.startswith("xloop1_") or node in ("ctl1", "ref1", "pgate") for node in nodes):
+            return "loop one"
+        return "other"
+
+    for device in core.mos:
+        group.setdefault(device.name, by_nodes({device.drain, device.gate, device.source}))
+    for name, nodes in netlist.resistor_ends(core).items():
+        group.setdefault(name, by_nodes(nodes))
+
+    def group_of(key):
+        match = NOISE_NAME.fullmatch(key)
+        if not match:
+            raise BenchError(f"noise: cannot place '{key}'")
+        path = match.group(1).split(".")
+        if path[0] == CORE and len(path) > 1 and path[1] in group:
+            return group[path[1]]
+        if path[0] == "xnet":
+            return "gain-2 network"
+        if path[0] == "xmux":
+            return "test mux"
+        return "other"
+
+    return group_of
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="herdcm model bench: block benches, model figures, transistor open-loop AC.")
+    parser.parse_args(argv)
+    try:
+        figures = bench()
+    except (BenchError, netlist.NetlistError, herdcm.ModelError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def bench():
+    environment = {}
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        if not os.environ.get(key):
+            raise BenchError(f"{key} is not set, run through signoff")
+        environment[key] = os.environ[key]
+    directory = Path(environment["SIGNOFF_DIR"])
+    temperature_k = float(environment["SIGNOFF_TEMP"]) + 273.15
+
+    # netlist
+    core = netlist.read_cell(environment["SIGNOFF_NETLIST"], "herdcm_core")
+    roles = netlist.find_roles(core)
+    wiring = netlist.wiring_split(core)
+    network, load = read_network(ROOT / "benches" / "gain2.spice")
+    halves = netlist.HALVES
+
+    devices = [device for half in halves for role in ("pair", "load", "driver", "sink", "sense1", "sense2")
+               for device in roles[half][role]] + roles["loop2_source"] + roles["loop2_sink"]
+    nodes = {node for device in devices for node in device.channel} | {"ctl2", "xloop2_sense", "xloop2_nmir"}
+    resistor_sizes = sorted({res.size for half in halves for role in ("rz", "cm_load", "tap_outer")
+                             for res in roles[half][role]} | {res.size for res in roles["tap_middle"]}
+                            | {res.size for res in network.values()})
+    capacitor_sizes = sorted({cap.size for half in halves for role in ("cc", "c_tap_outer", "c_loop1", "c_loop2")
+                              for cap in roles[half][role]} | {cap.size for cap in roles["c_tap_middle"]} | {load.size})
+
+    # decks
+    replacements = {"HEADER": environment["SIGNOFF_HEADER"], "NETLIST": environment["SIGNOFF_NETLIST"], "ROOT": str(ROOT)}
+    devices_path = directory / "devices.sp"
+    devices_path.write_text(device_deck(resistor_sizes, capacitor_sizes).replace("@HEADER@", environment["SIGNOFF_HEADER"]))
+    decks = [
+        write_deck("stages.sp", directory, dict(replacements, PROBES=probe_lines(devices, nodes))),
+        write_deck("noise.sp", directory, replacements),
+        write_deck("transfer.sp", directory, replacements),
+        devices_path,
+    ]
+    logs = run_decks(decks, directory)
+
+    # one device of each size
+    values = printed(logs["devices"], "devices")
+    resistance = {size: need(values, f"v(r{index})/(-i(vr{index}))", "devices") for index, size in enumerate(resistor_sizes)}
+    capacitance = {size: need(values, f"imag(i(vc{index}))/(-2*pi*1e6)", "devices") for index, size in enumerate(capacitor_sizes)}
+    for size, value in list(resistance.items()) + list(capacitance.items()):
+        if value <= 0:
+            raise BenchError(f"devices: {size} measures {value}")
+    resistor_noise_ratio = need(values, "onoise_spectrum", "devices") ** 2 / (
+        4 * BOLTZMANN * temperature_k * need(values, "v(rn)/10n", "devices"))
+
+    network_values = {
+        "rin_ohm": resistance[network["xrinp"].size],
+        "rf_ohm": resistance[network["xrf1p"].size] + resistance[network["xrf2p"].size],
+        "cload_f": capacitance[load.size],
+    }
+
+    # stages
+    op = Operating(printed(logs["stages"], "stages"))
+    stages = stage_parameters(roles, wiring, op, resistance, capacitance, network_values)
+    transistor_gain_db = need(op.values, "gain_low", "stages")
+    transistor_ugf_hz = need(op.values, "ugf", "stages")
+
+    # loop two off balance
+    source, sink = roles["loop2_source"], roles["loop2_sink"]
+    v_ctl2 = op.voltage("ctl2")
+    error_current = sum(abs(op.get(d, "gds")) for d in source) * (op.voltage("xloop2_sense") - v_ctl2) \
+        - sum(abs(op.get(d, "gds")) for d in sink) * (v_ctl2 - op.voltage("xloop2_nmir"))
+    gm_sense = sum(abs(op.get(d, "gm")) for half in halves for d in roles[half]["sense2"])
+
+    # noise, each device's share referred to the input
+    noise_values = printed(logs["noise"], "noise")
+    input_noise = need(noise_values, "inoise_spectrum", "noise")
+    output_noise = need(noise_values, "onoise_spectrum", "noise")
+    shares = {key: value for key, value in noise_values.items()
+              if key.startswith("onoise") and key != "onoise_spectrum" and not NOISE_PARTS.search(key)}
+    if abs(math.sqrt(sum(value ** 2 for value in shares.values())) / output_noise - 1) > 0.01:
+        raise BenchError("noise: the devices' shares do not add up to the total")
+    noise_parts = herdcm.group_noise(shares, output_noise / input_noise, noise_grouping(core, roles))
+
+    # static cubic
+    a1, a3 = cubic_fit(directory / "transfer.txt", herdcm.SWING_V / 2)
+
+    mismatch = kit_mismatch(environment["SIGNOFF_HEADER"])
+
+    def sigma(role, model):
+        device = roles["p"][role]
+        area = sum(d.w_um * d.l_um for d in device)
+        return mismatch[model] / math.sqrt(area * 1e-12) if area else 0.0
+
+    one, two = stages["stage_one"], stages["stage_two"]
+    parameters = herdcm.Parameters(
+        stage_one=herdcm.StageOne(gm_s=one["gm_s"], go_s=one["go_s"], c_f=one["c_f"], gm_load_s=one["gm_load_s"]),
+        stage_two=herdcm.StageTwo(gm_s=two["gm_s"], go_s=two["go_s"], c_f=two["c_f"], gm_sink_s=two["gm_sink_s"]),
+        compensation=herdcm.Compensation(**{k: stages["compensation"][k] for k in ("cc_f", "cgd_f", "rz_ohm")}),
+        network=herdcm.Network(rin_ohm=network_values["rin_ohm"], rf_ohm=network_values["rf_ohm"],
+                               cin_f=stages["input"]["cin_f"]),
+        cubic=herdcm.Cubic(a1=a1, a3_per_v2=a3),
+        mismatch=herdcm.Mismatch(pair_v=sigma("pair", "nfet_01v8_lvt"), load_v=sigma("load", "pfet_01v8"),
+                                 driver_v=sigma("driver", "pfet_01v8"), sink_v=sigma("sink", "nfet_01v8")),
+        common_mode=herdcm.CommonMode(error_current_a=error_current, gm_sense_s=gm_sense),
+        temperature_k=temperature_k,
+        noise_v2_per_hz=noise_parts,
+    )
+    (directory / "parameters.json").write_text(json.dumps(herdcm.to_dict(parameters), indent=1) + "\n")
+    (directory / "stages.json").write_text(json.dumps(stages, indent=1) + "\n")
+
+    model = herdcm.figures(parameters)
+    model_ugf_hz = model["ugf_mhz"] * 1e6
+    return {
+        "ugf_error_pct": abs(model_ugf_hz / transistor_ugf_hz - 1) * 100,
+        **model,
+        "transistor_gain_db": transistor_gain_db,
+        "transistor_ugf_mhz": transistor_ugf_hz / 1e6,
+        "resistor_noise_ratio": resistor_noise_ratio,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main())

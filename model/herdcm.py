@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+"""Small-signal, noise, offset and distortion model of herdcm.
+
+The amplifier is taken as its differential half circuit: two gain nodes (the
+first-stage output and the output), joined by the Miller branch, loaded by the
+gain-2 network. Every quantity is per half circuit and in SI units, named with
+its unit.
+"""
+import argparse
+import json
+import math
+import sys
+from dataclasses import asdict, dataclass, field, fields
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+SWING_V = 1.2
+HD3_FREQUENCY_HZ = 2e6
+NOISE_FREQUENCY_HZ = 1e6
+
+# resistors whose thermal noise the model counts, by the group .noise files them under
+NOISE_GROUPS = (
+    "input pair", "stage-one loads", "stage-one tail", "stage two", "nulling resistor",
+    "loop-one loads", "loop one", "loop two", "gain-2 network", "test mux", "other",
+)
+RESISTOR_GROUPS = ("nulling resistor", "loop-one loads", "loop two", "gain-2 network", "test mux")
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class StageOne:
+    gm_s: float
+    go_s: float
+    c_f: float
+    gm_load_s: float
+
+
+@dataclass(frozen=True)
+class StageTwo:
+    gm_s: float
+    go_s: float
+    c_f: float
+    gm_sink_s: float
+
+
+@dataclass(frozen=True)
+class Compensation:
+    cc_f: float
+    cgd_f: float
+    rz_ohm: float
+
+
+@dataclass(frozen=True)
+class Network:
+    rin_ohm: float
+    rf_ohm: float
+    cin_f: float
+
+
+@dataclass(frozen=True)
+class Cubic:
+    """Static transfer vout = a1 vin + a3 vin^3 of the amplifier, differential."""
+    a1: float
+    a3_per_v2: float
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    """Threshold sigma of one device of each pair, from the kit's Pelgrom coefficients."""
+    pair_v: float
+    load_v: float
+    driver_v: float
+    sink_v: float
+
+
+@dataclass(frozen=True)
+class CommonMode:
+    """Loop two at its operating point.
+
+    error_current_a is what the mirror OTA's outputs disagree by at CTL2 when
+    its inputs balance, from their drain voltages and output conductances.
+    gm_sense_s is the transconductance from the output common mode to CTL2.
+    """
+    error_current_a: float
+    gm_sense_s: float
+
+
+@dataclass(frozen=True)
+class Parameters:
+    stage_one: StageOne
+    stage_two: StageTwo
+    compensation: Compensation
+    network: Network
+    cubic: Cubic
+    mismatch: Mismatch
+    common_mode: CommonMode
+    temperature_k: float
+    noise_v2_per_hz: dict = field(default_factory=dict)
+
+
+# parameters from and to JSON
+
+def from_dict(data):
+    try:
+        groups = {item.name: item.type for item in fields(Parameters)}
+        values = {}
+        for name, kind in groups.items():
+            if name not in data:
+                raise ModelError(f"parameter group '{name}' is missing")
+            if name == "noise_v2_per_hz":
+                values[name] = {key: float(value) for key, value in data[name].items()}
+            elif name == "temperature_k":
+                values[name] = float(data[name])
+            else:
+                cls = globals()[kind] if isinstance(kind, str) else kind
+                values[name] = cls(**{key: float(value) for key, value in data[name].items()})
+        parameters = Parameters(**values)
+    except (TypeError, ValueError, AttributeError) as error:
+        raise ModelError(f"parameters: {error}") from None
+    check(parameters)
+    return parameters
+
+
+def to_dict(parameters):
+    return asdict(parameters)
+
+
+def check(parameters):
+    for group in (parameters.stage_one, parameters.stage_two, parameters.compensation, parameters.network):
+        for item in fields(group):
+            value = getattr(group, item.name)
+            if not math.isfinite(value) or value <= 0:
+                raise ModelError(f"{type(group).__name__}.{item.name} = {value}, a positive number is needed")
+    for value in asdict(parameters.cubic).values():
+        if not math.isfinite(value):
+            raise ModelError("the static cubic is not finite")
+    if parameters.cubic.a1 <= 0:
+        raise ModelError("the static cubic has no positive linear gain")
+    for key, value in parameters.noise_v2_per_hz.items():
+        if not math.isfinite(value) or value < 0:
+            raise ModelError(f"noise of {key} is {value}")
+
+
+# small signal
+
+def miller_admittance(parameters, s):
+    c = parameters.compensation
+    return s * c.cgd_f + s * c.cc_f / (1 + s * c.rz_ohm * c.cc_f)
+
+
+def open_loop(parameters, frequency_hz):
+    """vout / vin of the half circuit from its two node equations.
+
+    Node 1: gm1 vin + (go1 + s C1) v1 + Y (v1 - vo) = 0
+    Node 2: gm2 v1 + (go2 + s C2) vo + Y (vo - v1) = 0
+    with Y = s Cgd + s Cc / (1 + s Rz Cc), which gives
+    A = gm1 (gm2 - Y) / (G1 G2 + Y (G1 + G2 + gm2)).
+    """
+    one, two = parameters.stage_one, parameters.stage_two
+    s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+    y = miller_admittance(parameters, s)
+    g1 = one.go_s + s * one.c_f
+    g2 = two.go_s + s * two.c_f
+    return one.gm_s * (two.gm_s - y) / (g1 * g2 + y * (g1 + g2 + two.gm_s))
+
+
+def polynomials(parameters):
+    """Numerator and denominator of A(s) in rising powers of s, times (1 + s Rz Cc)."""
+    one, two, c = parameters.stage_one, parameters.stage_two, parameters.compensation
+    P = np.polynomial.Polynomial
+    tau = P([1, c.rz_ohm * c.cc_f])
+    y_tau = P([0, c.cc_f + c.cgd_f, c.cgd_f * c.rz_ohm * c.cc_f])
+    g1, g2 = P([one.go_s, one.c_f]), P([two.go_s, two.c_f])
+    numerator = one.gm_s * (two.gm_s * tau - y_tau)
+    denominator = g1 * g2 * tau + y_tau * (g1 + g2 + two.gm_s)
+    return numerator, denominator
+
+
+def poles_hz(parameters):
+    """Magnitudes of the poles, lowest first."""
+    _, denominator = polynomials(parameters)
+    return np.sort(np.abs(denominator.roots())) / (2 * np.pi)
+
+
+def zeros_hz(parameters):
+    """Zeros as signed frequencies, negative in the right half plane."""
+    numerator, _ = polynomials(parameters)
+    roots = numerator.roots()
+    return np.sort(-roots.real * np.sign(np.abs(roots)) / (2 * np.pi))
+
+
+def dc_gain(parameters):
+    one, two = parameters.stage_one, parameters.stage_two
+    return (one.gm_s / one.go_s) * (two.gm_s / two.go_s)
+
+
+def miller_pole_hz(parameters):
+    one, two, c = parameters.stage_one, parameters.stage_two, parameters.compensation
+    cm = c.cc_f + c.cgd_f
+    b1 = two.go_s * (one.c_f + cm) + one.go_s * (two.c_f + cm) + two.gm_s * cm
+    return one.go_s * two.go_s / b1 / (2 * np.pi)
+
+
+def ugf_estimate_hz(parameters):
+    c = parameters.compensation
+    return parameters.stage_one.gm_s / (c.cc_f + c.cgd_f) / (2 * np.pi)
+
+
+def second_pole_hz(parameters):
+    one, two, c = parameters.stage_one, parameters.stage_two, parameters.compensation
+    cm = c.cc_f + c.cgd_f
+    return two.gm_s * cm / (one.c_f * two.c_f + cm * (one.c_f + two.c_f)) / (2 * np.pi)
+
+
+def nulling_zero_hz(parameters):
+    """Left half plane for a positive result, where Rz is above 1/gm2."""
+    c = parameters.compensation
+    offset = c.rz_ohm - 1 / parameters.stage_two.gm_s
+    return math.inf if offset == 0 else 1 / (c.cc_f * offset) / (2 * np.pi)
+
+
+def feedback(parameters, frequency_hz):
+    n = parameters.network
+    s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+    return (1 / n.rf_ohm) / (1 / n.rin_ohm + 1 / n.rf_ohm + s * n.cin_f)
+
+
+def loop_gain(parameters, frequency_hz):
+    return feedback(parameters, frequency_hz) * open_loop(parameters, frequency_hz)
+
+
+def crossover_hz(response, start_hz=1.0, stop_hz=1e11):
+    grid = np.logspace(np.log10(start_hz), np.log10(stop_hz), 2001)
+    magnitude = np.abs(response(grid))
+    if magnitude[0] < 1:
+        raise ModelError("gain is below 1 at the lowest frequency, no crossover")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise ModelError(f"gain stays above 1 up to {stop_hz:.3g} Hz")
+    low, high = grid[below[0] - 1], grid[below[0]]
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if abs(response(middle)) >= 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def phase_deg(response, frequency_hz, start_hz=1.0):
+    # phase traced from low frequency, so it may run past -180 deg
+    grid = np.logspace(np.log10(start_hz), np.log10(frequency_hz), 4001)
+    return float(np.degrees(np.unwrap(np.angle(response(grid))))[-1])
+
+
+def ugf_hz(parameters):
+    return crossover_hz(lambda f: open_loop(parameters, f))
+
+
+def phase_margin_deg(parameters):
+    response = lambda f: loop_gain(parameters, f)  # noqa: E731
+    return 180 + phase_deg(response, crossover_hz(response))
+
+
+def closed_loop_gain(parameters, frequency_hz=0.0):
+    n = parameters.network
+    loop = loop_gain(parameters, frequency_hz)
+    return abs(n.rf_ohm / n.rin_ohm * loop / (1 + loop))
+
+
+# static figures
+
+def offset_sigma_v(parameters):
+    """Input-referred offset sigma, each pair's threshold difference referred to the input."""
+    one, two, m = parameters.stage_one, parameters.stage_two, parameters.mismatch
+    first_stage_gain = one.gm_s / one.go_s
+    variance = m.pair_v ** 2 + (one.gm_load_s / one.gm_s * m.load_v) ** 2
+    variance += (m.driver_v ** 2 + (two.gm_sink_s / two.gm_s * m.sink_v) ** 2) / first_stage_gain ** 2
+    return math.sqrt(2 * variance)
+
+
+def cm_error_v(parameters):
+    """Output common mode less REF2, the loop-two error that stands its mirror OTA off balance."""
+    cm = parameters.common_mode
+    return abs(cm.error_current_a / cm.gm_sense_s)
+
+
+def noise_v_per_rthz(parameters):
+    return math.sqrt(sum(parameters.noise_v2_per_hz.values()))
+
+
+def loop_noise_v_per_rthz(parameters):
+    """Input-referred noise of the closed gain-2 loop, the network's own thermal noise added."""
+    n = parameters.network
+    four_kt = 4 * BOLTZMANN * parameters.temperature_k
+    gain = n.rf_ohm / n.rin_ohm
+    output = noise_v_per_rthz(parameters) ** 2 * (1 + gain) ** 2
+    output += 2 * four_kt * (n.rf_ohm + n.rf_ohm ** 2 / n.rin_ohm)
+    return math.sqrt(output) / gain
+
+
+def hd3(parameters, output_vpp=SWING_V, frequency_hz=HD3_FREQUENCY_HZ):
+    """Third harmonic over the fundamental, the open-loop cubic reduced by |1 + T|."""
+    cubic = parameters.cubic
+    peak = output_vpp / 2
+    open_loop_hd3 = abs(cubic.a3_per_v2) * peak ** 2 / (4 * cubic.a1 ** 3)
+    return open_loop_hd3 / abs(1 + loop_gain(parameters, frequency_hz))
+
+
+def hd3_dbc(parameters, output_vpp=SWING_V, frequency_hz=HD3_FREQUENCY_HZ):
+    return 20 * math.log10(hd3(parameters, output_vpp, frequency_hz))
+
+
+def group_noise(shares, gain, group_of):
+    """Input-referred noise power of each group at the noise frequency.
+
+    shares holds each device's output noise density in V/rtHz, keyed by its
+    .noise name; group_of names the group of a device.
+    """
+    if not math.isfinite(gain) or gain <= 0:
+        raise ModelError(f"noise gain {gain} is not positive")
+    groups = {name: 0.0 for name in NOISE_GROUPS}
+    for device, density in shares.items():
+        groups[group_of(device)] += (density / gain) ** 2
+    return groups
+
+
+def figures(parameters):
+    check(parameters)
+    return {
+        "gain_db": 20 * math.log10(dc_gain(parameters)),
+        "ugf_mhz": ugf_hz(parameters) / 1e6,
+        "pm_deg": phase_margin_deg(parameters),
+        "offset_mv": offset_sigma_v(parameters) * 1e3,
+        "noise_nv": noise_v_per_rthz(parameters) * 1e9,
+        "cm_error_mv": cm_error_v(parameters) * 1e3,
+        "hd3_dbc": hd3_dbc(parameters),
+        "closed_loop_gain": closed_loop_gain(parameters),
+        "loop_noise_nv": loop_noise_v_per_rthz(parameters) * 1e9,
+        "miller_pole_khz": miller_pole_hz(parameters) / 1e3,
+        "ugf_estimate_mhz": ugf_estimate_hz(parameters) / 1e6,
+        "second_pole_mhz": second_pole_hz(parameters) / 1e6,
+        "nulling_zero_mhz": nulling_zero_hz(parameters) / 1e6,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="herdcm model figures from a parameter file.")
+    parser.add_argument("parameters", help="JSON file as written by the model bench (parameters.json)")
+    args = parser.parse_args(argv)
+    try:
+        try:
+            with open(args.parameters, encoding="utf-8") as handle:
+                data = json.load(handle)
+        except FileNotFoundError:
+            raise ModelError("file not found") from None
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
+            raise ModelError(f"not JSON ({error})") from None
+        if not isinstance(data, dict):
+            raise ModelError("not a parameter table")
+        values = figures(from_dict(data))
+    except ModelError as error:
+        print(f"herdcm model: {args.parameters}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
