@@ -30,7 +30,8 @@ MOS_PARAMETERS = ("gm", "gds", "id", "cgg", "cgso", "cgdo", "cgd", "cdd", "css",
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
 # ngspice reports errors in these forms, and carries on in batch mode
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|singular matrix|timestep too small|no convergence", re.I)
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|\berror:|singular matrix|timestep too small|no convergence|transient op", re.I)
 # one resistor for the 4kTR check, the gain-2 network's unit
 NOISE_RESISTOR = ("sky130_fd_pr__res_high_po", 1.0, 60.4)
 
@@ -92,17 +93,15 @@ def run_decks(decks, directory):
         with open(log, "w") as output, open(errors, "w") as messages:
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=output,
                                     stderr=messages, stdin=subprocess.DEVNULL)
-        text = log.read_text(errors="replace")
-        bad = [line for line in (text + errors.read_text(errors="replace")).splitlines() if NGSPICE_ERROR.search(line)]
         if result.returncode != 0:
-            raise BenchError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+            raise BenchError(f"ngspice exited {result.returncode} on {deck.name}, see {log.name}")
+        bad = [line for line in errors.read_text(errors="replace").splitlines() if NGSPICE_ERROR.search(line)]
         if bad:
             raise BenchError(f"{deck.name}: {bad[0].strip()}")
-        return text
 
     # two at a time, the machine is shared
     with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(zip((deck.stem for deck in decks), pool.map(one, decks)))
+        list(pool.map(one, decks))
 
 
 # logs
@@ -243,7 +242,6 @@ def stage_parameters(roles, wiring, op, resistance, capacitance, network):
             "cc_f": mim("cc") + bridge.get(("out", "z"), 0.0),
             "cgd_f": c_driver_bridge + bridge.get(("out", "vo1"), 0.0),
             "rz_ohm": chain("rz"),
-            "cz_f": ground.get("z", 0.0),
         },
         "input": {"cin_f": c_pair_gate + ground.get("in", 0.0)},
     }
@@ -337,9 +335,16 @@ def noise_grouping(core, roles):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="herdcm model bench: block benches, model figures, transistor open-loop AC.")
-    parser.parse_args(argv)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the decks' outputs already in SIGNOFF_DIR instead of running ngspice")
+    args = parser.parse_args(argv)
     try:
-        figures = bench()
+        environment = read_environment()
+        plan = Plan(environment)
+        decks = plan.write_decks()
+        if not args.reuse:
+            run_decks(decks, plan.directory)
+        figures = evaluate(plan, read_logs(decks))
     except (BenchError, netlist.NetlistError, herdcm.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -348,70 +353,124 @@ def main(argv=None):
     return 0
 
 
-def bench():
+def read_environment():
     environment = {}
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         if not os.environ.get(key):
             raise BenchError(f"{key} is not set, run through signoff")
         environment[key] = os.environ[key]
-    directory = Path(environment["SIGNOFF_DIR"])
-    temperature_k = float(environment["SIGNOFF_TEMP"]) + 273.15
+    try:
+        environment["temperature_k"] = float(environment["SIGNOFF_TEMP"]) + 273.15
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is '{environment['SIGNOFF_TEMP']}'") from None
+    return environment
 
-    # netlist
-    core = netlist.read_cell(environment["SIGNOFF_NETLIST"], "herdcm_core")
-    roles = netlist.find_roles(core)
-    wiring = netlist.wiring_split(core)
-    network, load = read_network(ROOT / "benches" / "gain2.spice")
-    halves = netlist.HALVES
 
-    devices = [device for half in halves for role in ("pair", "load", "driver", "sink", "sense1", "sense2")
-               for device in roles[half][role]] + roles["loop2_source"] + roles["loop2_sink"]
-    nodes = {node for device in devices for node in device.channel} | {"ctl2", "xloop2_sense", "xloop2_nmir"}
-    resistor_sizes = sorted({res.size for half in halves for role in ("rz", "cm_load", "tap_outer")
-                             for res in roles[half][role]} | {res.size for res in roles["tap_middle"]}
-                            | {res.size for res in network.values()})
-    capacitor_sizes = sorted({cap.size for half in halves for role in ("cc", "c_tap_outer", "c_loop1", "c_loop2")
-                              for cap in roles[half][role]} | {cap.size for cap in roles["c_tap_middle"]} | {load.size})
+class Plan:
+    """What the decks probe, found in the netlist under test."""
 
-    # decks
-    replacements = {"HEADER": environment["SIGNOFF_HEADER"], "NETLIST": environment["SIGNOFF_NETLIST"], "ROOT": str(ROOT)}
-    devices_path = directory / "devices.sp"
-    devices_path.write_text(device_deck(resistor_sizes, capacitor_sizes).replace("@HEADER@", environment["SIGNOFF_HEADER"]))
-    decks = [
-        write_deck("stages.sp", directory, dict(replacements, PROBES=probe_lines(devices, nodes))),
-        write_deck("noise.sp", directory, replacements),
-        write_deck("transfer.sp", directory, replacements),
-        devices_path,
-    ]
-    logs = run_decks(decks, directory)
+    def __init__(self, environment):
+        self.environment = environment
+        self.directory = Path(environment["SIGNOFF_DIR"])
+        self.core = netlist.read_cell(environment["SIGNOFF_NETLIST"], "herdcm_core")
+        self.roles = netlist.find_roles(self.core)
+        self.wiring = netlist.wiring_split(self.core)
+        self.network, self.load = read_network(ROOT / "benches" / "gain2.spice")
+
+        halves, roles = netlist.HALVES, self.roles
+        self.devices = [device for half in halves for role in ("pair", "load", "driver", "sink", "sense1", "sense2")
+                        for device in roles[half][role]] + roles["loop2_source"] + roles["loop2_sink"]
+        self.nodes = {node for device in self.devices for node in device.channel} | {"ctl2", "xloop2_sense", "xloop2_nmir"}
+        self.resistor_sizes = sorted(
+            {res.size for half in halves for role in ("rz", "cm_load", "tap_outer") for res in roles[half][role]}
+            | {res.size for res in roles["tap_middle"]} | {res.size for res in self.network.values()})
+        self.capacitor_sizes = sorted(
+            {cap.size for half in halves for role in ("cc", "c_tap_outer", "c_loop1", "c_loop2") for cap in roles[half][role]}
+            | {cap.size for cap in roles["c_tap_middle"]} | {self.load.size})
+
+    def write_decks(self):
+        environment = self.environment
+        replacements = {"HEADER": environment["SIGNOFF_HEADER"], "NETLIST": environment["SIGNOFF_NETLIST"], "ROOT": str(ROOT)}
+        devices = self.directory / "devices.sp"
+        devices.write_text(device_deck(self.resistor_sizes, self.capacitor_sizes).replace("@HEADER@", environment["SIGNOFF_HEADER"]))
+        return [
+            write_deck("stages.sp", self.directory, dict(replacements, PROBES=probe_lines(self.devices, self.nodes))),
+            write_deck("noise.sp", self.directory, replacements),
+            write_deck("transfer.sp", self.directory, replacements),
+            devices,
+        ]
+
+
+def read_logs(decks):
+    logs = {}
+    for deck in decks:
+        log = deck.with_suffix(".log")
+        try:
+            text = log.read_text(errors="replace")
+        except FileNotFoundError:
+            raise BenchError(f"{log.name} is missing") from None
+        bad = [line for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+        if bad:
+            raise BenchError(f"{log.name}: {bad[0].strip()}")
+        logs[deck.stem] = text
+    return logs
+
+
+def transistor_ugf_hz(path, measured_hz):
+    """The measured unity-gain frequency, once the sweep itself confirms it.
+
+    A failed measure keeps an old value in ngspice, so the crossover is read
+    again from the written sweep.
+    """
+    try:
+        data = read(path, complex_columns=("gain",))
+    except InputError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    magnitude = np.abs(data["gain"])
+    below = np.flatnonzero(magnitude < 1)
+    if magnitude[0] < 1 or below.size == 0:
+        raise BenchError(f"{path.name}: the open-loop gain does not cross 1")
+    upper = below[0]
+    frequency = np.log10(data["frequency"][upper - 1:upper + 1])
+    level = np.log10(magnitude[upper - 1:upper + 1])
+    crossing = 10 ** (frequency[0] + level[0] / (level[0] - level[1]) * (frequency[1] - frequency[0]))
+    if abs(crossing / measured_hz - 1) > 0.01:
+        raise BenchError(f"{path.name}: crossover at {crossing:.4g} Hz, the measure says {measured_hz:.4g} Hz")
+    return measured_hz
+
+
+def evaluate(plan, logs):
+    environment, roles, halves = plan.environment, plan.roles, netlist.HALVES
+    temperature_k = environment["temperature_k"]
 
     # one device of each size
     values = printed(logs["devices"], "devices")
-    resistance = {size: need(values, f"v(r{index})/(-i(vr{index}))", "devices") for index, size in enumerate(resistor_sizes)}
-    capacitance = {size: need(values, f"imag(i(vc{index}))/(-2*pi*1e6)", "devices") for index, size in enumerate(capacitor_sizes)}
+    resistance = {size: need(values, f"v(r{index})/(-i(vr{index}))", "devices")
+                  for index, size in enumerate(plan.resistor_sizes)}
+    capacitance = {size: need(values, f"imag(i(vc{index}))/(-2*pi*1e6)", "devices")
+                   for index, size in enumerate(plan.capacitor_sizes)}
     for size, value in list(resistance.items()) + list(capacitance.items()):
         if value <= 0:
             raise BenchError(f"devices: {size} measures {value}")
     resistor_noise_ratio = need(values, "onoise_spectrum", "devices") ** 2 / (
         4 * BOLTZMANN * temperature_k * need(values, "v(rn)/10n", "devices"))
 
-    network_values = {
-        "rin_ohm": resistance[network["xrinp"].size],
-        "rf_ohm": resistance[network["xrf1p"].size] + resistance[network["xrf2p"].size],
-        "cload_f": capacitance[load.size],
+    network = {
+        "rin_ohm": resistance[plan.network["xrinp"].size],
+        "rf_ohm": resistance[plan.network["xrf1p"].size] + resistance[plan.network["xrf2p"].size],
+        "cload_f": capacitance[plan.load.size],
     }
 
-    # stages
+    # stages and the transistors' open loop
     op = Operating(printed(logs["stages"], "stages"))
-    stages = stage_parameters(roles, wiring, op, resistance, capacitance, network_values)
+    stages = stage_parameters(roles, plan.wiring, op, resistance, capacitance, network)
     transistor_gain_db = need(op.values, "gain_low", "stages")
-    transistor_ugf_hz = need(op.values, "ugf", "stages")
+    transistor_ugf = transistor_ugf_hz(plan.directory / "open_loop.txt", need(op.values, "ugf", "stages"))
 
     # loop two off balance
-    source, sink = roles["loop2_source"], roles["loop2_sink"]
     v_ctl2 = op.voltage("ctl2")
-    error_current = sum(abs(op.get(d, "gds")) for d in source) * (op.voltage("xloop2_sense") - v_ctl2) \
-        - sum(abs(op.get(d, "gds")) for d in sink) * (v_ctl2 - op.voltage("xloop2_nmir"))
+    error_current = sum(abs(op.get(d, "gds")) for d in roles["loop2_source"]) * (op.voltage("xloop2_sense") - v_ctl2) \
+        - sum(abs(op.get(d, "gds")) for d in roles["loop2_sink"]) * (v_ctl2 - op.voltage("xloop2_nmir"))
     gm_sense = sum(abs(op.get(d, "gm")) for half in halves for d in roles[half]["sense2"])
 
     # noise, each device's share referred to the input
@@ -420,27 +479,26 @@ def bench():
     output_noise = need(noise_values, "onoise_spectrum", "noise")
     shares = {key: value for key, value in noise_values.items()
               if key.startswith("onoise") and key != "onoise_spectrum" and not NOISE_PARTS.search(key)}
-    if abs(math.sqrt(sum(value ** 2 for value in shares.values())) / output_noise - 1) > 0.01:
+    if not shares or abs(math.sqrt(sum(value ** 2 for value in shares.values())) / output_noise - 1) > 0.01:
         raise BenchError("noise: the devices' shares do not add up to the total")
-    noise_parts = herdcm.group_noise(shares, output_noise / input_noise, noise_grouping(core, roles))
+    noise_parts = herdcm.group_noise(shares, output_noise / input_noise, noise_grouping(plan.core, roles))
 
     # static cubic
-    a1, a3 = cubic_fit(directory / "transfer.txt", herdcm.SWING_V / 2)
+    a1, a3 = cubic_fit(plan.directory / "transfer.txt", herdcm.SWING_V / 2)
 
+    # threshold sigma of one device of each pair
     mismatch = kit_mismatch(environment["SIGNOFF_HEADER"])
 
     def sigma(role, model):
-        device = roles["p"][role]
-        area = sum(d.w_um * d.l_um for d in device)
-        return mismatch[model] / math.sqrt(area * 1e-12) if area else 0.0
+        area_m2 = sum(device.w_um * device.l_um for device in roles["p"][role]) * 1e-12
+        return mismatch[model] / math.sqrt(area_m2)
 
     one, two = stages["stage_one"], stages["stage_two"]
     parameters = herdcm.Parameters(
         stage_one=herdcm.StageOne(gm_s=one["gm_s"], go_s=one["go_s"], c_f=one["c_f"], gm_load_s=one["gm_load_s"]),
         stage_two=herdcm.StageTwo(gm_s=two["gm_s"], go_s=two["go_s"], c_f=two["c_f"], gm_sink_s=two["gm_sink_s"]),
-        compensation=herdcm.Compensation(**{k: stages["compensation"][k] for k in ("cc_f", "cgd_f", "rz_ohm")}),
-        network=herdcm.Network(rin_ohm=network_values["rin_ohm"], rf_ohm=network_values["rf_ohm"],
-                               cin_f=stages["input"]["cin_f"]),
+        compensation=herdcm.Compensation(**stages["compensation"]),
+        network=herdcm.Network(rin_ohm=network["rin_ohm"], rf_ohm=network["rf_ohm"], cin_f=stages["input"]["cin_f"]),
         cubic=herdcm.Cubic(a1=a1, a3_per_v2=a3),
         mismatch=herdcm.Mismatch(pair_v=sigma("pair", "nfet_01v8_lvt"), load_v=sigma("load", "pfet_01v8"),
                                  driver_v=sigma("driver", "pfet_01v8"), sink_v=sigma("sink", "nfet_01v8")),
@@ -448,16 +506,15 @@ def bench():
         temperature_k=temperature_k,
         noise_v2_per_hz=noise_parts,
     )
-    (directory / "parameters.json").write_text(json.dumps(herdcm.to_dict(parameters), indent=1) + "\n")
-    (directory / "stages.json").write_text(json.dumps(stages, indent=1) + "\n")
+    (plan.directory / "parameters.json").write_text(json.dumps(herdcm.to_dict(parameters), indent=1) + "\n")
+    (plan.directory / "stages.json").write_text(json.dumps(stages, indent=1) + "\n")
 
     model = herdcm.figures(parameters)
-    model_ugf_hz = model["ugf_mhz"] * 1e6
     return {
-        "ugf_error_pct": abs(model_ugf_hz / transistor_ugf_hz - 1) * 100,
+        "ugf_error_pct": abs(model["ugf_mhz"] * 1e6 / transistor_ugf - 1) * 100,
         **model,
         "transistor_gain_db": transistor_gain_db,
-        "transistor_ugf_mhz": transistor_ugf_hz / 1e6,
+        "transistor_ugf_mhz": transistor_ugf / 1e6,
         "resistor_noise_ratio": resistor_noise_ratio,
     }
 

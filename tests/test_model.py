@@ -1,0 +1,373 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model" / "herdcm.py"
+BENCH = ROOT / "model" / "bench.py"
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import herdcm  # noqa: E402
+
+
+def run(script, *args, env=None):
+    result = subprocess.run([sys.executable, str(script), *map(str, args)], capture_output=True, text=True, env=env)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+def typical():
+    return herdcm.from_dict(json.loads((CASES / "model_tt.json").read_text()))
+
+
+def one_pole(gm1_s=0.5e-3, cc_f=1e-12, gm2_s=0.1, c2_f=1e-18):
+    """Output conductances, C1 and Cgd far below the rest, and Rz = 1/gm2 for no zero.
+
+    With the defaults the second pole is far too, so the crossover is gm1 / Cc alone.
+    """
+    base = typical()
+    return replace(
+        base,
+        stage_one=replace(base.stage_one, gm_s=gm1_s, go_s=gm1_s * 1e-5, c_f=1e-18),
+        stage_two=replace(base.stage_two, gm_s=gm2_s, go_s=gm2_s * 1e-5, c_f=c2_f),
+        compensation=herdcm.Compensation(cc_f=cc_f, cgd_f=1e-21, rz_ohm=1 / gm2_s),
+        network=replace(base.network, cin_f=1e-21),
+    )
+
+
+# unity-gain frequency
+
+def test_one_pole_crossover_is_gm_over_cc():
+    parameters = one_pole()
+    assert herdcm.ugf_hz(parameters) == pytest.approx(0.5e-3 / (2 * math.pi * 1e-12), rel=1e-4)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_gm_moves_ugf_by_its_factor(factor):
+    base = herdcm.ugf_hz(one_pole())
+    moved = herdcm.ugf_hz(one_pole(gm1_s=0.5e-3 * factor))
+    assert moved / base == pytest.approx(factor, rel=1e-4)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_cc_moves_ugf_by_its_inverse(factor):
+    base = herdcm.ugf_hz(one_pole())
+    moved = herdcm.ugf_hz(one_pole(cc_f=1e-12 * factor))
+    assert base / moved == pytest.approx(factor, rel=1e-4)
+
+
+def test_typical_estimates_bracket_the_crossover():
+    parameters = typical()
+    ugf = herdcm.ugf_hz(parameters)
+    assert herdcm.second_pole_hz(parameters) < ugf < herdcm.ugf_estimate_hz(parameters)
+    # the Miller pole also carries the output conductances' share of the node capacitances
+    gain_bandwidth = herdcm.dc_gain(parameters) * herdcm.miller_pole_hz(parameters)
+    assert 0.8 * herdcm.ugf_estimate_hz(parameters) < gain_bandwidth < herdcm.ugf_estimate_hz(parameters)
+
+
+def test_poles_and_zeros_of_the_polynomials():
+    parameters = typical()
+    numerator, denominator = herdcm.polynomials(parameters)
+    frequency = np.array([1e3, 1e6, 3e7])
+    s = 2j * np.pi * frequency
+    np.testing.assert_allclose(numerator(s) / denominator(s), herdcm.open_loop(parameters, frequency), rtol=1e-9)
+    poles = herdcm.poles_hz(parameters)
+    assert poles[0] == pytest.approx(herdcm.miller_pole_hz(parameters), rel=0.02)
+    assert len(poles) == 3
+
+
+# phase margin
+
+def two_pole_margin(unity_hz, pole_hz, feedback):
+    # crossover of feedback * wu / (s (1 + s / p2)), the Miller pole far below
+    ratio = feedback * unity_hz / pole_hz
+    crossing = math.sqrt((math.sqrt(1 + 4 * ratio ** 2) - 1) / 2)
+    return 90 - math.degrees(math.atan(crossing)), crossing * pole_hz
+
+
+@pytest.mark.parametrize("ratio", [1 / 3, 3.0])
+def test_second_pole_sets_the_margin(ratio):
+    # ratio is the loop's one-pole crossover over p2; above 1 the pole sits below the crossover
+    gm1, cc, c2 = 0.5e-3, 1e-12, 1e-12
+    network = typical().network
+    feedback = (1 / network.rf_ohm) / (1 / network.rin_ohm + 1 / network.rf_ohm)
+    unity_hz = gm1 / (2 * math.pi * cc)
+    pole_hz = feedback * unity_hz / ratio
+    parameters = one_pole(gm1_s=gm1, cc_f=cc, gm2_s=2 * math.pi * pole_hz * (c2 + 1e-18 * (1 + c2 / cc)), c2_f=c2)
+    assert herdcm.second_pole_hz(parameters) == pytest.approx(pole_hz, rel=1e-3)
+
+    margin, crossing_hz = two_pole_margin(unity_hz, pole_hz, feedback)
+    assert herdcm.phase_margin_deg(parameters) == pytest.approx(margin, abs=0.2)
+    assert herdcm.crossover_hz(lambda f: herdcm.loop_gain(parameters, f)) == pytest.approx(crossing_hz, rel=2e-3)
+
+
+def test_second_pole_below_the_crossover_costs_margin():
+    network = typical().network
+    feedback = (1 / network.rf_ohm) / (1 / network.rin_ohm + 1 / network.rf_ohm)
+    beyond, _ = two_pole_margin(1, feedback / 3, feedback)
+    below, _ = two_pole_margin(1, feedback * 3, feedback)
+    assert beyond < 45 < 70 < below
+
+
+def test_margin_past_180_is_not_folded():
+    # three coincident poles put the loop past -180 deg at its crossover
+    base = typical()
+    parameters = replace(base, compensation=replace(base.compensation, cc_f=1e-15, cgd_f=1e-18))
+    assert herdcm.phase_margin_deg(parameters) < 0
+
+
+# distortion
+
+def test_double_cubic_raises_hd3_by_6_db():
+    base = typical()
+    doubled = replace(base, cubic=replace(base.cubic, a3_per_v2=2 * base.cubic.a3_per_v2))
+    assert herdcm.hd3_dbc(doubled) - herdcm.hd3_dbc(base) == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_hd3_known_answer():
+    parameters = typical()
+    cubic = parameters.cubic
+    loop = herdcm.loop_gain(parameters, 2e6)
+    expected = abs(cubic.a3_per_v2) * 0.6 ** 2 / (4 * cubic.a1 ** 3) / abs(1 + loop)
+    assert herdcm.hd3(parameters) == pytest.approx(expected, rel=1e-12)
+    assert herdcm.hd3_dbc(parameters, output_vpp=0.6) == pytest.approx(herdcm.hd3_dbc(parameters) - 20 * math.log10(4))
+
+
+def test_more_loop_gain_lowers_hd3():
+    base = typical()
+    faster = replace(base, stage_one=replace(base.stage_one, gm_s=2 * base.stage_one.gm_s))
+    assert herdcm.hd3_dbc(faster) < herdcm.hd3_dbc(base) - 3
+
+
+# static figures
+
+def test_closed_loop_gain_and_offset():
+    parameters = typical()
+    network = parameters.network
+    loop = herdcm.dc_gain(parameters) * network.rin_ohm / (network.rin_ohm + network.rf_ohm)
+    assert herdcm.closed_loop_gain(parameters) == pytest.approx(network.rf_ohm / network.rin_ohm * loop / (1 + loop))
+    pair_only = replace(parameters, mismatch=herdcm.Mismatch(pair_v=1e-3, load_v=0, driver_v=0, sink_v=0))
+    assert herdcm.offset_sigma_v(pair_only) == pytest.approx(math.sqrt(2) * 1e-3)
+
+
+def test_loop_noise_adds_the_network():
+    parameters = typical()
+    network = parameters.network
+    four_kt = 4 * herdcm.BOLTZMANN * parameters.temperature_k
+    quiet = replace(parameters, noise_v2_per_hz={"input pair": 0.0})
+    resistors = math.sqrt(2 * four_kt * (network.rf_ohm + network.rf_ohm ** 2 / network.rin_ohm))
+    assert herdcm.loop_noise_v_per_rthz(quiet) == pytest.approx(resistors / (network.rf_ohm / network.rin_ohm))
+
+
+# command line
+
+def test_intact_parameters_print_every_figure():
+    result, figures = run(MODEL, CASES / "model_tt.json")
+    assert result.returncode == 0, result.stderr
+    for name in ("gain_db", "ugf_mhz", "pm_deg", "offset_mv", "noise_nv", "cm_error_mv", "hd3_dbc"):
+        assert math.isfinite(figures[name])
+    assert figures["gain_db"] == pytest.approx(64.1, abs=0.05)
+
+
+@pytest.mark.parametrize(
+    "name, fault",
+    [
+        ("model_truncated.json", "not JSON"),
+        ("model_garbled.json", "could not convert"),
+        ("model_missing_group.json", "'cubic' is missing"),
+        ("model_negative.json", "a positive number is needed"),
+        ("missing.json", "file not found"),
+    ],
+)
+def test_bad_parameters_fail(name, fault):
+    result, _ = run(MODEL, CASES / name)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert name in result.stderr
+    assert fault in result.stderr
+
+
+# model bench on recorded decks' outputs
+
+RESISTOR_OHM_PER_SQUARE = 2000.0
+MIM_F_PER_UM2 = 2e-15
+VOLTAGES = {
+    "vdd": 1.8, "inp": 0.9, "inn": 0.9, "outp": 0.9, "outn": 0.9, "xcore.vo1p": 0.95, "xcore.vo1n": 0.95,
+    "xcore.xota_tail": 0.3, "ctl1": 0.8, "ctl2": 0.6, "xcore.xloop1_sense": 1.0, "xcore.xloop1_taila": 0.2,
+    "xcore.xloop1_tailb": 0.2, "xcore.xloop2_sense": 1.0, "xcore.xloop2_taila": 0.2,
+    "xcore.xloop2_tailb": 0.2, "xcore.xloop2_nmir": 0.58,
+}
+OPERATING = {
+    "gm": {"x1": 4.5e-4, "x2": 4.5e-4, "x3": 2.6e-4, "x4": 2.6e-4, "x5": 3.7e-3, "x6": 3.7e-3,
+           "x7": 2e-3, "x8": 2e-3, "x12": 1e-4, "x13": 1e-4},
+    "gds": {"x1": 5e-6, "x2": 5e-6, "x3": 1e-6, "x4": 1e-6, "x5": 1e-4, "x6": 1e-4,
+            "x7": 1.4e-5, "x8": 1.4e-5, "x14": 2e-7, "x15": 1e-7},
+    "cgg": 1e-14, "cgso": 1e-15, "cgdo": 1e-15, "cgd": -1e-16, "cdd": 2e-15, "css": 3e-15,
+    "capbd": 4e-15, "capbs": 5e-15, "id": 3e-5,
+}
+A1, A3 = 1500.0, -8e7
+NOISE_GAIN = 100.0
+
+
+def square_ohm(model, length):
+    width = 1.0 if model.endswith("res_high_po") else float(model.rsplit("_", 1)[1].replace("p", "."))
+    return RESISTOR_OHM_PER_SQUARE * length / width
+
+
+def write_logs(directory):
+    # stages: every probe the deck asks for
+    lines = []
+    for expression in re.findall(r"^print (\S+)$", (directory / "stages.sp").read_text(), re.M):
+        match = re.fullmatch(r"@m\.xcore\.(x\d+)\.\S+\[(\w+)\]", expression)
+        if match:
+            device, parameter = match.groups()
+            table = OPERATING[parameter]
+            value = table.get(device, 1e-9) if isinstance(table, dict) else table
+        else:
+            value = VOLTAGES[re.fullmatch(r"v\((\S+)\)", expression).group(1)]
+        lines.append(f"{expression} = {value:.6e}")
+    lines += ["gain_low            =  6.000000e+01", "ugf                 =  4.999998e+07"]
+    (directory / "stages.log").write_text("\n".join(lines) + "\n")
+
+    frequency = np.logspace(3, 9, 241)
+    gain = 1000 / (1 + 1j * frequency / 5e4)
+    rows = [" frequency gain gain"] + [f" {f:.8e} {g.real:.8e} {g.imag:.8e}" for f, g in zip(frequency, gain)]
+    (directory / "open_loop.txt").write_text("\n".join(rows) + "\n")
+
+    # one device of each size, from the sheet figures above
+    deck = (directory / "devices.sp").read_text()
+    lines = []
+    for index, model, size in re.findall(r"^XR(\d+) \S+ 0 0 (\S+) (.*)$", deck, re.M):
+        length = float(re.search(r"l=(\S+)", size).group(1))
+        lines.append(f"v(r{index})/(-i(vr{index})) = {square_ohm(model, length):.8e}")
+    for index, width, length in re.findall(r"^XC(\d+) \S+ 0 \S+ w=(\S+) l=(\S+)$", deck, re.M):
+        lines.append(f"imag(i(vc{index}))/(-2*pi*1e6) = {MIM_F_PER_UM2 * float(width) * float(length):.8e}")
+    resistance = 20e3
+    lines += [f"v(rn)/10n = {resistance:.8e}",
+              f"onoise_spectrum = {math.sqrt(4 * herdcm.BOLTZMANN * 300.15 * resistance):.8e}"]
+    (directory / "devices.log").write_text("\n".join(lines) + "\n")
+
+    # noise: four devices of the core, one of the network
+    shares = {"onoise.m.xcore.x1.msky130_fd_pr__nfet_01v8_lvt": 8e-7, "onoise.m.xcore.x2.msky130_fd_pr__nfet_01v8_lvt": 8e-7,
+              "onoise.m.xcore.x3.msky130_fd_pr__pfet_01v8": 4e-7, "onoise_r.xcore.x19.x0.rbody": 1e-8,
+              "onoise_r.xnet.xrinp.rbody": 2e-8}
+    total = math.sqrt(sum(value ** 2 for value in shares.values()))
+    lines = [f"{key} = {value:.8e}" for key, value in shares.items()]
+    lines += [f"{key}.id = {value:.8e}" for key, value in shares.items() if ".m." in key]
+    lines += [f"onoise_spectrum = {total:.8e}", f"inoise_spectrum = {total / NOISE_GAIN:.8e}"]
+    (directory / "noise.log").write_text("\n".join(lines) + "\n")
+
+    vout = np.linspace(-0.8, 0.8, 161)
+    vin = vout / A1 - A3 / A1 ** 4 * vout ** 3
+    rows = [" time vout vin vo1"] + [f" {t:.8e} {o:.8e} {i:.8e} {o / -25:.8e}"
+                                     for t, o, i in zip(np.linspace(2e-6, 42e-6, 161), vout, vin)]
+    (directory / "transfer.txt").write_text("\n".join(rows) + "\n")
+    (directory / "transfer.log").write_text("No. of Data Rows : 161\n")
+    return total
+
+
+@pytest.fixture
+def bench_run(tmp_path):
+    (tmp_path / "cells.spice").write_text((CASES / "model_core.spice").read_text())
+    (tmp_path / "models_global.spice").write_text(
+        "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03\n"
+        "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03\n"
+        "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03\n")
+    (tmp_path / "header.spice").write_text(f"* tt\n.include {tmp_path / 'models_global.spice'}\n.temp 27\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_TEMP="27")
+
+    # the first pass writes the decks and finds no output
+    result, _ = run(BENCH, "--reuse", env=env)
+    assert result.returncode == 1
+    assert "stages.log is missing" in result.stderr
+    total = write_logs(tmp_path)
+    return tmp_path, env, total
+
+
+def test_bench_assembles_the_half_circuit(bench_run):
+    directory, env, total = bench_run
+    result, figures = run(BENCH, "--reuse", env=env)
+    assert result.returncode == 0, result.stderr
+    parameters = json.loads((directory / "parameters.json").read_text())
+
+    cm_load = 2 * square_ohm("sky130_fd_pr__res_high_po_0p35", 323)
+    tap = square_ohm("sky130_fd_pr__res_high_po_0p35", 270) + square_ohm("sky130_fd_pr__res_high_po_0p35", 108) / 2
+    network = 3 * square_ohm("sky130_fd_pr__res_high_po", 60.4)
+    go1 = 5e-6 + 1e-6 + 1 / cm_load
+    go2 = 1e-4 + 1.4e-5 + 1 / network + 1 / tap
+    assert parameters["stage_one"]["gm_s"] == pytest.approx(4.5e-4)
+    assert parameters["stage_one"]["go_s"] == pytest.approx(go1)
+    assert parameters["stage_two"]["go_s"] == pytest.approx(go2)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(4.5e-4 / go1 * 3.7e-3 / go2))
+
+    compensation = parameters["compensation"]
+    assert compensation["cc_f"] == pytest.approx(MIM_F_PER_UM2 * 400)
+    assert compensation["rz_ohm"] == pytest.approx(square_ohm("sky130_fd_pr__res_high_po_1p41", 2.5))
+    # gate to drain of stage two, overlap less the intrinsic part, and the wire between vo1 and out
+    assert compensation["cgd_f"] == pytest.approx(1.1e-15 + 1e-14)
+
+    assert parameters["cubic"]["a1"] == pytest.approx(A1, rel=1e-9)
+    assert parameters["cubic"]["a3_per_v2"] == pytest.approx(A3, rel=1e-6)
+    assert figures["noise_nv"] == pytest.approx(total / NOISE_GAIN * 1e9, rel=1e-5)
+    assert parameters["noise_v2_per_hz"]["input pair"] == pytest.approx(2 * (8e-7 / NOISE_GAIN) ** 2, rel=1e-6)
+    assert figures["offset_mv"] > math.sqrt(2) * 5.456e-3 / math.sqrt(20) * 1e3
+    assert figures["transistor_ugf_mhz"] == pytest.approx(50.0, rel=1e-5)
+    assert figures["ugf_error_pct"] == pytest.approx(abs(figures["ugf_mhz"] / 50.0 - 1) * 100, rel=1e-4)
+    assert figures["resistor_noise_ratio"] == pytest.approx(1, rel=1e-6)
+
+
+def cut(path, fraction=0.5):
+    text = path.read_text()
+    path.write_text(text[: int(len(text) * fraction)])
+
+
+def garble(path, pattern, replacement):
+    text = path.read_text()
+    changed = re.sub(pattern, replacement, text, count=1, flags=re.M)
+    assert changed != text
+    path.write_text(changed)
+
+
+@pytest.mark.parametrize(
+    "damage, fault",
+    [
+        (lambda d: (d / "noise.log").unlink(), "noise.log is missing"),
+        (lambda d: (d / "transfer.txt").unlink(), "transfer.txt: file not found"),
+        (lambda d: cut(d / "stages.log"), "not printed"),
+        (lambda d: cut(d / "transfer.txt", 0.7), "truncated"),
+        (lambda d: cut(d / "open_loop.txt", 0.02), "open_loop.txt: last row has no line end"),
+        (lambda d: garble(d / "devices.log", r"= (\d)\.", r"= \1x."), "not printed"),
+        (lambda d: garble(d / "transfer.txt", r"^ (2\.00000000e-06) (\S+)", r" \1 1.2.3"), "not a number"),
+        (lambda d: garble(d / "stages.log", r"^ugf .*$", "ugf = 3.1e7"), "the measure says"),
+        (lambda d: garble(d / "noise.log", r"^onoise.m.xcore.x3\S+ = .*\n", ""), "do not add up"),
+        (lambda d: garble(d / "stages.log", r"^gain_low.*$", "Error: no such vector gain_low"), "no such vector"),
+        (lambda d: garble(d / "cells.spice", r"^X5 .*\n", ""), "stage-two driver"),
+    ],
+)
+def test_bench_fails_on_bad_output(bench_run, damage, fault):
+    directory, env, _ = bench_run
+    damage(directory)
+    result, _ = run(BENCH, "--reuse", env=env)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert fault in result.stderr
+
+
+def test_bench_needs_signoff(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result, _ = run(BENCH, env=env)
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR is not set" in result.stderr
