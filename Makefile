@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
 
-.PHONY: all setup function layout layout_png crossings headroom test clean
+.PHONY: all setup function layout layout_png crossings headroom model_records test clean
 
 all: setup function
 
@@ -39,6 +39,19 @@ crossings: layout
 headroom:
 	$(PYTHON) scripts/crossings.py --out build/headroom/herdcm_headroom.toml --lock-corners --no-rows --bench headroom=benches/headroom.sp
 	$(PYTHON) scripts/headroom.py build/headroom/herdcm_headroom.toml
+
+# model bench at every corner, then HD3 over amplitude and frequency and transistor spectra at tt, outside CI
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+MODEL_RUN := build/signoff/herdcm.sim.model/spec/model
+
+model_records: layout
+	rm -rf build/model_records && mkdir -p build/model_records
+	@for corner in $(MODEL_CORNERS); do \
+		echo "signoff sim signoff/herdcm.toml model --corner $$corner"; \
+		signoff sim signoff/herdcm.toml model --corner $$corner || exit 1; \
+		cp -r $(MODEL_RUN)/$$corner build/model_records/$$corner; \
+	done
+	$(PYTHON) model/records.py build/model_records
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests

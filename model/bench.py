@@ -86,22 +86,35 @@ def device_deck(resistors, capacitors):
     return "\n".join(lines)
 
 
-def run_decks(decks, directory):
-    def one(deck):
-        log = Path(directory) / (deck.stem + ".log")
-        errors = Path(directory) / (deck.stem + ".err")
-        with open(log, "w") as output, open(errors, "w") as messages:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=output,
-                                    stderr=messages, stdin=subprocess.DEVNULL)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited {result.returncode} on {deck.name}, see {log.name}")
-        bad = [line for line in errors.read_text(errors="replace").splitlines() if NGSPICE_ERROR.search(line)]
-        if bad:
-            raise BenchError(f"{deck.name}: {bad[0].strip()}")
+def pair_deck(roles, op):
+    """The input pair alone, at the operating point of the stages deck, for its static cubic."""
+    tail_a = op.total([d for half in netlist.HALVES for d in roles[half]["pair"]], "id") * 2
+    nodes = {"vo1p": "dp", "vo1n": "dn", netlist.TAIL: "tail", "inp": "gp", "inn": "gn", "vss": "0"}
+    lines = ["herdcm model, input pair transfer at its operating point", "", ".include @HEADER@", "",
+             f"VDP dp 0 dc {op.voltage('vo1p'):.6g}", f"VDN dn 0 dc {op.voltage('vo1n'):.6g}",
+             f"VCM cm 0 dc {op.voltage('inp'):.6g}", "VID vd 0 dc 0",
+             "EGP gp cm vd 0 0.5", "EGN gn cm vd 0 -0.5", f"ITAIL tail 0 dc {tail_a:.6g}", ""]
+    for half in netlist.HALVES:
+        for device in roles[half]["pair"]:
+            terminals = " ".join(nodes[node] for node in (device.drain, device.gate, device.source, device.bulk))
+            sizes = " ".join(f"{key}={value:g}" for key, value in device.junctions.items())
+            lines.append(f"X{device.name} {terminals} {netlist.KIT}{device.model} w={device.w_um:g} l={device.l_um:g} {sizes}")
+    lines += ["", ".control", "set num_threads=1", "dc VID -0.1 0.1 0.002", "let di = i(VDN) - i(VDP)",
+              "set wr_vecnames", "set wr_singlescale", "wrdata pair.txt di", ".endc", ".end", ""]
+    return "\n".join(lines)
 
-    # two at a time, the machine is shared
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(one, decks))
+
+def run_deck(deck, directory):
+    log = Path(directory) / (deck.stem + ".log")
+    errors = Path(directory) / (deck.stem + ".err")
+    with open(log, "w") as output, open(errors, "w") as messages:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=output,
+                                stderr=messages, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck.name}, see {log.name}")
+    bad = [line for line in errors.read_text(errors="replace").splitlines() if NGSPICE_ERROR.search(line)]
+    if bad:
+        raise BenchError(f"{deck.name}: {bad[0].strip()}")
 
 
 # logs
@@ -277,6 +290,22 @@ def cubic_fit(path, swing_v):
     return a1, a3
 
 
+def pair_cubic(path, range_v=0.06):
+    """Cubic of the pair's differential current over its linear term, per V^2."""
+    try:
+        data = read(path, real_columns=("di",), min_rows=9)
+    except InputError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    vid, current = data[next(iter(data))], data["di"]
+    inside = np.abs(vid) <= range_v * 1.0001
+    if np.count_nonzero(inside) < 9 or vid.min() > -range_v * 0.99 or vid.max() < range_v * 0.99:
+        raise BenchError(f"{path.name}: the sweep does not cover +-{range_v} V")
+    c = np.polynomial.polynomial.polyfit(vid[inside], current[inside], 5)
+    if c[1] <= 0:
+        raise BenchError(f"{path.name}: the pair's current does not rise with its input")
+    return c[3] / c[1]
+
+
 def kit_mismatch(header):
     text = Path(header).read_text()
     match = re.search(r"^\.include\s+(\S*models_global\.spice)", text, re.M)
@@ -342,8 +371,18 @@ def main(argv=None):
         environment = read_environment()
         plan = Plan(environment)
         decks = plan.write_decks()
-        if not args.reuse:
-            run_decks(decks, plan.directory)
+        if args.reuse:
+            decks.append(plan.write_pair_deck())
+        else:
+            # two at a time, the machine is shared; the pair deck waits for the operating point
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                stages = pool.submit(run_deck, decks[0], plan.directory)
+                others = [pool.submit(run_deck, deck, plan.directory) for deck in decks[1:]]
+                stages.result()
+                decks.append(plan.write_pair_deck())
+                others.append(pool.submit(run_deck, decks[-1], plan.directory))
+                for future in others:
+                    future.result()
         figures = evaluate(plan, read_logs(decks))
     except (BenchError, netlist.NetlistError, herdcm.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
@@ -380,7 +419,7 @@ class Plan:
         halves, roles = netlist.HALVES, self.roles
         self.devices = [device for half in halves for role in ("pair", "load", "driver", "sink", "sense1", "sense2")
                         for device in roles[half][role]] + roles["loop2_source"] + roles["loop2_sink"]
-        self.nodes = {node for device in self.devices for node in device.channel} | {"ctl2", "xloop2_sense", "xloop2_nmir"}
+        self.nodes = {node for device in self.devices for node in device.channel} | {"ctl2", "xloop2_sense", "xloop2_nmir", "inp", "inn"}
         self.resistor_sizes = sorted(
             {res.size for half in halves for role in ("rz", "cm_load", "tap_outer") for res in roles[half][role]}
             | {res.size for res in roles["tap_middle"]} | {res.size for res in self.network.values()})
@@ -400,8 +439,19 @@ class Plan:
             devices,
         ]
 
+    def write_pair_deck(self):
+        try:
+            text = (self.directory / "stages.log").read_text(errors="replace")
+        except FileNotFoundError:
+            raise BenchError("stages.log is missing") from None
+        path = self.directory / "pair.sp"
+        path.write_text(pair_deck(self.roles, Operating(printed(text, "stages"))).replace(
+            "@HEADER@", self.environment["SIGNOFF_HEADER"]))
+        return path
+
 
 def read_logs(decks):
+    """Each deck's output, refused where ngspice reported an error."""
     logs = {}
     for deck in decks:
         log = deck.with_suffix(".log")
@@ -485,6 +535,7 @@ def evaluate(plan, logs):
 
     # static cubic
     a1, a3 = cubic_fit(plan.directory / "transfer.txt", herdcm.SWING_V / 2)
+    pair_a3 = pair_cubic(plan.directory / "pair.txt")
 
     # threshold sigma of one device of each pair
     mismatch = kit_mismatch(environment["SIGNOFF_HEADER"])
@@ -499,7 +550,7 @@ def evaluate(plan, logs):
         stage_two=herdcm.StageTwo(gm_s=two["gm_s"], go_s=two["go_s"], c_f=two["c_f"], gm_sink_s=two["gm_sink_s"]),
         compensation=herdcm.Compensation(**stages["compensation"]),
         network=herdcm.Network(rin_ohm=network["rin_ohm"], rf_ohm=network["rf_ohm"], cin_f=stages["input"]["cin_f"]),
-        cubic=herdcm.Cubic(a1=a1, a3_per_v2=a3),
+        cubic=herdcm.Cubic(a1=a1, a3_per_v2=a3, pair_a3_per_v2=pair_a3),
         mismatch=herdcm.Mismatch(pair_v=sigma("pair", "nfet_01v8_lvt"), load_v=sigma("load", "pfet_01v8"),
                                  driver_v=sigma("driver", "pfet_01v8"), sink_v=sigma("sink", "nfet_01v8")),
         common_mode=herdcm.CommonMode(error_current_a=error_current, gm_sense_s=gm_sense),

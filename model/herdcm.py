@@ -63,9 +63,16 @@ class Network:
 
 @dataclass(frozen=True)
 class Cubic:
-    """Static transfer vout = a1 vin + a3 vin^3 of the amplifier, differential."""
+    """Static cubics, differential.
+
+    a1 and a3_per_v2 give vout = a1 vin + a3 vin^3 of the amplifier in the
+    gain-2 loop at DC, where the input pair barely moves and stage two sets a3.
+    pair_a3_per_v2 is the input pair's own, its differential current over its
+    linear term, i = gm1 (vin + pair_a3 vin^3).
+    """
     a1: float
     a3_per_v2: float
+    pair_a3_per_v2: float
 
 
 @dataclass(frozen=True)
@@ -303,16 +310,40 @@ def loop_noise_v_per_rthz(parameters):
     return math.sqrt(output) / gain
 
 
+def output_impedance(parameters, frequency_hz):
+    """Open-loop output impedance, the input held, from the same two node equations."""
+    one, two = parameters.stage_one, parameters.stage_two
+    s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+    y = miller_admittance(parameters, s)
+    g1 = one.go_s + s * one.c_f
+    g2 = two.go_s + s * two.c_f
+    return (g1 + y) / (g1 * g2 + y * (g1 + g2 + two.gm_s))
+
+
 def hd3(parameters, output_vpp=SWING_V, frequency_hz=HD3_FREQUENCY_HZ):
-    """Third harmonic over the fundamental, the open-loop cubic reduced by |1 + T|."""
+    """Third harmonic over the fundamental in the gain-2 loop, for a peak output Vo.
+
+    Stage two: the static cubic taken as a current at the output node,
+    go2 a3 Vo^3 / (4 a1^3), into the closed loop's output impedance at 3f,
+    Zout / (1 + T). At DC this is the familiar a3 Vo^2 / (4 a1^3 (1 + T)).
+    Input pair: its cubic at the error the loop leaves at f, vid = Vo / A(f),
+    is an input pair_a3 vid^3 / 4 at 3f, which reaches the output as A / (1 + T).
+    The two add as phasors.
+    """
     cubic = parameters.cubic
     peak = output_vpp / 2
-    open_loop_hd3 = abs(cubic.a3_per_v2) * peak ** 2 / (4 * cubic.a1 ** 3)
-    return open_loop_hd3 / abs(1 + loop_gain(parameters, frequency_hz))
+    frequency = np.asarray(frequency_hz, dtype=float)
+    harmonic = 3 * frequency
+    closed = 1 / (1 + loop_gain(parameters, harmonic))
+    stage_two = parameters.stage_two.go_s * cubic.a3_per_v2 * peak ** 3 / (4 * cubic.a1 ** 3) \
+        * output_impedance(parameters, harmonic) * closed
+    error = peak / open_loop(parameters, frequency)
+    pair = cubic.pair_a3_per_v2 * error ** 3 / 4 * open_loop(parameters, harmonic) * closed
+    return np.abs(stage_two + pair) / peak
 
 
 def hd3_dbc(parameters, output_vpp=SWING_V, frequency_hz=HD3_FREQUENCY_HZ):
-    return 20 * math.log10(hd3(parameters, output_vpp, frequency_hz))
+    return 20 * np.log10(hd3(parameters, output_vpp, frequency_hz))
 
 
 def group_noise(shares, gain, group_of):
@@ -338,7 +369,7 @@ def figures(parameters):
         "offset_mv": offset_sigma_v(parameters) * 1e3,
         "noise_nv": noise_v_per_rthz(parameters) * 1e9,
         "cm_error_mv": cm_error_v(parameters) * 1e3,
-        "hd3_dbc": hd3_dbc(parameters),
+        "hd3_dbc": float(hd3_dbc(parameters)),
         "closed_loop_gain": closed_loop_gain(parameters),
         "loop_noise_nv": loop_noise_v_per_rthz(parameters) * 1e9,
         "miller_pole_khz": miller_pole_hz(parameters) / 1e3,

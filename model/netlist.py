@@ -19,6 +19,7 @@ class Mos:
     model: str
     w_um: float
     l_um: float
+    junctions: dict = field(default_factory=dict)
 
     @property
     def channel(self):
@@ -148,7 +149,8 @@ def _add(netlist, words):
     if kind in MOS_MODELS:
         if len(nodes) != 4 or "w" not in values or "l" not in values:
             raise NetlistError(f"transistor {name} needs four nodes, w and l")
-        netlist.mos.append(Mos(name, *nodes, kind, values["w"], values["l"]))
+        junctions = {key: values[key] for key in ("ad", "as", "pd", "ps") if key in values}
+        netlist.mos.append(Mos(name, *nodes, kind, values["w"], values["l"], junctions))
     elif kind.startswith("res_high_po"):
         width = values.get("w")
         if kind != "res_high_po":

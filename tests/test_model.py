@@ -130,23 +130,51 @@ def test_margin_past_180_is_not_folded():
 
 # distortion
 
-def test_double_cubic_raises_hd3_by_6_db():
+@pytest.mark.parametrize("pair_a3", [0.0, None])
+def test_double_cubic_raises_hd3_by_6_db(pair_a3):
+    # with the pair's own cubic zero, or doubled along with the static one
     base = typical()
-    doubled = replace(base, cubic=replace(base.cubic, a3_per_v2=2 * base.cubic.a3_per_v2))
+    if pair_a3 is not None:
+        base = replace(base, cubic=replace(base.cubic, pair_a3_per_v2=pair_a3))
+    doubled = replace(base, cubic=replace(base.cubic, a3_per_v2=2 * base.cubic.a3_per_v2,
+                                          pair_a3_per_v2=2 * base.cubic.pair_a3_per_v2))
     assert herdcm.hd3_dbc(doubled) - herdcm.hd3_dbc(base) == pytest.approx(20 * math.log10(2), abs=1e-9)
 
 
-def test_hd3_known_answer():
+def test_hd3_at_low_frequency_is_the_static_cubic_over_the_loop():
     parameters = typical()
+    parameters = replace(parameters, cubic=replace(parameters.cubic, pair_a3_per_v2=0.0))
     cubic = parameters.cubic
-    loop = herdcm.loop_gain(parameters, 2e6)
+    loop = herdcm.loop_gain(parameters, 0.0)
     expected = abs(cubic.a3_per_v2) * 0.6 ** 2 / (4 * cubic.a1 ** 3) / abs(1 + loop)
-    assert herdcm.hd3(parameters) == pytest.approx(expected, rel=1e-12)
+    assert herdcm.hd3(parameters, frequency_hz=1.0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_hd3_follows_the_closed_loop_output_impedance_at_3f():
+    parameters = typical()
+    parameters = replace(parameters, cubic=replace(parameters.cubic, pair_a3_per_v2=0.0))
+    ratio = herdcm.hd3(parameters, frequency_hz=2e6) / herdcm.hd3(parameters, frequency_hz=1.0)
+    closed = [abs(herdcm.output_impedance(parameters, f) / (1 + herdcm.loop_gain(parameters, f))) for f in (6e6, 3.0)]
+    assert ratio == pytest.approx(closed[0] / closed[1], rel=1e-9)
+    assert herdcm.output_impedance(parameters, 0.0).real == pytest.approx(1 / parameters.stage_two.go_s)
+
+
+def test_pair_cubic_alone_grows_with_frequency():
+    # the loop leaves the pair an error of Vo / A(f), so its share rises 60 dB a decade before the loop closes
+    parameters = typical()
+    parameters = replace(parameters, cubic=replace(parameters.cubic, a3_per_v2=0.0))
+    low, high = herdcm.hd3_dbc(parameters, frequency_hz=0.2e6), herdcm.hd3_dbc(parameters, frequency_hz=0.4e6)
+    assert high - low == pytest.approx(60 * math.log10(2), abs=1.0)
+
+
+def test_half_the_swing_lowers_hd3_by_12_db():
+    parameters = typical()
     assert herdcm.hd3_dbc(parameters, output_vpp=0.6) == pytest.approx(herdcm.hd3_dbc(parameters) - 20 * math.log10(4))
 
 
-def test_more_loop_gain_lowers_hd3():
+def test_more_loop_gain_lowers_the_stage_two_share():
     base = typical()
+    base = replace(base, cubic=replace(base.cubic, pair_a3_per_v2=0.0))
     faster = replace(base, stage_one=replace(base.stage_one, gm_s=2 * base.stage_one.gm_s))
     assert herdcm.hd3_dbc(faster) < herdcm.hd3_dbc(base) - 3
 
@@ -218,6 +246,7 @@ OPERATING = {
     "capbd": 4e-15, "capbs": 5e-15, "id": 3e-5,
 }
 A1, A3 = 1500.0, -8e7
+PAIR_A3 = -14.0
 NOISE_GAIN = 100.0
 
 
@@ -275,6 +304,12 @@ def write_logs(directory):
                                      for t, o, i in zip(np.linspace(2e-6, 42e-6, 161), vout, vin)]
     (directory / "transfer.txt").write_text("\n".join(rows) + "\n")
     (directory / "transfer.log").write_text("No. of Data Rows : 161\n")
+
+    vid = np.linspace(-0.1, 0.1, 101)
+    di = 4.5e-4 * (vid + PAIR_A3 * vid ** 3)
+    rows = [" v-sweep di"] + [f" {v:.8e} {i:.8e}" for v, i in zip(vid, di)]
+    (directory / "pair.txt").write_text("\n".join(rows) + "\n")
+    (directory / "pair.log").write_text("No. of Data Rows : 101\n")
     return total
 
 
@@ -321,6 +356,7 @@ def test_bench_assembles_the_half_circuit(bench_run):
 
     assert parameters["cubic"]["a1"] == pytest.approx(A1, rel=1e-9)
     assert parameters["cubic"]["a3_per_v2"] == pytest.approx(A3, rel=1e-6)
+    assert parameters["cubic"]["pair_a3_per_v2"] == pytest.approx(PAIR_A3, rel=1e-6)
     assert figures["noise_nv"] == pytest.approx(total / NOISE_GAIN * 1e9, rel=1e-5)
     assert parameters["noise_v2_per_hz"]["input pair"] == pytest.approx(2 * (8e-7 / NOISE_GAIN) ** 2, rel=1e-6)
     assert figures["offset_mv"] > math.sqrt(2) * 5.456e-3 / math.sqrt(20) * 1e3
@@ -346,6 +382,7 @@ def garble(path, pattern, replacement):
     [
         (lambda d: (d / "noise.log").unlink(), "noise.log is missing"),
         (lambda d: (d / "transfer.txt").unlink(), "transfer.txt: file not found"),
+        (lambda d: (d / "pair.txt").unlink(), "pair.txt: file not found"),
         (lambda d: cut(d / "stages.log"), "not printed"),
         (lambda d: cut(d / "transfer.txt", 0.7), "truncated"),
         (lambda d: cut(d / "open_loop.txt", 0.02), "open_loop.txt: last row has no line end"),
