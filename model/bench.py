@@ -20,7 +20,6 @@ import herdcm  # noqa: E402
 import netlist  # noqa: E402
 from wrdata import InputError, read  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
 CORE = "xcore"
 PORTS = {
     "vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
@@ -334,29 +333,30 @@ def noise_grouping(core, roles):
     for device in roles["tail"]:
         group[device.name] = "stage-one tail"
 
-    def by_nodes(nodes):
+    def by_nodes(nodes, suffix):
         if any(node.startswith("xloop2_") or node in ("ctl2", "ngate") for node in nodes):
-            return "loop two"
+            return "loop two" + suffix
         if any(node.startswith("xloop1_") or node in ("ctl1", "ref1", "pgate") for node in nodes):
-            return "loop one"
+            return "loop one" + suffix
         return "other"
 
     for device in core.mos:
-        group.setdefault(device.name, by_nodes({device.drain, device.gate, device.source}))
+        group.setdefault(device.name, by_nodes({device.drain, device.gate, device.source}, ""))
     for name, nodes in netlist.resistor_ends(core).items():
-        group.setdefault(name, by_nodes(nodes))
+        group.setdefault(name, by_nodes(nodes, " resistors").replace("loop one r", "loop-one r").replace("loop two r", "loop-two r"))
 
     def group_of(key):
         match = NOISE_NAME.fullmatch(key)
         if not match:
             raise BenchError(f"noise: cannot place '{key}'")
         path = match.group(1).split(".")
+        resistor = key.startswith("onoise_r.")
         if path[0] == CORE and len(path) > 1 and path[1] in group:
             return group[path[1]]
         if path[0] == "xnet":
             return "gain-2 network"
         if path[0] == "xmux":
-            return "test mux"
+            return "test mux resistors" if resistor else "test mux"
         return "other"
 
     return group_of
@@ -374,7 +374,7 @@ def main(argv=None):
         if args.reuse:
             decks.append(plan.write_pair_deck())
         else:
-            # two at a time, the machine is shared; the pair deck waits for the operating point
+            # two at a time, and the pair deck waits for the operating point
             with ThreadPoolExecutor(max_workers=2) as pool:
                 stages = pool.submit(run_deck, decks[0], plan.directory)
                 others = [pool.submit(run_deck, deck, plan.directory) for deck in decks[1:]]
@@ -503,7 +503,7 @@ def evaluate(plan, logs):
         if value <= 0:
             raise BenchError(f"devices: {size} measures {value}")
     resistor_noise_ratio = need(values, "onoise_spectrum", "devices") ** 2 / (
-        4 * BOLTZMANN * temperature_k * need(values, "v(rn)/10n", "devices"))
+        4 * herdcm.BOLTZMANN * temperature_k * need(values, "v(rn)/10n", "devices"))
 
     network = {
         "rin_ohm": resistance[plan.network["xrinp"].size],

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Small-signal, noise, offset and distortion model of herdcm.
+"""herdcm as its differential half circuit in the gain-2 loop.
 
-The amplifier is taken as its differential half circuit: two gain nodes (the
-first-stage output and the output), joined by the Miller branch, loaded by the
-gain-2 network. Every quantity is per half circuit and in SI units, named with
-its unit.
+Conductances and capacitances are those of one half, gains, cubics and noise
+are differential, and every name carries its SI unit.
 """
 import argparse
 import json
@@ -17,14 +15,12 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 SWING_V = 1.2
 HD3_FREQUENCY_HZ = 2e6
-NOISE_FREQUENCY_HZ = 1e6
 
-# resistors whose thermal noise the model counts, by the group .noise files them under
-NOISE_GROUPS = (
-    "input pair", "stage-one loads", "stage-one tail", "stage two", "nulling resistor",
-    "loop-one loads", "loop one", "loop two", "gain-2 network", "test mux", "other",
-)
-RESISTOR_GROUPS = ("nulling resistor", "loop-one loads", "loop two", "gain-2 network", "test mux")
+# noise groups, every res_high_po of the bench falling in one of the resistor groups
+TRANSISTOR_GROUPS = ("input pair", "stage-one loads", "stage-one tail", "stage two", "loop one", "loop two", "test mux")
+RESISTOR_GROUPS = ("nulling resistor", "loop-one loads", "loop-one resistors", "loop-two resistors",
+                   "gain-2 network", "test mux resistors")
+NOISE_GROUPS = TRANSISTOR_GROUPS + RESISTOR_GROUPS + ("other",)
 
 
 class ModelError(Exception):
@@ -113,18 +109,17 @@ class Parameters:
 
 def from_dict(data):
     try:
-        groups = {item.name: item.type for item in fields(Parameters)}
         values = {}
-        for name, kind in groups.items():
-            if name not in data:
-                raise ModelError(f"parameter group '{name}' is missing")
-            if name == "noise_v2_per_hz":
-                values[name] = {key: float(value) for key, value in data[name].items()}
-            elif name == "temperature_k":
-                values[name] = float(data[name])
+        for item in fields(Parameters):
+            if item.name not in data:
+                raise ModelError(f"parameter group '{item.name}' is missing")
+            group = data[item.name]
+            if item.type is float:
+                values[item.name] = float(group)
+            elif item.type is dict:
+                values[item.name] = {key: float(value) for key, value in group.items()}
             else:
-                cls = globals()[kind] if isinstance(kind, str) else kind
-                values[name] = cls(**{key: float(value) for key, value in data[name].items()})
+                values[item.name] = item.type(**{key: float(value) for key, value in group.items()})
         parameters = Parameters(**values)
     except (TypeError, ValueError, AttributeError) as error:
         raise ModelError(f"parameters: {error}") from None
@@ -191,13 +186,6 @@ def poles_hz(parameters):
     """Magnitudes of the poles, lowest first."""
     _, denominator = polynomials(parameters)
     return np.sort(np.abs(denominator.roots())) / (2 * np.pi)
-
-
-def zeros_hz(parameters):
-    """Zeros as signed frequencies, negative in the right half plane."""
-    numerator, _ = polynomials(parameters)
-    roots = numerator.roots()
-    return np.sort(-roots.real * np.sign(np.abs(roots)) / (2 * np.pi))
 
 
 def dc_gain(parameters):
@@ -296,8 +284,9 @@ def cm_error_v(parameters):
     return abs(cm.error_current_a / cm.gm_sense_s)
 
 
-def noise_v_per_rthz(parameters):
-    return math.sqrt(sum(parameters.noise_v2_per_hz.values()))
+def noise_v_per_rthz(parameters, groups=None):
+    parts = parameters.noise_v2_per_hz
+    return math.sqrt(sum(value for key, value in parts.items() if groups is None or key in groups))
 
 
 def loop_noise_v_per_rthz(parameters):
@@ -371,6 +360,7 @@ def figures(parameters):
         "cm_error_mv": cm_error_v(parameters) * 1e3,
         "hd3_dbc": float(hd3_dbc(parameters)),
         "closed_loop_gain": closed_loop_gain(parameters),
+        "resistor_noise_nv": noise_v_per_rthz(parameters, RESISTOR_GROUPS) * 1e9,
         "loop_noise_nv": loop_noise_v_per_rthz(parameters) * 1e9,
         "miller_pole_khz": miller_pole_hz(parameters) / 1e3,
         "ugf_estimate_mhz": ugf_estimate_hz(parameters) / 1e6,

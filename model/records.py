@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Long model records, outside CI: writes doc/hd3.csv, doc/model_corners.csv and doc/hd3.png.
+"""Generates doc/hd3.csv, doc/model_corners.csv and the plot doc/hd3.png.
 
-Run by `make model_records`, which first copies one model bench run a corner
-into the runs folder.
+`make model_records` runs it after copying one model bench run a corner into
+build/model_records.
 """
 import argparse
 import csv

@@ -99,7 +99,7 @@ def two_pole_margin(unity_hz, pole_hz, feedback):
 
 @pytest.mark.parametrize("ratio", [1 / 3, 3.0])
 def test_second_pole_sets_the_margin(ratio):
-    # ratio is the loop's one-pole crossover over p2; above 1 the pole sits below the crossover
+    # ratio is the loop's one-pole crossover over p2, and above 1 the pole sits below the crossover
     gm1, cc, c2 = 0.5e-3, 1e-12, 1e-12
     network = typical().network
     feedback = (1 / network.rf_ohm) / (1 / network.rin_ohm + 1 / network.rf_ohm)

@@ -19,7 +19,7 @@ XNET srcp srcn inp inn outp outn 0 gain2
 XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 ctl1 ctl2 herdcm_core
 XMUX vdd 0 test1 test0 ctl1 ref1 ctl2 atb test_mux
 
-* tight tolerances, the third harmonic sits near -75 dBc
+* tight tolerances, because the third harmonic sits near -90 dBc
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8
 .control
 set num_threads=1

@@ -51,7 +51,7 @@ The figures below come from one `signoff run signoff/herdcm.toml` at the five co
 
 The thinnest margin is the DC gain, which misses the design review's target of 63 dB (the project's own row dc_gain_margin, on the pending list) and reads 60.7 dB at the ff, 1.62 V, 125 C crossing. The crossing run (`make crossings`) and the headroom table (`make headroom`) are recorded in the design review.
 
-The rows that are not met or not built yet, and the parts still to come, are listed with their reasons in signoff/pending. The model, the decode RTL with its flow and the datasheet are among them.
+The rows that are not met or not built yet, and the parts still to come, are listed with their reasons in signoff/pending. The decode RTL with its flow and the datasheet are among them.
 
 ## Layout
 
@@ -64,7 +64,10 @@ herdcm_core (the OTA with both error amplifiers, their compensation, the replica
 ```
 make          # installs the Python packages, builds the layout, runs the whole circuit at tt and writes doc/function_tt.png
 make test     # builds the layout, runs pytest on the measurement scripts, then signoff run on every configuration in signoff/
+make model_records   # the model bench at every corner, HD3 over amplitude and frequency against transistor spectra, outside CI
 ```
+
+The Python model of herdcm and its block benches are described in the Model document. The model bench (model in signoff/herdcm.toml) holds the row model_ugf, the model's unity-gain frequency within 10 % of the extracted transistors, and gives the stretch row hd3.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout and the SKY130 PDK under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -78,8 +81,9 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 | benches/ | plain ngspice decks, one for each row, and the gain-2 network they share |
 | layout/ | the Magic scripts of the drawn core |
 | scripts/ | phase margin, common-mode error and offset measurements, the crossing and headroom runs, and the plots |
+| model/ | the Python model of herdcm, its block benches (model/benches/) and the command bench that feeds it, and the HD3 records |
 | tests/ | pytest cases for the scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the whole circuit (herdcm) and of the drawn core (herdcm_core), and the pending list |
-| doc/ | design review table, design failures, plots |
+| doc/ | design review table, design failures, the model, plots and the model's generated tables |
 
 herdcm_core brings out the first-stage load gates (PGATE) and the output-sink gates (NGATE) beside CTL1 and CTL2. The top level joins each pair, and the loop_cm1 and loop_cm2 benches open that joint to inject, so the drawn and extracted core is measured as it is built.
