@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
 
-.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow datasheet_plots test clean
+.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow datasheet_plots model_records test clean
 
 all: setup function
 
@@ -50,6 +50,19 @@ decode_flow:
 # datasheet plots from the last whole signoff run, outside CI
 datasheet_plots:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/herdcm/spec
+
+# model bench at every corner, then HD3 over amplitude and frequency and transistor spectra at tt, outside CI
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+MODEL_RUN := build/signoff/herdcm.sim.model/spec/model
+
+model_records: layout
+	rm -rf build/model_records && mkdir -p build/model_records
+	@for corner in $(MODEL_CORNERS); do \
+		echo "signoff sim signoff/herdcm.toml model --corner $$corner"; \
+		signoff sim signoff/herdcm.toml model --corner $$corner || exit 1; \
+		cp -r $(MODEL_RUN)/$$corner build/model_records/$$corner; \
+	done
+	$(PYTHON) model/records.py build/model_records
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests

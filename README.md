@@ -51,7 +51,7 @@ The figures below come from one `signoff run signoff/herdcm.toml` at the five co
 
 The thinnest margin is the DC gain, which misses the design review's target of 63 dB (the project's own row dc_gain_margin, on the pending list) and reads 60.7 dB at the ff, 1.62 V, 125 C crossing. The crossing run (`make crossings`) and the headroom table (`make headroom`) are recorded in the design review.
 
-The rows that are not met or not built yet, and the parts still to come, are listed with their reasons in signoff/pending. The model and the datasheet are among them.
+The rows that are not met or not built yet, and the parts still to come, are listed with their reasons in signoff/pending. 
 
 ## Test decode
 
@@ -92,9 +92,12 @@ make          # installs the Python packages, builds the layout, runs the whole 
 make test     # builds the layout, runs pytest on the measurement scripts, then signoff run on every configuration in signoff/
 make decode_bench   # runs the decode testbench in Icarus
 make decode_flow    # runs the decode through ORFS into build/decode_flow
+make model_records   # the model bench at every corner, HD3 over amplitude and frequency against transistor spectra, outside CI
 ```
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout and the SKY130 PDK under PDK_ROOT. The decode also needs Icarus Verilog, Yosys, OpenROAD and the ORFS flow under FLOW_HOME. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout and the SKY130 PDK under PDK_ROOT. The decode also needs Icarus Verilog, Yosys, OpenROAD and the ORFS flow under FLOW_HOME. The Python model of herdcm and its block benches are described in the Model document. The model bench (model in signoff/herdcm.toml) holds the row model_ugf, the model's unity-gain frequency within 10 % of the extracted transistors, and gives the stretch row hd3.
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ![outputs and test bus at tt](doc/function_tt.png)
 
@@ -108,8 +111,9 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 | flow/ | the ORFS configuration, SDC, timing script and run script of the decode |
 | layout/ | the Magic scripts of the drawn core |
 | scripts/ | phase margin, common-mode error and offset measurements, the crossing and headroom runs, the plots, and the decode's testbench and flow report readers |
+| model/ | the Python model of herdcm, its block benches (model/benches/) and the command bench that feeds it, and the HD3 records |
 | tests/ | pytest cases for the scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the whole circuit (herdcm) and of the drawn core (herdcm_core), and the pending list |
-| doc/ | design review table, design failures, plots |
+| doc/ | design review table, design failures, the model, plots and the model's generated tables |
 
 herdcm_core brings out the first-stage load gates (PGATE) and the output-sink gates (NGATE) beside CTL1 and CTL2. The top level joins each pair, and the loop_cm1 and loop_cm2 benches open that joint to inject, so the drawn and extracted core is measured as it is built.
