@@ -117,14 +117,68 @@ The table below holds every row of the sign-off runs. Minimum and maximum are ta
 Typical characteristics
 -----------------------
 
-The curves below are drawn by scripts/plot_datasheet.py from the bench outputs of the same ``signoff run signoff/herdcm.toml``, with herdcm_core extracted.
+The curves below are drawn by scripts/plot_datasheet.py (``make datasheet_plots``) from the bench outputs of the same ``signoff run signoff/herdcm.toml``, with herdcm_core extracted, and the HD3 curve by model/records.py (``make model_records``). Each picture names the run that made it in its footer.
+
+.. figure:: open_loop.png
+
+   Open-loop differential gain and phase at the five corners, the loop opened at the gates with the gain-2 network as load.
+
+.. figure:: loop_gain.png
+
+   Loop gain of the differential loop and of both common-mode loops at tt and at the corner of least margin, code 00.
+
+.. figure:: output_cm.png
+
+   Output common mode less VDD/2 against the shift of the input common mode, with the outputs at rest and held 0.6 V apart.
+
+.. figure:: step.png
+
+   Response to a 0.2 V differential step in the gain-2 loop.
+
+.. figure:: noise.png
+
+   Input-referred noise density of the OTA from .noise, the loop opened at the gates.
+
+.. figure:: hd3.png
+
+   HD3 in the gain-2 loop from the model, against output amplitude and frequency, with transistor spectra at tt.
 
 Test bus
 --------
 
-TEST1 and TEST0 select one node at a time through a 95 kOhm res_high_po isolation resistor and a transmission gate. The resistor sits on the node side, so the 20 pF bus never loads a loop node directly. With code 00 every gate is off, and a bus parked at either rail by the tester stays there.
+TEST1 and TEST0 select one node at a time through a 95 kOhm res_high_po isolation resistor and a transmission gate. The resistor sits on the node side, so the 20 pF bus never loads a loop node directly. A bus that the tester has parked at a rail charges to the selected node with a time constant near 2 us. The outputs leave VDD/2 for a short time while the bus draws current from the node, and the recovery time below is measured until both outputs stay within 20 mV of VDD/2. With code 00 every gate is off, and the bus stays where the tester parked it.
+
+TEST_BUS_TABLE
+
+Offset and common mode under mismatch
+-------------------------------------
+
+Mismatch runs use the kit's mismatch models with fixed seeds at the typical corner, and the unity-gain frequency at ss_hot, where it is lowest. The input pair is a common-centroid array of 20/1 um nfet_01v8_lvt devices.
+
+MISMATCH_TABLE
+
+Model
+-----
+
+The Python model (model/herdcm.py) takes its parameters at each corner from block benches run on the extracted core, and gives gain, poles and zero, phase margin, offset, output common-mode error, noise and HD3. Its unity-gain frequency is compared with the transistors' open-loop AC in the same command (row model_ugf), and HD3 comes from the model alone. The equations, the block benches and the records are described in the Model document.
+
+MODEL_TABLE
+
+Test decode
+-----------
+
+The decode is also written as synthesisable SystemVerilog (rtl/herdcm_decode.sv) with the same function as the transistor decode in the test mux. Its testbench in Icarus and its run through the stock OpenROAD flow for sky130hd are in the table of electrical characteristics (rows decode_bench, decode_reset, flow_slack and flow_violations).
+
+Layout
+------
+
+herdcm_core is drawn in Magic from the kit's generated devices by the scripts in layout/ and measures LAYOUT_AREA. The input pair is a two-row common-centroid array with dummies, each split pair is interdigitated with its partner, and the replica sits beside the stage-two pfets. The core passes DRC and LVS in ``signoff run signoff/herdcm_core.toml``. The test mux is not drawn.
+
+.. figure:: layout.png
+
+   herdcm_core as drawn.
 
 Notes
 -----
 
-The design review's own target of 63 dB of DC gain (the project's row dc_gain_margin) is not met. Its best figure is 61.6 dB at ff_hot, and the attempts are recorded in the design failures (DC gain target of 63 dB).
+The design review's own target of 63 dB of DC gain (the project's row dc_gain_margin) is not met. Its best figure is 61.6 dB at ff_hot, and the attempts are recorded in the design failures (DC gain target of 63 dB). Every figure of the specification's table is met.
