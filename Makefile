@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
 
-.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow datasheet_plots model_records test clean
+.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow datasheet_plots datasheet model_records test clean
 
 all: setup function
 
@@ -47,9 +47,19 @@ decode_bench:
 decode_flow:
 	flow/run.sh
 
-# datasheet plots from the last whole signoff run, outside CI
+# datasheet plots and table from the last whole signoff runs, outside CI
+RUN_VALUES := build/signoff/herdcm/spec/values.csv
+CORE_VALUES := build/signoff/herdcm_core/spec/values.csv
+
 datasheet_plots:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/herdcm/spec
+
+datasheet: datasheet_plots
+	mkdir -p build/datasheet
+	$(PYTHON) scripts/datasheet_table.py herdcm=$(RUN_VALUES) herdcm_core=$(CORE_VALUES) \
+		--limits signoff/herdcm.limits.toml --limits signoff/herdcm.toml --limits signoff/herdcm_core.limits.toml \
+		--require model_ugf --require decode_bench --require flow_slack --require core_pm_differential \
+		--date $$(date -r $(RUN_VALUES) +%F) --out doc/characteristics.rst --markdown build/datasheet/results.md
 
 # model bench at every corner, then HD3 over amplitude and frequency and transistor spectra at tt, outside CI
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot

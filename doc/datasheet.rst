@@ -110,7 +110,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table below holds every row of the sign-off runs. Minimum and maximum are taken over the five corners (tt at 1.8 V and 27 C, ss at 1.62 V and 125 C or -40 C, ff at 1.98 V and -40 C or 125 C, with the passives' corner following the transistors'), over every test code and over the input common-mode range where the row asks for them. Typical is the tt value with code 00. The netlist column says whether a figure comes from the model, the netlist extracted from the layout of herdcm_core (capacitance only), or the SPICE netlist of the test mux, which is not drawn. The run column names the configuration of the ``signoff run`` that made the figure.
+The table below holds every row of ``signoff run signoff/herdcm.toml`` and ``signoff run signoff/herdcm_core.toml`` as .ci/run ran them on a clean clone on 2026-12-25. Minimum and maximum are taken over the five corners (tt at 1.8 V and 27 C, ss at 1.62 V and 125 C or -40 C, ff at 1.98 V and -40 C or 125 C, with the passives' corner following the transistors'), over every test code and over the input common-mode range where the row asks for them. Typical is the tt value with code 00. The netlist column says whether a figure comes from the model, the netlist extracted from the layout of herdcm_core (capacitance only), or the SPICE netlist of the test mux, which is not drawn. The run column names the configuration of the ``signoff run`` that made the figure.
 
 .. include:: characteristics.rst
 
@@ -148,21 +148,151 @@ Test bus
 
 TEST1 and TEST0 select one node at a time through a 95 kOhm res_high_po isolation resistor and a transmission gate. The resistor sits on the node side, so the 20 pF bus never loads a loop node directly. A bus that the tester has parked at a rail charges to the selected node with a time constant near 2 us. The outputs leave VDD/2 for a short time while the bus draws current from the node, and the recovery time below is measured until both outputs stay within 20 mV of VDD/2. With code 00 every gate is off, and the bus stays where the tester parked it.
 
-TEST_BUS_TABLE
+The levels and times below come from the test_bus bench in ``signoff run signoff/herdcm.toml`` (extracted core, schematic mux). Settling is the time after the code is applied until ATB stays within 5 mV of the node, with the bus parked at either rail, and the range is taken over the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 12 16 16 16 18
+
+   * - Code
+     - Node
+     - Level at tt (V)
+     - Level over corners (V)
+     - Settling at tt, worst (us)
+     - Recovery at tt, worst (us)
+     - Worst error at 20 us (mV)
+   * - 00
+     - none
+     - 
+     - 
+     - 
+     - 
+     - 1.15 drift (ff_hot)
+   * - 01
+     - CTL1
+     - 0.594
+     - 0.320 to 0.913
+     - 10.6, 12.2 (ss_hot)
+     - 0.04, 0.05
+     - 0.26 (ss_cold)
+   * - 10
+     - REF1
+     - 0.948
+     - 0.597 to 1.364
+     - 10.2, 12.1 (ss_hot)
+     - 0.00, 0.04
+     - 0.19 (ss_hot)
+   * - 11
+     - CTL2
+     - 0.784
+     - 0.755 to 0.816
+     - 10.3, 15.0 (ss_cold)
+     - 1.34, 1.98 (ff_hot)
+     - 0.48 (ss_cold)
+
+Code 11 disturbs the outputs most, because the bus draws its charge from CTL2 and so from the sinks of stage two. The largest output excursion is 107 mV (ff_hot), and the outputs are back within 20 mV of VDD/2 after at most 1.98 us. The transmission gates' pfets are 0.5 um long, so the off gates leak at most a few nanoamperes at 125 C. The nfets carry the mid-rail levels at ss and -40 C, where the long pfets are off.
 
 Offset and common mode under mismatch
 -------------------------------------
 
 Mismatch runs use the kit's mismatch models with fixed seeds at the typical corner, and the unity-gain frequency at ss_hot, where it is lowest. The input pair is a common-centroid array of 20/1 um nfet_01v8_lvt devices.
 
-MISMATCH_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 12 12 10
+
+   * - Parameter
+     - Corner, samples
+     - Mean
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+     - Unit
+   * - Input-referred offset, sigma
+     - tt, 50
+     - 
+     - 
+     - 2.03 (sigma)
+     - mV
+   * - Output common mode less VDD/2
+     - tt, 30
+     - 0.87
+     - -5.33
+     - 7.06
+     - mV
+   * - Output common mode less VDD/2, outputs 0.6 V apart
+     - tt, 30
+     - 1.10
+     - -6.85
+     - 9.05
+     - mV
+   * - Supply power
+     - tt, 30
+     - 1.38
+     - 1.27
+     - 1.50
+     - mW
+   * - Unity-gain frequency
+     - ss_hot, 30
+     - 43.0
+     - 41.7
+     - 44.3
+     - MHz
+
+The figures come from ``signoff run signoff/herdcm.toml`` on the extracted core. The common-mode spread is set by loop one's split pairs and loop two's, whose offsets move the first-stage and output common modes. No trim is provided.
 
 Model
 -----
 
 The Python model (model/herdcm.py) takes its parameters at each corner from block benches run on the extracted core, and gives gain, poles and zero, phase margin, offset, output common-mode error, noise and HD3. Its unity-gain frequency is compared with the transistors' open-loop AC in the same command (row model_ugf), and HD3 comes from the model alone. The equations, the block benches and the records are described in the Model document.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 16 12 14 16 16
+
+   * - Corner
+     - Model UGF (MHz)
+     - Transistor UGF (MHz)
+     - Error (%)
+     - Model gain (dB)
+     - Model phase margin (deg)
+     - Model HD3 (dBc)
+   * - tt
+     - 53.9
+     - 54.7
+     - 1.57
+     - 64.1
+     - 58.0
+     - -88.2
+   * - ss_hot
+     - 42.5
+     - 43.0
+     - 1.25
+     - 64.1
+     - 61.4
+     - -90.4
+   * - ss_cold
+     - 57.6
+     - 58.4
+     - 1.32
+     - 65.7
+     - 58.7
+     - -83.3
+   * - ff_cold
+     - 68.5
+     - 69.9
+     - 1.89
+     - 63.7
+     - 55.7
+     - -93.0
+   * - ff_hot
+     - 51.3
+     - 52.1
+     - 1.64
+     - 61.6
+     - 59.7
+     - -96.2
+
+The figures come from the model bench in ``signoff run signoff/herdcm.toml``. The model's phase margin reads 1.5 to 2.4 deg above pm_differential of the same run at every corner. The model's output common-mode error is the systematic part only (at most 1.8 mV, at ff_hot). At 1.2 Vpp the transistors themselves reach -58.4 dBc at 5 MHz, so -60 dBc holds up to about 4.7 MHz (Model document, HD3 records).
 
 Test decode
 -----------
@@ -172,7 +302,7 @@ The decode is also written as synthesisable SystemVerilog (rtl/herdcm_decode.sv)
 Layout
 ------
 
-herdcm_core is drawn in Magic from the kit's generated devices by the scripts in layout/ and measures LAYOUT_AREA. The input pair is a two-row common-centroid array with dummies, each split pair is interdigitated with its partner, and the replica sits beside the stage-two pfets. The core passes DRC and LVS in ``signoff run signoff/herdcm_core.toml``. The test mux is not drawn.
+herdcm_core is drawn in Magic from the kit's generated devices by the scripts in layout/ and measures 497 by 163 um (80,900 um2 in ``signoff run signoff/herdcm_core.toml``). The input pair is a two-row common-centroid array with dummies, each split pair is interdigitated with its partner, and the replica sits beside the stage-two pfets. The core passes DRC and LVS in ``signoff run signoff/herdcm_core.toml``. The test mux is not drawn.
 
 .. figure:: layout.png
 

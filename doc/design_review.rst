@@ -309,4 +309,4 @@ The crossing run of this design ended with SIGNOFF PASS, every row met at every 
      - 85.447 deg
      - ss_cold_high cm_shift=-0.1 code=0
 
-The DC gain at ff_hot_low (60.7 dB) is the thinnest margin, and it misses the review's target of 63 dB (R3-2). The dc_gain_margin row was added after this run and is not in it.
+The DC gain at ff_hot_low (60.7 dB) is the thinnest margin, and it misses the review's target of 63 dB (R3-2). The dc_gain_margin row was added after this run and is not in it. The run was also made before the test mux's pfets were lengthened to 0.5 um and its nfets widened to 20 um (design failures, Test bus leakage with code 00), so its three test bus rows belong to the earlier mux, and the row test_bus_isolation is not in it.

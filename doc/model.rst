@@ -166,7 +166,7 @@ The figures below come from ``make model_records``, which runs ``signoff sim sig
      - 1.83
      - -96.2
 
-The model's phase margin at ff_cold is 55.7 deg, against 53.9 deg for pm_differential in the signoff run given in herdcm, section Results. Its offset sigma (2.03 mV at tt) equals the offset_sigma row of that run, because the pair's threshold mismatch dominates and the other terms are small. The common-mode error is the systematic part only, without mismatch, and the output_cm rows read up to 1.49 mV in that run.
+The model's phase margin at ff_cold is 55.7 deg, against 53.9 deg for pm_differential in ``signoff run signoff/herdcm.toml`` (herdcm datasheet, Electrical characteristics). Its offset sigma (2.03 mV at tt) equals the offset_sigma row of that run, because the pair's threshold mismatch dominates and the other terms are small. The common-mode error is the systematic part only, without mismatch, and the output_cm rows read up to 1.49 mV in that run.
 
 HD3 records
 -----------

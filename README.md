@@ -21,37 +21,43 @@ Two common-mode loops hold the two stages. Loop one senses the first-stage outpu
 
 ## Results
 
-The figures below come from one `signoff run signoff/herdcm.toml` at the five corners of the limits file, with each test code where the row asks for it. herdcm_core is simulated from the netlist that Magic extracts from its layout (capacitance only), and test_mux from its SPICE netlist, so every figure is marked extracted (the core) or schematic (the mux and decode stay schematic in every run). signoff labels these rows "met on the schematic" because test_mux has no layout. The row core_pm_differential comes from `signoff run signoff/herdcm_core.toml`, which also runs DRC, LVS and extraction of the core.
+The table follows the table of electrical characteristics in the datasheet (doc/datasheet.rst) and is written with it by scripts/datasheet_table.py (`make datasheet`). Its figures come from `signoff run signoff/herdcm.toml` and `signoff run signoff/herdcm_core.toml` as .ci/run ran them on a clean clone on 2026-12-25, at the five corners of the limits file, with every test code and input common mode that a row asks for. Minimum and maximum are taken over those runs, and typical is the tt value with code 00. herdcm_core is simulated from the netlist that Magic extracts from its layout (capacitance only) and test_mux from its SPICE netlist, so signoff labels the rows "met on the schematic" because test_mux has no layout.
 
-| row | limit | worst | where | netlist |
-|---|---|---|---|---|
-| dc_gain | at least 60 dB | 61.6 dB | ff_hot | extracted core |
-| dc_gain_margin (own row, pending) | at least 63 dB | 61.6 dB | ff_hot | extracted core |
-| unity_gain_freq | at least 40 MHz | 43.0 MHz | ss_hot | extracted core |
-| unity_gain_freq_mismatch (own row) | at least 40 MHz at 3 sigma | 41.7 MHz | ss_hot, 30 samples | extracted core |
-| pm_differential | at least 50 deg | 53.9 deg | ff_cold, code 00 | extracted core |
-| pm_cm_first | at least 50 deg | 58.7 deg | ff_cold, code 00 | extracted core |
-| pm_cm_second | at least 50 deg | 89.4 deg | ss_cold, code 00 | extracted core |
-| pm rows at VDD/2 +-100 mV input common mode (own rows) | at least 50 deg | 53.6, 58.7, 86.8 deg | ff_cold, ff_cold, ss_cold | extracted core |
-| core_pm_differential | at least 50 deg | 53.9 deg | ff_cold | extracted core alone |
-| output_cm_error | at most 20 mV | 1.49 mV | ss_hot, code 01 | extracted core |
-| output_cm_swing (own row) | at most 20 mV | 1.63 mV | ff_hot, code 01 | extracted core |
-| output_cm_mismatch (own row) | within +-20 mV at 3 sigma | 7.06 mV | tt, 30 samples | extracted core |
-| output_cm_swing_mismatch (own row) | within +-20 mV at 3 sigma | 9.05 mV | tt, 30 samples | extracted core |
-| offset_sigma | at most 3 mV | 2.03 mV | tt, 50 mismatch samples | extracted core |
-| test_bus_error | at most 5 mV | 0.26 mV | ss_cold, code 11 | extracted core, schematic mux |
-| test_bus_excursion (own row) | at most 300 mV | 108 mV | ff_hot, code 11 | extracted core, schematic mux |
-| test_bus_recovery (own row) | at most 10 us | 1.94 us | ff_hot, code 11 | extracted core, schematic mux |
-| power | at most 1.6 mW | 1.39 mW | tt | extracted core |
-| power_mismatch (own row) | at most 1.6 mW at 3 sigma | 1.50 mW | tt, 30 samples | extracted core |
-| function_typical | at most 1 % | 0.17 % | tt | extracted core, schematic mux |
-| function_corners | at most 1 % | 0.26 % | ff_hot | extracted core |
-| startup | at most 10 us | 1.56 us | ss_cold | extracted core |
-| noise (stretch) | at most 20 nV/rtHz | 13.3 nV/rtHz | tt | extracted core |
+| parameter | condition | min | typ | max | unit | limit | netlist | run |
+|---|---|---|---|---|---|---|---|---|
+| Differential DC gain | open loop, gain-2 network as load | 61.6 | 64.1 | 65.7 | dB | at least 60 | extracted core, schematic mux | herdcm |
+| Unity-gain frequency | open loop, gain-2 network as load | 43 | 54.7 | 69.9 | MHz | at least 40 | extracted core, schematic mux | herdcm |
+| Unity-gain frequency under mismatch | ss_hot, 30 samples, mean and 3 sigma | 41.7 | 43 | 44.3 | MHz | at least 40 | extracted core, schematic mux | herdcm |
+| Model unity-gain frequency error | model against the transistors' open-loop AC | 1.25 | 1.57 | 1.89 | % | at most 10 | model and extracted core, schematic mux | herdcm |
+| Phase margin, gain-2 loop | every test code | 53.9 | 56.1 | 59.4 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, gain-2 loop | input common mode VDD/2 +-100 mV | 53.6 |  | 59.7 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, gain-2 loop, core alone | no test mux | 53.9 | 56.1 | 59.4 | deg | at least 50 | extracted core | herdcm_core |
+| Phase margin, common-mode loop one | loop two closed, every test code | 58.6 | 60.3 | 63.6 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop one | input common mode VDD/2 +-100 mV | 58.6 |  | 64 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop two | loop one closed, every test code | 89.3 | 89.3 | 92.1 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop two | input common mode VDD/2 +-100 mV | 86.7 |  | 92.3 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Output common-mode error, abs(VOCM - VDD/2) | input common mode VDD/2 +-100 mV | 0.924 | 1.09 | 1.49 | mV | at most 20 | extracted core, schematic mux | herdcm |
+| Output common-mode error at full swing | outputs 0.6 V apart | 1.13 | 1.26 | 1.63 | mV | at most 20 | extracted core, schematic mux | herdcm |
+| Output common-mode error under mismatch | tt, 30 samples, mean and 3 sigma | -5.33 | 0.867 | 7.06 | mV | at least -20, at most 20 | extracted core, schematic mux | herdcm |
+| Output common-mode error at full swing under mismatch | tt, 30 samples, mean and 3 sigma | -6.85 | 1.1 | 9.05 | mV | at least -20, at most 20 | extracted core, schematic mux | herdcm |
+| Input-referred offset, sigma | tt, 50 samples, no trim |  | 2.03 |  | mV | at most 3 | extracted core, schematic mux | herdcm |
+| Input-referred noise density | 1 MHz, from .noise | 13.3 | 13.3 | 13.3 | nV/rtHz | at most 20 (stretch) | extracted core, schematic mux | herdcm |
+| HD3 | 1.2 Vpp differential output at 2 MHz, gain-2 loop | -96.2 | -88.2 | -83.3 | dBc | at most -60 (stretch) | model | herdcm |
+| Supply power | idle, 20 uA bias | 1.39 | 1.39 | 1.39 | mW | at most 1.6 | extracted core, schematic mux | herdcm |
+| Supply power under mismatch | tt, 30 samples, mean and 3 sigma | 1.27 | 1.38 | 1.5 | mW | at most 1.6 | extracted core, schematic mux | herdcm |
+| Closed-loop gain error against 2 | 1.2 Vpp at 1 MHz, TEST stepping through every code | 0.17 | 0.17 | 0.17 | % | at most 1 | extracted core, schematic mux | herdcm |
+| Closed-loop gain error against 2 | differential step | 0.165 | 0.199 | 0.263 | % | at most 1 | extracted core, schematic mux | herdcm |
+| Start-up time | outputs within 20 mV of VDD/2 after the supply ramp | 0.007 | 0.625 | 1.56 | us | at most 10 | extracted core, schematic mux | herdcm |
+| Test bus error, abs(ATB - node) | codes 01 to 11, 20 us into 20 pF | 0.0065 |  | 0.484 | mV | at most 5 | extracted core, schematic mux | herdcm |
+| Output excursion while the bus settles | bus parked at either rail | 0.918 | 1.08 | 107.1 | mV | at most 300 | extracted core, schematic mux | herdcm |
+| Output recovery after a code change | bus parked at either rail | 0 | 0 | 1.98 | us | at most 10 | extracted core, schematic mux | herdcm |
+| Test bus drift with TEST at 00 | parked at either rail, 20 us into 20 pF | 0.0137 | 0.0352 | 1.15 | mV | at most 5 | extracted core, schematic mux | herdcm |
+| Decode testbench failures | every code, both orders of each pair | 0 | 0 | 0 |  | at most 0 | RTL in Icarus | herdcm |
+| Unknown decode outputs | TEST driven to 00 from unknown, then every code | 0 | 0 | 0 |  | at most 0 | RTL in Icarus | herdcm |
+| Decode worst slack | slow and fast corners, 5 % derate, setup and hold | 38.6 | 38.6 | 38.6 | ns | at least 0 | sky130hd flow | herdcm |
+| Decode routing, DRC and antenna violations | routed | 0 | 0 | 0 |  | at most 0 | sky130hd flow | herdcm |
 
-The thinnest margin is the DC gain, which misses the design review's target of 63 dB (the project's own row dc_gain_margin, on the pending list) and reads 60.7 dB at the ff, 1.62 V, 125 C crossing. The crossing run (`make crossings`) and the headroom table (`make headroom`) are recorded in the design review.
-
-The rows that are not met or not built yet, and the parts still to come, are listed with their reasons in signoff/pending. 
+Every row of the specification's table is met. The project's own row dc_gain_margin (63 dB, a target of the design review) is not: the DC gain reads 61.6 dB at ff_hot and 60.7 dB at the ff, 1.62 V, 125 C crossing, and the row stays in signoff/pending with the reason. The crossing run (`make crossings`) and the headroom table (`make headroom`) are recorded in the design review.
 
 ## Test decode
 
@@ -68,14 +74,7 @@ Code 00 turns every switch off. The enables are written as gate equations rather
 
 The testbench (benches/herdcm_decode_tb.sv) compares the RTL with a reference model in Icarus. TEST is left unknown at time 0 and then driven to 00, after which the enables must be known and all off, and known at every code that follows (the reset test). The testbench then applies every ordered transition between two distinct codes and checks the enables before and after each one. It makes 29 checks, and any other count is a failure. scripts/decode_bench.py compiles and runs it and prints failures and unknown_outputs, the figures of the rows decode_bench and decode_reset.
 
-flow/run.sh takes the decode through the stock ORFS flow for sky130hd on a 60 by 60 um die and runs the flow's KLayout DRC on the GDS. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), and the SDC applies a 5% derate to both. A virtual clock at the tester's 10 MHz code rate, with 30 ns input and output delays, constrains the paths from TEST to the enables. flow/slack.tcl then times the final database with its extracted parasitics at both corners. scripts/flow_report.py reads the reports and prints slack_ns, the worst setup or hold slack, and violations, the sum of the routing, DRC and antenna violations. The flow's LVS target fails as installed on a pin-count mismatch in its CDL, so it is not run. The flow takes about a minute. The values below come from `signoff sim signoff/herdcm.toml` with the benches decode_bench and decode_flow.
-
-| row | limit | value | where |
-|---|---|---|---|
-| decode_bench | no failure | 0 of 29 checks | Icarus |
-| decode_reset | no unknown output | 0 | Icarus |
-| flow_slack | at least 0 ns | 38.55 ns | slow corner, setup |
-| flow_violations | none | 0 | routed decode |
+flow/run.sh takes the decode through the stock ORFS flow for sky130hd on a 60 by 60 um die and runs the flow's KLayout DRC on the GDS. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), and the SDC applies a 5% derate to both. A virtual clock at the tester's 10 MHz code rate, with 30 ns input and output delays, constrains the paths from TEST to the enables. flow/slack.tcl then times the final database with its extracted parasitics at both corners. scripts/flow_report.py reads the reports and prints slack_ns, the worst setup or hold slack, and violations, the sum of the routing, DRC and antenna violations. The flow's LVS target fails as installed on a pin-count mismatch in its CDL, so it is not run. The flow takes about a minute. Its figures are in the Results table above.
 
 The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch) swaps codes 01 and 10 in the RTL, and decode_bench then counts 14 failures.
 
@@ -92,7 +91,8 @@ make          # installs the Python packages, builds the layout, runs the whole 
 make test     # builds the layout, runs pytest on the measurement scripts, then signoff run on every configuration in signoff/
 make decode_bench   # runs the decode testbench in Icarus
 make decode_flow    # runs the decode through ORFS into build/decode_flow
-make model_records   # the model bench at every corner, HD3 over amplitude and frequency against transistor spectra, outside CI
+make model_records  # the model bench at every corner, HD3 over amplitude and frequency against transistor spectra, outside CI
+make datasheet      # after make test: the datasheet's plots and table of characteristics from the last signoff runs
 ```
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout and the SKY130 PDK under PDK_ROOT. The decode also needs Icarus Verilog, Yosys, OpenROAD and the ORFS flow under FLOW_HOME. The Python model of herdcm and its block benches are described in the Model document. The model bench (model in signoff/herdcm.toml) holds the row model_ugf, the model's unity-gain frequency within 10 % of the extracted transistors, and gives the stretch row hd3.
@@ -114,6 +114,6 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | model/ | the Python model of herdcm, its block benches (model/benches/) and the command bench that feeds it, and the HD3 records |
 | tests/ | pytest cases for the scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the whole circuit (herdcm) and of the drawn core (herdcm_core), and the pending list |
-| doc/ | design review table, design failures, the model, plots and the model's generated tables |
+| doc/ | the datasheet with its generated table of characteristics and plots, the model, the design review table and the design failures |
 
 herdcm_core brings out the first-stage load gates (PGATE) and the output-sink gates (NGATE) beside CTL1 and CTL2. The top level joins each pair, and the loop_cm1 and loop_cm2 benches open that joint to inject, so the drawn and extracted core is measured as it is built.
