@@ -74,3 +74,15 @@ Once herdcm_core had its layout key, the loop_one_wrong_side patch to cells/cmfb
 Test bus leakage with code 00
 -----------------------------
 The first run of the bus isolation row (test_bus at ff_hot, code 00) read 72 mV: a bus parked at VDD fell to 1.908 V in 20 us. Each off pfet of the transmission gates had VSG = 0 against the bus and, at L = 0.18 um, leaked 28 nA into its isolation resistor (about 84 nA for the three, into 20 pF). At L = 0.5 um the same pfet leaks 0.18 nA, but it is then off at mid-rail at ss_cold, and test_bus_error with code 11 at ss_cold rose from 0.26 to 1.39 mV because only the nfet carried CTL2. The nfets are now 20 um in two fingers, which gives 0.48 mV there and 1.15 mV of drift at ff_hot with code 00 (``signoff sim`` of test_bus, one corner at a time).
+
+Model unity-gain frequency from the pole product
+------------------------------------------------
+The first model multiplied the textbook Miller pole, second pole and nulling zero, and gave 48.7 MHz at tt against 54.7 MHz for the transistors (11 % low). The second pole lies between 42 and 59 MHz, next to the crossover, where the separated-pole forms no longer hold. The model now solves the two node equations of the half circuit and prints the textbook poles beside the result, and model_ugf reads 1.25 to 1.89 % in the signoff run.
+
+HD3 from the static cubic alone
+-------------------------------
+Dividing the static cubic of the loop by the loop gain at 2 MHz gave -75 dBc against -89.9 dBc from a transistor spectrum at tt. The DC cubic comes from stage two, whose third harmonic sees the closed loop's output impedance at 6 MHz, and the input pair's own cubic acts on the error that the loop leaves at 2 MHz. Without the pair term the model read -78 dBc at 5 MHz against -58 dBc for the transistors. The model now adds both terms as phasors and stays within 4 dB of the transistor spectra up to 1.2 Vpp (``make model_records``).
+
+DC sweep under the sign-off settings
+------------------------------------
+The cubic's first deck used .dc, which took 45 s a corner, because under the ngbehavior=hsa setting that signoff gives ngspice every point starts again from gmin stepping. A 40 us ramp in a transient gives the same transfer in 6 s.
