@@ -9,7 +9,6 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,6 +25,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import bench  # noqa: E402
 import herdcm  # noqa: E402
 from wrdata import InputError, read  # noqa: E402
 
@@ -71,20 +71,12 @@ def transient(run, output_vpp, frequency_hz, periods, work):
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / frequency_hz
     step = period / POINTS_PER_PERIOD
-    text = (HERE / "benches" / "spectrum.sp").read_text()
     replacements = {
         "HEADER": str(run / "header.spice"), "NETLIST": str(run / "cells.spice"), "ROOT": str(ROOT),
         "AMPLITUDE": f"{output_vpp / GAIN / 4:.6g}", "FREQUENCY": f"{frequency_hz:.6g}",
         "STEP": f"{step:.6g}", "START": f"{SETTLE_S:.6g}", "STOP": f"{SETTLE_S + periods * period:.6g}",
     }
-    for key, value in replacements.items():
-        text = text.replace(f"@{key}@", value)
-    (folder / "spectrum.sp").write_text(text)
-    with open(folder / "spectrum.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "spectrum.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        raise RecordError(f"ngspice exited {result.returncode} on {folder / 'spectrum.sp'}")
+    bench.run_deck(bench.write_deck("spectrum.sp", folder, replacements), folder)
     try:
         data = read(folder / "spectrum.txt", real_columns=("time", "vout"), min_rows=periods * POINTS_PER_PERIOD // 2)
     except InputError as error:
@@ -163,7 +155,7 @@ def main(argv=None):
         # two at a time, the machine is shared
         with ThreadPoolExecutor(max_workers=2) as pool:
             spectra = list(pool.map(lambda point: transient(run, *point, work), TRANSIENTS))
-    except (RecordError, herdcm.ModelError) as error:
+    except (RecordError, bench.BenchError, herdcm.ModelError) as error:
         print(f"model records: {error}", file=sys.stderr)
         return 1
 

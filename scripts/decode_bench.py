@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata import InputError, fail, load  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "rtl" / "herdcm_decode.sv", ROOT / "benches" / "herdcm_decode_tb.sv")
 FIGURES = ("checks", "failures", "unknown_outputs")
@@ -16,11 +19,6 @@ FINISH = re.compile(r"\$finish called at \d+")
 
 class BenchError(Exception):
     pass
-
-
-def fail(message):
-    print(f"decode_bench: {' '.join(str(message).split())}", file=sys.stderr)
-    return 1
 
 
 def parse(text):
@@ -81,12 +79,12 @@ def main(argv=None):
             text = simulate(work)
         else:
             try:
-                text = args.log.read_text(encoding="utf-8")
-            except (OSError, UnicodeDecodeError) as error:
+                text = load(args.log)
+            except InputError as error:
                 raise BenchError(f"{args.log}: cannot read ({error})") from None
         figures = parse(text)
     except BenchError as error:
-        return fail(error)
+        return fail("decode_bench", error)
 
     for name in FIGURES:
         print(f"{name} = {figures[name]}")

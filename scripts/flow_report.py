@@ -1,9 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata import InputError, fail  # noqa: E402
+from wrdata import load as load_text  # noqa: E402
 
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
@@ -16,20 +21,11 @@ class ReportError(Exception):
     pass
 
 
-def fail(message):
-    print(f"flow_report: {' '.join(str(message).split())}", file=sys.stderr)
-    return 1
-
-
 def load(path):
     try:
-        return path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise ReportError(f"{path}: file not found") from None
-    except UnicodeDecodeError:
-        raise ReportError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise ReportError(f"{path}: cannot read file ({error.strerror})") from None
+        return load_text(path)
+    except InputError as error:
+        raise ReportError(f"{path}: {error}") from None
 
 
 def slack(path):
@@ -120,7 +116,7 @@ def main(argv=None):
     try:
         figures = measure(args.reports, args.logs)
     except ReportError as error:
-        return fail(error)
+        return fail("flow_report", error)
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -23,7 +23,7 @@ def fail(tool, message):
     return 1
 
 
-def _load(path):
+def load(path):
     try:
         with open(path, encoding="utf-8") as handle:
             return handle.read()
@@ -70,7 +70,7 @@ def read(path, real_columns=(), complex_columns=(), min_rows=2):
     and strictly increasing. Requested columns are also reachable under their
     bare name when the file calls them v(name).
     """
-    text = _load(path)
+    text = load(path)
     if not text.strip():
         raise InputError("file is empty")
 
