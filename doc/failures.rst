@@ -86,3 +86,7 @@ Dividing the static cubic of the loop by the loop gain at 2 MHz gave -75 dBc aga
 DC sweep under the sign-off settings
 ------------------------------------
 The cubic's first deck used .dc, which took 45 s a corner, because under the ngbehavior=hsa setting that signoff gives ngspice every point starts again from gmin stepping. A 40 us ramp in a transient gives the same transfer in 6 s.
+
+Noise at 1 MHz from a swept spectrum
+------------------------------------
+Once the noise bench swept 1 kHz to 100 MHz for the datasheet, ngspice refused a measure on the noise plot, so vn_nv had no value. The bench now copies the spectrum into an ac plot of the same sweep and measures there, and prints no vn_nv when the measure misses, so the row fails rather than reading zero.

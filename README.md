@@ -76,11 +76,11 @@ The testbench (benches/herdcm_decode_tb.sv) compares the RTL with a reference mo
 
 flow/run.sh takes the decode through the stock ORFS flow for sky130hd on a 60 by 60 um die and runs the flow's KLayout DRC on the GDS. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), and the SDC applies a 5% derate to both. A virtual clock at the tester's 10 MHz code rate, with 30 ns input and output delays, constrains the paths from TEST to the enables. flow/slack.tcl then times the final database with its extracted parasitics at both corners. scripts/flow_report.py reads the reports and prints slack_ns, the worst setup or hold slack, and violations, the sum of the routing, DRC and antenna violations. The flow's LVS target fails as installed on a pin-count mismatch in its CDL, so it is not run. The flow takes about a minute. Its figures are in the Results table above.
 
-The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch) swaps codes 01 and 10 in the RTL, and decode_bench then counts 14 failures.
+The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch) swaps codes 01 and 10 in the RTL, and decode_bench then counts 14 failures in the faults check of the same `signoff run signoff/herdcm.toml`. In that check the quarter-size Miller capacitor (tests/faults/miller_quarter.patch) brings pm_differential down to 9.1 deg and loop one's output taken from the wrong side of its mirror brings output_cm_error to 956 mV, both on the extracted core.
 
 ## Layout
 
-herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, each split pair is interdigitated with its partner, and the replica sits beside the stage-two pfets. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 497 by 163 um.
+herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, each split pair is interdigitated with its partner, and the replica sits beside the stage-two pfets. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 497 by 163 um, and `signoff run signoff/herdcm_core.toml` gives its area as 80,900 um2.
 
 ![herdcm_core layout](doc/layout.png)
 
