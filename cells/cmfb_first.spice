@@ -27,13 +27,6 @@ XMND NMIR NMIR VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=1
 XMNO CTL1 NMIR VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * a rise of vo1 raises CTL1 and cuts the load current
 
-* common-mode load
-XRLP VO1P REF1 VSS sky130_fd_pr__res_high_po W=0.35 L=646
-XRLN VO1N REF1 VSS sky130_fd_pr__res_high_po W=0.35 L=646
-* 630 kOhm to REF1 carries no current once loop one settles. It lowers the first-stage
-* common-mode gain that closes a positive loop through the gain-2 network, which
-* otherwise leaves loop one's opened system unstable at the cold corners
-
 * loop compensation
 XRC CTL1 COMP VSS sky130_fd_pr__res_high_po W=0.69 L=8
 XCC1 COMP VDD sky130_fd_pr__cap_mim_m3_1 W=28.7 L=28.7

@@ -19,11 +19,18 @@ XCTN OUTN TAPN sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 XMTA TAILA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XMTB TAILB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * 10 uA tails
-XMA1 SENSE TAPP TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
-XMA2 REFSIDE REF2 TAILA VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
-XMB1 SENSE TAPN TAILB VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
-XMB2 REFSIDE REF2 TAILB VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XMA1 SENSE TAPP SA1 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XMA2 REFSIDE REF2 SA2 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XMB1 SENSE TAPN SB1 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XMB2 REFSIDE REF2 SB2 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
 * 64 um2 each for matching
+XRA1 SA1 TAILA VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XRA2 SA2 TAILA VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XRB1 SB1 TAILB VSS sky130_fd_pr__res_high_po W=0.35 L=20
+XRB2 SB2 TAILB VSS sky130_fd_pr__res_high_po W=0.35 L=20
+* 21 kOhm in each source. Through the Miller capacitors the pairs' gm shows at the outputs as a
+* negative conductance inside loop two. Undegenerated it outweighed the output's own and
+* put a resonance near 1 MHz in the loop, so gm is held near 35 uS a device
 
 * mirror load
 XMDS SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=20.88 as=20.88 pd=148.64 ps=148.64
@@ -37,9 +44,12 @@ XMNO CTL2 NMIR VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=
 * a rise of the output common mode raises CTL2 and the sink current
 
 * loop compensation
-XCMP CTL2 OUTP sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCMN CTL2 OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XRMP CTL2 MILP VSS sky130_fd_pr__res_high_po W=0.35 L=5
+XRMN CTL2 MILN VSS sky130_fd_pr__res_high_po W=0.35 L=5
+XCMP MILP OUTP sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCMN MILN OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * 1.82 pF from CTL2 to each output, differential signal cancels at CTL2
+* 5 kOhm in series rolls the loop off above its crossover
 XCD CTL2 VSS sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 * 0.2 pF holds CTL2 against coupling from the sinks
 .ends

@@ -14,6 +14,20 @@ XM3 VO1P PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=41
 XM4 VO1N PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * long loads for gain and small gm3/gm1
 
+* common-mode load
+XMDP VO1P VO1P SDP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.25 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMDN VO1N VO1N SDN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.25 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* diodes at the replica's length, so their current follows REF1 (1.3 uA at tt)
+XMXP VO1P VO1N SXP VDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMXN VO1N VO1P SXN VDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+* cross-coupled at 1.5 times the diodes: about 28 uS a side for the common mode and -2 uS
+* for the difference, well inside the 5 uS or more that the pair and loads leave
+XRSDP VDD SDP VSS sky130_fd_pr__res_high_po W=0.35 L=26
+XRSDN VDD SDN VSS sky130_fd_pr__res_high_po W=0.35 L=26
+XRSXP VDD SXP VSS sky130_fd_pr__res_high_po W=0.35 L=26
+XRSXN VDD SXN VSS sky130_fd_pr__res_high_po W=0.35 L=26
+* 27 kOhm degeneration holds each gm near 1/(27k + 1/gm) over corners and mismatch
+
 * stage two
 XM5 OUTP VO1P VDD VDD sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=232.0 as=232.0 pd=1646.4 ps=1646.4
 XM6 OUTN VO1N VDD VDD sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=232.0 as=232.0 pd=1646.4 ps=1646.4
