@@ -5,7 +5,7 @@ Each note gives what failed, its cause and the fix. The runs named are ngspice r
 
 Bias diode model bin
 --------------------
-The first netlist stopped in ngspice with "Dsub is negative" in BSIM4 parameter checking. An nfet_01v8 of W = 4 um, L = 1 um in two fingers of 2 um falls in a model bin with a negative Dsub, while one finger of 4 um and other finger widths load. The bias diode is now 16 um in two fingers of 8 um.
+The first netlist stopped in ngspice with "Dsub is negative" in BSIM4 parameter checking. An nfet_01v8 of W = 4 um, L = 1 um in two fingers of 2 um falls in a model bin with a negative Dsub, while one finger of 4 um and other finger widths load. The bias diode was then made 16 um in two fingers of 8 um, and later 64 um in eight fingers of 8 um (W = 64, L = 1, nf = 8), when every NMOS current source moved to 0.31 uA/um (see Loop-one tail at the edge of saturation).
 
 Stage-two output resistance at L = 0.15 um
 ------------------------------------------
