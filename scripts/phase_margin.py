@@ -42,19 +42,46 @@ def measure(frequency, loop):
     upper = below[0]
     lower = upper - 1
     log_frequency = np.log10(frequency)
+    gain_db = 20 * log_gain
     phase = np.degrees(np.unwrap(np.angle(loop)))
     fraction = log_gain[lower] / (log_gain[lower] - log_gain[upper])
-    crossover = 10 ** (log_frequency[lower] + fraction * (log_frequency[upper] - log_frequency[lower]))
+    log_crossover = log_frequency[lower] + fraction * (log_frequency[upper] - log_frequency[lower])
     crossover_phase = phase[lower] + fraction * (phase[upper] - phase[lower])
 
     # a lead past 0 deg comes from an unstable pole in the opened system, where no margin can be read
     if crossover_phase > 0:
         raise InputError(f"phase of T leads by {crossover_phase:.1f} deg at the crossover, the opened loop has an unstable pole")
 
+    # the decade above the crossover must lie inside the sweep
+    if log_crossover + 1 > log_frequency[-1]:
+        raise InputError(
+            f"sweep ends at {frequency[-1]:.4g} Hz, below ten times the {10 ** log_crossover:.4g} Hz crossover"
+        )
+    rolloff = np.interp(log_crossover + 1, log_frequency, gain_db)
+
+    # least phase wherever |T| > 1, where a dip below -180 deg makes the loop conditionally stable
+    inband_phase = min(crossover_phase, phase[magnitude > 1].min())
+
+    # first pass through -180 deg above the crossover, else the sweep's last point
+    above_phase = np.concatenate(([crossover_phase], phase[upper:])) + 180
+    above_gain = np.concatenate(([0.0], gain_db[upper:]))
+    passes = np.flatnonzero((above_phase[:-1] > 0) != (above_phase[1:] > 0))
+    if above_phase[0] == 0:
+        phase_crossing_gain = 0.0
+    elif passes.size:
+        start = passes[0]
+        step = above_phase[start] / (above_phase[start] - above_phase[start + 1])
+        phase_crossing_gain = above_gain[start] + step * (above_gain[start + 1] - above_gain[start])
+    else:
+        phase_crossing_gain = above_gain[-1]
+
     return {
         "pm_deg": 180 + crossover_phase,
-        "crossover_mhz": crossover / 1e6,
-        "loop_gain_db": 20 * log_gain[0],
+        "crossover_mhz": 10**log_crossover / 1e6,
+        "loop_gain_db": gain_db[0],
+        "inband_pm_deg": 180 + inband_phase,
+        "gain_margin_db": -phase_crossing_gain,
+        "rolloff_db": rolloff,
     }
 
 

@@ -95,6 +95,25 @@ def sweep(start=1e3, stop=1e9, per_decade=40):
     return np.logspace(np.log10(start), np.log10(stop), int(round(per_decade * np.log10(stop / start))) + 1)
 
 
+def shaped(frequency, gain_points, phase_points):
+    # |T| in dB and phase in deg, straight in log frequency between the given points
+    log_frequency = np.log10(frequency)
+    gain_db = np.interp(log_frequency, *zip(*gain_points))
+    phase = np.interp(log_frequency, *zip(*phase_points))
+    return 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+
+
+def on_line(x, points):
+    return float(np.interp(x, *zip(*points)))
+
+
+def figures_of(tmp_path, frequency, loop, name="loop.txt"):
+    path = write_wrdata(tmp_path / name, loop_columns(frequency, loop))
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    return figures
+
+
 # formula
 
 def test_double_injection_matches_return_ratio():
@@ -128,7 +147,7 @@ def test_two_pole_loop(tmp_path):
     result, figures = run(path)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    assert list(figures) == ["pm_deg", "crossover_mhz", "loop_gain_db"]
+    assert list(figures) == ["pm_deg", "crossover_mhz", "loop_gain_db", "inband_pm_deg", "gain_margin_db", "rolloff_db"]
 
     margin, crossover = two_pole_answer(1000)
     assert margin == pytest.approx(60.07, abs=0.05)
@@ -136,6 +155,11 @@ def test_two_pole_loop(tmp_path):
     assert figures["crossover_mhz"] == pytest.approx(crossover, rel=1e-3)
     expected_db = 20 * np.log10(abs(two_pole(frequency[:1], 1000)[0]))
     assert figures["loop_gain_db"] == pytest.approx(expected_db, abs=0.01)
+
+    # the phase falls all the way, so the least in-band phase is the crossover's own
+    assert figures["inband_pm_deg"] == pytest.approx(figures["pm_deg"], abs=1e-4)
+    rolloff = 20 * np.log10(abs(two_pole(np.array([10 * crossover * 1e6]), 1000)[0]))
+    assert figures["rolloff_db"] == pytest.approx(rolloff, abs=0.02)
 
 
 def test_double_gain_moves_crossover_and_lowers_margin(tmp_path):
@@ -178,6 +202,175 @@ def test_measure_on_exact_loop():
     margin, crossover = two_pole_answer(1000)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
     assert figures["crossover_mhz"] == pytest.approx(crossover, rel=1e-3)
+
+
+# margins beyond the crossover
+
+def test_conditionally_stable_loop(tmp_path):
+    # three poles, then two zeros: the phase dips to -242 deg with |T| near 75 dB and recovers to -90 deg
+    pole, zero, dc_gain = 1e3, 1e5, 1e7
+    frequency = sweep(10, 1e8)
+    s = 2j * np.pi * frequency
+    loop = dc_gain * (1 + s / (2 * np.pi * zero)) ** 2 / (1 + s / (2 * np.pi * pole)) ** 3
+
+    least = np.sqrt(pole * zero * (3 * zero - 2 * pole) / (2 * zero - 3 * pole))
+    least_phase = -3 * np.degrees(np.arctan(least / pole)) + 2 * np.degrees(np.arctan(least / zero))
+    least_gain = dc_gain * (1 + (least / zero) ** 2) / (1 + (least / pole) ** 2) ** 1.5
+    assert 20 * np.log10(least_gain) > 30
+
+    # |T| = 1 as a cubic in (f / pole)^2
+    ratio = (pole / zero) ** 2
+    roots = np.roots([1, 3 - dc_gain**2 * ratio**2, 3 - 2 * dc_gain**2 * ratio, 1 - dc_gain**2])
+    crossover = pole * np.sqrt(max(root.real for root in roots if abs(root.imag) < 1e-6 * abs(root)))
+    margin = 180 - 3 * np.degrees(np.arctan(crossover / pole)) + 2 * np.degrees(np.arctan(crossover / zero))
+
+    figures = figures_of(tmp_path, frequency, loop)
+    assert figures["crossover_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert figures["pm_deg"] > 75
+    assert figures["inband_pm_deg"] == pytest.approx(180 + least_phase, abs=0.05)
+    assert figures["inband_pm_deg"] < -60
+
+    # the phase never comes back to -180 deg above the crossover
+    assert figures["gain_margin_db"] == pytest.approx(-20 * np.log10(abs(loop[-1])), abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(-200, -230), (-230, -200)])
+def test_least_inband_phase_in_either_order(tmp_path, first, second):
+    frequency = sweep(1e2, 1e9)
+    gain_points = [(2, 100), (7, 0), (9, -40)]
+    phase_points = [(2, -10), (3, -90), (3.75, -90), (4, first), (4.25, -90), (4.75, -90), (5, second), (5.25, -90), (9, -90)]
+    figures = figures_of(tmp_path, frequency, shaped(frequency, gain_points, phase_points))
+    assert figures["crossover_mhz"] == pytest.approx(10, rel=1e-9)
+    assert figures["pm_deg"] == pytest.approx(90, abs=1e-6)
+    assert figures["inband_pm_deg"] == pytest.approx(-50, abs=1e-6)
+
+
+def test_inband_dip_above_the_gain_is_ignored(tmp_path):
+    # the same dip once |T| has fallen below 1 leaves the in-band margin at the crossover's
+    frequency = sweep(1e2, 1e9)
+    gain_points = [(2, 100), (7, 0), (9, -40)]
+    phase_points = [(2, -10), (3, -90), (7.25, -90), (7.5, -230), (7.75, -90), (9, -90)]
+    figures = figures_of(tmp_path, frequency, shaped(frequency, gain_points, phase_points))
+    assert figures["inband_pm_deg"] == pytest.approx(90, abs=1e-6)
+
+
+def test_flat_loop_above_the_crossover(tmp_path):
+    # a zero levels |T| at -0.5 dB above the crossover, a pole past the sweep bends it a little
+    dc_gain, pole, far_pole = 1000, 1e4, 2e9
+    zero = dc_gain * pole / 10 ** (-0.5 / 20)
+    frequency = sweep(1e2, 1e9)
+
+    def loop_at(f):
+        s = 2j * np.pi * f
+        return dc_gain * (1 + s / (2 * np.pi * zero)) / ((1 + s / (2 * np.pi * pole)) * (1 + s / (2 * np.pi * far_pole)))
+
+    # |T| = 1 as a quadratic in f^2
+    a = 1 / (pole * far_pole) ** 2
+    b = 1 / pole**2 + 1 / far_pole**2 - dc_gain**2 / zero**2
+    c = dc_gain**2 - 1
+    crossover = np.sqrt(2 * c / (b + np.sqrt(b * b + 4 * a * c)))
+    assert abs(loop_at(crossover)) == pytest.approx(1, abs=1e-9)
+    rolloff = 20 * np.log10(abs(loop_at(10 * crossover)))
+
+    loop = loop_at(frequency)
+    decade = (frequency >= crossover) & (frequency <= 10 * crossover)
+    assert np.all(np.abs(20 * np.log10(np.abs(loop[decade]))) < 1)
+
+    figures = figures_of(tmp_path, frequency, loop)
+    assert figures["crossover_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
+    assert figures["rolloff_db"] == pytest.approx(rolloff, abs=0.01)
+    assert -1 < figures["rolloff_db"] < 0
+
+
+def test_doubled_gain_lifts_the_rolloff_by_6_db(tmp_path):
+    # |T| falls at 20 dB a decade to a shelf, where both crossovers' tenfold frequencies land
+    frequency = sweep(1e2, 1e9)
+    phase_points = [(2, -10), (3, -90), (9, -90)]
+    results = {}
+    for lift in (0, 20 * np.log10(2)):
+        gain_points = [(2, 100 + lift), (7.75, -15 + lift), (9, -15 + lift)]
+        results[lift] = figures_of(tmp_path, frequency, shaped(frequency, gain_points, phase_points), f"loop_{lift:.0f}.txt")
+
+    low, high = results[0], results[20 * np.log10(2)]
+    assert low["crossover_mhz"] == pytest.approx(10, rel=1e-9)
+    assert high["crossover_mhz"] == pytest.approx(20, rel=1e-9)
+    assert low["rolloff_db"] == pytest.approx(-15, abs=1e-6)
+    assert high["rolloff_db"] - low["rolloff_db"] == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_rolloff_is_read_in_log_frequency(tmp_path):
+    # two points a decade, so reading in linear frequency would miss the straight 20 dB a decade
+    frequency = sweep(1e2, 1e9, per_decade=2)
+    gain_points = [(2, 97), (9, -43)]
+    phase_points = [(2, -10), (3, -90), (9, -90)]
+    figures = figures_of(tmp_path, frequency, shaped(frequency, gain_points, phase_points))
+    assert figures["crossover_mhz"] == pytest.approx(10**6.85 / 1e6, rel=1e-6)
+    assert figures["rolloff_db"] == pytest.approx(-20, abs=1e-6)
+
+
+def test_third_pole_gain_margin(tmp_path):
+    # the phase of three real poles reaches -180 deg where the imaginary part of the denominator vanishes
+    poles = (F1, F2, 1e8)
+    frequency = sweep()
+    s = 2j * np.pi * frequency
+    shape = 1 / np.prod([1 + s / (2 * np.pi * pole) for pole in poles], axis=0)
+    products = poles[0] * poles[1] + poles[1] * poles[2] + poles[0] * poles[2]
+    phase_crossing = np.sqrt(products)
+    denominator = 1 - phase_crossing**2 * sum(poles) / np.prod(poles)
+
+    results = {}
+    for dc_gain in (1000, 2000):
+        figures = figures_of(tmp_path, frequency, dc_gain * shape, f"loop_{dc_gain}.txt")
+        margin = 20 * np.log10(abs(denominator) / dc_gain)
+        assert margin > 6
+        assert figures["gain_margin_db"] == pytest.approx(margin, abs=0.05)
+        assert figures["crossover_mhz"] * 1e6 < phase_crossing
+        results[dc_gain] = figures
+
+    assert results[1000]["gain_margin_db"] - results[2000]["gain_margin_db"] == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_gain_margin_at_the_sweep_end(tmp_path):
+    # two poles never reach -180 deg, so the margin is read at the last point
+    frequency = sweep()
+    loop = two_pole(frequency, 1000)
+    figures = figures_of(tmp_path, frequency, loop)
+    assert figures["gain_margin_db"] == pytest.approx(-20 * np.log10(abs(loop[-1])), abs=1e-4)
+    assert figures["gain_margin_db"] > 30
+
+
+@pytest.mark.parametrize("first, second", [(-10, -30), (-30, -10)])
+def test_first_phase_crossing_in_either_order(tmp_path, first, second):
+    # the phase falls through -180 deg at 10^7.25 Hz and again at 10^8.25 Hz, where |T| is first and second dB
+    frequency = sweep(1e2, 1e9)
+    gain_points = [(2, 80), (6, 0), (7, first), (7.5, first), (8, second), (8.5, second), (9, second - 20)]
+    phase_points = [(2, -10), (3, -90), (7, -90), (7.5, -270), (7.75, -90), (8, -90), (8.5, -270), (9, -270)]
+    figures = figures_of(tmp_path, frequency, shaped(frequency, gain_points, phase_points))
+    assert figures["crossover_mhz"] == pytest.approx(1, rel=1e-9)
+    assert figures["gain_margin_db"] == pytest.approx(-first, abs=1e-6)
+
+
+def test_phase_crossing_below_the_crossover_is_ignored(tmp_path):
+    # a pass of -180 deg where |T| is 40 dB is the conditional one, not the gain margin
+    frequency = sweep(1e2, 1e9)
+    gain_points = [(2, 80), (6, 0), (7, -12), (7.5, -12), (9, -30)]
+    phase_points = [(2, -10), (3, -90), (3.75, -90), (4, -200), (4.25, -90), (7, -90), (7.5, -270), (9, -270)]
+    figures = figures_of(tmp_path, frequency, shaped(frequency, gain_points, phase_points))
+    assert figures["inband_pm_deg"] == pytest.approx(-20, abs=1e-6)
+    assert figures["gain_margin_db"] == pytest.approx(12, abs=1e-6)
+
+
+def test_double_frequency_doubles_the_crossover_alone(tmp_path):
+    results = {}
+    for scale in (1, 2):
+        frequency = sweep(1e3 * scale, 1e9 * scale)
+        s = 2j * np.pi * frequency
+        loop = 1000 / ((1 + s / (2 * np.pi * F1 * scale)) * (1 + s / (2 * np.pi * F2 * scale)) * (1 + s / (2 * np.pi * 1e8 * scale)))
+        results[scale] = figures_of(tmp_path, frequency, loop, f"loop_{scale}.txt")
+    assert results[2]["crossover_mhz"] == pytest.approx(2 * results[1]["crossover_mhz"], rel=1e-9)
+    for name in ("pm_deg", "loop_gain_db", "inband_pm_deg", "gain_margin_db", "rolloff_db"):
+        assert results[2][name] == pytest.approx(results[1][name], abs=1e-6)
 
 
 # wrong loops
@@ -240,6 +433,35 @@ def test_sweep_ending_before_crossover_fails(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "stays above 1" in result.stderr
+
+
+def test_sign_flipped_conditional_loop_fails(tmp_path):
+    frequency = sweep(10, 1e8)
+    s = 2j * np.pi * frequency
+    loop = 1e7 * (1 + s / (2 * np.pi * 1e5)) ** 2 / (1 + s / (2 * np.pi * 1e3)) ** 3
+    path = write_wrdata(tmp_path / "loop.txt", loop_columns(frequency, -loop))
+    result, _ = run(path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "positive feedback" in result.stderr
+
+
+def test_sweep_short_of_ten_times_the_crossover_fails(tmp_path):
+    # the two-pole loop crosses at 8.6 MHz
+    frequency = sweep(1e3, 5e7)
+    path = write_wrdata(tmp_path / "loop.txt", loop_columns(frequency, two_pole(frequency, 1000)))
+    result, _ = run(path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1
+    assert "ten times" in lines[0]
+    assert str(path) in lines[0]
+
+    frequency = sweep(1e3, 1e8)
+    path = write_wrdata(tmp_path / "loop_long.txt", loop_columns(frequency, two_pole(frequency, 1000)))
+    result, _ = run(path)
+    assert result.returncode == 0, result.stderr
 
 
 def test_zero_forward_response_fails(tmp_path):
@@ -324,7 +546,7 @@ def test_reader_faults(tmp_path, text, fault):
 def test_intact_case_passes():
     result, figures = run(CASES / "loop_intact.txt")
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"pm_deg", "crossover_mhz", "loop_gain_db"}
+    assert set(figures) == {"pm_deg", "crossover_mhz", "loop_gain_db", "inband_pm_deg", "gain_margin_db", "rolloff_db"}
 
 
 @pytest.mark.parametrize(
