@@ -246,6 +246,28 @@ Crossings
      - 1.98 V
      - -40 C
      - high
+   * - sf_hot
+     - sf
+     - 1.62 V
+     - 125 C
+     - nominal
+   * - sf_cold
+     - sf
+     - 1.62 V
+     - -40 C
+     - nominal
+   * - fs_hot
+     - fs
+     - 1.62 V
+     - 125 C
+     - nominal
+   * - fs_cold
+     - fs
+     - 1.62 V
+     - -40 C
+     - nominal
+
+The skewed corners (sf and fs at 1.62 V) were added after the crossing run recorded below, which covered the first seven crossings only.
 
 The crossing run of this design ended with SIGNOFF PASS, every row met at every crossing and code. The worst figures were:
 

@@ -5,9 +5,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+import tomli_w
+
 BENCHES = ("open_loop", "loop_diff", "loop_cm1", "loop_cm2", "output_cm", "test_bus")
 
-# the ranges' crossings, beside the five corners of the limits file
+# the ranges' crossings and the skewed processes at low supply, beside the five corners of the limits file
 CROSSINGS = [
     {"name": "ff_hot_low", "process": "ff", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"},
     {"name": "ff_cold_low", "process": "ff", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
@@ -16,27 +18,11 @@ CROSSINGS = [
     {"name": "ss_cold_rclow", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
     {"name": "ff_hot_rchigh", "process": "ff", "vdd": 1.98, "temp": 125, "res": "high", "cap": "high"},
     {"name": "ff_cold_rchigh", "process": "ff", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "sf_hot", "process": "sf", "vdd": 1.62, "temp": 125},
+    {"name": "sf_cold", "process": "sf", "vdd": 1.62, "temp": -40},
+    {"name": "fs_hot", "process": "fs", "vdd": 1.62, "temp": 125},
+    {"name": "fs_cold", "process": "fs", "vdd": 1.62, "temp": -40},
 ]
-
-
-def value(item):
-    if isinstance(item, bool):
-        return "true" if item else "false"
-    if isinstance(item, (int, float)):
-        return repr(item)
-    if isinstance(item, str):
-        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(item, list):
-        return "[" + ", ".join(value(part) for part in item) + "]"
-    if isinstance(item, dict):
-        return "{" + ", ".join(f"{key} = {value(part)}" for key, part in item.items()) + "}"
-    raise TypeError(f"cannot write {item!r}")
-
-
-def table(name, entries):
-    lines = [f"[[{name}]]"]
-    lines += [f"{key} = {value(part)}" for key, part in entries.items()]
-    return "\n".join(lines)
 
 
 def crossing_config(limits, design, root, extra=(), lock_corners=False):
@@ -53,12 +39,7 @@ def crossing_config(limits, design, root, extra=(), lock_corners=False):
     if not rows and not extra:
         raise ValueError("no row reads a crossing bench")
 
-    parts = [f'kind = {value(limits["kind"])}', f'kit = {value(limits["kit"])}']
-    if "models" in limits:
-        parts.append("[models]\n" + "\n".join(f"{k} = {value(v)}" for k, v in limits["models"].items()))
-    corners = (limits["corner"] if lock_corners else []) + CROSSINGS
-    parts += [table("corner", corner) for corner in corners]
-    parts.append("[library]\n" + "\n".join(f"{k} = {value(v)}" for k, v in design["library"].items()))
+    cells = []
     for cell in design["cell"]:
         cell = dict(cell)
         for key in ("schematic", "layout"):
@@ -66,10 +47,18 @@ def crossing_config(limits, design, root, extra=(), lock_corners=False):
                 paths = cell[key] if isinstance(cell[key], list) else [cell[key]]
                 paths = [str(root / path) if path else path for path in paths]
                 cell[key] = paths if isinstance(cell[key], list) else paths[0]
-        parts.append(table("cell", cell))
-    parts += [table("bench", bench) for bench in benches]
-    parts += [table("spec", row) for row in rows]
-    return "\n\n".join(parts) + "\n"
+        cells.append(cell)
+
+    config = {"kind": limits["kind"], "kit": limits["kit"]}
+    if "models" in limits:
+        config["models"] = limits["models"]
+    config["corner"] = (limits["corner"] if lock_corners else []) + CROSSINGS
+    config["library"] = design["library"]
+    config["cell"] = cells
+    config["bench"] = benches
+    if rows:
+        config["spec"] = rows
+    return tomli_w.dumps(config)
 
 
 def main(argv=None):
