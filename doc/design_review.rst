@@ -101,7 +101,7 @@ The plan was reviewed before any design work by reviewers who received only the 
 Headroom
 --------
 
-VDS - VDSAT in mV from ``make headroom``, the least over the input common mode at VDD/2 and 100 mV either side, on the schematic.
+VDS - VDSAT in mV from ``make headroom``, the least over the input common mode at VDD/2 and 100 mV either side, on the schematic. Each column is the least device of its group, and the pfets are read as \|VDS\| - \|VDSAT\|. The mirror outputs are XMOS and XMNO on CTL1 and CTL2.
 
 .. list-table::
    :header-rows: 1
@@ -109,94 +109,226 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
    * - corner
      - stage-one tail
      - input pair
-     - loop-one tails
-     - loop-two tails
+     - stage-one loads
+     - stage-two pfets
      - sinks
+     - loop-one tails
+     - loop-one pair
+     - loop-one outputs
+     - loop-two tails
+     - loop-two pair
+     - loop-two outputs
      - replica source
    * - tt
-     - 167
-     - 493
+     - 168
+     - 492
+     - 672
+     - 831
+     - 718
      - 360
-     - 344
-     - 714
+     - 422
+     - 418
+     - 245
+     - 394
+     - 682
      - 883
    * - ss_hot
-     - 90
-     - 513
+     - 92
+     - 512
+     - 466
+     - 721
+     - 574
      - 371
-     - 291
-     - 569
+     - 356
+     - 302
+     - 177
+     - 404
+     - 649
      - 856
    * - ss_cold
-     - 54
+     - 55
      - 288
-     - 14
-     - 214
-     - 663
+     - 875
+     - 751
+     - 667
+     - 15
+     - 458
+     - 192
+     - 114
+     - 222
+     - 737
      - 545
    * - ff_cold
-     - 247
-     - 520
+     - 248
+     - 519
+     - 806
+     - 936
+     - 846
      - 411
-     - 408
-     - 843
+     - 477
+     - 560
+     - 323
+     - 416
+     - 705
      - 966
    * - ff_hot
-     - 285
-     - 747
+     - 286
+     - 746
+     - 395
+     - 904
+     - 751
      - 783
-     - 487
-     - 747
+     - 358
+     - 672
+     - 392
+     - 600
+     - 620
      - 1280
    * - ff_hot_low
-     - 130
-     - 540
+     - 131
+     - 539
+     - 404
+     - 723
+     - 571
      - 465
-     - 329
-     - 566
+     - 325
+     - 325
+     - 236
+     - 401
+     - 623
      - 922
    * - ff_cold_low
      - 92
-     - 313
+     - 312
+     - 815
+     - 755
+     - 666
      - 101
-     - 250
-     - 663
+     - 428
+     - 213
+     - 169
+     - 216
+     - 708
      - 609
    * - ss_cold_high
      - 209
-     - 494
+     - 493
+     - 869
+     - 933
+     - 847
      - 319
-     - 371
-     - 844
+     - 506
+     - 537
+     - 267
+     - 422
+     - 734
      - 903
    * - ss_hot_rclow
-     - 90
-     - 513
+     - 91
+     - 512
+     - 467
+     - 722
+     - 572
      - 371
-     - 291
-     - 569
+     - 356
+     - 304
+     - 205
+     - 405
+     - 648
      - 856
    * - ss_cold_rclow
-     - 54
+     - 55
      - 288
-     - 14
-     - 214
-     - 663
+     - 876
+     - 752
+     - 666
+     - 15
+     - 458
+     - 194
+     - 139
+     - 222
+     - 737
      - 545
    * - ff_hot_rchigh
-     - 285
-     - 747
+     - 286
+     - 746
+     - 394
+     - 903
+     - 752
      - 783
-     - 487
-     - 747
+     - 358
+     - 670
+     - 361
+     - 599
+     - 620
      - 1280
    * - ff_cold_rchigh
-     - 247
-     - 520
+     - 248
+     - 519
+     - 806
+     - 935
+     - 847
      - 411
-     - 408
-     - 843
+     - 477
+     - 559
+     - 296
+     - 416
+     - 705
      - 966
+   * - sf_hot
+     - 136
+     - 440
+     - 493
+     - 723
+     - 576
+     - 393
+     - 306
+     - 272
+     - 230
+     - 328
+     - 603
+     - 830
+   * - sf_cold
+     - 98
+     - 213
+     - 905
+     - 753
+     - 668
+     - 31
+     - 408
+     - 160
+     - 164
+     - 145
+     - 692
+     - 516
+   * - fs_hot
+     - 86
+     - 608
+     - 381
+     - 720
+     - 570
+     - 440
+     - 374
+     - 357
+     - 181
+     - 477
+     - 666
+     - 944
+   * - fs_cold
+     - 50
+     - 383
+     - 789
+     - 752
+     - 665
+     - 79
+     - 477
+     - 244
+     - 118
+     - 293
+     - 736
+     - 633
+
+Below 50 mV are loop one's tails at ss_cold and ss_cold_rclow (14.5 mV) and at sf_cold (30.9 mV), and the stage-one tail at fs_cold (49.5 mV). No device has VDS at or below VDSAT.
 
 Crossings
 ---------
