@@ -14,8 +14,6 @@ namespace eval cmfb_first {
         XMOR {device pfet_01v8     W 36   L 0.25 nf 4}
         XMND {device nfet_01v8     W 8    L 2    nf 2}
         XMNO {device nfet_01v8     W 8    L 2    nf 2}
-        XRLP {device res_high_po   W 0.35 L 646  segments 8}
-        XRLN {device res_high_po   W 0.35 L 646  segments 8}
         XRC  {device res_high_po   W 0.69 L 8    segments 2}
         XCC  {device cap_mim_m3_1  W 28.7 L 28.7 units 12 rows 3}
         XCMP {device cap_mim_m3_1  W 6.9  L 6.9}
@@ -23,7 +21,7 @@ namespace eval cmfb_first {
     }
 
     # resistor ends, the first on segment one
-    variable ends {XRLP {VO1P REF1} XRLN {VO1N REF1} XRC {CTL1 COMP}}
+    variable ends {XRC {CTL1 COMP}}
 
     # pins in the subcircuit's port order, horizontal trunks lowest first,
     # and the vertical tracks between the transistors and the passives
@@ -310,11 +308,7 @@ proc cmfb_first::draw {} {
     foreach {name key} {XMA XMA1 XMB XMB1} {
         set dev($name) [mos $name $key [expr {2 * $half + 2}]]
     }
-    set resistors [lmap name {XRLP XRLN XRC} {
-        if {![dict exists $sizes $name]} continue
-        set dev($name) [res $name]
-        set name
-    }]
+    set dev(XRC) [res XRC]
     set units [size XCC units]
     set rows [size XCC rows]
     set columns {}
@@ -532,22 +526,19 @@ proc cmfb_first::draw {} {
         vwire metal2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     }
 
-    # common-mode loads and the series resistor
-    set x [expr {$track_x([lindex $tracks end]) + 1.5}]
-    foreach name $resistors {
-        place dev($name) $x $y_dev
-        foreach {xe ye} [snake $dev($name)] net [dict get $ends $name] {
-            via1 $xe $ye
-            vwire metal2 $xe $ye $trunk_y($net)
-            lappend reach($net) $xe
-        }
-        set xr [center $dev($name) x]
-        set yr [ring_y $dev($name) bottom]
-        via1 $xr $yr
-        vwire metal2 $xr $yr $trunk_y(VSS)
-        lappend reach(VSS) $xr
-        set x [expr {[edge $dev($name) right] + 1.0}]
+    # series resistor
+    place dev(XRC) [expr {$track_x([lindex $tracks end]) + 1.5}] $y_dev
+    foreach {xe ye} [snake $dev(XRC)] net [dict get $ends XRC] {
+        via1 $xe $ye
+        vwire metal2 $xe $ye $trunk_y($net)
+        lappend reach($net) $xe
     }
+    set xr [center $dev(XRC) x]
+    set yr [ring_y $dev(XRC) bottom]
+    via1 $xr $yr
+    vwire metal2 $xr $yr $trunk_y(VSS)
+    lappend reach(VSS) $xr
+    set x [expr {[edge $dev(XRC) right] + 1.0}]
 
     # loop capacitor array, one generated column each
     set x [expr {$x + 1.0}]

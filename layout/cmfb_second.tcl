@@ -21,6 +21,12 @@ namespace eval cmfb_second {
         XRTP {type res_high_po   w 0.35 l 270  nx 10}
         XRTM {type res_high_po   w 0.35 l 108  nx 4}
         XRTN {type res_high_po   w 0.35 l 270  nx 10}
+        XRA1 {type res_high_po   w 0.35 l 20   nx 2}
+        XRA2 {type res_high_po   w 0.35 l 20   nx 2}
+        XRB1 {type res_high_po   w 0.35 l 20   nx 2}
+        XRB2 {type res_high_po   w 0.35 l 20   nx 2}
+        XRMP {type res_high_po   w 0.35 l 5    nx 2}
+        XRMN {type res_high_po   w 0.35 l 5    nx 2}
         XCTP {type cap_mim_m3_1  w 15.7 l 15.7 units 1}
         XCTM {type cap_mim_m3_1  w 24.9 l 24.9 units 1}
         XCTN {type cap_mim_m3_1  w 15.7 l 15.7 units 1}
@@ -33,10 +39,10 @@ namespace eval cmfb_second {
     variable nets {
         XMTA {TAILA IBIAS VSS}
         XMTB {TAILB IBIAS VSS}
-        XMA1 {SENSE TAPP TAILA}
-        XMA2 {REFSIDE REF2 TAILA}
-        XMB1 {SENSE TAPN TAILB}
-        XMB2 {REFSIDE REF2 TAILB}
+        XMA1 {SENSE TAPP SA1}
+        XMA2 {REFSIDE REF2 SA2}
+        XMB1 {SENSE TAPN SB1}
+        XMB2 {REFSIDE REF2 SB2}
         XMND {NMIR NMIR VSS}
         XMNO {CTL2 NMIR VSS}
         XMDS {SENSE SENSE VDD}
@@ -48,25 +54,36 @@ namespace eval cmfb_second {
         XRTP {OUTP TAPP}
         XRTM {TAPP TAPN}
         XRTN {TAPN OUTN}
+        XRA1 {SA1 TAILA}
+        XRA2 {TAILA SA2}
+        XRB2 {SB2 TAILB}
+        XRB1 {TAILB SB1}
+        XRMP {MILP CTL2}
+        XRMN {CTL2 MILN}
         XCTP {OUTP TAPP}
         XCTM {TAPP TAPN}
         XCTN {OUTN TAPN}
         XCD  {CTL2 VSS}
-        XCMP {CTL2 OUTP}
-        XCMN {CTL2 OUTN}
+        XCMP {MILP OUTP}
+        XCMN {MILN OUTN}
     }
 
-    # rows from the south edge up, each a list of generated pieces
+    # rows from the south edge up, each a list of generated pieces. A device
+    # named in several pieces has its fingers shared among them, so the split
+    # pairs form a cross quad over two rows.
     variable rows {
         {mos {XMTA XMTB} {XMND XMNO}}
-        {mos {XMA1 XMA2} {XMB1 XMB2}}
+        {mos {XMA1 XMB1} {XMA2 XMB2}}
+        {mos {XMA2 XMB2} {XMA1 XMB1}}
+        {passive {XRA1 XRA2 XRB2 XRB1}}
         {mos {XMDS XMOS} {XMDR XMOR}}
         {passive XRD1 XRD2 XCTP XCTM XCTN XCD}
-        {passive XRTP XRTM XRTN XCMP XCMN}
+        {passive XRTP XRTM XRTN {XRMP XRMN} XCMP XCMN}
     }
 
     # vertical met1 trunks in the west channel, west to east
-    variable trunks {VSS TAILA TAILB IBIAS REF2 TAPP OUTP TAPN SENSE OUTN REFSIDE NMIR CTL2 VDD}
+    variable trunks {VSS TAILA TAILB SA1 SA2 SB1 SB2 IBIAS REF2 TAPP OUTP TAPN SENSE OUTN REFSIDE NMIR
+        CTL2 MILP MILN VDD}
     variable ports {VDD VSS IBIAS OUTP OUTN CTL2}
 
     variable res_codes {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
@@ -141,16 +158,32 @@ namespace eval cmfb_second {
         dict lappend trunk_taps $net $y
     }
 
+    # fingers of a device in each piece that names it
+    proc fingers {device} {
+        variable sizes
+        variable rows
+        set pieces 0
+        foreach row $rows {
+            foreach piece [lrange $row 1 end] {
+                if {$device in $piece} {incr pieces}
+            }
+        }
+        set nf [dict get $sizes $device nf]
+        if {$nf % $pieces} {
+            error "cmfb_second: $device can't share $nf fingers among $pieces pieces"
+        }
+        return [expr {$nf / $pieces}]
+    }
+
     # finger order of a piece, common centroid in units of two fingers
     proc arrange {devices} {
-        variable sizes
         if {[llength $devices] == 1} {
             set device [lindex $devices 0]
-            return [lrepeat [dict get $sizes $device nf] $device]
+            return [lrepeat [fingers $device] $device]
         }
         lassign $devices first second
-        set count_first [dict get $sizes $first nf]
-        set count_second [dict get $sizes $second nf]
+        set count_first [fingers $first]
+        set count_second [fingers $second]
         set unit 1
         if {$count_first % 2 == 0 && $count_second % 2 == 0} {
             set unit 2
@@ -437,22 +470,30 @@ namespace eval cmfb_second {
 
         set resistors {}
         set capacitors {}
-        foreach name $pieces {
-            if {[dict get $sizes $name type] eq "res_high_po"} {
-                lappend resistors $name
+        foreach piece $pieces {
+            if {[dict get $sizes [lindex $piece 0] type] eq "res_high_po"} {
+                lappend resistors $piece
             } else {
-                lappend capacitors $name
+                lappend capacitors $piece
             }
         }
 
-        # south tracks: string ends at the south heads, then every plate
+        # south tracks: string ends at the south heads, then every plate.
+        # A new string starts where a resistor does not go on from the last.
         set south {}
         set count 0
-        foreach name $resistors {
+        set last {}
+        foreach name [concat {*}$resistors] {
             lassign [dict get $nets $name] from to
-            if {$count == 0} {lappend south $from}
+            if {$from ne $last} {
+                if {$count % 2} {
+                    error "cmfb_second: $name would start a string at a north head"
+                }
+                if {$from ni $south} {lappend south $from}
+            }
             incr count [dict get $sizes $name nx]
             if {$count % 2 == 0 && $to ni $south} {lappend south $to}
+            set last $to
         }
         foreach name $capacitors {
             foreach net [dict get $nets $name] {
@@ -469,15 +510,24 @@ namespace eval cmfb_second {
         }
         set band_top [expr {$y0 + 0.5 + ([llength $south] - 1) * 0.8}]
 
-        # resistors side by side, centres aligned
+        # resistors side by side, centres aligned, each piece in one
+        # generated cell of equal segments
         set boxes {}
         set x $x0
-        foreach name $resistors {
-            set width [dict get $sizes $name w]
-            set segments [dict get $sizes $name nx]
-            set segment [snap [expr {[dict get $sizes $name l] / double($segments)}]]
+        foreach piece $resistors {
+            set first [lindex $piece 0]
+            set width [dict get $sizes $first w]
+            set segment [snap [expr {[dict get $sizes $first l] / double([dict get $sizes $first nx])}]]
+            set segments 0
+            foreach name $piece {
+                if {[dict get $sizes $name w] != $width
+                        || [snap [expr {[dict get $sizes $name l] / double([dict get $sizes $name nx])}]] != $segment} {
+                    error "cmfb_second: $piece differ in segment size"
+                }
+                incr segments [dict get $sizes $name nx]
+            }
             set params [list w $width l $segment nx $segments guard 1]
-            lappend boxes [place res_high_po_[dict get $res_codes $width] $name $params $x [expr {$band_top + 0.9}]]
+            lappend boxes [place res_high_po_[dict get $res_codes $width] $first $params $x [expr {$band_top + 0.9}]]
             set x [lindex $boxes end 2]
         }
         set height 0
@@ -485,10 +535,10 @@ namespace eval cmfb_second {
             set height [expr {max($height, [lindex $bbox 3] - [lindex $bbox 1])}]
         }
         set index 0
-        foreach bbox $boxes name $resistors {
+        foreach bbox $boxes piece $resistors {
             set lift [expr {($height - ([lindex $bbox 3] - [lindex $bbox 1])) / 2.0}]
             if {$lift > 0.001} {
-                lset boxes $index [shift $name $lift]
+                lset boxes $index [shift [lindex $piece 0] $lift]
             }
             incr index
         }
@@ -496,26 +546,36 @@ namespace eval cmfb_second {
         set y_north [expr {$band_top + 0.9 + $height}]
         set row_top $y_north
 
-        # every segment of the string, west to east
+        # every segment of the strings, west to east
         set chain {}
         set ends {}
-        foreach name $resistors bbox $boxes {
-            set width [dict get $sizes $name w]
-            set segments [dict get $sizes $name nx]
-            set body [expr {([snap [expr {[dict get $sizes $name l] / double($segments)}]] - 0.16) / 2.0}]
+        set starts {}
+        set last {}
+        foreach piece $resistors bbox $boxes {
+            set first [lindex $piece 0]
+            set width [dict get $sizes $first w]
+            set body [expr {([snap [expr {[dict get $sizes $first l] / double([dict get $sizes $first nx])}]] - 0.16) / 2.0}]
+            set segments 0
+            foreach name $piece {incr segments [dict get $sizes $name nx]}
             lassign $bbox left bottom right top
             set x_center [expr {($left + $right) / 2.0}]
             set step [expr {$width + 0.48}]
-            lassign [dict get $nets $name] from to
-            if {[llength $chain] == 0} {
-                lappend ends [list $from 0 bottom]
+            set index 0
+            foreach name $piece {
+                lassign [dict get $nets $name] from to
+                if {$from ne $last} {
+                    lappend starts [llength $chain]
+                    lappend ends [list $from [llength $chain] bottom]
+                }
+                for {set k 0} {$k < [dict get $sizes $name nx]} {incr k} {
+                    lappend chain [list [expr {$x_center + ($index - ($segments - 1) / 2.0) * $step}] \
+                        [expr {$width / 2.0 - 0.05}] $body]
+                    incr index
+                }
+                set end [expr {[llength $chain] - 1}]
+                lappend ends [list $to $end [expr {$end % 2 ? "bottom" : "top"}]]
+                set last $to
             }
-            for {set index 0} {$index < $segments} {incr index} {
-                lappend chain [list [expr {$x_center + ($index - ($segments - 1) / 2.0) * $step}] \
-                    [expr {$width / 2.0 - 0.05}] $body]
-            }
-            set last [expr {[llength $chain] - 1}]
-            lappend ends [list $to $last [expr {$last % 2 ? "bottom" : "top"}]]
             ring_tie [expr {$left + 0.21}] $y_center
         }
         if {[llength $resistors]} {
@@ -525,6 +585,7 @@ namespace eval cmfb_second {
         # links between heads in met1, spanning both heads where two
         # resistors of different segment length meet
         for {set index 0} {$index < [llength $chain] - 1} {incr index} {
+            if {$index + 1 in $starts} continue
             lassign [lindex $chain $index] x_west half_west body_west
             lassign [lindex $chain [expr {$index + 1}]] x_east half_east body_east
             set near [expr {min($body_west, $body_east) + 1.6}]

@@ -14,11 +14,32 @@ namespace eval ota {
         XMR  {w 220  l 0.25 nf 22}
         XM9  {w 44   l 1    nf 4}
         XM10 {w 44   l 1    nf 4}
+        XMDP {w 8    l 0.25 nf 2}
+        XMDN {w 8    l 0.25 nf 2}
+        XMXP {w 12   l 0.25 nf 3}
+        XMXN {w 12   l 0.25 nf 3}
         XCC1 {w 20   l 20}
         XCC2 {w 20   l 20}
         XRZ1 {w 1.41 l 2.5}
         XRZ2 {w 1.41 l 2.5}
+        XRSDP {w 0.35 l 26 nx 3}
+        XRSXP {w 0.35 l 26 nx 3}
+        XRSXN {w 0.35 l 26 nx 3}
+        XRSDN {w 0.35 l 26 nx 3}
     }
+
+    # common-mode load fingers west to east, with drain, gate and source.
+    # P and N fingers alternate, as do the generator's gate contacts.
+    variable load {XMDP XMDN XMXP XMXN XMXP XMXN XMXP XMXN XMDP XMDN}
+    variable loadNets {
+        XMDP {VO1P VO1P SDP}
+        XMDN {VO1N VO1N SDN}
+        XMXP {VO1P VO1N SXP}
+        XMXN {VO1N VO1P SXN}
+    }
+
+    # source resistors west to east, each its segments in series
+    variable degeneration {XRSDP SDP XRSXP SXP XRSXN SXN XRSDN SDN}
 
     # pins on the south edge, in the order of the subcircuit
     variable ports {VDD VSS INP INN OUTP OUTN IBIAS VO1P VO1N PGATE NGATE REF1}
@@ -140,12 +161,12 @@ namespace eval ota {
     }
 
     # horizontal tracks that share the diffusion height, from the bottom up
-    proc tracks {m count} {
+    proc tracks {m count {gap 0.5}} {
         set lo [expr {[bottom $m] + 0.3}]
-        set h [expr {([dict get $m w] - 0.6 - 0.5 * ($count - 1)) / $count}]
+        set h [expr {([dict get $m w] - 0.6 - $gap * ($count - 1)) / $count}]
         set spans {}
         for {set i 0} {$i < $count} {incr i} {
-            set y0 [expr {$lo + $i * ($h + 0.5)}]
+            set y0 [expr {$lo + $i * ($h + $gap)}]
             lappend spans [list $y0 [expr {$y0 + $h}]]
         }
         return $spans
@@ -163,6 +184,13 @@ namespace eval ota {
     proc track {x0 x1 span} {
         lassign $span y0 y1
         rect metal2 $x0 $y0 $x1 $y1
+    }
+
+    # metal1 from a strip or gate contact at x, y to a line, via1 onto the line
+    proc stub {x y span} {
+        set ly [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+        rect metal1 [expr {$x - 0.145}] [expr {min($y, $ly - 0.18)}] [expr {$x + 0.145}] [expr {max($y, $ly + 0.18)}]
+        rect via1 [expr {$x - 0.13}] [expr {$ly - 0.13}] [expr {$x + 0.13}] [expr {$ly + 0.13}]
     }
 
     # via1 from a track onto the guard ring's metal1 where the track crosses it
@@ -231,9 +259,13 @@ namespace eval ota {
 }
 
 proc draw_ota {} {
-    foreach {a b} {XM1 XM2 XM3 XM4 XM5 XM6 XM9 XM10 XCC1 XCC2 XRZ1 XRZ2} {ota::same $a $b}
+    foreach {a b} {XM1 XM2 XM3 XM4 XM5 XM6 XM9 XM10 XCC1 XCC2 XRZ1 XRZ2 XMDP XMDN XMXP XMXN
+            XRSDP XRSDN XRSDP XRSXP XRSXP XRSXN} {ota::same $a $b}
     if {[ota::finger XMB] != [ota::finger XMT] || [ota::finger XMRS] != [ota::finger XMT]} {
         error "ota: the mirror group needs one finger width"
+    }
+    if {[ota::finger XMDP] != [ota::finger XMXP] || [ota::size XMDP l] != [ota::size XMXP l]} {
+        error "ota: the common-mode load needs one finger size"
     }
 
     units microns
@@ -327,8 +359,24 @@ proc draw_ota {} {
             set dev($name) [ota::mos $bb [dict get $m w] [dict get $m l] [dict get $m nf] pfet]
         }
     }
-    set rowPTop 0.0
-    foreach name {XMR XM5 XM3} {
+    # common-mode load east of the loads, then its source resistors.
+    # doverlap 0 gives every finger its own diffusion, so that each device keeps its own source.
+    set w [ota::finger XMXP]
+    set l [ota::size XMXP l]
+    set nf [expr {[llength $ota::load] + 2}]
+    set x [expr {[lindex [dict get $dev(XM3) bb] 2] + 1.6}]
+    set bb [ota::place XCML $pfet $x $rowP w $w l $l nf $nf doverlap 0 {*}$ring]
+    set dev(XCML) [ota::mos $bb $w $l $nf pfet]
+
+    set resW [ota::size XRSDP w]
+    set segments [ota::size XRSDP nx]
+    set segmentL [ota::snap5 [expr {double([ota::size XRSDP l]) / $segments}]]
+    set resDev sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $resW]]
+    set bbS [ota::place XRS $resDev [expr {[lindex $bb 2] + 1.6}] $rowP w $resW l $segmentL \
+        nx [expr {[llength $ota::degeneration] / 2 * $segments}] viagl 100]
+
+    set rowPTop [lindex $bbS 3]
+    foreach name {XMR XM5 XM3 XCML} {
         set rowPTop [expr {max($rowPTop, [lindex [dict get $dev($name) bb] 3])}]
     }
     set lineVo1nHigh [list [expr {$rowPTop + 0.3}] [expr {$rowPTop + 0.8}]]
@@ -340,12 +388,12 @@ proc draw_ota {} {
     set colLoadN [expr {$colLoadP + 1.0}]
     set colPgate [expr {max([ota::cx $bb3] + 1.5, $colNgate + 4.0)}]
     set colVdd [expr {max([lindex $bb3 2] + 1.0, $colPgate + 4.6)}]
-    set right [expr {max($colVdd + 2.0 + 0.5, $rowNRight)}]
+    set right [expr {max($colVdd + 2.0 + 0.5, $rowNRight, [lindex $bbS 2])}]
 
     # VSS rail under the nfet row, strapped to the side of every ring.
     # Ring vias on two adjacent sides break mcon rules at the corner,
     # so the rings carry metal1 on their sides only.
-    ota::rect metal1 0 [expr {$pinTop + 0.3}] $rowNRight [expr {$rowN + 0.1}]
+    ota::rect metal1 0 [expr {$pinTop + 0.3}] [expr {[lindex $bbS 0] + 0.5}] [expr {$rowN + 0.1}]
     foreach bb [list [dict get $dev(XMRS) bb] [dict get $dev(XMB) bb] [dict get $dev(XMT) bb] \
             $bbPair [dict get $dev(XM9) bb]] {
         foreach side {w e} {
@@ -353,6 +401,8 @@ proc draw_ota {} {
             ota::rect metal1 $x0 [expr {$rowN + 0.05}] $x1 [expr {[ota::cy $bb] + 1.0}]
         }
     }
+    lassign [ota::ring $bbS w] x0 - x1 -
+    ota::rect metal1 $x0 [expr {$rowN + 0.05}] $x1 [ota::cy $bbS]
 
     # nfet mirror group
     set ibias {}
@@ -541,15 +591,72 @@ proc draw_ota {} {
     set pgateLine [list [expr {$py - 0.165}] [expr {$py + 0.195}]]
     ota::track $px0 [expr {max($px1, $colPgate + 0.9)}] $pgateLine
 
+    # common-mode load, the source on the west strip of every finger and the
+    # drain on the east one, drain and gate leave on opposite sides
+    set m $dev(XCML)
+    set l [dict get $m l]
+    set fpitch [expr {$l + 0.86}]
+    set half [expr {$l / 2.0 + 0.145}]
+    set nf [llength $ota::load]
+    lassign [ota::tracks $m 4 0.2] t0 t1 t2 t3
+    set spanSource [dict create SDP $t0 SXP $t1 SXN $t2 SDN $t3]
+    set line [dict create VO1P,low $lineVo1pLow VO1N,low $lineVo1nLow \
+        VO1P,high $lineVo1pHigh VO1N,high $lineVo1nHigh]
+    set j 0
+    foreach name $ota::load {
+        incr j
+        lassign [dict get $ota::loadNets $name] drain gate source
+        set fc [expr {[dict get $m x] + ($j - ($nf + 1) / 2.0) * $fpitch}]
+        ota::tap [expr {$fc - $half}] [dict get $spanSource $source]
+        if {![info exists reachSource($source)]} {set reachSource($source) [expr {$fc - $half}]}
+        if {$j % 2} {
+            ota::stub [expr {$fc + $half}] [expr {[ota::bottom $m] + 0.3}] [dict get $line $drain,low]
+            ota::stub $fc [ota::padtop $m] [dict get $line $gate,high]
+        } else {
+            ota::stub [expr {$fc + $half}] [expr {[ota::top $m] - 0.3}] [dict get $line $drain,high]
+            ota::stub $fc [ota::padbottom $m] [dict get $line $gate,low]
+        }
+    }
+
+    # dummies shorted to the ring
+    lassign [dict get $m bb] bx0 by0 bx1 by1
+    set fc0 [expr {[dict get $m x] - ($nf + 1) / 2.0 * $fpitch}]
+    set fcN [expr {[dict get $m x] + ($nf + 1) / 2.0 * $fpitch}]
+    ota::rect metal1 [expr {$bx0 + 0.15}] [expr {$by0 + 0.05}] [expr {$fc0 + $half + 0.115}] [expr {$by1 - 0.15}]
+    ota::rect metal1 [expr {$fcN - $half - 0.115}] [expr {$by0 + 0.05}] [expr {$bx1 - 0.15}] [expr {$by1 - 0.15}]
+
+    # source resistors, the first segment's lower end to its source track
+    # and the last segment's upper end to the rail
+    set count [expr {[llength $ota::degeneration] / 2 * $segments}]
+    set head [expr {$segmentL / 2.0 + 1.0}]
+    set k 0
+    foreach {name source} $ota::degeneration {
+        for {set i 0} {$i < $segments} {incr i} {
+            set x [expr {[ota::cx $bbS] + ($k - ($count - 1) / 2.0) * ($resW + 0.48)}]
+            if {$i == 0} {
+                ota::stub $x [expr {[ota::cy $bbS] - $head}] [dict get $spanSource $source]
+                ota::track [expr {$reachSource($source) - 0.3}] [expr {$x + 0.3}] [dict get $spanSource $source]
+            }
+            if {$i == $segments - 1} {
+                ota::stub $x [expr {[ota::cy $bbS] + $head}] $rail
+            } else {
+                set y [expr {[ota::cy $bbS] + ($i % 2 ? -$head : $head)}]
+                ota::rect metal1 [expr {$x - 0.125}] [expr {$y - 1.0}] [expr {$x + $resW + 0.48 + 0.125}] [expr {$y + 1.0}]
+            }
+            incr k
+        }
+    }
+
     # first-stage output lines under and over stage two
     set bb5 [dict get $dev(XM5) bb]
     set joinLeft [expr {[lindex $bb5 0] - 1.2}]
     set joinRight [expr {[lindex $bb5 2] + 0.6}]
     set lowStart [expr {min($colVo1p, $joinLeft) - 0.3}]
-    ota::track $lowStart [expr {$colLoadN + 0.9}] $lineVo1pLow
-    ota::track $lowStart [expr {$colLoadN + 0.9}] $lineVo1nLow
-    ota::track [expr {$joinLeft - 0.3}] [expr {$joinRight + 1.9}] $lineVo1pHigh
-    ota::track [expr {$joinLeft - 0.3}] [expr {$joinRight + 1.9}] $lineVo1nHigh
+    set lineEnd [expr {$fcN + 0.3}]
+    ota::track $lowStart $lineEnd $lineVo1pLow
+    ota::track $lowStart $lineEnd $lineVo1nLow
+    ota::track [expr {$joinLeft - 0.3}] $lineEnd $lineVo1pHigh
+    ota::track [expr {$joinLeft - 0.3}] $lineEnd $lineVo1nHigh
     foreach x [list $joinLeft $joinRight] {
         ota::column $x [expr {$x + 0.6}] [lindex $lineVo1pLow 0] [lindex $lineVo1pHigh 1] \
             [list $lineVo1pLow $lineVo1pHigh]
@@ -567,10 +674,12 @@ proc draw_ota {} {
     ota::track 0 $right $rail
     set bbR [dict get $dev(XMR) bb]
     set bb3 [dict get $dev(XM3) bb]
+    set bbL [dict get $dev(XCML) bb]
     set straps [list [list [lindex $bbR 0] [expr {[lindex $bbR 0] + 0.38}]] \
         [list [expr {[lindex $bbR 2] - 0.38}] [expr {[lindex $bb5 0] + 0.38}]] \
         [list [expr {[lindex $bb5 2] - 0.38}] [expr {[lindex $bb3 0] + 0.38}]] \
-        [list [expr {[lindex $bb3 2] - 0.38}] [lindex $bb3 2]]]
+        [list [expr {[lindex $bb3 2] - 0.38}] [expr {[lindex $bbL 0] + 0.38}]] \
+        [list [expr {[lindex $bbL 2] - 0.38}] [lindex $bbL 2]]]
     foreach strap $straps {
         lassign $strap x0 x1
         ota::rect metal1 $x0 [expr {$rowP + 0.15}] $x1 [expr {$railHigh - 0.1}]
