@@ -25,8 +25,8 @@ namespace eval cmfb_second {
         XRA2 {type res_high_po   w 0.35 l 20   nx 2}
         XRB1 {type res_high_po   w 0.35 l 20   nx 2}
         XRB2 {type res_high_po   w 0.35 l 20   nx 2}
-        XRMP {type res_high_po   w 0.35 l 5    nx 2}
-        XRMN {type res_high_po   w 0.35 l 5    nx 2}
+        XRMP {type res_high_po   w 0.35 l 5    nx 1}
+        XRMN {type res_high_po   w 0.35 l 5    nx 1}
         XCTP {type cap_mim_m3_1  w 15.7 l 15.7 units 1}
         XCTM {type cap_mim_m3_1  w 24.9 l 24.9 units 1}
         XCTN {type cap_mim_m3_1  w 15.7 l 15.7 units 1}
