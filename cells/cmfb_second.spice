@@ -33,14 +33,15 @@ XRB2 SB2 TAILB VSS sky130_fd_pr__res_high_po W=0.35 L=20
 * put a resonance near 1 MHz in the loop, so gm is held near 35 uS a device
 
 * mirror load
-XMDS SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=20.88 as=20.88 pd=148.64 ps=148.64
-XMDR REFSIDE REFSIDE VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=20.88 as=20.88 pd=148.64 ps=148.64
-XMOS CTL2 SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=20.88 as=20.88 pd=148.64 ps=148.64
-XMOR NMIR REFSIDE VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=20.88 as=20.88 pd=148.64 ps=148.64
+XMDS SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=1 nf=16 ad=41.76 as=41.76 pd=297.28 ps=297.28
+XMDR REFSIDE REFSIDE VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=1 nf=16 ad=41.76 as=41.76 pd=297.28 ps=297.28
+XMOS CTL2 SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=1 nf=16 ad=41.76 as=41.76 pd=297.28 ps=297.28
+XMOR NMIR REFSIDE VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=1 nf=16 ad=41.76 as=41.76 pd=297.28 ps=297.28
 * 1:1 outputs give CTL2 up to 20 uA, more than the 13 uA a bus parked at a rail draws at ff
-* L = 0.5 for matching
-XMND NMIR NMIR VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMNO CTL2 NMIR VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* long outputs keep loop two's dc gain near 60 dB with the degenerated pairs, so the
+* output common mode holds against the stage-two current errors under mismatch
+XMND NMIR NMIR VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+XMNO CTL2 NMIR VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 * a rise of the output common mode raises CTL2 and the sink current
 
 * loop compensation
