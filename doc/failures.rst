@@ -57,7 +57,7 @@ The third review asked for 63 dB at every corner and crossing. The best figure i
 4. An input pair at L = 2 um gave up to 63.4 dB, but 20/2 um fell to 33.7 MHz at ss_hot and 40/2 um to 41 deg of differential margin.
 5. Stage two at L = 0.5 um gave 69.7 dB, but 39.1 MHz at ss_hot, 10 mV of loop-one tail headroom at ss_cold and an unstable opened circuit for loop two.
 
-The first-stage output conductance at ff_hot is 4.1 uS from the input pair, 1.5 uS from the load and 1.7 uS from the common-mode loads, and stage two's pfets at L = 0.25 um give 118 uS of the 148 uS at the output. A cascode on the input pair would raise the first term and is a change of the architecture, so the row stays open.
+The first-stage output conductance at ff_hot is 4.1 uS from the input pair, 1.5 uS from the load and 1.7 uS from the common-mode loads, and stage two's pfets at L = 0.25 um give 118 uS of the 148 uS at the output. A cascode on the input pair would raise the first term and is a change of the architecture, so the row stayed open. It was met later by a change of the first-stage load (see First-stage common-mode load below).
 
 Core pins read from the wrong cell
 ----------------------------------
@@ -90,3 +90,28 @@ The cubic's first deck used .dc, which took 45 s a corner, because under the ngb
 Noise at 1 MHz from a swept spectrum
 ------------------------------------
 Once the noise bench swept 1 kHz to 100 MHz for the datasheet, ngspice refused a measure on the noise plot, so vn_nv had no value. The bench now copies the spectrum into an ac plot of the same sweep and measures there, and prints no vn_nv when the measure misses, so the row fails rather than reading zero.
+
+Loop two conditionally stable through its Miller capacitors
+-----------------------------------------------------------
+With the new in-band figure of the loop script, loop_cm2 read -15.4 deg at ss_cold_rclow with the input common mode 100 mV low, and at most 36 deg at any corner, while the margin at the crossover was about 90 deg. The phase of T fell below -180 deg near 2 MHz with 40 dB of loop gain. The sink-to-output path alone (loop opened at NGATE, read with CTL2 free) rose from 26 dB to 49 dB near 560 kHz and lost 150 deg within half a decade. The resonance stayed when the gain-2 network's common-mode path was replaced by fixed input and output sources, so the positive path through the network was not its cause, and a longer stage-one tail (384/2 and 768/4 um) made it worse. With the loop opened at NGATE, CTL2 follows the outputs through the split pairs as well as through the Miller capacitors, so the capacitors show the pairs' transconductance at the outputs as a negative conductance of about gm Cm/(Cm + Cd), near 0.38 mS against an output common-mode conductance near 0.09 mS at ss_cold. A 2 to 10 kOhm resistor in series with each Miller capacitor brought the loop gain a decade above the crossover from -3.5 dB to -10 dB but left the in-band phase at -11 to -1 deg. A smaller Miller capacitor with a larger one to VSS lost the margin at the crossover (0 to 16 deg). Resistors of 21 kOhm in each source of the split pairs hold each pair's gm near 35 uS, and with 5 kOhm in series with each Miller capacitor the schematic reads at least 44 deg in band and -12.8 dB a decade above the crossover at the 16 corners and crossings, every code and input common mode.
+
+Output common mode under mismatch with the degenerated loop two
+----------------------------------------------------------------
+The degenerated pairs lowered loop two's DC gain from about 67 dB to 52 to 56 dB, and output_cm_mismatch read 22.8 mV at 3 sigma on the schematic (mean 5.9 mV). Stage two's current follows loop one's offset by about 3 % per mV in weak inversion, and loop two now took a larger output error to absorb that current. Source resistors 1.41 um wide read 17.6 mV, and 10 kOhm with a larger CTL2 capacitor 14.9 mV but only 31.7 deg in band. Loop two's mirror is now 144/1 um (pfets) and 32/4 um (nfets), which raises the output resistance at CTL2 and the DC gain to 59.5 to 62.8 dB, and reads 12.0 mV at 3 sigma with 44 deg in band.
+
+Loop one's resonance near 150 kHz
+---------------------------------
+loop_cm1 read 17.4 deg in band at ss, 1.98 V, -40 C with code 11 on the landed design, and -11.8 deg at fs_cold once loop two was degenerated, with T peaking near 150 kHz. The Miller capacitors of stage two carry the output common mode back to the first-stage outputs, and loop two's closed-loop common-mode output impedance rises with frequency below its crossover, so the first-stage outputs see a negative conductance that grows with frequency. The 630 kOhm loads damp it with 1.6 uS. Loads of 157 and 78 kOhm read 27.6 and 31.5 deg in band but cost 4 to 8 dB of differential gain. The loads are now degenerated diode and cross-coupled pfets (see the next note), which give about 28 uS to the common mode and -2 uS to the difference, and loop one reads at least 56 deg in band on the schematic.
+
+First-stage common-mode load
+----------------------------
+The 630 kOhm loads were replaced by a diode-connected pfet and a cross-coupled pfet on each first-stage output, at the replica's length so that their current follows REF1, each with 27 kOhm in its source. A first cut with 100 kOhm and 4 um devices gave 2 uS of net negative differential conductance but too little common-mode load for loop one (19.6 deg in band at fs_cold). The kept sizes (diodes 8/0.25 um, cross-coupled 12/0.25 um, 27 kOhm) give 65.0 dB at the ff, 1.62 V, 125 C crossing on the schematic and at most 69.7 dB at any corner, so the first stage stays far from latching.
+
+Loop-one tail headroom
+----------------------
+The loop-one tails keep 14.5 mV of VDS - VDSAT at ss_cold, because REF1 is 0.60 V there and the split pair needs about 0.5 V of VGS. Each doubling of the pair's width lowers VGS by about 19 mV. Pairs of 128/1 um gave 34 mV but 47.9 deg for loop one at ff, 1.98 V, -40 C with res and cap high, and 256/1 um gave 53 mV but 37.7 deg and 47.2 MHz of unity-gain frequency at ss_hot, from their gate capacitance on the first-stage outputs. 128/0.5 um gave only 28 mV, because the LVT device's threshold rises at L = 0.5 um. The pairs stay 64/1 um, and the shortfall is listed in the design review's headroom table.
+
+Shorter input pair for tail headroom
+------------------------------------
+An input pair of 40/0.5 or 80/0.25 um at the same area lowers its VGS and gives the stage-one tail more VDS, which was tried against loop two's resonance. loop_cm2 read 2.2 and 3.1 deg in band at ss_cold against -6.7 deg, so the pair stays 20/1 um.
+

@@ -25,6 +25,16 @@ PARAMETERS = [
     ("pm_cm_first_cm_range", "Phase margin, common-mode loop one", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
     ("pm_cm_second", "Phase margin, common-mode loop two", "loop one closed, every test code", "extracted core, schematic mux"),
     ("pm_cm_second_cm_range", "Phase margin, common-mode loop two", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
+    ("pm_differential_inband", "In-band phase margin, gain-2 loop", "least where |T| > 1, every code and input common mode", "extracted core, schematic mux"),
+    ("pm_cm_first_inband", "In-band phase margin, common-mode loop one", "least where |T| > 1, every code and input common mode", "extracted core, schematic mux"),
+    ("pm_cm_second_inband", "In-band phase margin, common-mode loop two", "least where |T| > 1, every code and input common mode", "extracted core, schematic mux"),
+    ("pm_cm_second_inband_mismatch", "In-band phase margin, common-mode loop two, under mismatch", "ss_cold, input common mode VDD/2 - 100 mV, 30 samples, least", "extracted core, schematic mux"),
+    ("gain_margin_differential", "Gain margin, gain-2 loop", "every code and input common mode", "extracted core, schematic mux"),
+    ("gain_margin_cm_first", "Gain margin, common-mode loop one", "every code and input common mode", "extracted core, schematic mux"),
+    ("gain_margin_cm_second", "Gain margin, common-mode loop two", "every code and input common mode", "extracted core, schematic mux"),
+    ("rolloff_differential", "Loop gain a decade above the crossover, gain-2 loop", "every code and input common mode", "extracted core, schematic mux"),
+    ("rolloff_cm_first", "Loop gain a decade above the crossover, common-mode loop one", "every code and input common mode", "extracted core, schematic mux"),
+    ("rolloff_cm_second", "Loop gain a decade above the crossover, common-mode loop two", "every code and input common mode", "extracted core, schematic mux"),
     ("output_cm_error", "Output common-mode error, abs(VOCM - VDD/2)", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
     ("output_cm_swing", "Output common-mode error at full swing", "outputs 0.6 V apart", "extracted core, schematic mux"),
     ("output_cm_mismatch", "Output common-mode error under mismatch", "tt, 30 samples, mean and 3 sigma", "extracted core, schematic mux"),
@@ -47,7 +57,7 @@ PARAMETERS = [
     ("flow_violations", "Decode routing, DRC and antenna violations", "routed", "sky130hd flow"),
 ]
 
-TYPICAL = ("tt", "tt code=0")
+TYPICAL = ("tt", "tt code=0", "tt cm_shift=0 code=0")
 
 
 class TableError(Exception):

@@ -64,6 +64,18 @@ def is_nominal(folder, corner):
     return not name
 
 
+def parameter_count(folder, corner):
+    """How many parameter values follow CORNER in a run folder's name."""
+    count = 0
+    for word in folder[len(corner) + 1:].split("_"):
+        try:
+            float(word)
+        except ValueError:
+            continue
+        count += 1
+    return count
+
+
 class Run:
     """The bench folders of one or more signoff runs, each bench held by exactly one root."""
 
@@ -86,9 +98,13 @@ class Run:
         )
         if not folders:
             raise InputError(f"{root / bench}: no run at {corner} with code 0 and cm_shift 0")
-        if len(folders) > 1:
+        # a row that sweeps cm_shift through 0 repeats the run of a row that leaves it at its default,
+        # so the folder with the fewest parameters is read
+        fewest = min(parameter_count(name, corner) for name in folders)
+        shortest = [name for name in folders if parameter_count(name, corner) == fewest]
+        if len(shortest) > 1:
             raise InputError(f"{root / bench}: more than one run at {corner}: {', '.join(folders)}")
-        folder = root / bench / folders[0]
+        folder = root / bench / shortest[0]
         self.used.setdefault(bench, set()).add(folder)
         return folder / name
 
@@ -259,18 +275,20 @@ def draw_loop_gains(loops, caption, path):
     figure, axes = new_figure(2, 3, "herdcm loop gains T, gain-2 loop, code 00", caption, sharex="col")
     for column, (bench, title) in enumerate(LOOPS):
         curves = loops[bench]
-        worst = min(curves, key=lambda corner: curves[corner][2]["pm_deg"])
-        shown = ["tt"] if worst == "tt" else ["tt", worst]
+        least_crossover = min(curves, key=lambda corner: curves[corner][2]["pm_deg"])
+        least_inband = min(curves, key=lambda corner: curves[corner][2]["inband_pm_deg"])
+        shown = list(dict.fromkeys(["tt", least_crossover, least_inband]))
         gain, phase = axes[:, column]
         for corner in shown:
             frequency, loop, figures = curves[corner]
-            label = f"{corner}{' (worst)' if corner != 'tt' else ''}, PM {figures['pm_deg']:.1f} deg"
+            notes = [note for note, pick in (("least PM", least_crossover), ("least in band", least_inband)) if pick == corner]
+            label = f"{corner}{' (' + ', '.join(notes) + ')' if notes else ''}, PM {figures['pm_deg']:.1f}, in band {figures['inband_pm_deg']:.1f} deg"
             gain.semilogx(frequency, 20 * np.log10(np.abs(loop)), color=COLOURS[corner], linewidth=0.9, label=label)
             phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), color=COLOURS[corner], linewidth=0.9)
         gain.axhline(0, color="0.6", linewidth=0.5)
         phase.axhline(-180, color="0.6", linewidth=0.5)
         gain.set_title(title, fontsize=8)
-        gain.legend(fontsize=6, loc="lower left")
+        gain.legend(fontsize=5.5, loc="lower left")
         phase.set_xlabel("frequency (Hz)", fontsize=8)
         for axis in (gain, phase):
             axis.tick_params(labelsize=7)

@@ -94,6 +94,15 @@ def test_other_rows_are_left_alone(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
+def test_repeated_nominal_run_reads_the_bare_folder(tmp_path):
+    roots = build(tmp_path)
+    spec = roots[0]
+    (spec / "loop_diff" / "tt_cm_shift_0_code_0").mkdir()
+    shutil.copy(CASES / "loop_garbled.txt", spec / "loop_diff" / "tt_cm_shift_0_code_0" / "loop.txt")
+    result = run(roots, tmp_path / "doc", "--corners", "tt")
+    assert result.returncode == 0, result.stderr
+
+
 # broken sets
 
 def test_missing_file_fails(tmp_path):
@@ -119,6 +128,15 @@ def test_garbled_loop_fails(tmp_path):
     out = tmp_path / "doc"
     result = run(build(tmp_path, replace={("loop_cm2", "loop.txt"): "loop_truncated.txt"}), out, "--corners", "tt")
     assert_fails(result, out, "loop_cm2/tt_code_0/loop.txt", "truncated")
+
+
+def test_two_bare_runs_at_one_corner_fail(tmp_path):
+    out = tmp_path / "doc"
+    roots = build(tmp_path)
+    (roots[0] / "loop_cm1" / "tt_code_0.0").mkdir()
+    shutil.copy(CASES / "loop_intact.txt", roots[0] / "loop_cm1" / "tt_code_0.0" / "loop.txt")
+    result = run(roots, out, "--corners", "tt")
+    assert_fails(result, out, "more than one run at tt")
 
 
 def test_missing_corner_fails(tmp_path):
