@@ -10,12 +10,12 @@ namespace eval cmfb_second {
         XMA2 {type nfet_01v8_lvt w 64   l 1    nf 8}
         XMB1 {type nfet_01v8_lvt w 64   l 1    nf 8}
         XMB2 {type nfet_01v8_lvt w 64   l 1    nf 8}
-        XMND {type nfet_01v8     w 16   l 2    nf 4}
-        XMNO {type nfet_01v8     w 16   l 2    nf 4}
-        XMDS {type pfet_01v8     w 72   l 0.5  nf 8}
-        XMOS {type pfet_01v8     w 72   l 0.5  nf 8}
-        XMDR {type pfet_01v8     w 72   l 0.5  nf 8}
-        XMOR {type pfet_01v8     w 72   l 0.5  nf 8}
+        XMND {type nfet_01v8     w 32   l 4    nf 8}
+        XMNO {type nfet_01v8     w 32   l 4    nf 8}
+        XMDS {type pfet_01v8     w 144  l 1    nf 16}
+        XMOS {type pfet_01v8     w 144  l 1    nf 16}
+        XMDR {type pfet_01v8     w 144  l 1    nf 16}
+        XMOR {type pfet_01v8     w 144  l 1    nf 16}
         XRD1 {type res_high_po   w 1.41 l 172  nx 8}
         XRD2 {type res_high_po   w 1.41 l 172  nx 8}
         XRTP {type res_high_po   w 0.35 l 270  nx 10}
