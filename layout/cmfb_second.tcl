@@ -70,12 +70,14 @@ namespace eval cmfb_second {
 
     # rows from the south edge up, each a list of generated pieces. A device
     # named in several pieces has its fingers shared among them, so the split
-    # pairs form a cross quad over two rows.
+    # pairs form a cross quad over two rows. A beside entry stacks its rows
+    # east of its passive row, whose tracks all stay in the band below it.
     variable rows {
         {mos {XMTA XMTB} {XMND XMNO}}
-        {mos {XMA1 XMB1} {XMA2 XMB2}}
-        {mos {XMA2 XMB2} {XMA1 XMB1}}
-        {passive {XRA1 XRA2 XRB2 XRB1}}
+        {beside
+            {passive {XRA1 XRA2 XRB2 XRB1}}
+            {mos {XMA1 XMB1} {XMA2 XMB2}}
+            {mos {XMA2 XMB2} {XMA1 XMB1}}}
         {mos {XMDS XMOS} {XMDR XMOR}}
         {passive XRD1 XRD2 XCTP XCTM XCTN XCD}
         {passive XRTP XRTM XRTN {XRMP XRMN} XCMP XCMN}
@@ -158,12 +160,25 @@ namespace eval cmfb_second {
         dict lappend trunk_taps $net $y
     }
 
+    # every row, those of beside entries included
+    proc all_rows {} {
+        variable rows
+        set result {}
+        foreach row $rows {
+            if {[lindex $row 0] eq "beside"} {
+                lappend result {*}[lrange $row 1 end]
+            } else {
+                lappend result $row
+            }
+        }
+        return $result
+    }
+
     # fingers of a device in each piece that names it
     proc fingers {device} {
         variable sizes
-        variable rows
         set pieces 0
-        foreach row $rows {
+        foreach row [all_rows] {
             foreach piece [lrange $row 1 end] {
                 if {$device in $piece} {incr pieces}
             }
@@ -462,8 +477,11 @@ namespace eval cmfb_second {
         return $row_top
     }
 
-    # resistor strings west, capacitors east, all tracks in one band below
-    proc passive_row {pieces x0 y0} {
+    # resistor strings west, capacitors east, all tracks in one band below.
+    # Given extent_var, the row is drawn for rows beside it: the rings tie
+    # down into the band, and extent_var is set to the band top and the x
+    # where those rows start.
+    proc passive_row {pieces x0 y0 {extent_var {}}} {
         variable sizes
         variable nets
         variable res_codes
@@ -499,6 +517,10 @@ namespace eval cmfb_second {
             foreach net [dict get $nets $name] {
                 if {$net ni $south} {lappend south $net}
             }
+        }
+        set beside [expr {$extent_var ne ""}]
+        if {$beside && "VSS" ni $south} {
+            lappend south VSS
         }
         set track_y {}
         set reach {}
@@ -576,9 +598,19 @@ namespace eval cmfb_second {
                 lappend ends [list $to $end [expr {$end % 2 ? "bottom" : "top"}]]
                 set last $to
             }
-            ring_tie [expr {$left + 0.21}] $y_center
+            if {$beside} {
+                set x_tie [expr {$left + 0.21}]
+                set y_tie [expr {$bottom + 0.8}]
+                set y [dict get $track_y bottom,VSS]
+                square mcon $x_tie $y_tie 0.17
+                rect metal1 [expr {$x_tie - 0.16}] [expr {$y - 0.16}] [expr {$x_tie + 0.16}] [expr {$y_tie + 0.16}]
+                via1 $x_tie $y
+                dict set reach bottom,VSS [expr {max([dict get $reach bottom,VSS], $x_tie)}]
+            } else {
+                ring_tie [expr {$left + 0.21}] $y_center
+            }
         }
-        if {[llength $resistors]} {
+        if {[llength $resistors] && !$beside} {
             track VSS $y_center [expr {[lindex $boxes end 0] + 0.21}]
         }
 
@@ -601,6 +633,9 @@ namespace eval cmfb_second {
             lassign $end net index side
             lassign [lindex $chain $index] x half body
             set key $side,$net
+            if {$beside && $side eq "top"} {
+                error "cmfb_second: $net would end north of a row with rows beside it"
+            }
             if {![dict exists $track_y $key]} {
                 dict set track_y $key [expr {$y_north + 0.5 + $north * 0.8}]
                 dict set reach $key $x
@@ -649,6 +684,10 @@ namespace eval cmfb_second {
         dict for {key y} $track_y {
             track [lindex [split $key ,] 1] $y [dict get $reach $key]
         }
+        if {$beside} {
+            upvar 1 $extent_var extent
+            set extent [list [expr {$band_top + 0.4}] $x]
+        }
         return $row_top
     }
 }
@@ -687,7 +726,19 @@ proc draw_cmfb_second {} {
     set y 6.0
     foreach row $rows {
         set pieces [lassign $row kind]
-        set y [expr {[cmfb_second::${kind}_row $pieces $x_rows $y] + 1.6}]
+        if {$kind ne "beside"} {
+            set y [expr {[cmfb_second::${kind}_row $pieces $x_rows $y] + 1.6}]
+            continue
+        }
+        set stacked [lassign $pieces passive]
+        set top [cmfb_second::passive_row [lrange $passive 1 end] $x_rows $y extent]
+        lassign $extent band x_beside
+        set y [expr {$band + 1.6}]
+        foreach inner $stacked {
+            set inner_pieces [lassign $inner inner_kind]
+            set y [expr {[cmfb_second::${inner_kind}_row $inner_pieces $x_beside $y] + 1.6}]
+        }
+        set y [expr {max($y, $top + 1.6)}]
     }
 
     # trunks, pins and labels
