@@ -25,7 +25,7 @@ PORTS = {
     "vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
     "ibias": "ibias", "ctl1": "ctl1", "ref1": "ref1", "ctl2": "ctl2", "pgate": "ctl1", "ngate": "ctl2",
 }
-MOS_PARAMETERS = ("gm", "gds", "id", "cgg", "cgso", "cgdo", "cgd", "cdd", "css", "capbd", "capbs")
+MOS_PARAMETERS = ("gm", "gds", "gmbs", "id", "cgg", "cgso", "cgdo", "cgd", "cdd", "css", "capbd", "capbs")
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
 # ngspice reports errors in these forms, and carries on in batch mode
@@ -191,6 +191,23 @@ def half_sum(roles, role, function):
     return sum(function(device, half) for half in netlist.HALVES for device in roles[half][role]) / 2
 
 
+def degenerated(roles, half, role, op, resistance):
+    """gm, gds and gmb of one half's fingers of a role, and the resistance in their source."""
+    devices = roles[half][role]
+    return ({parameter: sum(abs(op.get(device, parameter)) for device in devices) for parameter in ("gm", "gds", "gmbs")},
+            sum(resistance[res.size] for res in roles[half][role + "_rs"]))
+
+
+def cm_load_s(roles, op, resistance):
+    """Conductance of the common-mode load on one first-stage output, mean of both halves."""
+    total = 0.0
+    for half in netlist.HALVES:
+        for role in ("cm_diode", "cm_cross"):
+            values, rs = degenerated(roles, half, role, op, resistance)
+            total += herdcm.degenerated_load_s(values["gm"], values["gds"], rs, values["gmbs"], cross=role == "cm_cross")
+    return total / 2
+
+
 def stage_parameters(roles, wiring, op, resistance, capacitance, network):
     ground, bridge = wiring
     half = netlist.HALVES
@@ -207,7 +224,7 @@ def stage_parameters(roles, wiring, op, resistance, capacitance, network):
     gm1 = op.total(both("pair"), "gm")
     go_pair = op.total(both("pair"), "gds")
     go_load = op.total(both("load"), "gds")
-    r_cm_load = chain("cm_load")
+    g_cm_load = cm_load_s(roles, op, resistance)
     gm2 = op.total(both("driver"), "gm")
     go_driver = op.total(both("driver"), "gds")
     go_sink = op.total(both("sink"), "gds")
@@ -216,6 +233,11 @@ def stage_parameters(roles, wiring, op, resistance, capacitance, network):
 
     c_pair_drain = half_sum(roles, "pair", lambda d, s: op.terminal_cap(d, channel_node(d, half[s]["vo1"])))
     c_load_drain = half_sum(roles, "load", lambda d, s: op.terminal_cap(d, channel_node(d, half[s]["vo1"])))
+    # a diode's gate-drain capacitance is shorted out, a cross pfet's spans the halves and counts twice
+    c_cm_diode = half_sum(roles, "cm_diode", lambda d, s: op.gate_cap(d) + op.terminal_cap(d, channel_node(d, half[s]["vo1"]))
+                          - 2 * op.gate_drain_cap(d, half[s]["vo1"]))
+    c_cm_cross = half_sum(roles, "cm_cross", lambda d, s: op.gate_cap(d) + op.terminal_cap(d, channel_node(d, half[s]["vo1"]))
+                          + 2 * op.gate_drain_cap(d, half[s]["vo1"]))
     c_driver_gate = half_sum(roles, "driver", lambda d, s: op.gate_cap(d))
     c_driver_bridge = half_sum(roles, "driver", lambda d, s: op.gate_drain_cap(d, half[s]["out"]))
     c_driver_drain = half_sum(roles, "driver", lambda d, s: op.terminal_cap(d, half[s]["out"]))
@@ -233,21 +255,23 @@ def stage_parameters(roles, wiring, op, resistance, capacitance, network):
     return {
         "stage_one": {
             "gm_s": gm1,
-            "go_s": go_pair + go_load + 1 / r_cm_load,
-            "c_f": c_pair_drain + c_load_drain + c_driver_gate - c_driver_bridge + c_sense1_gate
+            "go_s": go_pair + go_load + g_cm_load,
+            "c_f": c_pair_drain + c_load_drain + c_cm_diode + c_cm_cross + c_driver_gate - c_driver_bridge + c_sense1_gate
             + mim("c_loop1") + ground.get("vo1", 0.0) + bridge.get(("in", "vo1"), 0.0)
             + bridge.get(("vo1", "z"), 0.0),
             "id_a": op.total(both("pair"), "id"),
-            "go_pair_s": go_pair, "go_load_s": go_load, "g_cm_load_s": 1 / r_cm_load,
+            "go_pair_s": go_pair, "go_load_s": go_load, "g_cm_load_s": g_cm_load,
             "gm_load_s": op.total(both("load"), "gm"),
         },
         "stage_two": {
             "gm_s": gm2,
             "go_s": go_driver + go_sink + 1 / r_network + 1 / r_tap,
-            "c_f": c_driver_drain - c_driver_bridge + c_sink_drain + network["cload_f"] + mim("c_loop2")
+            "c_f": c_driver_drain - c_driver_bridge + c_sink_drain + network["cload_f"]
             + ground.get("out", 0.0) + c_tap + bridge.get(("in", "out"), 0.0),
             "id_a": op.total(both("driver"), "id"),
             "gm_sink_s": op.total(both("sink"), "gm"),
+            "c_loop2_f": mim("c_loop2") + bridge.get(("mil", "out"), 0.0),
+            "r_loop2_ohm": chain("r_loop2"),
             "go_driver_s": go_driver, "go_sink_s": go_sink, "g_network_s": 1 / r_network, "g_tap_s": 1 / r_tap,
         },
         "compensation": {
@@ -327,7 +351,9 @@ def noise_grouping(core, roles):
     group = {}
     for half in netlist.HALVES:
         for role, name in (("pair", "input pair"), ("load", "stage-one loads"), ("driver", "stage two"),
-                           ("sink", "stage two"), ("rz", "nulling resistor"), ("cm_load", "loop-one loads")):
+                           ("sink", "stage two"), ("rz", "nulling resistor"),
+                           ("cm_diode", "common-mode loads"), ("cm_cross", "common-mode loads"),
+                           ("cm_diode_rs", "common-mode load resistors"), ("cm_cross_rs", "common-mode load resistors")):
             for device in roles[half][role]:
                 group[device.name] = name
     for device in roles["tail"]:
@@ -417,11 +443,13 @@ class Plan:
         self.network, self.load = read_network(ROOT / "benches" / "gain2.spice")
 
         halves, roles = netlist.HALVES, self.roles
-        self.devices = [device for half in halves for role in ("pair", "load", "driver", "sink", "sense1", "sense2")
+        self.devices = [device for half in halves
+                        for role in ("pair", "load", "cm_diode", "cm_cross", "driver", "sink", "sense1", "sense2")
                         for device in roles[half][role]] + roles["loop2_source"] + roles["loop2_sink"]
         self.nodes = {node for device in self.devices for node in device.channel} | {"ctl2", "xloop2_sense", "xloop2_nmir", "inp", "inn"}
         self.resistor_sizes = sorted(
-            {res.size for half in halves for role in ("rz", "cm_load", "tap_outer") for res in roles[half][role]}
+            {res.size for half in halves for role in ("rz", "cm_diode_rs", "cm_cross_rs", "sense2_rs", "r_loop2", "tap_outer")
+             for res in roles[half][role]}
             | {res.size for res in roles["tap_middle"]} | {res.size for res in self.network.values()})
         self.capacitor_sizes = sorted(
             {cap.size for half in halves for role in ("cc", "c_tap_outer", "c_loop1", "c_loop2") for cap in roles[half][role]}
@@ -521,7 +549,10 @@ def evaluate(plan, logs):
     v_ctl2 = op.voltage("ctl2")
     error_current = sum(abs(op.get(d, "gds")) for d in roles["loop2_source"]) * (op.voltage("xloop2_sense") - v_ctl2) \
         - sum(abs(op.get(d, "gds")) for d in roles["loop2_sink"]) * (v_ctl2 - op.voltage("xloop2_nmir"))
-    gm_sense = sum(abs(op.get(d, "gm")) for half in halves for d in roles[half]["sense2"])
+    gm_sense = 0.0
+    for half in halves:
+        values, rs = degenerated(roles, half, "sense2", op, resistance)
+        gm_sense += herdcm.degenerated_gm_s(values["gm"], values["gds"], rs, values["gmbs"])
 
     # noise, each device's share referred to the input
     noise_values = printed(logs["noise"], "noise")
@@ -547,7 +578,8 @@ def evaluate(plan, logs):
     one, two = stages["stage_one"], stages["stage_two"]
     parameters = herdcm.Parameters(
         stage_one=herdcm.StageOne(gm_s=one["gm_s"], go_s=one["go_s"], c_f=one["c_f"], gm_load_s=one["gm_load_s"]),
-        stage_two=herdcm.StageTwo(gm_s=two["gm_s"], go_s=two["go_s"], c_f=two["c_f"], gm_sink_s=two["gm_sink_s"]),
+        stage_two=herdcm.StageTwo(gm_s=two["gm_s"], go_s=two["go_s"], c_f=two["c_f"], gm_sink_s=two["gm_sink_s"],
+                                  c_loop2_f=two["c_loop2_f"], r_loop2_ohm=two["r_loop2_ohm"]),
         compensation=herdcm.Compensation(**stages["compensation"]),
         network=herdcm.Network(rin_ohm=network["rin_ohm"], rf_ohm=network["rf_ohm"], cin_f=stages["input"]["cin_f"]),
         cubic=herdcm.Cubic(a1=a1, a3_per_v2=a3, pair_a3_per_v2=pair_a3),

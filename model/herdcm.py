@@ -17,8 +17,9 @@ SWING_V = 1.2
 HD3_FREQUENCY_HZ = 2e6
 
 # noise groups, every res_high_po of the bench falling in one of the resistor groups
-TRANSISTOR_GROUPS = ("input pair", "stage-one loads", "stage-one tail", "stage two", "loop one", "loop two", "test mux")
-RESISTOR_GROUPS = ("nulling resistor", "loop-one loads", "loop-one resistors", "loop-two resistors",
+TRANSISTOR_GROUPS = ("input pair", "stage-one loads", "common-mode loads", "stage-one tail", "stage two", "loop one",
+                     "loop two", "test mux")
+RESISTOR_GROUPS = ("nulling resistor", "common-mode load resistors", "loop-one resistors", "loop-two resistors",
                    "gain-2 network", "test mux resistors")
 NOISE_GROUPS = TRANSISTOR_GROUPS + RESISTOR_GROUPS + ("other",)
 
@@ -37,10 +38,15 @@ class StageOne:
 
 @dataclass(frozen=True)
 class StageTwo:
+    """c_f excludes loop two's Miller capacitor, which reaches the output as its own
+    branch c_loop2_f in series with r_loop2_ohm to CTL2, an AC ground for the half circuit.
+    """
     gm_s: float
     go_s: float
     c_f: float
     gm_sink_s: float
+    c_loop2_f: float
+    r_loop2_ohm: float
 
 
 @dataclass(frozen=True)
@@ -86,7 +92,8 @@ class CommonMode:
 
     error_current_a is what the mirror OTA's outputs disagree by at CTL2 when
     its inputs balance, from their drain voltages and output conductances.
-    gm_sense_s is the transconductance from the output common mode to CTL2.
+    gm_sense_s is the transconductance from the output common mode to CTL2,
+    the split pairs' source resistors included.
     """
     error_current_a: float
     gm_sense_s: float
@@ -131,11 +138,18 @@ def to_dict(parameters):
     return asdict(parameters)
 
 
+# the branch may be absent or undamped
+MAY_BE_ZERO = ("c_loop2_f", "r_loop2_ohm")
+
+
 def check(parameters):
     for group in (parameters.stage_one, parameters.stage_two, parameters.compensation, parameters.network):
         for item in fields(group):
             value = getattr(group, item.name)
-            if not math.isfinite(value) or value <= 0:
+            if item.name in MAY_BE_ZERO:
+                if not math.isfinite(value) or value < 0:
+                    raise ModelError(f"{type(group).__name__}.{item.name} = {value}, a number of 0 or more is needed")
+            elif not math.isfinite(value) or value <= 0:
                 raise ModelError(f"{type(group).__name__}.{item.name} = {value}, a positive number is needed")
     for value in asdict(parameters.cubic).values():
         if not math.isfinite(value):
@@ -149,37 +163,70 @@ def check(parameters):
 
 # small signal
 
+def degenerated_load_s(gm_s, gds_s, rs_ohm, gmb_s=0.0, cross=False):
+    """Conductance that a pfet with rs_ohm in its source puts on its drain.
+
+    Diode-connected it is (gm + gds) / (1 + (gm + gmb + gds) Rs). Cross-coupled,
+    its gate on the other half's node, the gate moves against the drain and gm
+    changes sign, (gds - gm) / (1 + (gm + gmb + gds) Rs). gmb counts because the
+    body sits on VDD while the source moves.
+    """
+    drive = gds_s - gm_s if cross else gds_s + gm_s
+    return drive / (1 + (gm_s + gmb_s + gds_s) * rs_ohm)
+
+
+def degenerated_gm_s(gm_s, gds_s, rs_ohm, gmb_s=0.0):
+    """Transconductance of a pair device with rs_ohm between its source and the shared tail."""
+    return gm_s / (1 + (gm_s + gmb_s + gds_s) * rs_ohm)
+
+
 def miller_admittance(parameters, s):
     c = parameters.compensation
     return s * c.cgd_f + s * c.cc_f / (1 + s * c.rz_ohm * c.cc_f)
 
 
+def loop2_admittance(parameters, s):
+    two = parameters.stage_two
+    return s * two.c_loop2_f / (1 + s * two.r_loop2_ohm * two.c_loop2_f)
+
+
+def node_admittances(parameters, s):
+    """G1 and G2 of the two nodes, loop two's Miller branch included in G2."""
+    one, two = parameters.stage_one, parameters.stage_two
+    g1 = one.go_s + s * one.c_f
+    g2 = two.go_s + s * two.c_f + loop2_admittance(parameters, s)
+    return g1, g2
+
+
 def open_loop(parameters, frequency_hz):
     """vout / vin of the half circuit from its two node equations.
 
-    Node 1: gm1 vin + (go1 + s C1) v1 + Y (v1 - vo) = 0
-    Node 2: gm2 v1 + (go2 + s C2) vo + Y (vo - v1) = 0
-    with Y = s Cgd + s Cc / (1 + s Rz Cc), which gives
+    Node 1: gm1 vin + G1 v1 + Y (v1 - vo) = 0
+    Node 2: gm2 v1 + G2 vo + Y (vo - v1) = 0
+    with Y = s Cgd + s Cc / (1 + s Rz Cc), G1 = go1 + s C1 and
+    G2 = go2 + s C2 + s Cl / (1 + s Rl Cl), which gives
     A = gm1 (gm2 - Y) / (G1 G2 + Y (G1 + G2 + gm2)).
     """
     one, two = parameters.stage_one, parameters.stage_two
     s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
     y = miller_admittance(parameters, s)
-    g1 = one.go_s + s * one.c_f
-    g2 = two.go_s + s * two.c_f
+    g1, g2 = node_admittances(parameters, s)
     return one.gm_s * (two.gm_s - y) / (g1 * g2 + y * (g1 + g2 + two.gm_s))
 
 
 def polynomials(parameters):
-    """Numerator and denominator of A(s) in rising powers of s, times (1 + s Rz Cc)."""
+    """Numerator and denominator of A(s) in rising powers of s, times (1 + s Rz Cc) (1 + s Rl Cl)."""
     one, two, c = parameters.stage_one, parameters.stage_two, parameters.compensation
     P = np.polynomial.Polynomial
     tau = P([1, c.rz_ohm * c.cc_f])
     y_tau = P([0, c.cc_f + c.cgd_f, c.cgd_f * c.rz_ohm * c.cc_f])
-    g1, g2 = P([one.go_s, one.c_f]), P([two.go_s, two.c_f])
-    numerator = one.gm_s * (two.gm_s * tau - y_tau)
-    denominator = g1 * g2 * tau + y_tau * (g1 + g2 + two.gm_s)
-    return numerator, denominator
+    tau_loop2 = P([1, two.r_loop2_ohm * two.c_loop2_f])
+    g1 = P([one.go_s, one.c_f])
+    g2 = P([two.go_s, two.c_f]) * tau_loop2 + P([0, two.c_loop2_f])
+    numerator = one.gm_s * (two.gm_s * tau - y_tau) * tau_loop2
+    denominator = g1 * g2 * tau + y_tau * (g1 * tau_loop2 + g2 + two.gm_s * tau_loop2)
+    # with Rl = 0 the top coefficients vanish and would leave roots at infinity
+    return numerator.trim(), denominator.trim()
 
 
 def poles_hz(parameters):
@@ -193,10 +240,17 @@ def dc_gain(parameters):
     return (one.gm_s / one.go_s) * (two.gm_s / two.go_s)
 
 
+def lumped_output_c_f(parameters):
+    two = parameters.stage_two
+    return two.c_f + two.c_loop2_f
+
+
 def miller_pole_hz(parameters):
+    """Textbook estimate, with loop two's Miller capacitor lumped into C2 and its resistor left out."""
     one, two, c = parameters.stage_one, parameters.stage_two, parameters.compensation
     cm = c.cc_f + c.cgd_f
-    b1 = two.go_s * (one.c_f + cm) + one.go_s * (two.c_f + cm) + two.gm_s * cm
+    c2 = lumped_output_c_f(parameters)
+    b1 = two.go_s * (one.c_f + cm) + one.go_s * (c2 + cm) + two.gm_s * cm
     return one.go_s * two.go_s / b1 / (2 * np.pi)
 
 
@@ -206,9 +260,11 @@ def ugf_estimate_hz(parameters):
 
 
 def second_pole_hz(parameters):
+    """Textbook estimate, with loop two's Miller capacitor lumped into C2 and its resistor left out."""
     one, two, c = parameters.stage_one, parameters.stage_two, parameters.compensation
     cm = c.cc_f + c.cgd_f
-    return two.gm_s * cm / (one.c_f * two.c_f + cm * (one.c_f + two.c_f)) / (2 * np.pi)
+    c2 = lumped_output_c_f(parameters)
+    return two.gm_s * cm / (one.c_f * c2 + cm * (one.c_f + c2)) / (2 * np.pi)
 
 
 def nulling_zero_hz(parameters):
@@ -301,12 +357,10 @@ def loop_noise_v_per_rthz(parameters):
 
 def output_impedance(parameters, frequency_hz):
     """Open-loop output impedance, the input held, from the same two node equations."""
-    one, two = parameters.stage_one, parameters.stage_two
     s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
     y = miller_admittance(parameters, s)
-    g1 = one.go_s + s * one.c_f
-    g2 = two.go_s + s * two.c_f
-    return (g1 + y) / (g1 * g2 + y * (g1 + g2 + two.gm_s))
+    g1, g2 = node_admittances(parameters, s)
+    return (g1 + y) / (g1 * g2 + y * (g1 + g2 + parameters.stage_two.gm_s))
 
 
 def hd3(parameters, output_vpp=SWING_V, frequency_hz=HD3_FREQUENCY_HZ):

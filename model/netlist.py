@@ -169,9 +169,10 @@ def _add(netlist, words):
 # roles of the differential half circuits
 
 HALVES = {
-    "p": {"in": "inp", "vo1": "vo1p", "z": "xota_zp", "out": "outp", "tap": "xloop2_tapp"},
-    "n": {"in": "inn", "vo1": "vo1n", "z": "xota_zn", "out": "outn", "tap": "xloop2_tapn"},
+    "p": {"in": "inp", "vo1": "vo1p", "z": "xota_zp", "out": "outp", "tap": "xloop2_tapp", "mil": "xloop2_milp"},
+    "n": {"in": "inn", "vo1": "vo1n", "z": "xota_zn", "out": "outn", "tap": "xloop2_tapn", "mil": "xloop2_miln"},
 }
+OTHER = {"p": "n", "n": "p"}
 SIGNAL = {node: (half, role) for half, roles in HALVES.items() for role, node in roles.items()}
 TAIL = "xota_tail"
 
@@ -197,9 +198,8 @@ def _mim_between(netlist, first, second, role):
     return found
 
 
-def _chain(netlist, start, stop, role):
-    """Resistor segments in series from start to stop through unnamed nets."""
-    found = []
+def _chains(netlist, start):
+    """Resistor segments in series from start through unnamed nets, and the named node each reaches."""
     for first in (res for res in netlist.resistors if start in res.ends):
         segments, node = [first], first.ends[1] if first.ends[0] == start else first.ends[0]
         while node.startswith("net_"):
@@ -208,11 +208,25 @@ def _chain(netlist, start, stop, role):
                 break
             segments.append(step[0])
             node = step[0].ends[1] if step[0].ends[0] == node else step[0].ends[0]
-        if node == stop:
-            found.append(segments)
+        yield segments, node
+
+
+def _chain(netlist, start, stop, role):
+    """The one chain from start to stop, or to any node of stop when it is a set."""
+    stops = {stop} if isinstance(stop, str) else stop
+    found = [segments for segments, end in _chains(netlist, start) if end in stops]
     if len(found) != 1:
-        raise NetlistError(f"{len(found)} resistor chains from {start} to {stop} ({role}), one expected")
+        target = stop if isinstance(stop, str) else "a tail"
+        raise NetlistError(f"{len(found)} resistor chains from {start} to {target} ({role}), one expected")
     return found[0]
+
+
+def _source(devices, drain, half, role):
+    """The one node that the devices' channels share besides drain."""
+    sources = {node for device in devices for node in device.channel - {drain}}
+    if len(sources) != 1 or any(drain not in device.channel for device in devices):
+        raise NetlistError(f"{role} of half {half} has sources {', '.join(sorted(sources)) or 'none'}, one expected")
+    return sources.pop()
 
 
 def find_roles(netlist):
@@ -222,33 +236,48 @@ def find_roles(netlist):
     if missing:
         raise NetlistError(f"herdcm_core lacks ports {', '.join(missing)}")
 
+    tails = {node for device in netlist.mos if device.gate == "ibias" for node in device.channel} - {"vss"}
     roles = {}
     for half, node in HALVES.items():
+        other = HALVES[OTHER[half]]
         roles[half] = {
             "pair": _pick(netlist, "nfet_01v8_lvt", node["in"], node["vo1"], half, "input pair"),
             "load": _pick(netlist, "pfet_01v8", "pgate", node["vo1"], half, "stage-one load"),
+            "cm_diode": _pick(netlist, "pfet_01v8", node["vo1"], node["vo1"], half, "common-mode load diode"),
+            "cm_cross": _pick(netlist, "pfet_01v8", other["vo1"], node["vo1"], half, "common-mode load cross pfet"),
             "driver": _pick(netlist, "pfet_01v8", node["vo1"], node["out"], half, "stage-two driver"),
             "sink": _pick(netlist, "nfet_01v8", "ngate", node["out"], half, "stage-two sink"),
             "sense1": [d for d in netlist.mos if d.model == "nfet_01v8_lvt" and d.gate == node["vo1"] and _active(d)],
             "sense2": [d for d in netlist.mos if d.model == "nfet_01v8_lvt" and d.gate == node["tap"] and _active(d)],
             "cc": _mim_between(netlist, node["z"], node["out"], "Miller capacitor"),
             "rz": _chain(netlist, node["vo1"], node["z"], "nulling resistor"),
-            "cm_load": _chain(netlist, node["vo1"], "ref1", "loop-one load"),
             "tap_outer": _chain(netlist, node["out"], node["tap"], "loop-two outer tap"),
             "c_tap_outer": _mim_between(netlist, node["out"], node["tap"], "loop-two tap capacitor"),
             "c_loop1": _mim_between(netlist, node["vo1"], "ctl1", "loop-one capacitor"),
-            "c_loop2": _mim_between(netlist, "ctl2", node["out"], "loop-two Miller capacitor"),
+            "c_loop2": _mim_between(netlist, node["mil"], node["out"], "loop-two Miller capacitor"),
+            "r_loop2": _chain(netlist, node["mil"], "ctl2", "loop-two Miller resistor"),
         }
         for role in ("sense1", "sense2"):
             if not roles[half][role]:
                 raise NetlistError(f"no split-pair gate on {node['vo1'] if role == 'sense1' else node['tap']}")
+
+        # each source of the common-mode load and of loop two's split pair has its own resistor
+        found = roles[half]
+        for role, drain, stop, name in (
+                ("cm_diode", node["vo1"], "vdd", "common-mode load diode"),
+                ("cm_cross", node["vo1"], "vdd", "common-mode load cross pfet"),
+                ("sense2", "xloop2_sense", tails, "loop-two split pair")):
+            source = _source(found[role], drain, half, name)
+            if source == stop or source in tails:
+                raise NetlistError(f"{name} of half {half} has its source on {source}, a source resistor is expected")
+            found[role + "_rs"] = _chain(netlist, source, stop, name + " source resistor")
     roles["tail"] = _pick(netlist, "nfet_01v8", "ibias", TAIL, "-", "stage-one tail")
     roles["loop2_source"] = _pick(netlist, "pfet_01v8", "xloop2_sense", "ctl2", "-", "loop-two mirror output")
     roles["loop2_sink"] = _pick(netlist, "nfet_01v8", "xloop2_nmir", "ctl2", "-", "loop-two mirror output")
     roles["tap_middle"] = _chain(netlist, "xloop2_tapp", "xloop2_tapn", "loop-two middle tap")
     roles["c_tap_middle"] = _mim_between(netlist, "xloop2_tapp", "xloop2_tapn", "loop-two middle capacitor")
 
-    for role in ("pair", "load", "driver", "sink", "cc"):
+    for role in ("pair", "load", "cm_diode", "cm_cross", "driver", "sink", "cc"):
         sizes = [sorted((d.w_um, d.l_um) for d in roles[half][role]) for half in HALVES]
         if sizes[0] != sizes[1]:
             raise NetlistError(f"{role} differs between the halves")

@@ -33,7 +33,7 @@ def typical():
 
 
 def one_pole(gm1_s=0.5e-3, cc_f=1e-12, gm2_s=0.1, c2_f=1e-18):
-    """Output conductances, C1 and Cgd far below the rest, and Rz = 1/gm2 for no zero.
+    """Output conductances, C1 and Cgd far below the rest, Rz = 1/gm2 for no zero and no loop-two branch.
 
     With the defaults the second pole is far too, so the crossover is gm1 / Cc alone.
     """
@@ -41,7 +41,7 @@ def one_pole(gm1_s=0.5e-3, cc_f=1e-12, gm2_s=0.1, c2_f=1e-18):
     return replace(
         base,
         stage_one=replace(base.stage_one, gm_s=gm1_s, go_s=gm1_s * 1e-5, c_f=1e-18),
-        stage_two=replace(base.stage_two, gm_s=gm2_s, go_s=gm2_s * 1e-5, c_f=c2_f),
+        stage_two=replace(base.stage_two, gm_s=gm2_s, go_s=gm2_s * 1e-5, c_f=c2_f, c_loop2_f=0.0, r_loop2_ohm=0.0),
         compensation=herdcm.Compensation(cc_f=cc_f, cgd_f=1e-21, rz_ohm=1 / gm2_s),
         network=replace(base.network, cin_f=1e-21),
     )
@@ -85,7 +85,66 @@ def test_poles_and_zeros_of_the_polynomials():
     np.testing.assert_allclose(numerator(s) / denominator(s), herdcm.open_loop(parameters, frequency), rtol=1e-9)
     poles = herdcm.poles_hz(parameters)
     assert poles[0] == pytest.approx(herdcm.miller_pole_hz(parameters), rel=0.02)
-    assert len(poles) == 3
+    # two nodes, the nulling branch and loop two's branch
+    assert len(poles) == 4
+
+
+# first-stage common-mode load and loop two's branch
+
+@pytest.mark.parametrize("cross, expected", [(False, 20.5e-6), (True, -19.5e-6)])
+def test_degenerated_load(cross, expected):
+    # gm + gmb + gds = 50 uS on 20 kOhm halves the undegenerated gm + gds or gds - gm
+    assert herdcm.degenerated_load_s(40e-6, 1e-6, 20e3, gmb_s=9e-6, cross=cross) == pytest.approx(expected)
+
+
+def test_undegenerated_load_is_gm_plus_gds_or_gds_less_gm():
+    assert herdcm.degenerated_load_s(40e-6, 1e-6, 0.0) == pytest.approx(41e-6)
+    assert herdcm.degenerated_load_s(40e-6, 1e-6, 0.0, cross=True) == pytest.approx(-39e-6)
+
+
+def test_matched_diode_and_cross_pfet_leave_only_gds():
+    diode = herdcm.degenerated_load_s(40e-6, 1e-6, 27e3, gmb_s=9e-6)
+    cross = herdcm.degenerated_load_s(40e-6, 1e-6, 27e3, gmb_s=9e-6, cross=True)
+    assert diode + cross == pytest.approx(2e-6 / (1 + 50e-6 * 27e3))
+
+
+def test_degenerated_pair_device():
+    assert herdcm.degenerated_gm_s(120e-6, 2e-6, 20e3, gmb_s=28e-6) == pytest.approx(30e-6)
+
+
+def lumped(parameters):
+    two = parameters.stage_two
+    return replace(parameters, stage_two=replace(two, c_f=two.c_f + two.c_loop2_f, c_loop2_f=0.0, r_loop2_ohm=0.0))
+
+
+def test_loop_two_branch_without_resistor_is_a_lumped_capacitor():
+    base = typical()
+    branch = replace(base, stage_two=replace(base.stage_two, r_loop2_ohm=0.0))
+    frequency = np.array([1e3, 1e6, 3e7, 3e8])
+    np.testing.assert_allclose(herdcm.open_loop(branch, frequency), herdcm.open_loop(lumped(base), frequency), rtol=1e-12)
+    np.testing.assert_allclose(herdcm.output_impedance(branch, frequency),
+                               herdcm.output_impedance(lumped(base), frequency), rtol=1e-12)
+    np.testing.assert_allclose(herdcm.poles_hz(branch), herdcm.poles_hz(lumped(base)), rtol=1e-9)
+    assert herdcm.ugf_hz(branch) == pytest.approx(herdcm.ugf_hz(lumped(base)), rel=1e-9)
+
+
+def test_loop_two_branch_at_its_corner_frequency():
+    # with the Miller branch and stage one out of the way the output sees go2, C2 and Cl in series with Rl
+    base = typical()
+    parameters = replace(base, compensation=replace(base.compensation, cc_f=1e-30, cgd_f=1e-30))
+    two = parameters.stage_two
+    corner_hz = 1 / (2 * math.pi * two.r_loop2_ohm * two.c_loop2_f)
+    expected = two.go_s + 2j * math.pi * corner_hz * two.c_f + (1 + 1j) / (2 * two.r_loop2_ohm)
+    assert 1 / herdcm.output_impedance(parameters, corner_hz) == pytest.approx(expected, rel=1e-9)
+
+
+def test_loop_two_resistor_costs_the_output_capacitance_above_its_corner():
+    # well above 1 / (Rl Cl) the branch is Rl alone, so the crossover moves as if Cl were gone
+    base = typical()
+    damped = replace(base, stage_two=replace(base.stage_two, r_loop2_ohm=1e9))
+    bare = replace(base, stage_two=replace(base.stage_two, c_loop2_f=0.0, r_loop2_ohm=0.0))
+    assert herdcm.ugf_hz(damped) == pytest.approx(herdcm.ugf_hz(bare), rel=1e-3)
+    assert herdcm.ugf_hz(bare) != pytest.approx(herdcm.ugf_hz(lumped(base)), rel=1e-2)
 
 
 # phase margin
@@ -206,7 +265,7 @@ def test_intact_parameters_print_every_figure():
     assert result.returncode == 0, result.stderr
     for name in ("gain_db", "ugf_mhz", "pm_deg", "offset_mv", "noise_nv", "cm_error_mv", "hd3_dbc"):
         assert math.isfinite(figures[name])
-    assert figures["gain_db"] == pytest.approx(64.1, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(67.45, abs=0.05)
 
 
 @pytest.mark.parametrize(
@@ -235,13 +294,16 @@ VOLTAGES = {
     "vdd": 1.8, "inp": 0.9, "inn": 0.9, "outp": 0.9, "outn": 0.9, "xcore.vo1p": 0.95, "xcore.vo1n": 0.95,
     "xcore.xota_tail": 0.3, "ctl1": 0.8, "ctl2": 0.6, "xcore.xloop1_sense": 1.0, "xcore.xloop1_taila": 0.2,
     "xcore.xloop1_tailb": 0.2, "xcore.xloop2_sense": 1.0, "xcore.xloop2_taila": 0.2,
-    "xcore.xloop2_tailb": 0.2, "xcore.xloop2_nmir": 0.58,
+    "xcore.xloop2_tailb": 0.2, "xcore.xloop2_nmir": 0.58, "xcore.xloop2_sa1": 0.25, "xcore.xloop2_sb1": 0.25,
+    "xcore.xota_sdp": 1.76, "xcore.xota_sdn": 1.76, "xcore.xota_sxp": 1.75, "xcore.xota_sxn": 1.75,
 }
 OPERATING = {
     "gm": {"x1": 4.5e-4, "x2": 4.5e-4, "x3": 2.6e-4, "x4": 2.6e-4, "x5": 3.7e-3, "x6": 3.7e-3,
-           "x7": 2e-3, "x8": 2e-3, "x12": 1e-4, "x13": 1e-4},
+           "x7": 2e-3, "x8": 2e-3, "x12": 1e-4, "x13": 1e-4, "x21": 2e-5, "x22": 2e-5, "x23": 3e-5, "x24": 3e-5},
     "gds": {"x1": 5e-6, "x2": 5e-6, "x3": 1e-6, "x4": 1e-6, "x5": 1e-4, "x6": 1e-4,
-            "x7": 1.4e-5, "x8": 1.4e-5, "x14": 2e-7, "x15": 1e-7},
+            "x7": 1.4e-5, "x8": 1.4e-5, "x14": 2e-7, "x15": 1e-7,
+            "x21": 5e-7, "x22": 5e-7, "x23": 6e-7, "x24": 6e-7},
+    "gmbs": {"x12": 2e-5, "x13": 2e-5, "x21": 5e-6, "x22": 5e-6, "x23": 7e-6, "x24": 7e-6},
     "cgg": 1e-14, "cgso": 1e-15, "cgdo": 1e-15, "cgd": -1e-16, "cdd": 2e-15, "css": 3e-15,
     "capbd": 4e-15, "capbs": 5e-15, "id": 3e-5,
 }
@@ -288,10 +350,11 @@ def write_logs(directory):
               f"onoise_spectrum = {math.sqrt(4 * herdcm.BOLTZMANN * 300.15 * resistance):.8e}"]
     (directory / "devices.log").write_text("\n".join(lines) + "\n")
 
-    # noise: four devices of the core, one of the network
+    # noise: six devices of the core, one of the network
     shares = {"onoise.m.xcore.x1.msky130_fd_pr__nfet_01v8_lvt": 8e-7, "onoise.m.xcore.x2.msky130_fd_pr__nfet_01v8_lvt": 8e-7,
               "onoise.m.xcore.x3.msky130_fd_pr__pfet_01v8": 4e-7, "onoise_r.xcore.x19.x0.rbody": 1e-8,
-              "onoise_r.xnet.xrinp.rbody": 2e-8}
+              "onoise_r.xnet.xrinp.rbody": 2e-8, "onoise.m.xcore.x23.msky130_fd_pr__pfet_01v8": 1e-7,
+              "onoise_r.xcore.x36.x0.rbody": 3e-8}
     total = math.sqrt(sum(value ** 2 for value in shares.values()))
     lines = [f"{key} = {value:.8e}" for key, value in shares.items()]
     lines += [f"{key}.id = {value:.8e}" for key, value in shares.items() if ".m." in key]
@@ -338,14 +401,21 @@ def test_bench_assembles_the_half_circuit(bench_run):
     assert result.returncode == 0, result.stderr
     parameters = json.loads((directory / "parameters.json").read_text())
 
-    cm_load = 2 * square_ohm("sky130_fd_pr__res_high_po_0p35", 323)
+    # common-mode load, both sources on 28 kOhm: (gm + gds) / (1 + (gm + gmb + gds) Rs), gm negative for the cross pfet
+    source = 2 * square_ohm("sky130_fd_pr__res_high_po_0p35", 2.45)
+    assert source == pytest.approx(square_ohm("sky130_fd_pr__res_high_po_0p35", 4.9))
+    diode = (2e-5 + 5e-7) / (1 + (2e-5 + 5e-6 + 5e-7) * source)
+    cross = (6e-7 - 3e-5) / (1 + (3e-5 + 7e-6 + 6e-7) * source)
     tap = square_ohm("sky130_fd_pr__res_high_po_0p35", 270) + square_ohm("sky130_fd_pr__res_high_po_0p35", 108) / 2
     network = 3 * square_ohm("sky130_fd_pr__res_high_po", 60.4)
-    go1 = 5e-6 + 1e-6 + 1 / cm_load
+    go1 = 5e-6 + 1e-6 + diode + cross
     go2 = 1e-4 + 1.4e-5 + 1 / network + 1 / tap
     assert parameters["stage_one"]["gm_s"] == pytest.approx(4.5e-4)
     assert parameters["stage_one"]["go_s"] == pytest.approx(go1)
     assert parameters["stage_two"]["go_s"] == pytest.approx(go2)
+    # loop two's Miller capacitor with the wire beside it on one half, and its series resistor
+    assert parameters["stage_two"]["c_loop2_f"] == pytest.approx(MIM_F_PER_UM2 * 900 + 1e-14 / 2)
+    assert parameters["stage_two"]["r_loop2_ohm"] == pytest.approx(square_ohm("sky130_fd_pr__res_high_po_0p35", 0.875))
     assert figures["gain_db"] == pytest.approx(20 * math.log10(4.5e-4 / go1 * 3.7e-3 / go2))
 
     compensation = parameters["compensation"]
@@ -359,6 +429,12 @@ def test_bench_assembles_the_half_circuit(bench_run):
     assert parameters["cubic"]["pair_a3_per_v2"] == pytest.approx(PAIR_A3, rel=1e-6)
     assert figures["noise_nv"] == pytest.approx(total / NOISE_GAIN * 1e9, rel=1e-5)
     assert parameters["noise_v2_per_hz"]["input pair"] == pytest.approx(2 * (8e-7 / NOISE_GAIN) ** 2, rel=1e-6)
+    assert parameters["noise_v2_per_hz"]["common-mode loads"] == pytest.approx((1e-7 / NOISE_GAIN) ** 2, rel=1e-6)
+    assert parameters["noise_v2_per_hz"]["common-mode load resistors"] == pytest.approx((3e-8 / NOISE_GAIN) ** 2, rel=1e-6)
+    # mirror outputs 0.4 V and 20 mV from their references, over both split pairs degenerated by 21 kOhm
+    split = square_ohm("sky130_fd_pr__res_high_po_0p35", 3.675)
+    gm_sense = 2 * 1e-4 / (1 + (1e-4 + 2e-5 + 1e-9) * split)
+    assert figures["cm_error_mv"] == pytest.approx((2e-7 * 0.4 - 1e-7 * 0.02) / gm_sense * 1e3, rel=1e-5)
     assert figures["offset_mv"] > math.sqrt(2) * 5.456e-3 / math.sqrt(20) * 1e3
     assert figures["transistor_ugf_mhz"] == pytest.approx(50.0, rel=1e-5)
     assert figures["ugf_error_pct"] == pytest.approx(abs(figures["ugf_mhz"] / 50.0 - 1) * 100, rel=1e-4)
@@ -392,6 +468,13 @@ def garble(path, pattern, replacement):
         (lambda d: garble(d / "noise.log", r"^onoise.m.xcore.x3\S+ = .*\n", ""), "do not add up"),
         (lambda d: garble(d / "stages.log", r"^gain_low.*$", "Error: no such vector gain_low"), "no such vector"),
         (lambda d: garble(d / "cells.spice", r"^X5 .*\n", ""), "stage-two driver"),
+        (lambda d: garble(d / "cells.spice", r"^X22 .*\n", ""), "no pfet_01v8 with gate vo1n and drain or source on vo1n"),
+        (lambda d: garble(d / "cells.spice", r"^X23 .*\n", ""), "common-mode load cross pfet, half p"),
+        (lambda d: garble(d / "cells.spice", r"^X36 .*\n", ""), "from xota_sdp to vdd (common-mode load diode source"),
+        (lambda d: garble(d / "cells.spice", r" xota_sxn VDD ", " VDD VDD "), "common-mode load cross pfet of half n has its source on vdd"),
+        (lambda d: garble(d / "cells.spice", r"^X41 .*\n", ""), "from xloop2_milp to ctl2 (loop-two Miller resistor)"),
+        (lambda d: garble(d / "cells.spice", r"^X33 .*\n", ""), "between xloop2_milp and outp"),
+        (lambda d: garble(d / "cells.spice", r"^X44 .*\n", ""), "from xloop2_sb1 to a tail (loop-two split pair"),
     ],
 )
 def test_bench_fails_on_bad_output(bench_run, damage, fault):
