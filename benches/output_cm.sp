@@ -22,7 +22,11 @@ XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-dc VSWEEP -0.12 0.12 0.005
+
+* every point of a dc sweep starts again from gmin stepping under the sign-off settings,
+* about 1.3 s a point on the extracted core, and the error is linear in the input
+* common mode, so the sweep steps 40 mV
+dc VSWEEP -0.12 0.12 0.04
 let vcm = v(cm)
 let outp = v(outp)
 let outn = v(outn)
@@ -33,7 +37,7 @@ wrdata output_cm.txt outp outn half
 * rated swing, 1.2 Vpp differential output at its peak
 alter VDP dc=0.15
 alter VDN dc=0.15
-dc VSWEEP -0.12 0.12 0.005
+dc VSWEEP -0.12 0.12 0.04
 let vcm = v(cm)
 let outp = v(outp)
 let outn = v(outn)
