@@ -8,7 +8,7 @@ Description
 
 herdcm is a fully differential two-stage Miller OTA for the active-RC channel filters and ADC drivers of a low-IF receiver. It is specified in a gain-of-2 loop (20 kOhm input resistors, 40 kOhm feedback resistors, 1 pF on each output) and holds at least 60 dB of differential gain and 40 MHz of unity-gain frequency from 1.62 to 1.98 V and from -40 to 125 C, and draws 1.4 mW from a 1.8 V supply (extracted core, see the electrical characteristics).
 
-The first stage is an nfet_01v8_lvt pair with pfet loads, and the second stage is a pfet common-source device on each side with an nfet sink. Each side is compensated by a MIM capacitor (0.82 pF) in series with a res_high_po nulling resistor. Two common-mode loops hold the two stages. Loop one senses the first-stage outputs with a split pair and drives the first-stage loads (CTL1), so that the first stage sits at REF1, the gate voltage that a diode-connected replica of the second stage needs for its current. Loop two senses the outputs through a compensated resistive tap string and drives the second-stage sinks (CTL2), so that the outputs sit at VDD/2 from a res_high_po divider. A transmission-gate mux with a static CMOS decode puts CTL1, REF1 or CTL2 on an analog test bus (ATB) for production test.
+The first stage is an nfet_01v8_lvt pair with pfet loads, and the second stage is a pfet common-source device on each side with an nfet sink. Each first-stage output also carries a diode-connected pfet and a cross-coupled pfet, each with a resistor in its source, which load the common mode and leave the difference nearly unloaded, so the first stage keeps its gain while its common mode stays well damped. Each side is compensated by a MIM capacitor (0.82 pF) in series with a res_high_po nulling resistor. Two common-mode loops hold the two stages. Loop one senses the first-stage outputs with a split pair and drives the first-stage loads (CTL1), so that the first stage sits at REF1, the gate voltage that a diode-connected replica of the second stage needs for its current. Loop two senses the outputs through a compensated resistive tap string and drives the second-stage sinks (CTL2), so that the outputs sit at VDD/2 from a res_high_po divider. Its split pairs have resistors in their sources and its Miller capacitors to the outputs a resistor in series, which keep its loop gain free of a phase dip below the crossover and rolling off above it. A transmission-gate mux with a static CMOS decode puts CTL1, REF1 or CTL2 on an analog test bus (ATB) for production test.
 
 .. code-block:: text
 
