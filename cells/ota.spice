@@ -20,7 +20,7 @@ XMDN VO1N VO1N SDN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.25 nf=2 ad=2.32 as=2.32 p
 * diodes at the replica's length, so their current follows REF1 (1.3 uA at tt)
 XMXP VO1P VO1N SXP VDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XMXN VO1N VO1P SXN VDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
-* cross-coupled at 1.5 times the diodes: about 28 uS a side for the common mode and -2 uS
+* cross-coupled at 1.5 times the diodes: about 28 uS a side for the common mode and -1 uS
 * for the difference, well inside the 5 uS or more that the pair and loads leave
 XRSDP VDD SDP VSS sky130_fd_pr__res_high_po W=0.35 L=26
 XRSDN VDD SDN VSS sky130_fd_pr__res_high_po W=0.35 L=26

@@ -170,27 +170,27 @@ The levels and times below come from the test_bus bench in ``signoff run signoff
      - 1.15 drift (ff_hot)
    * - 01
      - CTL1
-     - 0.594
-     - 0.320 to 0.913
-     - 10.6, 12.2 (ss_hot)
-     - 0.04, 0.05
-     - 0.26 (ss_cold)
+     - 0.605
+     - 0.329 to 0.926
+     - 10.6, 12.1 (ss_hot)
+     - 0.08, 0.12 (ss_hot)
+     - 0.28 (ss_cold)
    * - 10
      - REF1
      - 0.948
      - 0.597 to 1.364
      - 10.2, 12.1 (ss_hot)
-     - 0.00, 0.04
+     - 0.03, 0.06 (ff_hot)
      - 0.19 (ss_hot)
    * - 11
      - CTL2
      - 0.784
-     - 0.755 to 0.816
-     - 10.3, 15.0 (ss_cold)
-     - 1.34, 1.98 (ff_hot)
-     - 0.48 (ss_cold)
+     - 0.754 to 0.816
+     - 10.4, 15.1 (ss_cold)
+     - 4.11, 4.75 (ss_hot)
+     - 0.50 (ss_cold)
 
-Code 11 disturbs the outputs most, because the bus draws its charge from CTL2 and so from the sinks of stage two. The largest output excursion is 107 mV (ff_hot), and the outputs are back within 20 mV of VDD/2 after at most 1.98 us. The transmission gates' pfets are 0.5 um long, so the off gates leak at most a few nanoamperes at 125 C. The nfets carry the mid-rail levels at ss and -40 C, where the long pfets are off.
+Code 11 disturbs the outputs most, because the bus draws its charge from CTL2 and so from the sinks of stage two. The largest output excursion is 246 mV (ff_hot), and the outputs are back within 20 mV of VDD/2 after at most 4.75 us (ss_hot). Loop two's degenerated split pairs need a larger output error than before to deliver the bus current, so code 11 moves the outputs further and for longer than it did with undegenerated pairs (107 mV and 1.98 us). The transmission gates' pfets are 0.5 um long, so the off gates leak at most a few nanoamperes at 125 C. The nfets carry the mid-rail levels at ss and -40 C, where the long pfets are off.
 
 Offset and common mode under mismatch
 -------------------------------------
@@ -211,34 +211,40 @@ Mismatch runs use the kit's mismatch models with fixed seeds at the typical corn
      - tt, 50
      - 
      - 
-     - 2.03 (sigma)
+     - 1.98 (sigma)
      - mV
    * - Output common mode less VDD/2
      - tt, 30
-     - 0.87
-     - -5.33
-     - 7.06
+     - 2.24
+     - -8.38
+     - 12.87
      - mV
    * - Output common mode less VDD/2, outputs 0.6 V apart
      - tt, 30
-     - 1.10
-     - -6.85
-     - 9.05
+     - 2.01
+     - -8.56
+     - 12.57
      - mV
    * - Supply power
      - tt, 30
      - 1.38
-     - 1.27
-     - 1.50
+     - 1.25
+     - 1.51
      - mW
    * - Unity-gain frequency
      - ss_hot, 30
-     - 43.0
-     - 41.7
-     - 44.3
+     - 46.3
+     - 44.4
+     - 48.1
      - MHz
+   * - Least in-band phase margin of loop two
+     - ss_cold, VDD/2 - 100 mV, 30
+     - 
+     - 67.8 (least)
+     - 
+     - deg
 
-The figures come from ``signoff run signoff/herdcm.toml`` on the extracted core. The common-mode spread is set by loop one's split pairs and loop two's, whose offsets move the first-stage and output common modes. No trim is provided.
+The figures come from ``signoff run signoff/herdcm.toml`` on the extracted core. The common-mode spread is set by loop one's split pairs and loop two's, whose offsets move the first-stage and output common modes, and it is wider than with undegenerated loop-two pairs, which held it within -5.3 to 7.1 mV. No trim is provided.
 
 Model
 -----
@@ -257,42 +263,42 @@ The Python model (model/herdcm.py) takes its parameters at each corner from bloc
      - Model phase margin (deg)
      - Model HD3 (dBc)
    * - tt
-     - 53.9
-     - 54.7
-     - 1.57
-     - 64.1
-     - 58.0
-     - -88.2
+     - 58.2
+     - 59.2
+     - 1.62
+     - 67.4
+     - 65.5
+     - -88.4
    * - ss_hot
-     - 42.5
-     - 43.0
-     - 1.25
-     - 64.1
-     - 61.4
-     - -90.4
-   * - ss_cold
-     - 57.6
-     - 58.4
+     - 45.5
+     - 46.1
      - 1.32
-     - 65.7
-     - 58.7
-     - -83.3
+     - 67.6
+     - 68.3
+     - -91.0
+   * - ss_cold
+     - 63.1
+     - 64.0
+     - 1.47
+     - 68.2
+     - 66.4
+     - -83.5
    * - ff_cold
-     - 68.5
-     - 69.9
-     - 1.89
-     - 63.7
-     - 55.7
-     - -93.0
+     - 74.1
+     - 75.6
+     - 1.95
+     - 67.0
+     - 63.3
+     - -93.4
    * - ff_hot
-     - 51.3
-     - 52.1
-     - 1.64
-     - 61.6
-     - 59.7
-     - -96.2
+     - 54.1
+     - 55.0
+     - 1.68
+     - 65.8
+     - 66.1
+     - -97.0
 
-The figures come from the model bench in ``signoff run signoff/herdcm.toml``. The model's phase margin reads 1.5 to 2.4 deg above pm_differential of the same run at every corner. The model's output common-mode error is the systematic part only (at most 1.8 mV, at ff_hot). At 1.2 Vpp the transistors themselves reach -58.4 dBc at 5 MHz, so -60 dBc holds up to about 4.7 MHz (Model document, HD3 records).
+The figures come from the model bench in ``signoff run signoff/herdcm.toml``. The model's phase margin reads 1.6 to 2.5 deg above pm_differential of the same run at every corner. The model's output common-mode error is the systematic part only (at most 3.5 mV, at ss_cold). The HD3 records over amplitude and frequency (Model document, HD3 records, and the HD3 plot above) were made on the core before its common-mode load and loop two changed and were not rerun. On that core the transistors reached -58.4 dBc at 5 MHz and 1.2 Vpp.
 
 Test decode
 -----------
@@ -302,7 +308,7 @@ The decode is also written as synthesisable SystemVerilog (rtl/herdcm_decode.sv)
 Layout
 ------
 
-herdcm_core is drawn in Magic from the kit's generated devices by the scripts in layout/ and measures 497 by 163 um (80,900 um2 in ``signoff run signoff/herdcm_core.toml``). The input pair is a two-row common-centroid array with dummies, each split pair is interdigitated with its partner, and the replica sits beside the stage-two pfets. The core passes DRC and LVS in ``signoff run signoff/herdcm_core.toml``. The test mux is not drawn.
+herdcm_core is drawn in Magic from the kit's generated devices by the scripts in layout/ and measures 497 by 187 um (92,885 um2 in ``signoff run signoff/herdcm_core.toml``). The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The common-mode load's four pfets share one row in one orientation, the cross-coupled pair interdigitated between the two diodes, and their four source resistors are one group of equal segments. Loop one's split pairs are interdigitated with their partners. Loop two's split pairs form a cross quad over two rows, with their four source resistors as one group of equal segments beside it. The core passes DRC and LVS in ``signoff run signoff/herdcm_core.toml``. The test mux is not drawn.
 
 .. figure:: layout.png
 
@@ -311,4 +317,4 @@ herdcm_core is drawn in Magic from the kit's generated devices by the scripts in
 Notes
 -----
 
-The design review's own target of 63 dB of DC gain (the project's row dc_gain_margin) is not met. Its best figure is 61.6 dB at ff_hot, and the attempts are recorded in the design failures (DC gain target of 63 dB). Every figure of the specification's table is met.
+Every figure of the specification's table is met, and so is every own row of the project, among them the DC gain margin of 63 dB, the in-band phase margin, gain margin and roll-off of every loop, and the power budget of 1.4 mW at tt.

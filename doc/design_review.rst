@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who received only the requirements and the plan. Two later reviews worked cases through the landed circuit. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the run or bench that covers it. DR1 to DR8 come from the first review, R2-1 from the second and R3-1 to R3-8 from the third. Figures named "the signoff run" come from ``signoff run signoff/herdcm.toml`` with herdcm_core extracted from its layout and test_mux simulated from its netlist, unless the entry says otherwise.
+The plan was reviewed before any design work by reviewers who received only the requirements and the plan. Three later reviews worked cases through the landed circuit. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the run or bench that covers it. DR1 to DR8 come from the first review, R2-1 from the second, R3-1 to R3-8 from the third and R4-1 to R4-7 from the fourth, which read the loop gains over their whole band. Figures named "the signoff run" come from ``signoff run signoff/herdcm.toml`` with herdcm_core extracted from its layout and test_mux simulated from its netlist, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,41 @@ The plan was reviewed before any design work by reviewers who received only the 
      - moderate
      - Every capacitor above 30 um a side is a set of units (XCC1 to XCC12 at 28.7 um). Each resistor's value in the comments was read from an ngspice operating point at tt (XRLP 629 kOhm, XRC 4.2 kOhm, XRD1 39 kOhm).
      - LVS of the drawn core compares every MIM unit's size.
+   * - R4-1
+     - loop_cm2 at ss, 1.62 V, -40 C with res and cap low, input common mode VDD/2 - 100 mV, code 00: the phase of T reached -186.7 deg at 2.82 MHz with 34.3 dB of loop gain and was back at -96.7 deg by 20 MHz, while the row read 88.5 deg at the crossover. At ss_cold 4 of 12 mismatch samples passed -180 deg. Over the signoff run the least in-band margins were 56.0, 21.5 and 1.0 deg for the differential loop and loops one and two.
+     - serious
+     - With the loop opened at the sinks' gate, CTL2 follows the outputs through the split pairs as well as through the Miller capacitors, so the capacitors show the pairs' transconductance at the outputs as a negative conductance (about 0.38 mS against 0.09 mS of output common-mode conductance at ss_cold), which put a resonance near 0.5 MHz inside loop two. Each split-pair device of loop two now has 21 kOhm in its source (gm near 35 uS), each Miller capacitor 5 kOhm in series, and loop two's mirror is 144/1 and 32/4 um so that its DC gain stays near 60 dB (design failures, Loop two conditionally stable through its Miller capacitors). The loop script prints inband_pm_deg, gain_margin_db and rolloff_db, with pytest cases on synthetic loops.
+     - pm_differential_inband, pm_cm_first_inband and pm_cm_second_inband, own rows of at least 30 deg at every corner, code and input common mode (at least 61.2, 57.5 and 70.1 deg in the signoff run), gain_margin_* (at least 10 dB, 17.0 dB worst) and pm_cm_second_inband_mismatch, 30 samples at ss_cold with the input common mode at VDD/2 - 100 mV, every sample held (67.8 deg worst).
+   * - R4-2
+     - open_loop at ff, 1.62 V, 125 C with res and cap low read 60.73 dB (60.61 dB over 30 mismatch samples), and 61.6 dB at ff_hot. Five attempts within the topology each broke a locked row.
+     - serious
+     - The first stage's 630 kOhm common-mode loads are replaced by a diode-connected and a cross-coupled pfet on each output, each with 27 kOhm in its source. They load the common mode with about 28 uS and the difference with -1.0 uS, so the first-stage conductance at ff_hot falls from 7.3 to 4.5 uS (model bench of the signoff run) while the common mode is loaded far more than before (design failures, First-stage common-mode load). The power at tt stays at 1.38 mW.
+     - dc_gain_margin, an own row at 63 dB (65.8 dB at ff_hot in the signoff run), the crossing run below, and power_budget, an own row of at most 1.4 mW at tt.
+   * - R4-3
+     - loop_cm1 at ss_cold, code 11, input common mode VDD/2 - 100 mV: the phase fell to -158.5 deg at 316 kHz with 56 dB of loop gain (21.5 deg in band).
+     - moderate
+     - Stage two's Miller capacitors carry the output common mode back to the first stage, and loop two's closed-loop output impedance rises with frequency below its crossover, so the first-stage outputs saw a negative conductance that grows with frequency. The 630 kOhm loads damped it with 1.6 uS, and the new common-mode load with about 28 uS (design failures, Loop one's resonance near 150 kHz).
+     - pm_cm_first_inband (57.5 deg worst in the signoff run).
+   * - R4-4
+     - loop_cm2 at tt and at ss_cold_rclow: above the 20 MHz crossover \|T\| stayed between -1 and -6 dB up to 300 MHz.
+     - moderate
+     - The 5 kOhm in series with each of loop two's Miller capacitors takes the capacitors' path out of the loop gain above the crossover.
+     - rolloff_differential, rolloff_cm_first and rolloff_cm_second, own rows of at most -10 dB at ten times the crossover (-31.4, -36.3 and -12.9 dB at worst in the signoff run).
+   * - R4-5
+     - No crossing run covered the skewed process corners. Runs of the landed design at sf and fs met every row they ran, with an in-band dip of loop two to -160.3 deg at sf cold.
+     - moderate
+     - ``make crossings`` adds sf and fs, each at 1.62 V with 125 C and with -40 C and nominal passives, beside its seven crossings.
+     - The crossing run below, eleven crossings.
+   * - R4-6
+     - The headroom table gave the loop-one tails 14 mV of VDS - VDSAT at ss_cold, and no row held any headroom.
+     - moderate
+     - The headroom bench now covers every current source and pair of herdcm_core (twelve groups) and lists each group and corner below 50 mV. Three cases stay below it. The loop-one tails keep 14.5 mV at ss_cold and ss_cold_rclow and 30.9 mV at sf_cold, because REF1 is 0.60 V there and each doubling of the split pair's width buys only 19 mV while costing loop one its margin (47.9 deg at ff_cold_rchigh with 128/1 um pairs, design failures, Loop-one tail headroom). The stage-one tail keeps 49 mV at fs_cold. Every device stays above its VDSAT, and pm_cm_first, output_cm_error and startup hold at those corners.
+     - ``make headroom``, table below.
+   * - R4-7
+     - The design failures gave the bias diode as 16 um in two fingers, where cells/ota.spice has W = 64, L = 1, nf = 8.
+     - moderate
+     - The note now gives both steps of its history.
+     - The note Bias diode model bin.
 
 Headroom
 --------

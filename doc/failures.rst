@@ -101,11 +101,11 @@ The degenerated pairs lowered loop two's DC gain from about 67 dB to 52 to 56 dB
 
 Loop one's resonance near 150 kHz
 ---------------------------------
-loop_cm1 read 17.4 deg in band at ss, 1.98 V, -40 C with code 11 on the landed design, and -11.8 deg at fs_cold once loop two was degenerated, with T peaking near 150 kHz. The Miller capacitors of stage two carry the output common mode back to the first-stage outputs, and loop two's closed-loop common-mode output impedance rises with frequency below its crossover, so the first-stage outputs see a negative conductance that grows with frequency. The 630 kOhm loads damp it with 1.6 uS. Loads of 157 and 78 kOhm read 27.6 and 31.5 deg in band but cost 4 to 8 dB of differential gain. The loads are now degenerated diode and cross-coupled pfets (see the next note), which give about 28 uS to the common mode and -2 uS to the difference, and loop one reads at least 56 deg in band on the schematic.
+loop_cm1 read 17.4 deg in band at ss, 1.98 V, -40 C with code 11 on the landed design, and -11.8 deg at fs_cold once loop two was degenerated, with T peaking near 150 kHz. The Miller capacitors of stage two carry the output common mode back to the first-stage outputs, and loop two's closed-loop common-mode output impedance rises with frequency below its crossover, so the first-stage outputs see a negative conductance that grows with frequency. The 630 kOhm loads damp it with 1.6 uS. Loads of 157 and 78 kOhm read 27.6 and 31.5 deg in band but cost 4 to 8 dB of differential gain. The loads are now degenerated diode and cross-coupled pfets (see the next note), which give about 28 uS to the common mode and about -1 uS to the difference, and loop one reads at least 56 deg in band on the schematic.
 
 First-stage common-mode load
 ----------------------------
-The 630 kOhm loads were replaced by a diode-connected pfet and a cross-coupled pfet on each first-stage output, at the replica's length so that their current follows REF1, each with 27 kOhm in its source. A first cut with 100 kOhm and 4 um devices gave 2 uS of net negative differential conductance but too little common-mode load for loop one (19.6 deg in band at fs_cold). The kept sizes (diodes 8/0.25 um, cross-coupled 12/0.25 um, 27 kOhm) give 65.0 dB at the ff, 1.62 V, 125 C crossing on the schematic and at most 69.7 dB at any corner, so the first stage stays far from latching.
+The 630 kOhm loads were replaced by a diode-connected pfet and a cross-coupled pfet on each first-stage output, at the replica's length so that their current follows REF1, each with 27 kOhm in its source. A first cut with 100 kOhm and 4 um devices, with the cross-coupled device as wide as the diode or 1.4 times wider, gained 1.9 and 2.4 dB at the ff, 1.62 V, 125 C crossing but left too little common-mode load for loop one (19.6 deg in band at fs_cold). The kept sizes (diodes 8/0.25 um, cross-coupled 12/0.25 um, 27 kOhm) give 65.0 dB at the ff, 1.62 V, 125 C crossing on the schematic and at most 69.7 dB at any corner or crossing, so the first stage stays far from latching. On the extracted core the signoff run reads 65.8 to 68.2 dB at the five corners.
 
 Loop-one tail headroom
 ----------------------

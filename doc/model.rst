@@ -221,4 +221,4 @@ The stretch row hd3 (at most -60 dBc for 1.2 Vpp at 2 MHz) holds at every corner
 Planted fault
 -------------
 
-The fault miller_quarter (tests/faults/miller_quarter.patch), last run before the change of the common-mode load, draws both Miller capacitors at 10 x 10 um in cells/ota.spice and layout/ota.tcl, and is rebuilt with ``make layout``. On the faulted copy the model's ugf_mhz rises from 53.9 to 72.7 MHz and its pm_deg falls from 58.0 to 15.3 deg at tt, while ugf_error_pct stays at 1.9 %. The row pm_differential, which the fault entry names, reads 9.1 to 17.0 deg at the five corners with code 00 (``signoff sim signoff/herdcm.toml loop_diff --corner C --at code=0`` on the faulted copy).
+The fault miller_quarter (tests/faults/miller_quarter.patch) draws both Miller capacitors at 10 x 10 um in cells/ota.spice and layout/ota.tcl, and is rebuilt with ``make layout``. On the faulted copy the model's ugf_mhz rises from 58.2 to 90.9 MHz and its pm_deg falls from 65.5 to 30.3 deg at tt, while ugf_error_pct stays at 1.7 % (``signoff sim signoff/herdcm.toml model --corner tt,ff_cold`` on the faulted copy). The row pm_differential, which the fault entry names, reads 22.7 to 31.9 deg at the five corners and four codes in the faults check of ``signoff run signoff/herdcm.toml``.

@@ -281,14 +281,16 @@ def draw_loop_gains(loops, caption, path):
         gain, phase = axes[:, column]
         for corner in shown:
             frequency, loop, figures = curves[corner]
-            notes = [note for note, pick in (("least PM", least_crossover), ("least in band", least_inband)) if pick == corner]
-            label = f"{corner}{' (' + ', '.join(notes) + ')' if notes else ''}, PM {figures['pm_deg']:.1f}, in band {figures['inband_pm_deg']:.1f} deg"
+            notes = [note for note, pick in (("min PM", least_crossover), ("min in band", least_inband)) if pick == corner]
+            label = f"{corner}: {figures['pm_deg']:.1f} / {figures['inband_pm_deg']:.1f}"
+            if notes:
+                label += f" ({', '.join(notes)})"
             gain.semilogx(frequency, 20 * np.log10(np.abs(loop)), color=COLOURS[corner], linewidth=0.9, label=label)
             phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), color=COLOURS[corner], linewidth=0.9)
         gain.axhline(0, color="0.6", linewidth=0.5)
         phase.axhline(-180, color="0.6", linewidth=0.5)
         gain.set_title(title, fontsize=8)
-        gain.legend(fontsize=5.5, loc="lower left")
+        gain.legend(fontsize=5, loc="lower left", title="PM / in band (deg)", title_fontsize=5, borderaxespad=0.2)
         phase.set_xlabel("frequency (Hz)", fontsize=8)
         for axis in (gain, phase):
             axis.tick_params(labelsize=7)

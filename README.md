@@ -57,7 +57,7 @@ The table follows the table of electrical characteristics in the datasheet (doc/
 | Decode worst slack | slow and fast corners, 5 % derate, setup and hold | 38.6 | 38.6 | 38.6 | ns | at least 0 | sky130hd flow | herdcm |
 | Decode routing, DRC and antenna violations | routed | 0 | 0 | 0 |  | at most 0 | sky130hd flow | herdcm |
 
-Every row of the specification's table is met. The project's own row dc_gain_margin (63 dB, a target of the design review) is not: the DC gain reads 61.6 dB at ff_hot and 60.7 dB at the ff, 1.62 V, 125 C crossing, and the row stays in signoff/pending with the reason. The crossing run (`make crossings`) and the headroom table (`make headroom`) are recorded in the design review.
+Every row of the specification's table is met, and so is every own row of the project, among them the DC gain margin of 63 dB (65.8 dB at worst, ff_hot), the in-band phase margin, gain margin and roll-off of each of the three loops at every corner, test code and input common mode, and the power budget of 1.4 mW at tt. The crossing run (`make crossings`) and the headroom table (`make headroom`) are recorded in the design review.
 
 ## Test decode
 
@@ -76,11 +76,11 @@ The testbench (benches/herdcm_decode_tb.sv) compares the RTL with a reference mo
 
 flow/run.sh takes the decode through the stock ORFS flow for sky130hd on a 60 by 60 um die and runs the flow's KLayout DRC on the GDS. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), and the SDC applies a 5% derate to both. A virtual clock at the tester's 10 MHz code rate, with 30 ns input and output delays, constrains the paths from TEST to the enables. flow/slack.tcl then times the final database with its extracted parasitics at both corners. scripts/flow_report.py reads the reports and prints slack_ns, the worst setup or hold slack, and violations, the sum of the routing, DRC and antenna violations. The flow's LVS target fails as installed on a pin-count mismatch in its CDL, so it is not run. The flow takes about a minute. Its figures are in the Results table above.
 
-The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch) swaps codes 01 and 10 in the RTL, and decode_bench then counts 14 failures in the faults check of the same `signoff run signoff/herdcm.toml`. In that check the quarter-size Miller capacitor (tests/faults/miller_quarter.patch) brings pm_differential down to 9.1 deg and loop one's output taken from the wrong side of its mirror brings output_cm_error to 956 mV, both on the extracted core.
+The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch) swaps codes 01 and 10 in the RTL, and decode_bench then counts 14 failures in the faults check of the same `signoff run signoff/herdcm.toml`. In that check the quarter-size Miller capacitor (tests/faults/miller_quarter.patch) brings pm_differential down to 22.7 deg and loop one's output taken from the wrong side of its mirror brings output_cm_error to 918 mV, both on the extracted core.
 
 ## Layout
 
-herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, each split pair is interdigitated with its partner, and the replica sits beside the stage-two pfets. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 497 by 163 um, and `signoff run signoff/herdcm_core.toml` gives its area as 80,900 um2.
+herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The four pfets of the first stage's common-mode load share one row in one orientation, the cross-coupled pair interdigitated between the diodes. Loop one's split pairs are interdigitated with their partners, and loop two's form a cross quad over two rows with their source resistors beside it. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 497 by 187 um, and `signoff run signoff/herdcm_core.toml` gives its area as 92,885 um2.
 
 ![herdcm_core layout](doc/layout.png)
 
