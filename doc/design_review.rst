@@ -434,9 +434,7 @@ Crossings
      - -40 C
      - nominal
 
-The skewed corners (sf and fs at 1.62 V) were added after the crossing run recorded below, which covered the first seven crossings only.
-
-The crossing run of this design ended with SIGNOFF PASS, every row met at every crossing and code. The worst figures were:
+The crossing run of this design (``make crossings``, on the extracted core with the schematic mux) ended with SIGNOFF PASS, every row met at every one of the eleven crossings, every code and input common mode. The worst figures were:
 
 .. list-table::
    :header-rows: 1
@@ -447,55 +445,99 @@ The crossing run of this design ended with SIGNOFF PASS, every row met at every 
      - where
    * - dc_gain
      - at least 60 dB
-     - 60.733 dB
+     - 64.811 dB
      - ff_hot_low
    * - unity_gain_freq
      - at least 40 MHz
-     - 45.005 MHz
+     - 48.458 MHz
      - ff_hot_rchigh
    * - pm_differential
      - at least 50 deg
-     - 54.282 deg
+     - 61.439 deg
      - ss_cold_rclow code=0
    * - pm_cm_first
      - at least 50 deg
-     - 56.799 deg
+     - 51.058 deg
      - ff_cold_rchigh code=0
    * - pm_cm_second
      - at least 50 deg
-     - 85.604 deg
-     - ss_cold_high code=0
+     - 69.187 deg
+     - ff_cold_rchigh code=0
    * - output_cm_error
      - at most 20 mV
-     - 1.6376 mV
-     - ff_hot_low code=1
+     - 2.9581 mV
+     - ff_hot_rchigh code=3
    * - test_bus_error
      - at most 5 mV
-     - 0.338 mV
-     - ff_hot_rchigh code=2
+     - 0.4427 mV
+     - sf_cold code=2
    * - output_cm_swing
      - at most 20 mV
-     - 1.8034 mV
-     - ff_hot_low code=1
+     - 2.8716 mV
+     - ff_hot_rchigh code=3
+   * - dc_gain_margin
+     - at least 63 dB
+     - 64.811 dB
+     - ff_hot_low
    * - test_bus_excursion
      - at most 300 mV
-     - 99.855 mV
-     - ss_cold_rclow code=1
+     - 207.03 mV
+     - ff_hot_rchigh code=3
    * - test_bus_recovery
      - at most 10 us
-     - 1.9034 us
+     - 5.3751 us
      - ff_hot_rchigh code=3
+   * - test_bus_isolation
+     - at most 5 mV
+     - 1.6968 mV
+     - sf_hot code=0
    * - pm_differential_cm_range
      - at least 50 deg
-     - 53.864 deg
+     - 61.145 deg
      - ss_cold_rclow cm_shift=0.1 code=0
    * - pm_cm_first_cm_range
      - at least 50 deg
-     - 55.476 deg
-     - ss_cold_rclow cm_shift=-0.1 code=0
+     - 50.917 deg
+     - ff_cold_rchigh cm_shift=0.1 code=0
    * - pm_cm_second_cm_range
      - at least 50 deg
-     - 85.447 deg
-     - ss_cold_high cm_shift=-0.1 code=0
+     - 69.063 deg
+     - ff_cold_rchigh cm_shift=0.1 code=0
+   * - pm_differential_inband
+     - at least 30 deg
+     - 61.145 deg
+     - ss_cold_rclow cm_shift=0.1 code=0
+   * - gain_margin_differential
+     - at least 10 dB
+     - 17.118 dB
+     - ss_cold_rclow cm_shift=0.1 code=0
+   * - rolloff_differential
+     - at most -10 dB
+     - -31.255 dB
+     - ff_hot_rchigh cm_shift=-0.1 code=3
+   * - pm_cm_first_inband
+     - at least 30 deg
+     - 50.917 deg
+     - ff_cold_rchigh cm_shift=0.1 code=0
+   * - gain_margin_cm_first
+     - at least 10 dB
+     - 29.815 dB
+     - ff_cold_low cm_shift=0.1 code=3
+   * - rolloff_cm_first
+     - at most -10 dB
+     - -32.633 dB
+     - ss_hot_rclow cm_shift=-0.1 code=1
+   * - pm_cm_second_inband
+     - at least 30 deg
+     - 53.057 deg
+     - ss_cold_rclow cm_shift=-0.1 code=1
+   * - gain_margin_cm_second
+     - at least 10 dB
+     - 33.967 dB
+     - ss_cold_rclow cm_shift=0.1 code=3
+   * - rolloff_cm_second
+     - at most -10 dB
+     - -11.684 dB
+     - ss_hot_rclow cm_shift=0 code=3
 
-The DC gain at ff_hot_low (60.7 dB) is the thinnest margin, and it misses the review's target of 63 dB (R3-2). The dc_gain_margin row was added after this run and is not in it. The run was also made before the test mux's pfets were lengthened to 0.5 um and its nfets widened to 20 um (design failures, Test bus leakage with code 00), so its three test bus rows belong to the earlier mux, and the row test_bus_isolation is not in it.
+Loop one's margin at the crossover is the thinnest, 50.9 deg at ff, 1.98 V, -40 C with res and cap high. The earlier crossing run, before the common-mode load and loop two changed, read 56.8 deg there, so the changed core costs loop one about 6 deg at its crossover there, while loop one's least in-band margin over the crossings is now 50.9 deg against 21.5 deg over the five corners before. A series resistor of 3.7 instead of 4.2 kOhm at CTL1 lifts that margin by 3 deg on the schematic but lowers loop one's least in-band margin, at ss, 1.62 V, 125 C with res and cap low, by as much (56.1 to 53.0 deg), so the network stays as it is. The DC gain keeps 1.8 dB above the 63 dB target at ff_hot_low, where it read 60.7 dB before.
