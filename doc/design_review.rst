@@ -156,214 +156,215 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - replica source
    * - tt
      - 168
-     - 492
+     - 493
      - 672
-     - 831
-     - 718
+     - 833
+     - 716
      - 360
      - 422
      - 418
-     - 245
-     - 394
+     - 244
+     - 357
      - 682
      - 883
    * - ss_hot
-     - 92
-     - 512
+     - 91
+     - 513
      - 466
-     - 721
-     - 574
+     - 723
+     - 571
      - 371
      - 356
      - 302
-     - 177
-     - 404
-     - 649
+     - 175
+     - 358
+     - 648
      - 856
    * - ss_cold
-     - 55
+     - 54
      - 288
      - 875
-     - 751
-     - 667
+     - 753
+     - 665
      - 15
      - 458
      - 192
-     - 114
-     - 222
+     - 113
+     - 198
      - 737
      - 545
    * - ff_cold
      - 248
-     - 519
+     - 520
      - 806
-     - 936
-     - 846
+     - 938
+     - 844
      - 411
      - 477
      - 560
-     - 323
-     - 416
+     - 322
+     - 386
      - 705
      - 966
    * - ff_hot
-     - 286
-     - 746
+     - 285
+     - 747
      - 395
-     - 904
-     - 751
+     - 907
+     - 748
      - 783
      - 358
      - 672
-     - 392
-     - 600
-     - 620
+     - 390
+     - 543
+     - 621
      - 1280
    * - ff_hot_low
-     - 131
-     - 539
+     - 130
+     - 540
      - 404
-     - 723
-     - 571
+     - 725
+     - 568
      - 465
      - 325
      - 325
-     - 236
-     - 401
+     - 234
+     - 345
      - 623
      - 922
    * - ff_cold_low
      - 92
-     - 312
+     - 313
      - 815
-     - 755
-     - 666
+     - 756
+     - 664
      - 101
      - 428
      - 213
-     - 169
-     - 216
-     - 708
+     - 168
+     - 186
+     - 707
      - 609
    * - ss_cold_high
      - 209
-     - 493
+     - 494
      - 869
-     - 933
-     - 847
+     - 934
+     - 845
      - 319
      - 506
      - 537
-     - 267
-     - 422
-     - 734
+     - 266
+     - 398
+     - 735
      - 903
    * - ss_hot_rclow
      - 91
-     - 512
+     - 513
      - 467
-     - 722
-     - 572
+     - 724
+     - 570
      - 371
      - 356
      - 304
-     - 205
-     - 405
+     - 203
+     - 358
      - 648
      - 856
    * - ss_cold_rclow
-     - 55
+     - 54
      - 288
      - 876
-     - 752
-     - 666
+     - 754
+     - 664
      - 15
      - 458
      - 194
-     - 139
-     - 222
-     - 737
+     - 138
+     - 198
+     - 736
      - 545
    * - ff_hot_rchigh
-     - 286
-     - 746
+     - 285
+     - 747
      - 394
-     - 903
-     - 752
+     - 906
+     - 749
      - 783
      - 358
      - 670
-     - 361
-     - 599
-     - 620
+     - 359
+     - 543
+     - 621
      - 1280
    * - ff_cold_rchigh
      - 248
      - 519
      - 806
-     - 935
-     - 847
+     - 937
+     - 845
      - 411
      - 477
      - 559
-     - 296
-     - 416
-     - 705
+     - 294
+     - 386
+     - 706
      - 966
    * - sf_hot
-     - 136
-     - 440
+     - 135
+     - 441
      - 493
-     - 723
-     - 576
+     - 725
+     - 573
      - 393
      - 306
      - 272
-     - 230
-     - 328
+     - 228
+     - 283
      - 603
      - 830
    * - sf_cold
-     - 98
+     - 97
      - 213
      - 905
-     - 753
-     - 668
+     - 755
+     - 666
      - 31
      - 408
      - 160
-     - 164
-     - 145
-     - 692
+     - 162
+     - 124
+     - 691
      - 516
    * - fs_hot
-     - 86
+     - 85
      - 608
      - 381
-     - 720
-     - 570
+     - 723
+     - 568
      - 440
      - 374
      - 357
-     - 181
-     - 477
+     - 180
+     - 420
      - 666
      - 944
    * - fs_cold
-     - 50
+     - 49
      - 383
      - 789
-     - 752
-     - 665
+     - 754
+     - 663
      - 79
      - 477
      - 244
-     - 118
-     - 293
-     - 736
+     - 116
+     - 260
+     - 738
      - 633
 
-Below 50 mV are loop one's tails at ss_cold and ss_cold_rclow (14.5 mV) and at sf_cold (30.9 mV), and the stage-one tail at fs_cold (49.5 mV). No device has VDS at or below VDSAT.
+
+Below 50 mV are loop one's tails at ss_cold and ss_cold_rclow (14.5 mV) and at sf_cold (30.9 mV), and the stage-one tail at fs_cold (49.0 mV). No device has VDS at or below VDSAT. The reasons are in R4-6 above.
 
 Crossings
 ---------
