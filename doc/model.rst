@@ -184,7 +184,7 @@ The model's phase margin at ff_cold is 63.3 deg, against 61.4 deg for pm_differe
 HD3 records
 -----------
 
-The records in this section and doc/model_corners.csv were taken before the common-mode load and loop two's Miller resistor were changed, and they have not been rerun. ``make model_records`` also runs the transistors in the gain-2 loop at tt for several amplitudes and frequencies (model/benches/spectrum.sp, 2 us to settle, then 8 periods, or 32 for the long spectrum) and takes the harmonics over whole periods. It writes doc/hd3.csv with the model over 0.4 to 1.6 Vpp and 0.5 to 10 MHz, doc/model_corners.csv with the table above and doc/hd3.png.
+The records in this section come from ``make model_records`` on the core with its common-mode load and loop two's Miller resistor. It also runs the transistors in the gain-2 loop at tt for several amplitudes and frequencies (model/benches/spectrum.sp, 2 us to settle, then 8 periods, or 32 for the long spectrum) and takes the harmonics over whole periods. It writes doc/hd3.csv with the model over 0.4 to 1.6 Vpp and 0.5 to 10 MHz, doc/model_corners.csv with the table above and doc/hd3.png.
 
 .. list-table::
    :header-rows: 1
@@ -195,28 +195,28 @@ The records in this section and doc/model_corners.csv were taken before the comm
      - transistors (dBc)
    * - 1.2
      - 1
-     - -97.8
-     - -94.1
+     - -97.5
+     - -93.8
    * - 1.2
      - 2
-     - -88.2
-     - -89.9 (32 periods)
+     - -88.4
+     - -90.0 (32 periods)
    * - 1.2
      - 5
-     - -57.9
-     - -58.4
+     - -58.1
+     - -58.5
    * - 0.6
      - 2
-     - -100.3
-     - -99.4
+     - -100.5
+     - -99.0
    * - 1.6
      - 2
-     - -83.2
-     - -89.1
+     - -83.4
+     - -89.2
 
 .. image:: hd3.png
 
-The stretch row hd3 (at most -60 dBc for 1.2 Vpp at 2 MHz) holds at every corner, at -83.5 dBc or lower in the run of the results table. The model tracks the transistors within 4 dB at 1.2 Vpp and below, and reads 6 dB high at 1.6 Vpp, where terms above the cubic matter. Harmonics 4 to 10 of the long spectrum sit near -106 dBc, which is the floor of the transient. At 5 MHz the pair term takes HD3 to -58 dBc, and the model puts the -60 dBc crossing at 4.7 MHz for 1.2 Vpp.
+The stretch row hd3 (at most -60 dBc for 1.2 Vpp at 2 MHz) holds at every corner, at -83.5 dBc or lower in the run of the results table. The model tracks the transistors within 4 dB at 1.2 Vpp and below, and reads 6 dB high at 1.6 Vpp, where terms above the cubic matter. At 5 MHz the pair term takes HD3 to -58 dBc, and the model puts the -60 dBc crossing at 4.7 MHz for 1.2 Vpp.
 
 Planted fault
 -------------

@@ -25,32 +25,42 @@ The table follows the table of electrical characteristics in the datasheet (doc/
 
 | parameter | condition | min | typ | max | unit | limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|
-| Differential DC gain | open loop, gain-2 network as load | 61.6 | 64.1 | 65.7 | dB | at least 60 | extracted core, schematic mux | herdcm |
-| Unity-gain frequency | open loop, gain-2 network as load | 43 | 54.7 | 69.9 | MHz | at least 40 | extracted core, schematic mux | herdcm |
-| Unity-gain frequency under mismatch | ss_hot, 30 samples, mean and 3 sigma | 41.7 | 43 | 44.3 | MHz | at least 40 | extracted core, schematic mux | herdcm |
-| Model unity-gain frequency error | model against the transistors' open-loop AC | 1.25 | 1.57 | 1.89 | % | at most 10 | model and extracted core, schematic mux | herdcm |
-| Phase margin, gain-2 loop | every test code | 53.9 | 56.1 | 59.4 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, gain-2 loop | input common mode VDD/2 +-100 mV | 53.6 |  | 59.7 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, gain-2 loop, core alone | no test mux | 53.9 | 56.1 | 59.4 | deg | at least 50 | extracted core | herdcm_core |
-| Phase margin, common-mode loop one | loop two closed, every test code | 58.6 | 60.3 | 63.6 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop one | input common mode VDD/2 +-100 mV | 58.6 |  | 64 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop two | loop one closed, every test code | 89.3 | 89.3 | 92.1 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop two | input common mode VDD/2 +-100 mV | 86.7 |  | 92.3 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Output common-mode error, abs(VOCM - VDD/2) | input common mode VDD/2 +-100 mV | 0.924 | 1.09 | 1.49 | mV | at most 20 | extracted core, schematic mux | herdcm |
-| Output common-mode error at full swing | outputs 0.6 V apart | 1.13 | 1.26 | 1.63 | mV | at most 20 | extracted core, schematic mux | herdcm |
-| Output common-mode error under mismatch | tt, 30 samples, mean and 3 sigma | -5.33 | 0.867 | 7.06 | mV | at least -20, at most 20 | extracted core, schematic mux | herdcm |
-| Output common-mode error at full swing under mismatch | tt, 30 samples, mean and 3 sigma | -6.85 | 1.1 | 9.05 | mV | at least -20, at most 20 | extracted core, schematic mux | herdcm |
-| Input-referred offset, sigma | tt, 50 samples, no trim |  | 2.03 |  | mV | at most 3 | extracted core, schematic mux | herdcm |
+| Differential DC gain | open loop, gain-2 network as load | 65.8 | 67.5 | 68.2 | dB | at least 60 | extracted core, schematic mux | herdcm |
+| Unity-gain frequency | open loop, gain-2 network as load | 46.2 | 59.2 | 75.7 | MHz | at least 40 | extracted core, schematic mux | herdcm |
+| Unity-gain frequency under mismatch | ss_hot, 30 samples, mean and 3 sigma | 44.4 | 46.2 | 48.1 | MHz | at least 40 | extracted core, schematic mux | herdcm |
+| Model unity-gain frequency error | model against the transistors' open-loop AC | 1.32 | 1.62 | 1.95 | % | at most 10 | model and extracted core, schematic mux | herdcm |
+| Phase margin, gain-2 loop | every test code | 61.4 | 63.5 | 66.2 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, gain-2 loop | input common mode VDD/2 +-100 mV | 61.2 |  | 66.4 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, gain-2 loop, core alone | no test mux | 61.4 | 63.5 | 66.2 | deg | at least 50 | extracted core | herdcm_core |
+| Phase margin, common-mode loop one | loop two closed, every test code | 57.9 | 59.5 | 64.7 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop one | input common mode VDD/2 +-100 mV | 57.5 |  | 64.7 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop two | loop one closed, every test code | 78.5 | 82.2 | 92.1 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop two | input common mode VDD/2 +-100 mV | 76.3 |  | 92.1 | deg | at least 50 | extracted core, schematic mux | herdcm |
+| In-band phase margin, gain-2 loop | least where |T| > 1, every code and input common mode | 61.2 | 63.5 | 66.4 | deg | at least 30 | extracted core, schematic mux | herdcm |
+| In-band phase margin, common-mode loop one | least where |T| > 1, every code and input common mode | 57.5 | 59.5 | 64.2 | deg | at least 30 | extracted core, schematic mux | herdcm |
+| In-band phase margin, common-mode loop two | least where |T| > 1, every code and input common mode | 70.1 | 79 | 84.2 | deg | at least 30 | extracted core, schematic mux | herdcm |
+| In-band phase margin, common-mode loop two, under mismatch | ss_cold, input common mode VDD/2 - 100 mV, 30 samples, least | 67.8 |  | 72.5 | deg | at least 30 | extracted core, schematic mux | herdcm |
+| Gain margin, gain-2 loop | every code and input common mode | 17 | 17.9 | 19 | dB | at least 10 | extracted core, schematic mux | herdcm |
+| Gain margin, common-mode loop one | every code and input common mode | 29 | 34.2 | 49.9 | dB | at least 10 | extracted core, schematic mux | herdcm |
+| Gain margin, common-mode loop two | every code and input common mode | 33.8 | 37.3 | 40.8 | dB | at least 10 | extracted core, schematic mux | herdcm |
+| Loop gain a decade above the crossover, gain-2 loop | every code and input common mode | -34 | -32.9 | -31.4 | dB | at most -10 | extracted core, schematic mux | herdcm |
+| Loop gain a decade above the crossover, common-mode loop one | every code and input common mode | -51.2 | -47.1 | -36.3 | dB | at most -10 | extracted core, schematic mux | herdcm |
+| Loop gain a decade above the crossover, common-mode loop two | every code and input common mode | -14.8 | -14.7 | -12.9 | dB | at most -10 | extracted core, schematic mux | herdcm |
+| Output common-mode error, abs(VOCM - VDD/2) | input common mode VDD/2 +-100 mV | 1.89 | 2.25 | 2.91 | mV | at most 20 | extracted core, schematic mux | herdcm |
+| Output common-mode error at full swing | outputs 0.6 V apart | 1.8 | 2.15 | 2.81 | mV | at most 20 | extracted core, schematic mux | herdcm |
+| Output common-mode error under mismatch | tt, 30 samples, mean and 3 sigma | -8.38 | 2.24 | 12.9 | mV | at least -20, at most 20 | extracted core, schematic mux | herdcm |
+| Output common-mode error at full swing under mismatch | tt, 30 samples, mean and 3 sigma | -8.56 | 2 | 12.6 | mV | at least -20, at most 20 | extracted core, schematic mux | herdcm |
+| Input-referred offset, sigma | tt, 50 samples, no trim |  | 1.98 |  | mV | at most 3 | extracted core, schematic mux | herdcm |
 | Input-referred noise density | 1 MHz, from .noise | 13.3 | 13.3 | 13.3 | nV/rtHz | at most 20 (stretch) | extracted core, schematic mux | herdcm |
-| HD3 | 1.2 Vpp differential output at 2 MHz, gain-2 loop | -96.2 | -88.2 | -83.3 | dBc | at most -60 (stretch) | model | herdcm |
-| Supply power | idle, 20 uA bias | 1.39 | 1.39 | 1.39 | mW | at most 1.6 | extracted core, schematic mux | herdcm |
-| Supply power under mismatch | tt, 30 samples, mean and 3 sigma | 1.27 | 1.38 | 1.5 | mW | at most 1.6 | extracted core, schematic mux | herdcm |
-| Closed-loop gain error against 2 | 1.2 Vpp at 1 MHz, TEST stepping through every code | 0.17 | 0.17 | 0.17 | % | at most 1 | extracted core, schematic mux | herdcm |
-| Closed-loop gain error against 2 | differential step | 0.165 | 0.199 | 0.263 | % | at most 1 | extracted core, schematic mux | herdcm |
-| Start-up time | outputs within 20 mV of VDD/2 after the supply ramp | 0.007 | 0.625 | 1.56 | us | at most 10 | extracted core, schematic mux | herdcm |
-| Test bus error, abs(ATB - node) | codes 01 to 11, 20 us into 20 pF | 0.0065 |  | 0.484 | mV | at most 5 | extracted core, schematic mux | herdcm |
-| Output excursion while the bus settles | bus parked at either rail | 0.918 | 1.08 | 107.1 | mV | at most 300 | extracted core, schematic mux | herdcm |
-| Output recovery after a code change | bus parked at either rail | 0 | 0 | 1.98 | us | at most 10 | extracted core, schematic mux | herdcm |
+| HD3 | 1.2 Vpp differential output at 2 MHz, gain-2 loop | -97 | -88.4 | -83.5 | dBc | at most -60 (stretch) | model | herdcm |
+| Supply power | idle, 20 uA bias | 1.38 | 1.38 | 1.38 | mW | at most 1.6 | extracted core, schematic mux | herdcm |
+| Supply power under mismatch | tt, 30 samples, mean and 3 sigma | 1.25 | 1.38 | 1.51 | mW | at most 1.6 | extracted core, schematic mux | herdcm |
+| Closed-loop gain error against 2 | 1.2 Vpp at 1 MHz, TEST stepping through every code | 0.105 | 0.105 | 0.105 | % | at most 1 | extracted core, schematic mux | herdcm |
+| Closed-loop gain error against 2 | differential step | 0.124 | 0.135 | 0.163 | % | at most 1 | extracted core, schematic mux | herdcm |
+| Start-up time | outputs within 20 mV of VDD/2 after the supply ramp | 0.025 | 0.585 | 1.56 | us | at most 10 | extracted core, schematic mux | herdcm |
+| Test bus error, abs(ATB - node) | codes 01 to 11, 20 us into 20 pF | 0.007 |  | 0.503 | mV | at most 5 | extracted core, schematic mux | herdcm |
+| Output excursion while the bus settles | bus parked at either rail | 1.88 | 2.23 | 246.2 | mV | at most 300 | extracted core, schematic mux | herdcm |
+| Output recovery after a code change | bus parked at either rail | 0 | 0 | 4.75 | us | at most 10 | extracted core, schematic mux | herdcm |
 | Test bus drift with TEST at 00 | parked at either rail, 20 us into 20 pF | 0.0137 | 0.0352 | 1.15 | mV | at most 5 | extracted core, schematic mux | herdcm |
 | Decode testbench failures | every code, both orders of each pair | 0 | 0 | 0 |  | at most 0 | RTL in Icarus | herdcm |
 | Unknown decode outputs | TEST driven to 00 from unknown, then every code | 0 | 0 | 0 |  | at most 0 | RTL in Icarus | herdcm |
