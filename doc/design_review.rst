@@ -25,13 +25,13 @@ The plan was reviewed before any design work by reviewers who received only the 
    * - DR3
      - tt, loop two closed: CTL1 and the first-stage common mode are both integrators, with 4 to 46 degrees of margin.
      - serious
-     - A series network from CTL1 to VDD (now 4.2 kOhm and 20 pF) makes CTL1 resistive at the crossover, and 0.1 pF across each load holds the margin over corners. A 630 kOhm load from each first-stage output to REF1 lowers the first-stage common-mode gain, which otherwise closes a positive loop through the gain-2 network (see the design failures).
-     - pm_cm_first at every corner and code (at least 58.7 deg in the signoff run).
+     - A series network from CTL1 to VDD (now 4.2 kOhm and 20 pF) makes CTL1 resistive at the crossover, and 0.1 pF across each load holds the margin over corners. A 630 kOhm load from each first-stage output to REF1 lowered the first-stage common-mode gain, which otherwise closes a positive loop through the gain-2 network (see the design failures). The degenerated common-mode load of R4-2 now takes its place.
+     - pm_cm_first at every corner and code (at least 57.9 deg in the signoff run).
    * - DR4
      - ss_hot: gm1/(2 pi Cc) falls to 44 MHz and the unity-gain frequency to 39.7 MHz once p2 is counted.
      - serious
      - Cc was 1.0 pF on the schematic. The extracted core gave 38.8 MHz at ss_hot with it, so Cc is now 0.82 pF.
-     - unity_gain_freq at ss_hot (43.0 MHz in the signoff run), unity_gain_freq_mismatch, pm_differential at ff_cold (53.9 deg).
+     - unity_gain_freq at ss_hot (46.2 MHz in the signoff run), unity_gain_freq_mismatch, pm_differential at ff_cold (61.4 deg).
    * - DR5
      - tt, code 10 from a bus at 0 V: the bus draws 8.4 uA from a 10 uA replica and the outputs leave VDD/2 for about 8 us.
      - serious
@@ -41,12 +41,12 @@ The plan was reviewed before any design work by reviewers who received only the 
      - ff_cold: an input gate of 16 to 20 um2 carries 88 to 110 fF, more than the 80 fF in the phase budget.
      - moderate
      - The budget carries 125 fF a gate. The estimated wire loads were dropped once the core was drawn.
-     - pm_differential at ff_cold on the extracted core (53.9 deg), core_pm_differential in the core's own configuration.
+     - pm_differential at ff_cold on the extracted core (61.4 deg), core_pm_differential in the core's own configuration.
    * - DR7
      - An inductor in series with each feedback resistor leaves the outputs without their 60 kOhm load, so the gain reads about 2 dB high.
      - moderate
      - open_loop and noise open the loop between each Rin/Rf junction and its gate, with a large inductor to the gate and a large capacitor to the AC source.
-     - open_loop and noise. The step bench's gain error agrees with 1/(1 + A beta) from dc_gain in the same run (0.27 % against 0.25 % at ff_hot, 0.16 % against 0.15 % at ss_cold).
+     - open_loop and noise. The step bench's gain error agrees with 1/(1 + A beta) from dc_gain in the same run (0.16 % against 0.15 % at ff_hot, 0.12 % against 0.12 % at ss_cold).
    * - DR8
      - ff, 1.98 V, 125 C: the replica's VSG sits near VDD/2, the far end of its drain-voltage error, and no corner sampled it.
      - moderate
@@ -56,22 +56,22 @@ The plan was reviewed before any design work by reviewers who received only the 
      - ss_cold with the outputs held 0.6 V apart (the peak of 1.2 Vpp differential): each split pair of loop two steers fully, their sum no longer follows the common mode, and the common mode can move by about 100 mV.
      - serious
      - The case held on the first cut (25.7 mV at tt). Loop two now senses taps of a 270k, 108k, 270k res_high_po string between OUTP and OUTN, which pass the whole common mode and a sixth of the signal. Capacitors of 0.5, 1.25 and 0.5 pF across the string keep the taps free of a pole inside loop two.
-     - output_cm_swing, a row of the project's own configuration, at every corner and code (at most 1.63 mV in the signoff run).
+     - output_cm_swing, a row of the project's own configuration, at every corner and code (at most 2.81 mV in the signoff run).
    * - R3-1
      - output_cm at tt, 30 fixed-seed mismatch samples, code 00: the worst \|VOCM - VDD/2\| spread from 0.05 to 20.9 mV, and to 27.3 mV with the outputs at the swing peak. The scaled output mirrors of both error amplifiers (3/0.25 and 0.5/1 um in loop two) and the 0.35 um divider resistors set it.
      - serious
      - Both error amplifiers now have 1:1 output mirrors of equal devices (loop two 72/0.5 um pfets and 16/2 um nfets, loop one 36/0.25 um and 8/2 um), split pairs of 64 um2 a device, and the REF2 divider is 1.41 um wide.
-     - output_cm_mismatch and output_cm_swing_mismatch, own rows of 30 samples at tt held within plus or minus 20 mV at 3 sigma (7.06 and 9.05 mV in the signoff run).
+     - output_cm_mismatch and output_cm_swing_mismatch, own rows of 30 samples at tt held within plus or minus 20 mV at 3 sigma (12.9 and 12.6 mV in the signoff run).
    * - R3-2
      - open_loop in a crossing (ff, 1.62 V, 125 C, res and cap low) reads 60.70 dB, 61.57 dB at ff_hot. The 630 kOhm loads cost 1.4 dB.
      - serious
-     - Not met. The loads stay, because every variant that removed them left loop one's opened circuit with an unstable pole at the cold corners (see the design failures, where the attempts are listed). The differential gain is set by the input pair's output conductance (4.1 uS of 7.3 uS at the first-stage output, ff_hot) and by stage two's pfets at L = 0.25 um (118 uS of 148 uS at the output).
-     - dc_gain_margin, an own row at 63 dB, listed as unmet in signoff/pending with its best figure (61.6 dB at ff_hot, extracted).
+     - Not met within the topology: every variant that removed the loads left loop one's opened circuit with an unstable pole at the cold corners (see the design failures, where the attempts are listed). Met by the change of the first-stage load in R4-2. The differential gain is set by the input pair's output conductance (4.1 uS of 7.3 uS at the first-stage output, ff_hot) and by stage two's pfets at L = 0.25 um (118 uS of 148 uS at the output).
+     - dc_gain_margin, an own row at 63 dB (65.8 dB at ff_hot in the signoff run, 64.8 dB at ff_hot_low in the crossing run).
    * - R3-3
      - loop_cm1 reads 52.2 deg at ff, 1.98 V, -40 C with res and cap high, and the phase falls to about -165 deg near 100 kHz while the loop gain is still 55 dB (ss_cold, code 11).
      - serious
      - Loop one's tails are 20 uA, its mirror is 1:1 and its series network is 4.2 kOhm and 20 pF, so the phase stays near -120 deg between the poles and the crossover. The opened circuit no longer has an unstable pole at any code.
-     - pm_cm_first and pm_cm_first_cm_range at every corner and code (at least 58.7 deg in the signoff run, 55.5 deg in the crossing run), test_bus_recovery and startup. Waveforms of the test_bus and startup benches at ss_cold on the extracted core were read outside CI: with code 11 the output common mode returns from its 51 mV peak with no overshoot beyond 2 mV from either rail. With code 01 from the VDD rail it peaks at 69 mV, undershoots once by 20 mV 80 ns later and then settles with no further crossing. At start-up the outputs stay near VDD until 3.0 us, fall once to 0.60 V below VDD/2 at 3.16 us and are within 20 mV from 3.66 us, with no second crossing. The start-up undershoot is large and is left as it is, since the startup row holds with 1.56 us.
+     - pm_cm_first and pm_cm_first_cm_range at every corner and code (at least 57.5 deg in the signoff run, 50.9 deg in the crossing run), test_bus_recovery and startup. Waveforms of the test_bus and startup benches at ss_cold on the extracted core were read outside CI: with code 11 the output common mode returns from its 51 mV peak with no overshoot beyond 2 mV from either rail. With code 01 from the VDD rail it peaks at 69 mV, undershoots once by 20 mV 80 ns later and then settles with no further crossing. At start-up the outputs stay near VDD until 3.0 us, fall once to 0.60 V below VDD/2 at 3.16 us and are within 20 mV from 3.66 us, with no second crossing. The start-up undershoot is large and is left as it is, since the startup row holds with 1.56 us.
    * - R3-4
      - output_cm at ss_cold printed a stage-one tail VDS of 96 mV and a loop-one tail VDS of 68 mV, below its VDSAT of 82 mV.
      - serious
@@ -81,17 +81,17 @@ The plan was reviewed before any design work by reviewers who received only the 
      - power at tt over 20 mismatch samples spread from 1.05 to 1.56 mW (sigma 0.12 mW), and the unity-gain frequency at ss_hot from 42.3 to 47.5 MHz.
      - moderate
      - The larger mirrors of R3-1 lower loop one's input offset, which sets the stage-two current in weak inversion. The power sigma is now 0.04 mW.
-     - power_mismatch at tt (1.50 mW at 3 sigma in the signoff run) and unity_gain_freq_mismatch at ss_hot (41.7 MHz at 3 sigma), own rows of 30 samples.
+     - power_mismatch at tt (1.51 mW at 3 sigma in the signoff run) and unity_gain_freq_mismatch at ss_hot (44.4 MHz at 3 sigma), own rows of 30 samples.
    * - R3-6
      - test_bus at ss_cold, code 11, bus parked at 0 V: the output common mode rose from 0.81 to 1.617 V and came back after 7.5 us, because loop two's 1:12 mirror delivered at most 1.7 uA against the 5 to 7 uA the bus draws.
      - serious
      - Both mirrors are 1:1, so CTL2 can deliver 20 uA and CTL1 40 uA, above the 13 uA that a bus parked at a rail draws at ff. The test_bus bench prints the peak excursion and the recovery of each code from each rail.
-     - test_bus_excursion (at most 300 mV) and test_bus_recovery (at most 10 us), own rows at every corner and code (108 mV and 1.94 us at ff_hot, code 11, in the signoff run).
+     - test_bus_excursion (at most 300 mV) and test_bus_recovery (at most 10 us), own rows at every corner and code (246 mV at ff_hot and 4.75 us at ss_hot, code 11, in the signoff run, 107 mV and 1.98 us before loop two was degenerated).
    * - R3-7
      - loop_cm1 at ss_cold with the input common mode at VDD/2 - 100 mV: 54.8 deg with code 00, and an unstable opened circuit with code 11.
      - serious
      - The repairs of R3-3 and R3-4.
-     - pm_differential_cm_range, pm_cm_first_cm_range and pm_cm_second_cm_range, own rows with cm_shift at -0.1 and 0.1 V beside the codes (at least 53.6, 58.7 and 86.8 deg in the signoff run).
+     - pm_differential_cm_range, pm_cm_first_cm_range and pm_cm_second_cm_range, own rows with cm_shift at -0.1 and 0.1 V beside the codes (at least 61.2, 57.5 and 76.3 deg in the signoff run).
    * - R3-8
      - XCC was netlisted as one 70.5 um square MIM, which the generator clamps to 30 um, and XRLP/XRLN were commented as 600 kOhm.
      - moderate
