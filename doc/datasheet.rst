@@ -125,7 +125,7 @@ The curves below are drawn by scripts/plot_datasheet.py (``make datasheet_plots`
 
 .. figure:: loop_gain.png
 
-   Loop gain of the differential loop and of both common-mode loops with code 00 at tt, at the corner of least phase margin at the crossover and at the corner of least in-band margin (the least phase margin wherever |T| > 1). Each label gives both margins.
+   Loop gain of the differential loop and of both common-mode loops with code 00 at tt, at the corner of least phase margin at the crossover and at the corner of least in-band margin (the least phase margin wherever the loop gain exceeds 1). Each label gives both margins.
 
 .. figure:: output_cm.png
 

@@ -36,9 +36,9 @@ The table follows the table of electrical characteristics in the datasheet (doc/
 | Phase margin, common-mode loop one | input common mode VDD/2 +-100 mV | 57.5 |  | 64.7 | deg | at least 50 | extracted core, schematic mux | herdcm |
 | Phase margin, common-mode loop two | loop one closed, every test code | 78.5 | 82.2 | 92.1 | deg | at least 50 | extracted core, schematic mux | herdcm |
 | Phase margin, common-mode loop two | input common mode VDD/2 +-100 mV | 76.3 |  | 92.1 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| In-band phase margin, gain-2 loop | least where |T| > 1, every code and input common mode | 61.2 | 63.5 | 66.4 | deg | at least 30 | extracted core, schematic mux | herdcm |
-| In-band phase margin, common-mode loop one | least where |T| > 1, every code and input common mode | 57.5 | 59.5 | 64.2 | deg | at least 30 | extracted core, schematic mux | herdcm |
-| In-band phase margin, common-mode loop two | least where |T| > 1, every code and input common mode | 70.1 | 79 | 84.2 | deg | at least 30 | extracted core, schematic mux | herdcm |
+| In-band phase margin, gain-2 loop | least wherever the loop gain exceeds 1, every code and input common mode | 61.2 | 63.5 | 66.4 | deg | at least 30 | extracted core, schematic mux | herdcm |
+| In-band phase margin, common-mode loop one | least wherever the loop gain exceeds 1, every code and input common mode | 57.5 | 59.5 | 64.2 | deg | at least 30 | extracted core, schematic mux | herdcm |
+| In-band phase margin, common-mode loop two | least wherever the loop gain exceeds 1, every code and input common mode | 70.1 | 79 | 84.2 | deg | at least 30 | extracted core, schematic mux | herdcm |
 | In-band phase margin, common-mode loop two, under mismatch | ss_cold, input common mode VDD/2 - 100 mV, 30 samples, least | 67.8 |  | 72.5 | deg | at least 30 | extracted core, schematic mux | herdcm |
 | Gain margin, gain-2 loop | every code and input common mode | 17 | 17.9 | 19 | dB | at least 10 | extracted core, schematic mux | herdcm |
 | Gain margin, common-mode loop one | every code and input common mode | 29 | 34.2 | 49.9 | dB | at least 10 | extracted core, schematic mux | herdcm |
