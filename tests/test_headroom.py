@@ -21,21 +21,10 @@ def flat(corner, value=300, shifts=SHIFTS, **changes):
     return "\n".join(line(corner, shift, values) for shift in shifts)
 
 
-def test_every_group_of_the_core():
-    assert NAMES == (
-        "tail_mv",
-        "pair_mv",
-        "load_mv",
-        "stage2_mv",
-        "sink_mv",
-        "loop1_tail_mv",
-        "loop1_pair_mv",
-        "loop1_output_mv",
-        "loop2_tail_mv",
-        "loop2_pair_mv",
-        "loop2_output_mv",
-        "replica_source_mv",
-    )
+def test_the_bench_prints_every_group_in_order():
+    deck = (ROOT / "benches" / "headroom.sp").read_text()
+    printed = next(line for line in deck.splitlines() if line.startswith("print "))
+    assert tuple(printed.split()[1:]) == NAMES
 
 
 def test_bench_prints_every_group():
