@@ -2,8 +2,12 @@ herdcm_core alone in the gain-2 loop, differential loop gain
 
 .include benches/gain2.spice
 
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM src 0 {vdd/2}
 
 * injection between each junction (return) and its gate (forward)
@@ -14,7 +18,7 @@ IINJP 0 jp dc 0 ac 0
 IINJN 0 jn dc 0 ac 0
 
 * both common-mode loops closed as at the top level
-XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 ctl1 ctl2 herdcm_core
+XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 ctl1 ctl2 wide herdcm_core
 
 .control
 set num_threads=1

@@ -3,8 +3,12 @@ herdcm whole circuit, 1 MHz sine while TEST steps through every code
 .include cells/herdcm.spice
 .include benches/gain2.spice
 
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM cm 0 {vdd/2}
 VSIGP srcp cm sin(0 0.15 1meg)
 VSIGN cm srcn sin(0 0.15 1meg)
@@ -15,7 +19,7 @@ RT0 t0 test0 1k
 CBUS atb 0 20p
 
 XNET srcp srcn inp inn outp outn 0 gain2
-XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+XDUT vdd 0 inp inn outp outn ibias wide test1 test0 atb herdcm
 
 .control
 set num_threads=1

@@ -4,15 +4,19 @@ herdcm headroom of every current source and pair
 .include benches/gain2.spice
 
 .param cm_shift=0
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM src 0 {vdd/2 + cm_shift}
 RT1 0 test1 1k
 RT0 0 test0 1k
 CBUS atb 0 20p
 
 XNET src src inp inn outp outn 0 gain2
-XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+XDUT vdd 0 inp inn outp outn ibias wide test1 test0 atb herdcm
 
 .control
 set num_threads=1

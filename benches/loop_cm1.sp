@@ -5,8 +5,12 @@ herdcm common-mode loop one, loop gain at CTL1
 
 * input common-mode offset, set by the rows that sweep the range
 .param cm_shift=0
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM src 0 {vdd/2 + cm_shift}
 VT1 t1 0 {vdd*floor(code/2)}
 VT0 t0 0 {vdd*(code-2*floor(code/2))}
@@ -17,7 +21,7 @@ CBUS atb 0 20p
 XNET src src inp inn outp outn 0 gain2
 
 * herdcm with its loop joint at CTL1 opened for injection
-XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 pgate ctl2 herdcm_core
+XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 pgate ctl2 wide herdcm_core
 XMUX vdd 0 test1 test0 ctl1 ref1 ctl2 atb test_mux
 VINJ pgate ctl1 dc 0 ac 1
 IINJ 0 ctl1 dc 0 ac 0

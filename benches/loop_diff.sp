@@ -5,8 +5,12 @@ herdcm gain-2 loop, differential loop gain
 
 * input common-mode offset, set by the rows that sweep the range
 .param cm_shift=0
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM src 0 {vdd/2 + cm_shift}
 VT1 t1 0 {vdd*floor(code/2)}
 VT0 t0 0 {vdd*(code-2*floor(code/2))}
@@ -21,7 +25,7 @@ VINJN inn jn dc 0 ac 1 180
 IINJP 0 jp dc 0 ac 0
 IINJN 0 jn dc 0 ac 0
 
-XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+XDUT vdd 0 inp inn outp outn ibias wide test1 test0 atb herdcm
 
 .control
 set num_threads=1

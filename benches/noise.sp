@@ -3,8 +3,12 @@ herdcm input-referred noise of the bare OTA
 .include cells/herdcm.spice
 .include benches/gain2.spice
 
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM src 0 {vdd/2}
 VT1 t1 0 0
 VT0 t0 0 0
@@ -20,7 +24,7 @@ VIN acp 0 dc 0 ac 1
 CACP acp inp 1
 CACN 0 inn 1
 
-XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+XDUT vdd 0 inp inn outp outn ibias wide test1 test0 atb herdcm
 
 .control
 set num_threads=1

@@ -3,8 +3,12 @@ herdcm input-referred offset, settled transient
 .include cells/herdcm.spice
 .include benches/gain2.spice
 
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM src 0 {vdd/2}
 VT1 t1 0 0
 VT0 t0 0 0
@@ -13,7 +17,7 @@ RT0 t0 test0 1k
 CBUS atb 0 20p
 
 XNET src src inp inn outp outn 0 gain2
-XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+XDUT vdd 0 inp inn outp outn ibias wide test1 test0 atb herdcm
 
 .control
 set num_threads=1

@@ -3,8 +3,12 @@ herdcm output common mode against input common mode
 .include cells/herdcm.spice
 .include benches/gain2.spice
 
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VHALF mid 0 {vdd/2}
 VSWEEP cm mid 0
 VDP srcp cm 0
@@ -16,7 +20,7 @@ RT0 t0 test0 1k
 CBUS atb 0 20p
 
 XNET srcp srcn inp inn outp outn 0 gain2
-XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+XDUT vdd 0 inp inn outp outn ibias wide test1 test0 atb herdcm
 
 .control
 set num_threads=1

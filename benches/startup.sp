@@ -3,9 +3,14 @@ herdcm start-up from a supply ramp
 .include cells/herdcm.spice
 .include benches/gain2.spice
 
-* supply, bias and the driving stage's level all rise together
+* specified channel unless a row sets the wide one
+.param wide=0
+
+* supply, bias, setting and the driving stage's level all rise together
 VDD vdd 0 pwl(0 0 0.1u 0 2.1u {vdd})
 IBIAS vdd ibias pwl(0 0 0.1u 0 2.1u 20u)
+VWIDE wset 0 pwl(0 0 0.1u 0 2.1u {vdd*wide})
+RWIDE wset wide 1k
 VCM src 0 pwl(0 0 0.1u 0 2.1u {vdd/2})
 VT1 t1 0 0
 VT0 t0 0 0
@@ -14,7 +19,7 @@ RT0 t0 test0 1k
 CBUS atb 0 20p
 
 XNET src src inp inn outp outn 0 gain2
-XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+XDUT vdd 0 inp inn outp outn ibias wide test1 test0 atb herdcm
 
 .control
 set num_threads=1

@@ -3,8 +3,12 @@ herdcm test bus settling into 20 pF
 .include cells/herdcm.spice
 .include benches/gain2.spice
 
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM src 0 {vdd/2}
 VT1 t1 0 pwl(0 0 2u 0 2.001u {vdd*floor(code/2)})
 VT0 t0 0 pwl(0 0 2u 0 2.001u {vdd*(code-2*floor(code/2))})
@@ -26,7 +30,7 @@ VW2 w2 0 {code*(code-1)*(3-code)/2}
 VW3 w3 0 {code*(code-1)*(code-2)/6}
 
 XNET src src inp inn outp outn 0 gain2
-XDUT vdd 0 inp inn outp outn ibias test1 test0 atb herdcm
+XDUT vdd 0 inp inn outp outn ibias wide test1 test0 atb herdcm
 
 .control
 set num_threads=1

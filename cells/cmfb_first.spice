@@ -1,10 +1,21 @@
-.subckt cmfb_first VDD VSS IBIAS VO1P VO1N REF1 CTL1
+.subckt cmfb_first VDD VSS IBIAS VO1P VO1N REF1 CTL1 WON WOFF
 
 * replica of stage two
 XMRS REF1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=1 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92
 * 60 uA at the bias density of 0.31 uA/um, so a test bus load of 12 uA moves REF1 by only a few mV
 XMR REF1 REF1 VDD VDD sky130_fd_pr__pfet_01v8 W=220 L=0.25 nf=22 ad=63.8 as=63.8 pd=452.76 ps=452.76
 * stage-two length and current density
+XMRSW REF1 GRS VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=1 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92
+XMRW REF1 GRP VDD VDD sky130_fd_pr__pfet_01v8 W=220 L=0.25 nf=22 ad=63.8 as=63.8 pd=452.76 ps=452.76
+* both halves doubled in the wide setting, so REF1 holds its level as stage two doubles
+
+* replica gate switches
+XMSRN IBIAS WON GRS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSRP IBIAS WOFF GRS VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDRS GRS WOFF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSPN REF1 WON GRP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSPP REF1 WOFF GRP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMURP GRP WON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * split pair
 XMTA TAILA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64

@@ -4,8 +4,12 @@ herdcm model record, output spectrum in the gain-2 loop
 .include @NETLIST@
 .include @ROOT@/benches/gain2.spice
 
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM cm 0 {vdd/2}
 VSIGP srcp cm sin(0 @AMPLITUDE@ @FREQUENCY@)
 VSIGN cm srcn sin(0 @AMPLITUDE@ @FREQUENCY@)
@@ -16,7 +20,7 @@ RT0 t0 test0 1k
 CBUS atb 0 20p
 
 XNET srcp srcn inp inn outp outn 0 gain2
-XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 ctl1 ctl2 herdcm_core
+XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 ctl1 ctl2 wide herdcm_core
 XMUX vdd 0 test1 test0 ctl1 ref1 ctl2 atb test_mux
 
 * tight tolerances, because the third harmonic sits near -90 dBc

@@ -4,8 +4,12 @@ herdcm model, stage operating points and transistor open-loop AC
 .include @NETLIST@
 .include @ROOT@/benches/gain2.spice
 
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM src 0 {vdd/2}
 VT1 t1 0 0
 VT0 t0 0 0
@@ -22,7 +26,7 @@ VACN acn 0 dc 0 ac 0.5 180
 CACP acp inp 1
 CACN acn inn 1
 
-XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 ctl1 ctl2 herdcm_core
+XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 ctl1 ctl2 wide herdcm_core
 XMUX vdd 0 test1 test0 ctl1 ref1 ctl2 atb test_mux
 
 .control

@@ -4,8 +4,12 @@ herdcm model, static transfer in the gain-2 loop
 .include @NETLIST@
 .include @ROOT@/benches/gain2.spice
 
+* specified channel unless a row sets the wide one
+.param wide=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
+VWIDE wset 0 {vdd*wide}
+RWIDE wset wide 1k
 VCM src 0 {vdd/2}
 VT1 t1 0 0
 VT0 t0 0 0
@@ -18,7 +22,7 @@ VDP srcp src pwl(0 -0.2 2u -0.2 42u 0.2)
 EDN srcn src srcp src -1
 XNET srcp srcn inp inn outp outn 0 gain2
 
-XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 ctl1 ctl2 herdcm_core
+XCORE vdd 0 inp inn outp outn ibias ctl1 ref1 ctl2 ctl1 ctl2 wide herdcm_core
 XMUX vdd 0 test1 test0 ctl1 ref1 ctl2 atb test_mux
 
 * a ramp in place of .dc, because under ngbehavior=hsa every .dc point starts again
