@@ -53,12 +53,13 @@ CORE_VALUES := build/signoff/herdcm_core/spec/values.csv
 
 datasheet_plots:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/herdcm/spec
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/herdcm/spec --wide
 
 datasheet: datasheet_plots
 	mkdir -p build/datasheet
 	$(PYTHON) scripts/datasheet_table.py herdcm=$(RUN_VALUES) herdcm_core=$(CORE_VALUES) \
 		--limits signoff/herdcm.limits.toml --limits signoff/herdcm.toml --limits signoff/herdcm_core.limits.toml \
-		--require model_ugf --require decode_bench --require flow_slack --require core_pm_differential \
+		--require model_ugf --require unity_gain_freq_wide --require decode_bench --require flow_slack --require core_pm_differential \
 		--date $$(date -r $(RUN_VALUES) +%F) --out doc/characteristics.rst --markdown build/datasheet/results.md
 
 # model bench at every corner, then HD3 over amplitude and frequency and transistor spectra at tt, outside CI

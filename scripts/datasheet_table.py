@@ -12,53 +12,62 @@ import math
 import sys
 import tomllib
 
-# row, parameter, condition, netlist
+# row of the specified setting, row of the wide setting (the same row where its values carry
+# wide=1, None where the setting has none), parameter, condition, netlist
 PARAMETERS = [
-    ("dc_gain", "Differential DC gain", "open loop, gain-2 network as load", "extracted core, schematic mux"),
-    ("unity_gain_freq", "Unity-gain frequency", "open loop, gain-2 network as load", "extracted core, schematic mux"),
-    ("unity_gain_freq_mismatch", "Unity-gain frequency under mismatch", "ss_hot, 30 samples, mean and 3 sigma", "extracted core, schematic mux"),
-    ("model_ugf", "Model unity-gain frequency error", "model against the transistors' open-loop AC", "model and extracted core, schematic mux"),
-    ("pm_differential", "Phase margin, gain-2 loop", "every test code", "extracted core, schematic mux"),
-    ("pm_differential_cm_range", "Phase margin, gain-2 loop", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
-    ("core_pm_differential", "Phase margin, gain-2 loop, core alone", "no test mux", "extracted core"),
-    ("pm_cm_first", "Phase margin, common-mode loop one", "loop two closed, every test code", "extracted core, schematic mux"),
-    ("pm_cm_first_cm_range", "Phase margin, common-mode loop one", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
-    ("pm_cm_second", "Phase margin, common-mode loop two", "loop one closed, every test code", "extracted core, schematic mux"),
-    ("pm_cm_second_cm_range", "Phase margin, common-mode loop two", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
-    ("pm_differential_inband", "In-band phase margin, gain-2 loop", "least wherever the loop gain exceeds 1, every code and input common mode", "extracted core, schematic mux"),
-    ("pm_cm_first_inband", "In-band phase margin, common-mode loop one", "least wherever the loop gain exceeds 1, every code and input common mode", "extracted core, schematic mux"),
-    ("pm_cm_second_inband", "In-band phase margin, common-mode loop two", "least wherever the loop gain exceeds 1, every code and input common mode", "extracted core, schematic mux"),
-    ("pm_cm_second_inband_mismatch", "In-band phase margin, common-mode loop two, under mismatch", "ss_cold, input common mode VDD/2 - 100 mV, 30 samples, least", "extracted core, schematic mux"),
-    ("gain_margin_differential", "Gain margin, gain-2 loop", "every code and input common mode", "extracted core, schematic mux"),
-    ("gain_margin_cm_first", "Gain margin, common-mode loop one", "every code and input common mode", "extracted core, schematic mux"),
-    ("gain_margin_cm_second", "Gain margin, common-mode loop two", "every code and input common mode", "extracted core, schematic mux"),
-    ("rolloff_differential", "Loop gain a decade above the crossover, gain-2 loop", "every code and input common mode", "extracted core, schematic mux"),
-    ("rolloff_cm_first", "Loop gain a decade above the crossover, common-mode loop one", "every code and input common mode", "extracted core, schematic mux"),
-    ("rolloff_cm_second", "Loop gain a decade above the crossover, common-mode loop two", "every code and input common mode", "extracted core, schematic mux"),
-    ("output_cm_error", "Output common-mode error, abs(VOCM - VDD/2)", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
-    ("output_cm_swing", "Output common-mode error at full swing", "outputs 0.6 V apart", "extracted core, schematic mux"),
-    ("output_cm_mismatch", "Output common-mode error under mismatch", "tt, 30 samples, mean and 3 sigma", "extracted core, schematic mux"),
-    ("output_cm_swing_mismatch", "Output common-mode error at full swing under mismatch", "tt, 30 samples, mean and 3 sigma", "extracted core, schematic mux"),
-    ("offset_sigma", "Input-referred offset, sigma", "tt, 50 samples, no trim", "extracted core, schematic mux"),
-    ("noise", "Input-referred noise density", "1 MHz, from .noise", "extracted core, schematic mux"),
-    ("hd3", "HD3", "1.2 Vpp differential output at 2 MHz, gain-2 loop", "model"),
-    ("power", "Supply power", "idle, 20 uA bias", "extracted core, schematic mux"),
-    ("power_mismatch", "Supply power under mismatch", "tt, 30 samples, mean and 3 sigma", "extracted core, schematic mux"),
-    ("function_typical", "Closed-loop gain error against 2", "1.2 Vpp at 1 MHz, TEST stepping through every code", "extracted core, schematic mux"),
-    ("function_corners", "Closed-loop gain error against 2", "differential step", "extracted core, schematic mux"),
-    ("startup", "Start-up time", "outputs within 20 mV of VDD/2 after the supply ramp", "extracted core, schematic mux"),
-    ("test_bus_error", "Test bus error, abs(ATB - node)", "codes 01 to 11, 20 us into 20 pF", "extracted core, schematic mux"),
-    ("test_bus_excursion", "Output excursion while the bus settles", "bus parked at either rail", "extracted core, schematic mux"),
-    ("test_bus_recovery", "Output recovery after a code change", "bus parked at either rail", "extracted core, schematic mux"),
-    ("test_bus_isolation", "Test bus drift with TEST at 00", "parked at either rail, 20 us into 20 pF", "extracted core, schematic mux"),
-    ("decode_bench", "Decode testbench failures", "every code, both orders of each pair", "RTL in Icarus"),
-    ("decode_reset", "Unknown decode outputs", "TEST driven to 00 from unknown, then every code", "RTL in Icarus"),
-    ("flow_slack", "Decode worst slack", "slow and fast corners, 5 % derate, setup and hold", "sky130hd flow"),
-    ("flow_violations", "Decode routing, DRC and antenna violations", "routed", "sky130hd flow"),
+    ("dc_gain", "dc_gain_wide", "Differential DC gain", "open loop, gain-2 network as load", "extracted core, schematic mux"),
+    ("unity_gain_freq", "unity_gain_freq_wide", "Unity-gain frequency", "open loop, gain-2 network as load", "extracted core, schematic mux"),
+    ("unity_gain_freq_mismatch", "unity_gain_freq_wide_mismatch", "Unity-gain frequency under mismatch", "ss_hot, 30 samples, mean and 3 sigma", "extracted core, schematic mux"),
+    ("model_ugf", "model_ugf_wide", "Model unity-gain frequency error", "model against the transistors' open-loop AC", "model and extracted core, schematic mux"),
+    ("pm_differential", None, "Phase margin, gain-2 loop", "every test code", "extracted core, schematic mux"),
+    ("pm_differential_cm_range", "pm_differential_wide", "Phase margin, gain-2 loop", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
+    ("core_pm_differential", None, "Phase margin, gain-2 loop, core alone", "no test mux", "extracted core"),
+    ("pm_cm_first", None, "Phase margin, common-mode loop one", "loop two closed, every test code", "extracted core, schematic mux"),
+    ("pm_cm_first_cm_range", "pm_cm_first_wide", "Phase margin, common-mode loop one", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
+    ("pm_cm_second", None, "Phase margin, common-mode loop two", "loop one closed, every test code", "extracted core, schematic mux"),
+    ("pm_cm_second_cm_range", "pm_cm_second_wide", "Phase margin, common-mode loop two", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
+    ("pm_differential_inband", "pm_differential_inband_wide", "In-band phase margin, gain-2 loop", "least wherever the loop gain exceeds 1, every code and input common mode", "extracted core, schematic mux"),
+    ("pm_cm_first_inband", "pm_cm_first_inband_wide", "In-band phase margin, common-mode loop one", "least wherever the loop gain exceeds 1, every code and input common mode", "extracted core, schematic mux"),
+    ("pm_cm_second_inband", "pm_cm_second_inband_wide", "In-band phase margin, common-mode loop two", "least wherever the loop gain exceeds 1, every code and input common mode", "extracted core, schematic mux"),
+    ("pm_cm_second_inband_mismatch", None, "In-band phase margin, common-mode loop two, under mismatch", "ss_cold, input common mode VDD/2 - 100 mV, 30 samples, least", "extracted core, schematic mux"),
+    ("gain_margin_differential", "gain_margin_differential_wide", "Gain margin, gain-2 loop", "every code and input common mode", "extracted core, schematic mux"),
+    ("gain_margin_cm_first", "gain_margin_cm_first_wide", "Gain margin, common-mode loop one", "every code and input common mode", "extracted core, schematic mux"),
+    ("gain_margin_cm_second", "gain_margin_cm_second_wide", "Gain margin, common-mode loop two", "every code and input common mode", "extracted core, schematic mux"),
+    ("rolloff_differential", "rolloff_differential_wide", "Loop gain a decade above the crossover, gain-2 loop", "every code and input common mode", "extracted core, schematic mux"),
+    ("rolloff_cm_first", "rolloff_cm_first_wide", "Loop gain a decade above the crossover, common-mode loop one", "every code and input common mode", "extracted core, schematic mux"),
+    ("rolloff_cm_second", "rolloff_cm_second_wide", "Loop gain a decade above the crossover, common-mode loop two", "every code and input common mode", "extracted core, schematic mux"),
+    ("pm_differential_integrator", "pm_differential_integrator", "Phase margin, gain-2 loop, integrator", "2 pF across each 40 kOhm, code 00", "extracted core, schematic mux"),
+    ("pm_differential_inband_integrator", "pm_differential_inband_integrator", "In-band phase margin, gain-2 loop, integrator", "2 pF across each 40 kOhm, code 00", "extracted core, schematic mux"),
+    ("pm_cm_first_integrator", "pm_cm_first_integrator", "Phase margin, common-mode loop one, integrator", "2 pF across each 40 kOhm, code 00", "extracted core, schematic mux"),
+    ("pm_cm_first_inband_integrator", "pm_cm_first_inband_integrator", "In-band phase margin, common-mode loop one, integrator", "2 pF across each 40 kOhm, code 00", "extracted core, schematic mux"),
+    ("pm_cm_second_integrator", "pm_cm_second_integrator", "Phase margin, common-mode loop two, integrator", "2 pF across each 40 kOhm, code 00", "extracted core, schematic mux"),
+    ("pm_cm_second_inband_integrator", "pm_cm_second_inband_integrator", "In-band phase margin, common-mode loop two, integrator", "2 pF across each 40 kOhm, code 00", "extracted core, schematic mux"),
+    ("output_cm_error", "output_cm_error_wide", "Output common-mode error, abs(VOCM - VDD/2)", "input common mode VDD/2 +-100 mV", "extracted core, schematic mux"),
+    ("output_cm_swing", "output_cm_swing_wide", "Output common-mode error at full swing", "outputs 0.6 V apart", "extracted core, schematic mux"),
+    ("cm_step_settle", "cm_step_settle", "Output common mode after a source common-mode step", "300 mV step either way, from 2 us after", "extracted core, schematic mux"),
+    ("output_cm_mismatch", None, "Output common-mode error under mismatch", "tt, 30 samples, mean and 3 sigma", "extracted core, schematic mux"),
+    ("output_cm_swing_mismatch", None, "Output common-mode error at full swing under mismatch", "tt, 30 samples, mean and 3 sigma", "extracted core, schematic mux"),
+    ("offset_sigma", None, "Input-referred offset, sigma", "tt, 50 samples, no trim", "extracted core, schematic mux"),
+    ("noise", "noise_wide", "Input-referred noise density", "1 MHz, from .noise", "extracted core, schematic mux"),
+    ("hd3", None, "HD3", "1.2 Vpp differential output at 2 MHz, gain-2 loop", "model"),
+    ("power", "power_wide", "Supply power", "idle, 20 uA bias", "extracted core, schematic mux"),
+    ("power_mismatch", None, "Supply power under mismatch", "tt, 30 samples, mean and 3 sigma", "extracted core, schematic mux"),
+    ("function_typical", None, "Closed-loop gain error against 2", "1.2 Vpp at 1 MHz, TEST stepping through every code", "extracted core, schematic mux"),
+    ("function_corners", None, "Closed-loop gain error against 2", "differential step", "extracted core, schematic mux"),
+    ("code_change_excursion", "code_change_excursion", "Output common-mode excursion at a code change", "1.2 Vpp at 1 MHz, first 5 us after each change", "extracted core, schematic mux"),
+    ("code_change_settle", "code_change_settle", "Output common mode after a code change", "1.2 Vpp at 1 MHz, from 10 us after each change", "extracted core, schematic mux"),
+    ("mode_change_cm", None, "Output common mode after WIDE changes", "1.2 Vpp at 1 MHz, from 5 us after a change either way", "extracted core, schematic mux"),
+    ("mode_change_gain", None, "Gain shift after WIDE changes", "against the settled gain, 5 us after a change either way", "extracted core, schematic mux"),
+    ("startup", "startup_wide", "Start-up time", "outputs within 20 mV of VDD/2 after the supply ramp", "extracted core, schematic mux"),
+    ("test_bus_error", "test_bus_error_wide", "Test bus error, abs(ATB - node)", "codes 01 to 11, 20 us into 20 pF", "extracted core, schematic mux"),
+    ("test_bus_excursion", "test_bus_excursion_wide", "Output excursion while the bus settles", "bus parked at either rail", "extracted core, schematic mux"),
+    ("test_bus_recovery", "test_bus_recovery_wide", "Output recovery after a code change", "bus parked at either rail", "extracted core, schematic mux"),
+    ("test_bus_isolation", None, "Test bus drift with TEST at 00", "parked at either rail, 20 us into 20 pF", "extracted core, schematic mux"),
+    ("decode_bench", None, "Decode testbench failures", "every code, both orders of each pair", "RTL in Icarus"),
+    ("decode_reset", None, "Unknown decode outputs", "TEST driven to 00 from unknown, then every code", "RTL in Icarus"),
+    ("flow_slack", None, "Decode worst slack", "slow and fast corners, 5 % derate, setup and hold", "sky130hd flow"),
+    ("flow_violations", None, "Decode routing, DRC and antenna violations", "routed", "sky130hd flow"),
 ]
-
-TYPICAL = ("tt", "tt code=0", "tt cm_shift=0 code=0")
-
 
 class TableError(Exception):
     pass
@@ -110,6 +119,19 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 100 else f"{value:.1f}"
 
 
+def place(where):
+    """Corner and parameters of a value's where, for example 'tt cm_shift=0 code=0 wide=1'."""
+    words = where.split(",")[0].split()
+    parameters = {}
+    for word in words[1:]:
+        name, _, value = word.partition("=")
+        try:
+            parameters[name] = float(value)
+        except ValueError:
+            raise TableError(f"where {where!r}: {word!r} is not NAME=NUMBER")
+    return words[0] if words else "", parameters
+
+
 def summarise(values):
     wheres = [where for where, _, _ in values]
     figures = [value for _, value, _ in values]
@@ -118,8 +140,38 @@ def summarise(values):
             low, high = sorted(figures)
             return low, (low + high) / 2, high
         return None, figures[0], None
-    typical = [value for where, value, _ in values if where in TYPICAL]
+    typical = []
+    for where, value, _ in values:
+        corner, parameters = place(where)
+        if corner == "tt" and parameters.get("code", 0) == 0 and parameters.get("cm_shift", 0) == 0:
+            typical.append(value)
     return min(figures), typical[0] if typical else None, max(figures)
+
+
+def setting(values, wide):
+    """The values of one setting: those with wide=1, or those without it."""
+    return [item for item in values if (place(item[0])[1].get("wide", 0) == 1) == wide]
+
+
+def columns(sources, limits, entry):
+    """Cells of one parameter, or None where no source has its row."""
+    row, wide_row, parameter, condition, netlist = entry
+    for name, values in sources:
+        if row not in values:
+            continue
+        specified = setting(values[row], False)
+        cells = [parameter, condition, values[row][0][2]]
+        cells += [number(figure) for figure in summarise(specified)] if specified else ["", "", ""]
+        cells.append(limits.get(row, "own row") if specified else "")
+        wide = setting(values.get(wide_row, []), True) if wide_row else []
+        cells += [number(figure) for figure in summarise(wide)] if wide else ["", "", ""]
+        cells.append(limits.get(wide_row, "own row") if wide else "")
+        return cells + [netlist, name]
+    return None
+
+
+HEADER = ["Parameter", "Condition", "Unit", "Min", "Typ", "Max", "Limit",
+          "Wide min", "Wide typ", "Wide max", "Wide limit", "Netlist", "Run"]
 
 
 def table(sources, limits, date):
@@ -130,55 +182,30 @@ def table(sources, limits, date):
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 26 28 7 7 7 7 14 12 8",
+        "   :widths: 20 22 6 6 6 6 10 6 6 6 10 12 8",
         "",
-        "   * - Parameter",
-        "     - Condition",
-        "     - Min",
-        "     - Typ",
-        "     - Max",
-        "     - Unit",
-        "     - Limit",
-        "     - Netlist",
-        "     - Run",
     ]
+    lines.append(f"   * - {HEADER[0]}")
+    lines += [f"     - {cell}" for cell in HEADER[1:]]
     found = 0
-    for row, parameter, condition, netlist in PARAMETERS:
-        for name, values in sources:
-            if row in values:
-                low, typical, high = summarise(values[row])
-                unit = values[row][0][2]
-                lines += [
-                    f"   * - {parameter}",
-                    f"     - {condition}",
-                    f"     - {number(low)}",
-                    f"     - {number(typical)}",
-                    f"     - {number(high)}",
-                    f"     - {unit}",
-                    f"     - {limits.get(row, 'own row')}",
-                    f"     - {netlist}",
-                    f"     - {name}",
-                ]
-                found += 1
-                break
+    for entry in PARAMETERS:
+        cells = columns(sources, limits, entry)
+        if cells is None:
+            continue
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
+        found += 1
     if found == 0:
         raise TableError("none of the datasheet's rows is in the values")
     return "\n".join(lines) + "\n", found
 
 
 def markdown(sources, limits):
-    lines = [
-        "| parameter | condition | min | typ | max | unit | limit | netlist | run |",
-        "|---|---|---|---|---|---|---|---|---|",
-    ]
-    for row, parameter, condition, netlist in PARAMETERS:
-        for name, values in sources:
-            if row in values:
-                low, typical, high = summarise(values[row])
-                cells = [parameter, condition, number(low), number(typical), number(high),
-                         values[row][0][2], limits.get(row, "own row"), netlist, name]
-                lines.append("| " + " | ".join(cells) + " |")
-                break
+    lines = ["| " + " | ".join(cell.lower() for cell in HEADER) + " |", "|" + "---|" * len(HEADER)]
+    for entry in PARAMETERS:
+        cells = columns(sources, limits, entry)
+        if cells is not None:
+            lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -2,7 +2,8 @@
 """Draw the datasheet plots from the bench outputs of a signoff run.
 
 Generates doc/open_loop.png, doc/loop_gain.png, doc/output_cm.png, doc/step.png and
-doc/noise.png. They are generated files, redrawn by make datasheet_plots after each sign-off run.
+doc/noise.png, and with --wide doc/open_loop_wide.png and doc/loop_gain_wide.png from the wide
+setting's runs. They are generated files, redrawn by make datasheet_plots after each sign-off run.
 """
 import argparse
 import os
@@ -44,24 +45,28 @@ COLOURS = {
 
 # run folders
 
-def is_nominal(folder, corner):
-    """True for CORNER, or CORNER followed by code and cm_shift entries that are all zero."""
+def is_nominal(folder, corner, wide=False):
+    """True for CORNER, or CORNER followed by code and cm_shift entries that are all zero, in the
+    specified setting (no wide entry, or wide 0), or with wide=True in the wide setting (wide 1)."""
     if folder == corner:
-        return True
+        return not wide
     if not folder.startswith(corner + "_"):
         return False
     words = folder[len(corner) + 1:].split("_")
     name = []
+    setting = 0
     for word in words:
         try:
             value = float(word)
         except ValueError:
             name.append(word)
             continue
-        if "_".join(name) not in NOMINAL or value != 0:
+        if "_".join(name) == "wide":
+            setting = value
+        elif "_".join(name) not in NOMINAL or value != 0:
             return False
         name = []
-    return not name
+    return not name and setting == (1 if wide else 0)
 
 
 def parameter_count(folder, corner):
@@ -79,8 +84,9 @@ def parameter_count(folder, corner):
 class Run:
     """The bench folders of one or more signoff runs, each bench held by exactly one root."""
 
-    def __init__(self, roots):
+    def __init__(self, roots, wide=False):
         self.roots = [Path(root) for root in roots]
+        self.wide = wide
         self.used = {}
 
     def bench(self, bench):
@@ -94,10 +100,12 @@ class Run:
     def file(self, bench, corner, name):
         root = self.bench(bench)
         folders = sorted(
-            entry.name for entry in (root / bench).iterdir() if entry.is_dir() and is_nominal(entry.name, corner)
+            entry.name for entry in (root / bench).iterdir()
+            if entry.is_dir() and is_nominal(entry.name, corner, self.wide)
         )
         if not folders:
-            raise InputError(f"{root / bench}: no run at {corner} with code 0 and cm_shift 0")
+            setting = "the wide setting" if self.wide else "the specified setting"
+            raise InputError(f"{root / bench}: no run at {corner} with code 0 and cm_shift 0 in {setting}")
         # a row that sweeps cm_shift through 0 repeats the run of a row that leaves it at its default,
         # so the folder with the fewest parameters is read
         fewest = min(parameter_count(name, corner) for name in folders)
@@ -254,8 +262,8 @@ def finish(figure, path):
     print(f"wrote {path}")
 
 
-def draw_open_loop(curves, caption, path):
-    figure, axes = new_figure(2, 1, "herdcm open-loop differential gain, loop opened at the gates", caption)
+def draw_open_loop(curves, caption, path, setting=""):
+    figure, axes = new_figure(2, 1, f"herdcm open-loop differential gain{setting}, loop opened at the gates", caption)
     gain, phase = axes[:, 0]
     for corner, (frequency, magnitude, angle, dc_gain, ugf) in curves.items():
         label = f"{corner}, {dc_gain:.1f} dB, {ugf / 1e6:.1f} MHz"
@@ -271,8 +279,8 @@ def draw_open_loop(curves, caption, path):
     finish(figure, path)
 
 
-def draw_loop_gains(loops, caption, path):
-    figure, axes = new_figure(2, 3, "herdcm loop gains T, gain-2 loop, code 00", caption, sharex="col")
+def draw_loop_gains(loops, caption, path, setting=""):
+    figure, axes = new_figure(2, 3, f"herdcm loop gains T{setting}, gain-2 loop, code 00", caption, sharex="col")
     for column, (bench, title) in enumerate(LOOPS):
         curves = loops[bench]
         least_crossover = min(curves, key=lambda corner: curves[corner][2]["pm_deg"])
@@ -397,11 +405,14 @@ def main(argv=None):
         default=["tt"],
         help="corners of the noise plot (default tt, the only corner of the noise row)",
     )
+    parser.add_argument("--wide", action="store_true", help="draw the open-loop and loop-gain plots of the wide setting")
     args = parser.parse_args(argv)
     if "tt" not in args.corners:
         parser.error("--corners must hold tt")
 
     # read every file before drawing, so a bad one leaves the old plots in place
+    if args.wide:
+        return draw_wide(Run(args.roots, wide=True), args.corners, Path(args.out))
     run = Run(args.roots)
     try:
         data = {
@@ -428,6 +439,19 @@ def main(argv=None):
     draw_output_cm(data["output_cm"], captions["output_cm"], out / "output_cm.png")
     draw_step(data["step"], captions["step"], out / "step.png")
     draw_noise(data["noise"], captions["noise"], out / "noise.png")
+    return 0
+
+
+def draw_wide(run, corners, out):
+    try:
+        curves = open_loop(run, corners)
+        loops = loop_gains(run, corners)
+        captions = [run.caption(["open_loop"]), run.caption([bench for bench, _ in LOOPS])]
+    except InputError as error:
+        return fail("plot_datasheet", error)
+    out.mkdir(parents=True, exist_ok=True)
+    draw_open_loop(curves, captions[0], out / "open_loop_wide.png", ", wide setting")
+    draw_loop_gains(loops, captions[1], out / "loop_gain_wide.png", ", wide setting")
     return 0
 
 

@@ -43,3 +43,27 @@ def test_required_row_missing_fails(tmp_path):
     result, out = run(tmp_path, os.path.join(CASES, "values_intact.csv"), "--require", "model_ugf")
     assert result.returncode != 0
     assert "model_ugf" in result.stderr
+
+
+def cells_of(text, parameter):
+    block = text.split(f"* - {parameter}\n")[1].split("   * -")[0]
+    return [line.strip()[2:] for line in block.splitlines()]
+
+
+def test_settings_in_their_own_columns(tmp_path):
+    result, out = run(tmp_path, os.path.join(CASES, "values_settings.csv"))
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    # condition, unit, min, typ, max, limit, wide min, typ, max, limit, netlist, run
+    ugf = cells_of(text, "Unity-gain frequency")
+    assert ugf[2:10] == ["46.2", "59.2", "59.2", "at least 40", "94.7", "116.5", "116.5", "at least 80"]
+    integrator = cells_of(text, "Phase margin, gain-2 loop, integrator")
+    assert integrator[2:5] == ["57", "66.1", "66.1"]
+    assert integrator[6:9] == ["52.5", "61.3", "61.3"]
+
+
+def test_unreadable_where_fails(tmp_path):
+    result, out = run(tmp_path, os.path.join(CASES, "values_bad_where.csv"))
+    assert result.returncode != 0
+    assert "wide=one" in result.stderr
+    assert not out.exists()

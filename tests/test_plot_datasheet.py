@@ -189,3 +189,23 @@ def test_nominal_folder(folder, corner, nominal):
         warnings.simplefilter("ignore", DeprecationWarning)
         import plot_datasheet
     assert plot_datasheet.is_nominal(folder, corner) is nominal
+
+
+@pytest.mark.parametrize(
+    "folder, wide, nominal",
+    [
+        ("tt_wide_1", True, True),
+        ("tt_wide_1.0", True, True),
+        ("tt_cm_shift_0_code_0_wide_1", True, True),
+        ("tt_wide_1", False, False),
+        ("tt", True, False),
+        ("tt_wide_0", False, True),
+        ("tt_cfb_2_code_0_wide_1", True, False),
+        ("tt_code_3_wide_1", True, False),
+    ],
+)
+def test_setting_of_folder(folder, wide, nominal):
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", DeprecationWarning)
+        import plot_datasheet
+    assert plot_datasheet.is_nominal(folder, "tt", wide) is nominal

@@ -7,3 +7,13 @@ min = 60
 name = "power_mismatch"
 figure = "power.power_mw"
 max = 1.6
+
+[[spec]]
+name = "unity_gain_freq"
+figure = "open_loop.ugf_mhz"
+min = 40
+
+[[spec]]
+name = "unity_gain_freq_wide"
+figure = "open_loop.ugf_mhz"
+min = 80
