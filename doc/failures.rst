@@ -115,3 +115,11 @@ Shorter input pair for tail headroom
 ------------------------------------
 An input pair of 40/0.5 or 80/0.25 um at the same area lowers its VGS and gives the stage-one tail more VDS, which was tried against loop two's resonance. loop_cm2 read 2.2 and 3.1 deg in band at ss_cold against -6.7 deg, so the pair stays 20/1 um.
 
+
+Weak pull-down model bin
+------------------------
+The first netlist of the wide setting gave WIDE a pull-down of one nfet_01v8 at W = 0.42 um, L = 20 um with its gate on VDD. Every bench of the specified setting at ss_hot and ss_cold then stopped with a failed operating point ("timestep too small"), because ngspice rejects that device at ss, 125 C: its model bin (L from 8 to 20 um at W = 0.42 um) reads "Pclm is not positive". The pull-down is now two devices of 0.42/6 um in series, which load at every corner.
+
+Gain margin of the first wide Miller network
+--------------------------------------------
+The first wide Miller network was 0.52 pF (16 um square) with 0.30 pF switched in for the specified setting, and a zero resistor of 1.41/2.5 um in series with 1.41/7.5 um. On the schematic it reached 97.3 MHz at ss_hot, but the gain-2 loop kept only 10.9 dB of gain margin at ss_cold with the input common mode 100 mV high, against the 10 dB of its row, before extraction. A longer zero resistor lowered the margin further (10.0 dB at 1.41/9.5 um), and a larger fixed capacitor raised the phase margin by 5 deg. The network is now 18 um square fixed with a 9 um square switched section (0.66 and 0.83 pF) and 1.41/6 um switched out, which reads 94.7 MHz at ss_hot, 12.1 dB at ss_cold and 65.4 deg at ff_cold on the schematic.
