@@ -10,6 +10,8 @@ herdcm is a fully differential two-stage Miller OTA for the active-RC channel fi
 
 The first stage is an nfet_01v8_lvt pair with pfet loads, and the second stage is a pfet common-source device on each side with an nfet sink. Each first-stage output also carries a diode-connected pfet and a cross-coupled pfet, each with a resistor in its source, which load the common mode and leave the difference nearly unloaded, so the first stage keeps its gain while its common mode stays well damped. Each side is compensated by a MIM capacitor (0.82 pF) in series with a res_high_po nulling resistor. Two common-mode loops hold the two stages. Loop one senses the first-stage outputs with a split pair and drives the first-stage loads (CTL1), so that the first stage sits at REF1, the gate voltage that a diode-connected replica of the second stage needs for its current. Loop two senses the outputs through a compensated resistive tap string and drives the second-stage sinks (CTL2), so that the outputs sit at VDD/2 from a res_high_po divider. Its split pairs have resistors in their sources and its Miller capacitors to the outputs a resistor in series, which keep its loop gain free of a phase dip below the crossover and rolling off above it. A transmission-gate mux with a static CMOS decode puts CTL1, REF1 or CTL2 on an analog test bus (ATB) for production test.
 
+A second bandwidth setting serves a wider channel, whose filter keeps its resistors and halves its capacitors. With WIDE high, stage two, its sinks and both halves of the replica take twice their current at their own density, the stage-one tail takes 1.29 times its current, and each Miller network changes from 0.83 pF with about 850 Ohm to 0.66 pF with about 3 kOhm, which brings the nulling zero near the wide crossover. Every switched current finger is switched at its gate, never in its source or drain, so no switch carries DC and the current ratio is set by the drawn fingers alone. REF1 and CTL2 keep their levels in both settings, both loops and their compensation are the same, and the test bus reads the same nodes. The unity-gain frequency roughly doubles for 1.7 times the power.
+
 .. code-block:: text
 
                    IBIAS (20 uA)
@@ -47,6 +49,9 @@ Pins
    * - IBIAS
      - analog input
      - 20 uA bias current, sunk by an nfet_01v8 diode
+   * - WIDE
+     - digital input
+     - bandwidth setting, CMOS levels at VDD: low for the specified channel, high for the wide channel. A weak pull-down (two 0.42/6 um nfets in series) selects the specified channel when the pin is open
    * - TEST1, TEST0
      - digital input
      - test code, CMOS levels at VDD (table under Test bus)
@@ -96,6 +101,11 @@ Operating conditions
      - VDD/2
      - VDD/2 + 0.1
      - V
+   * - WIDE changed while running, settled after
+     -
+     -
+     - 5
+     - us
    * - Differential output swing
      -
      -
@@ -106,6 +116,11 @@ Operating conditions
      - 20
      -
      - pF
+
+Input common-mode range
+-----------------------
+
+The rows hold with the sources of the gain-2 network at a common mode of VDD/2 plus or minus 100 mV in both settings, which puts the OTA's own inputs within VDD/2 plus or minus 67 mV. Above that range the loops keep their margins: a schematic sweep of loop_diff, loop_cm1 and loop_cm2 (``signoff sim --schematic``, code 00, at ss_cold, ss_hot, ff_cold and ff_hot) read at least 61.2 deg at the crossover and 39.5 deg in band at VDD/2 + 300 mV in either setting. Below it the stage-one tail leaves saturation at the slow corners, the first stage then passes the input common mode, and the common-mode loops lose their margin. The same sweep at VDD/2 - 150 mV held in the specified setting (loop two 39.5 deg in band at ss_cold) but not in the wide one, where loop two's opened loop had an unstable pole at ss_cold. At VDD/2 - 200 mV neither setting held at ss_cold. The circuit itself stays stable there and recovers: a 300 mV step of the sources' common mode either way moves the output common mode briefly, and it is back within 20 mV of VDD/2 2 us later at every corner in both settings (row cm_step_settle).
 
 Electrical characteristics
 --------------------------
