@@ -72,10 +72,12 @@ XMI2N WON WOFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=2 ad=0.2436 as=0
 
 * stage-two gate switches
 XMS5NP VO1P WON G5P VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-XMS5PP VO1P WOFF G5P VDD sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+XMS5PP VO1P WOFF G5P VDD sky130_fd_pr__pfet_01v8 W=120 L=0.25 nf=16 ad=34.8 as=34.8 pd=249.28 ps=249.28
 XMS5NN VO1N WON G5N VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-XMS5PN VO1N WOFF G5N VDD sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
-* about 100 Ohm against the switched fingers' gates, a pole far above the wide crossover
+XMS5PN VO1N WOFF G5N VDD sky130_fd_pr__pfet_01v8 W=120 L=0.25 nf=16 ad=34.8 as=34.8 pd=249.28 ps=249.28
+* a few hundred ohms against the switched fingers' 1.1 pF, a pole far above the wide crossover.
+* the pfets are 0.25 um long because at 0.15 um each parked one leaked 0.74 uA from VDD into
+* the first-stage output at ff_hot, which cost 2.5 dB of dc gain in the specified setting
 XMU5P G5P WON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU5N G5N WON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
