@@ -123,3 +123,7 @@ The first netlist of the wide setting gave WIDE a pull-down of one nfet_01v8 at 
 Gain margin of the first wide Miller network
 --------------------------------------------
 The first wide Miller network was 0.52 pF (16 um square) with 0.30 pF switched in for the specified setting, and a zero resistor of 1.41/2.5 um in series with 1.41/7.5 um. On the schematic it reached 97.3 MHz at ss_hot, but the gain-2 loop kept only 10.9 dB of gain margin at ss_cold with the input common mode 100 mV high, against the 10 dB of its row, before extraction. A longer zero resistor lowered the margin further (10.0 dB at 1.41/9.5 um), and a larger fixed capacitor raised the phase margin by 5 deg. The network is now 18 um square fixed with a 9 um square switched section (0.66 and 0.83 pF) and 1.41/6 um switched out, which reads 94.7 MHz at ss_hot, 12.1 dB at ss_cold and 65.4 deg at ff_cold on the schematic.
+
+Leakage of the parked stage-two gate switches
+---------------------------------------------
+The model bench of the wide setting's first netlist found 0.74 uA flowing from each parked stage-two gate (held at VDD in the specified setting) through the off pfet of its transmission gate into the first-stage output at ff_hot. That pfet was 80/0.15 um and sat at 0.4 V of VSD, and its 1.55 uS of leakage conductance against about 4.5 uS of first-stage output conductance lowered the DC gain of the specified setting at ff_hot from 66.0 to 63.5 dB on the schematic. The pfets are now 120/0.25 um, which restores 66.0 dB and costs the wide setting 2.8 MHz of its unity-gain frequency at ss_hot (91.9 MHz, schematic).
