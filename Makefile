@@ -61,7 +61,7 @@ datasheet: datasheet_plots
 		--require model_ugf --require decode_bench --require flow_slack --require core_pm_differential \
 		--date $$(date -r $(RUN_VALUES) +%F) --out doc/characteristics.rst --markdown build/datasheet/results.md
 
-# model bench at every corner, then HD3 over amplitude and frequency and transistor spectra at tt, outside CI
+# model bench at every corner in both settings, then HD3 over amplitude and frequency and transistor spectra at tt, outside CI
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MODEL_RUN := build/signoff/herdcm.sim.model/spec/model
 
@@ -71,6 +71,9 @@ model_records: layout
 		echo "signoff sim signoff/herdcm.toml model --corner $$corner"; \
 		signoff sim signoff/herdcm.toml model --corner $$corner || exit 1; \
 		cp -r $(MODEL_RUN)/$$corner build/model_records/$$corner; \
+		echo "signoff sim signoff/herdcm.toml model --corner $$corner --at wide=1"; \
+		signoff sim signoff/herdcm.toml model --corner $$corner --at wide=1 || exit 1; \
+		cp -r $(MODEL_RUN)/$${corner}_wide_1.0 build/model_records/$${corner}_wide; \
 	done
 	$(PYTHON) model/records.py build/model_records
 

@@ -23,8 +23,9 @@ from wrdata import InputError, read  # noqa: E402
 CORE = "xcore"
 PORTS = {
     "vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
-    "ibias": "ibias", "ctl1": "ctl1", "ref1": "ref1", "ctl2": "ctl2", "pgate": "ctl1", "ngate": "ctl2",
+    "ibias": "ibias", "ctl1": "ctl1", "ref1": "ref1", "ctl2": "ctl2", "pgate": "ctl1", "ngate": "ctl2", "wide": "wide",
 }
+SETTING = re.compile(r"^\.param\s+wide\s*=\s*\S+\s*$", re.M | re.I)
 MOS_PARAMETERS = ("gm", "gds", "gmbs", "id", "cgg", "cgso", "cgdo", "cgd", "cdd", "css", "capbd", "capbs")
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
@@ -39,31 +40,35 @@ class BenchError(Exception):
     pass
 
 
-def top_net(node):
-    return PORTS.get(node, f"{CORE}.{node}")
+def top_net(node, paths):
+    return PORTS.get(node, f"{CORE}.{paths.get(node, node)}")
 
 
 # decks
 
-def write_deck(name, directory, replacements):
+def write_deck(name, directory, replacements, wide=None):
     text = (HERE / "benches" / name).read_text()
     for key, value in replacements.items():
         text = text.replace(f"@{key}@", value)
     left = re.findall(r"@[A-Z]+@", text)
     if left:
         raise BenchError(f"{name}: placeholder {left[0]} is not filled")
+    if wide is not None:
+        text, count = SETTING.subn(f".param wide={wide:d}", text)
+        if count != 1:
+            raise BenchError(f"{name}: {count} lines set the parameter wide, one expected")
     path = Path(directory) / name
     path.write_text(text)
     return path
 
 
-def probe_lines(devices, nodes):
+def probe_lines(devices, nodes, paths):
     lines = []
     for device in devices:
         for parameter in MOS_PARAMETERS:
             lines.append(f"print {device.probe(CORE)}[{parameter}]")
     for node in sorted(nodes - {"vss"}):
-        lines.append(f"print v({top_net(node)})")
+        lines.append(f"print v({top_net(node, paths)})")
     return "\n".join(lines)
 
 
@@ -97,7 +102,7 @@ def pair_deck(roles, op):
         for device in roles[half]["pair"]:
             terminals = " ".join(nodes[node] for node in (device.drain, device.gate, device.source, device.bulk))
             sizes = " ".join(f"{key}={value:g}" for key, value in device.junctions.items())
-            lines.append(f"X{device.name} {terminals} {netlist.KIT}{device.model} w={device.w_um:g} l={device.l_um:g} {sizes}")
+            lines.append(f"X{device.name.replace('.', '_')} {terminals} {netlist.KIT}{device.model} w={device.w_um:g} l={device.l_um:g} {sizes}")
     lines += ["", ".control", "set num_threads=1", "dc VID -0.1 0.1 0.002", "let di = i(VDN) - i(VDP)",
               "set wr_vecnames", "set wr_singlescale", "wrdata pair.txt di", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -142,8 +147,9 @@ def need(values, name, deck):
 # device op values into half-circuit quantities
 
 class Operating:
-    def __init__(self, values):
+    def __init__(self, values, paths):
         self.values = values
+        self.paths = paths
 
     def get(self, device, parameter):
         return need(self.values, f"{device.probe(CORE)}[{parameter}]", "stages")
@@ -151,7 +157,7 @@ class Operating:
     def voltage(self, node):
         if node == "vss":
             return 0.0
-        return need(self.values, f"v({top_net(node)})", "stages")
+        return need(self.values, f"v({top_net(node, self.paths)})", "stages")
 
     def normal(self, device):
         drain, source = self.voltage(device.drain), self.voltage(device.source)
@@ -208,7 +214,52 @@ def cm_load_s(roles, op, resistance):
     return total / 2
 
 
-def stage_parameters(roles, wiring, op, resistance, capacitance, network):
+def conducting(roles, side, role, wide):
+    """Switched fingers of a role, split into those on in this setting and those parked."""
+    switched = roles[side][role + "_switched"]
+    if switched and netlist.closed(roles[side][role + "_switch"], roles["setting"], wide):
+        return switched, []
+    return [], switched
+
+
+def switch_s(op, switch):
+    """Conductance of a transmission gate at its operating point, its channel at zero drain-source voltage."""
+    return sum(abs(op.get(device, "gds")) for device in switch)
+
+
+def miller_network(roles, op, resistance, capacitance, wide):
+    """Rz, Cs and its switch's resistance, the switches' capacitance inside the network, and the parked Cs's
+    load on the output, each the mean of both halves.
+    """
+    result = []
+    for side in netlist.HALVES:
+        found = roles[side]
+        z = netlist.HALVES[side]["z"]
+        rz = sum(resistance[res.size] for res in found["rz"])
+        cs = r_switch = c_inside = c_parked = 0.0
+        if found["rz_switched"]:
+            # an open switch still conducts a little, so both settings take the parallel value
+            shorted = sum(resistance[res.size] for res in found["rz_switched"])
+            rz += 1 / (1 / shorted + switch_s(op, found["rz_switch"]))
+            c_inside += sum(op.terminal_cap(device, node) for device in found["rz_switch"] for node in device.channel)
+        if found["cs"]:
+            c_switched = sum(capacitance[cap.size] for cap in found["cs"])
+            c_free = sum(op.terminal_cap(device, found["cs_node"]) for device in found["cs_switch"])
+            c_inside += sum(op.terminal_cap(device, z) for device in found["cs_switch"])
+            if netlist.closed(found["cs_switch"], roles["setting"], wide):
+                conductance = switch_s(op, found["cs_switch"])
+                if conductance <= 0:
+                    raise BenchError(f"stages: the Miller capacitor switch of half {side} does not conduct")
+                cs, r_switch = c_switched, 1 / conductance
+                c_inside += c_free
+            else:
+                # parked, it loads the output through the open switch's capacitance at its free plate
+                c_parked = c_switched * c_free / (c_switched + c_free)
+        result.append((rz, cs, r_switch, c_inside, c_parked))
+    return [sum(values) / 2 for values in zip(*result)]
+
+
+def stage_parameters(roles, wiring, op, resistance, capacitance, network, wide):
     ground, bridge = wiring
     half = netlist.HALVES
 
@@ -221,15 +272,33 @@ def stage_parameters(roles, wiring, op, resistance, capacitance, network):
     def chain(role):
         return sum(resistance[res.size] for side in half for res in roles[side][role]) / 2
 
+    def over(select, function):
+        return sum(function(device, side) for side in half for device in select(side)) / 2
+
+    # fixed fingers with the switched ones of this setting, and the parked ones
+    def driving(side):
+        return roles[side]["driver"] + conducting(roles, side, "driver", wide)[0]
+
+    def parked(side):
+        return conducting(roles, side, "driver", wide)[1]
+
+    def gate_switches(side):
+        found = roles[side]
+        return found["driver_switch"] + found["driver_park"] if conducting(roles, side, "driver", wide)[0] else []
+
+    drivers = [device for side in half for device in driving(side)]
+    sinks = both("sink") + [device for side in half for device in conducting(roles, side, "sink", wide)[0]]
+
     gm1 = op.total(both("pair"), "gm")
     go_pair = op.total(both("pair"), "gds")
     go_load = op.total(both("load"), "gds")
     g_cm_load = cm_load_s(roles, op, resistance)
-    gm2 = op.total(both("driver"), "gm")
-    go_driver = op.total(both("driver"), "gds")
-    go_sink = op.total(both("sink"), "gds")
+    gm2 = op.total(drivers, "gm")
+    go_driver = op.total(both("driver") + both("driver_switched"), "gds")
+    go_sink = op.total(both("sink") + both("sink_switched"), "gds")
     r_tap = chain("tap_outer") + sum(resistance[res.size] for res in roles["tap_middle"]) / 2
     r_network = network["rin_ohm"] + network["rf_ohm"]
+    rz, cs, r_switch, c_inside, c_parked = miller_network(roles, op, resistance, capacitance, wide)
 
     c_pair_drain = half_sum(roles, "pair", lambda d, s: op.terminal_cap(d, channel_node(d, half[s]["vo1"])))
     c_load_drain = half_sum(roles, "load", lambda d, s: op.terminal_cap(d, channel_node(d, half[s]["vo1"])))
@@ -238,13 +307,19 @@ def stage_parameters(roles, wiring, op, resistance, capacitance, network):
                           - 2 * op.gate_drain_cap(d, half[s]["vo1"]))
     c_cm_cross = half_sum(roles, "cm_cross", lambda d, s: op.gate_cap(d) + op.terminal_cap(d, channel_node(d, half[s]["vo1"]))
                           + 2 * op.gate_drain_cap(d, half[s]["vo1"]))
-    c_driver_gate = half_sum(roles, "driver", lambda d, s: op.gate_cap(d))
-    c_driver_bridge = half_sum(roles, "driver", lambda d, s: op.gate_drain_cap(d, half[s]["out"]))
-    c_driver_drain = half_sum(roles, "driver", lambda d, s: op.terminal_cap(d, half[s]["out"]))
-    c_sink_drain = half_sum(roles, "sink", lambda d, s: op.terminal_cap(d, channel_node(d, half[s]["out"])))
+    c_driver_gate = over(driving, lambda d, s: op.gate_cap(d))
+    c_driver_bridge = over(driving, lambda d, s: op.gate_drain_cap(d, half[s]["out"]))
+    # parked fingers have their gates at VDD, so all of their drain capacitance is to ground
+    c_driver_drain = over(lambda s: driving(s) + parked(s), lambda d, s: op.terminal_cap(d, half[s]["out"]))
+    c_sink_drain = over(lambda s: roles[s]["sink"] + roles[s]["sink_switched"],
+                        lambda d, s: op.terminal_cap(d, channel_node(d, half[s]["out"])))
     c_sense1_gate = half_sum(roles, "sense1", lambda d, s: op.gate_cap(d))
     c_sense2_gate = half_sum(roles, "sense2", lambda d, s: op.gate_cap(d))
     c_pair_gate = half_sum(roles, "pair", lambda d, s: op.gate_cap(d))
+
+    # gate switches of the switched fingers, the far side on node 1 only while they conduct
+    c_gate_switch = half_sum(roles, "driver_switch", lambda d, s: op.terminal_cap(d, half[s]["vo1"])) \
+        + over(gate_switches, lambda d, s: op.terminal_cap(d, roles[s]["g5"]))
 
     # tap string, compensated, so its high-frequency part is two capacitors in series
     c_tap_node = 2 * sum(capacitance[cap.size] for cap in roles["c_tap_middle"]) / 2 \
@@ -257,27 +332,33 @@ def stage_parameters(roles, wiring, op, resistance, capacitance, network):
             "gm_s": gm1,
             "go_s": go_pair + go_load + g_cm_load,
             "c_f": c_pair_drain + c_load_drain + c_cm_diode + c_cm_cross + c_driver_gate - c_driver_bridge + c_sense1_gate
-            + mim("c_loop1") + ground.get("vo1", 0.0) + bridge.get(("in", "vo1"), 0.0)
+            + c_gate_switch + mim("c_loop1") + ground.get("vo1", 0.0) + bridge.get(("in", "vo1"), 0.0)
             + bridge.get(("vo1", "z"), 0.0),
             "id_a": op.total(both("pair"), "id"),
+            "tail_a": 2 * op.total(both("pair"), "id"),
             "go_pair_s": go_pair, "go_load_s": go_load, "g_cm_load_s": g_cm_load,
             "gm_load_s": op.total(both("load"), "gm"),
+            "c_gate_switch_f": c_gate_switch,
         },
         "stage_two": {
             "gm_s": gm2,
             "go_s": go_driver + go_sink + 1 / r_network + 1 / r_tap,
             "c_f": c_driver_drain - c_driver_bridge + c_sink_drain + network["cload_f"]
-            + ground.get("out", 0.0) + c_tap + bridge.get(("in", "out"), 0.0),
-            "id_a": op.total(both("driver"), "id"),
-            "gm_sink_s": op.total(both("sink"), "gm"),
+            + ground.get("out", 0.0) + c_tap + c_parked + bridge.get(("in", "out"), 0.0),
+            "id_a": op.total(drivers, "id"),
+            "gm_sink_s": op.total(sinks, "gm"),
             "c_loop2_f": mim("c_loop2") + bridge.get(("mil", "out"), 0.0),
             "r_loop2_ohm": chain("r_loop2"),
             "go_driver_s": go_driver, "go_sink_s": go_sink, "g_network_s": 1 / r_network, "g_tap_s": 1 / r_tap,
+            "c_parked_miller_f": c_parked,
         },
         "compensation": {
             "cc_f": mim("cc") + bridge.get(("out", "z"), 0.0),
             "cgd_f": c_driver_bridge + bridge.get(("out", "vo1"), 0.0),
-            "rz_ohm": chain("rz"),
+            "rz_ohm": rz,
+            "cs_f": cs,
+            "rs_ohm": r_switch,
+            "cz_f": c_inside + ground.get("z", 0.0),
         },
         "input": {"cin_f": c_pair_gate + ground.get("in", 0.0)},
     }
@@ -351,13 +432,18 @@ def noise_grouping(core, roles):
     group = {}
     for half in netlist.HALVES:
         for role, name in (("pair", "input pair"), ("load", "stage-one loads"), ("driver", "stage two"),
-                           ("sink", "stage two"), ("rz", "nulling resistor"),
+                           ("driver_switched", "stage two"), ("sink", "stage two"), ("sink_switched", "stage two"),
+                           ("rz", "nulling resistor"), ("rz_switched", "nulling resistor"),
                            ("cm_diode", "common-mode loads"), ("cm_cross", "common-mode loads"),
                            ("cm_diode_rs", "common-mode load resistors"), ("cm_cross_rs", "common-mode load resistors")):
             for device in roles[half][role]:
                 group[device.name] = name
-    for device in roles["tail"]:
+    for device in roles["tail"] + roles["tail_switched"]:
         group[device.name] = "stage-one tail"
+    setting = set(roles["setting"] or ()) | {"wide"}
+    for device in core.mos:
+        if device.gate in setting or device.channel & setting:
+            group.setdefault(device.name, "setting switches")
 
     def by_nodes(nodes, suffix):
         if any(node.startswith("xloop2_") or node in ("ctl2", "ngate") for node in nodes):
@@ -377,8 +463,12 @@ def noise_grouping(core, roles):
             raise BenchError(f"noise: cannot place '{key}'")
         path = match.group(1).split(".")
         resistor = key.startswith("onoise_r.")
-        if path[0] == CORE and len(path) > 1 and path[1] in group:
-            return group[path[1]]
+        if path[0] == CORE:
+            # an extracted device is x19, a schematic one xota.xrz1, and a kit resistor may add its own level
+            for end in range(len(path), 1, -1):
+                name = ".".join(path[1:end])
+                if name in group:
+                    return group[name]
         if path[0] == "xnet":
             return "gain-2 network"
         if path[0] == "xmux":
@@ -428,6 +518,16 @@ def read_environment():
         environment["temperature_k"] = float(environment["SIGNOFF_TEMP"]) + 273.15
     except ValueError:
         raise BenchError(f"SIGNOFF_TEMP is '{environment['SIGNOFF_TEMP']}'") from None
+
+    # the bench's at parameter, the specified setting when unset
+    setting = os.environ.get("SIGNOFF_WIDE", "").strip() or "0"
+    try:
+        wide = float(setting)
+    except ValueError:
+        wide = math.nan
+    if wide not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_WIDE is '{setting}', 0 or 1 expected")
+    environment["wide"] = int(wide)
     return environment
 
 
@@ -443,16 +543,26 @@ class Plan:
         self.network, self.load = read_network(ROOT / "benches" / "gain2.spice")
 
         halves, roles = netlist.HALVES, self.roles
+        self.wide = environment["wide"]
+        if self.wide and not roles["setting"]:
+            raise BenchError("the wide setting is asked for, and herdcm_core has no WIDE port")
+
         self.devices = [device for half in halves
-                        for role in ("pair", "load", "cm_diode", "cm_cross", "driver", "sink", "sense1", "sense2")
+                        for role in ("pair", "load", "cm_diode", "cm_cross", "driver", "sink", "sense1", "sense2",
+                                     "driver_switched", "driver_switch", "driver_park", "sink_switched",
+                                     "rz_switch", "cs_switch")
                         for device in roles[half][role]] + roles["loop2_source"] + roles["loop2_sink"]
+        self.devices = list({device.name: device for device in self.devices}.values())
         self.nodes = {node for device in self.devices for node in device.channel} | {"ctl2", "xloop2_sense", "xloop2_nmir", "inp", "inn"}
+        if roles["setting"]:
+            self.nodes |= {"vdd", roles["setting"][0]}
         self.resistor_sizes = sorted(
-            {res.size for half in halves for role in ("rz", "cm_diode_rs", "cm_cross_rs", "sense2_rs", "r_loop2", "tap_outer")
+            {res.size for half in halves
+             for role in ("rz", "rz_switched", "cm_diode_rs", "cm_cross_rs", "sense2_rs", "r_loop2", "tap_outer")
              for res in roles[half][role]}
             | {res.size for res in roles["tap_middle"]} | {res.size for res in self.network.values()})
         self.capacitor_sizes = sorted(
-            {cap.size for half in halves for role in ("cc", "c_tap_outer", "c_loop1", "c_loop2") for cap in roles[half][role]}
+            {cap.size for half in halves for role in ("cc", "cs", "c_tap_outer", "c_loop1", "c_loop2") for cap in roles[half][role]}
             | {cap.size for cap in roles["c_tap_middle"]} | {self.load.size})
 
     def write_decks(self):
@@ -460,10 +570,11 @@ class Plan:
         replacements = {"HEADER": environment["SIGNOFF_HEADER"], "NETLIST": environment["SIGNOFF_NETLIST"], "ROOT": str(ROOT)}
         devices = self.directory / "devices.sp"
         devices.write_text(device_deck(self.resistor_sizes, self.capacitor_sizes).replace("@HEADER@", environment["SIGNOFF_HEADER"]))
+        probes = probe_lines(self.devices, self.nodes, self.core.paths)
         return [
-            write_deck("stages.sp", self.directory, dict(replacements, PROBES=probe_lines(self.devices, self.nodes))),
-            write_deck("noise.sp", self.directory, replacements),
-            write_deck("transfer.sp", self.directory, replacements),
+            write_deck("stages.sp", self.directory, dict(replacements, PROBES=probes), self.wide),
+            write_deck("noise.sp", self.directory, replacements, self.wide),
+            write_deck("transfer.sp", self.directory, replacements, self.wide),
             devices,
         ]
 
@@ -473,7 +584,7 @@ class Plan:
         except FileNotFoundError:
             raise BenchError("stages.log is missing") from None
         path = self.directory / "pair.sp"
-        path.write_text(pair_deck(self.roles, Operating(printed(text, "stages"))).replace(
+        path.write_text(pair_deck(self.roles, Operating(printed(text, "stages"), self.core.paths)).replace(
             "@HEADER@", self.environment["SIGNOFF_HEADER"]))
         return path
 
@@ -540,8 +651,12 @@ def evaluate(plan, logs):
     }
 
     # stages and the transistors' open loop
-    op = Operating(printed(logs["stages"], "stages"))
-    stages = stage_parameters(roles, plan.wiring, op, resistance, capacitance, network)
+    op = Operating(printed(logs["stages"], "stages"), plan.core.paths)
+    if roles["setting"]:
+        level = op.voltage(roles["setting"][0]) / op.voltage("vdd")
+        if abs(level - plan.wide) > 0.1:
+            raise BenchError(f"stages: {roles['setting'][0]} sits at {level:.2f} VDD in the setting wide={plan.wide}")
+    stages = stage_parameters(roles, plan.wiring, op, resistance, capacitance, network, plan.wide)
     transistor_gain_db = need(op.values, "gain_low", "stages")
     transistor_ugf = transistor_ugf_hz(plan.directory / "open_loop.txt", need(op.values, "ugf", "stages"))
 
@@ -572,7 +687,10 @@ def evaluate(plan, logs):
     mismatch = kit_mismatch(environment["SIGNOFF_HEADER"])
 
     def sigma(role, model):
-        area_m2 = sum(device.w_um * device.l_um for device in roles["p"][role]) * 1e-12
+        devices = roles["p"][role]
+        if role + "_switched" in roles["p"]:
+            devices = devices + conducting(roles, "p", role, plan.wide)[0]
+        area_m2 = sum(device.w_um * device.l_um for device in devices) * 1e-12
         return mismatch[model] / math.sqrt(area_m2)
 
     one, two = stages["stage_one"], stages["stage_two"]
@@ -593,12 +711,18 @@ def evaluate(plan, logs):
     (plan.directory / "stages.json").write_text(json.dumps(stages, indent=1) + "\n")
 
     model = herdcm.figures(parameters)
+    compensation = parameters.compensation
     return {
         "ugf_error_pct": abs(model["ugf_mhz"] * 1e6 / transistor_ugf - 1) * 100,
         **model,
         "transistor_gain_db": transistor_gain_db,
         "transistor_ugf_mhz": transistor_ugf / 1e6,
         "resistor_noise_ratio": resistor_noise_ratio,
+        "tail_ua": one["tail_a"] * 1e6,
+        "gm1_us": one["gm_s"] * 1e6,
+        "gm2_ms": two["gm_s"] * 1e3,
+        "rz_ohm": compensation.rz_ohm,
+        "cc_pf": herdcm.miller_c_f(parameters) * 1e12,
     }
 
 

@@ -18,7 +18,7 @@ HD3_FREQUENCY_HZ = 2e6
 
 # noise groups, every res_high_po of the bench falling in one of the resistor groups
 TRANSISTOR_GROUPS = ("input pair", "stage-one loads", "common-mode loads", "stage-one tail", "stage two", "loop one",
-                     "loop two", "test mux")
+                     "loop two", "setting switches", "test mux")
 RESISTOR_GROUPS = ("nulling resistor", "common-mode load resistors", "loop-one resistors", "loop-two resistors",
                    "gain-2 network", "test mux resistors")
 NOISE_GROUPS = TRANSISTOR_GROUPS + RESISTOR_GROUPS + ("other",)
@@ -51,9 +51,19 @@ class StageTwo:
 
 @dataclass(frozen=True)
 class Compensation:
+    """Miller branch of one half, Cgd in parallel with Rz in series with the capacitors.
+
+    cc_f is the fixed capacitor at the nulling resistor's far end, and cs_f the
+    switched one beside it, with its switch's rs_ohm in series. A setting that
+    leaves the switch open has cs_f = 0. cz_f is the capacitance to ground of
+    the switches inside the network, lumped at the nulling resistor's far end.
+    """
     cc_f: float
     cgd_f: float
     rz_ohm: float
+    cs_f: float = 0.0
+    rs_ohm: float = 0.0
+    cz_f: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -138,8 +148,8 @@ def to_dict(parameters):
     return asdict(parameters)
 
 
-# the branch may be absent or undamped
-MAY_BE_ZERO = ("c_loop2_f", "r_loop2_ohm")
+# the branches may be absent or undamped
+MAY_BE_ZERO = ("c_loop2_f", "r_loop2_ohm", "cs_f", "rs_ohm", "cz_f")
 
 
 def check(parameters):
@@ -180,9 +190,28 @@ def degenerated_gm_s(gm_s, gds_s, rs_ohm, gmb_s=0.0):
     return gm_s / (1 + (gm_s + gmb_s + gds_s) * rs_ohm)
 
 
-def miller_admittance(parameters, s):
+def miller_c_f(parameters):
+    """Capacitance of the Miller branch well below its zero, both capacitors together."""
     c = parameters.compensation
-    return s * c.cgd_f + s * c.cc_f / (1 + s * c.rz_ohm * c.cc_f)
+    return c.cc_f + c.cs_f
+
+
+def miller_branch(parameters, s):
+    """The Miller branch as a pi network, the bridge Y between the nodes and its shunt at each.
+
+    Rz joins node 1 to the middle node, which has Cz to ground and
+    Yc = s Cc + s Cs / (1 + s Rs Cs) to the output. Without Cz the shunts
+    vanish and Y = s Cgd + Yc / (1 + Rz Yc).
+    """
+    c = parameters.compensation
+    capacitors = s * c.cc_f + s * c.cs_f / (1 + s * c.rs_ohm * c.cs_f)
+    middle = s * c.cz_f
+    total = 1 + c.rz_ohm * (capacitors + middle)
+    return s * c.cgd_f + capacitors / total, middle / total, c.rz_ohm * capacitors * middle / total
+
+
+def miller_admittance(parameters, s):
+    return miller_branch(parameters, s)[0]
 
 
 def loop2_admittance(parameters, s):
@@ -191,10 +220,11 @@ def loop2_admittance(parameters, s):
 
 
 def node_admittances(parameters, s):
-    """G1 and G2 of the two nodes, loop two's Miller branch included in G2."""
+    """G1 and G2 of the two nodes, with the Miller branch's shunts and, in G2, loop two's Miller branch."""
     one, two = parameters.stage_one, parameters.stage_two
-    g1 = one.go_s + s * one.c_f
-    g2 = two.go_s + s * two.c_f + loop2_admittance(parameters, s)
+    _, shunt_one, shunt_two = miller_branch(parameters, s)
+    g1 = one.go_s + s * one.c_f + shunt_one
+    g2 = two.go_s + s * two.c_f + loop2_admittance(parameters, s) + shunt_two
     return g1, g2
 
 
@@ -203,8 +233,8 @@ def open_loop(parameters, frequency_hz):
 
     Node 1: gm1 vin + G1 v1 + Y (v1 - vo) = 0
     Node 2: gm2 v1 + G2 vo + Y (vo - v1) = 0
-    with Y = s Cgd + s Cc / (1 + s Rz Cc), G1 = go1 + s C1 and
-    G2 = go2 + s C2 + s Cl / (1 + s Rl Cl), which gives
+    with the Miller branch's bridge Y, G1 = go1 + s C1 and G2 = go2 + s C2 +
+    s Cl / (1 + s Rl Cl), each with its shunt from the branch, which gives
     A = gm1 (gm2 - Y) / (G1 G2 + Y (G1 + G2 + gm2)).
     """
     one, two = parameters.stage_one, parameters.stage_two
@@ -215,18 +245,31 @@ def open_loop(parameters, frequency_hz):
 
 
 def polynomials(parameters):
-    """Numerator and denominator of A(s) in rising powers of s, times (1 + s Rz Cc) (1 + s Rl Cl)."""
+    """Numerator and denominator of A(s) in rising powers of s.
+
+    With Nc / Dc = Yc, Nc = s (Cc + Cs) + s^2 Rs Cc Cs and Dc = 1 + s Rs Cs,
+    the branch has T = Dc + Rz Nc + s Rz Cz Dc, and over T its bridge is
+    s Cgd T + Nc, its shunts s Cz Dc and s Rz Cz Nc. T divides the
+    denominator, and without Cz it is 1 + s Rz Cc.
+    """
     one, two, c = parameters.stage_one, parameters.stage_two, parameters.compensation
     P = np.polynomial.Polynomial
-    tau = P([1, c.rz_ohm * c.cc_f])
-    y_tau = P([0, c.cc_f + c.cgd_f, c.cgd_f * c.rz_ohm * c.cc_f])
-    tau_loop2 = P([1, two.r_loop2_ohm * two.c_loop2_f])
-    g1 = P([one.go_s, one.c_f])
-    g2 = P([two.go_s, two.c_f]) * tau_loop2 + P([0, two.c_loop2_f])
+    # s in units of 100 Mrad/s, so that the division below stays exact
+    unit = 1e8
+    cc, cs, cz, cgd, c1, c2, cl = (value * unit for value in (c.cc_f, c.cs_f, c.cz_f, c.cgd_f, one.c_f, two.c_f, two.c_loop2_f))
+    nc = P([0, cc + cs, c.rs_ohm * cc * cs])
+    dc = P([1, c.rs_ohm * cs])
+    tau = dc + c.rz_ohm * nc + P([0, c.rz_ohm * cz]) * dc
+    y_tau = P([0, cgd]) * tau + nc
+    tau_loop2 = P([1, two.r_loop2_ohm * cl])
+    g1 = P([one.go_s, c1]) * tau + P([0, cz]) * dc
+    g2 = (P([two.go_s, c2]) * tau_loop2 + P([0, cl])) * tau + P([0, c.rz_ohm * cz]) * nc * tau_loop2
     numerator = one.gm_s * (two.gm_s * tau - y_tau) * tau_loop2
-    denominator = g1 * g2 * tau + y_tau * (g1 * tau_loop2 + g2 + two.gm_s * tau_loop2)
-    # with Rl = 0 the top coefficients vanish and would leave roots at infinity
-    return numerator.trim(), denominator.trim()
+    denominator, _ = divmod(g1 * g2 + y_tau * (g1 * tau_loop2 + g2 + two.gm_s * tau * tau_loop2), tau)
+    # with Rl = 0 or without the switched capacitor the top coefficients vanish and would leave roots at infinity
+    numerator, denominator = numerator.trim(), denominator.trim()
+    scale = unit ** np.arange(max(len(numerator.coef), len(denominator.coef)))
+    return P(numerator.coef / scale[:len(numerator.coef)]), P(denominator.coef / scale[:len(denominator.coef)])
 
 
 def poles_hz(parameters):
@@ -248,7 +291,7 @@ def lumped_output_c_f(parameters):
 def miller_pole_hz(parameters):
     """Textbook estimate, with loop two's Miller capacitor lumped into C2 and its resistor left out."""
     one, two, c = parameters.stage_one, parameters.stage_two, parameters.compensation
-    cm = c.cc_f + c.cgd_f
+    cm = miller_c_f(parameters) + c.cgd_f
     c2 = lumped_output_c_f(parameters)
     b1 = two.go_s * (one.c_f + cm) + one.go_s * (c2 + cm) + two.gm_s * cm
     return one.go_s * two.go_s / b1 / (2 * np.pi)
@@ -256,22 +299,22 @@ def miller_pole_hz(parameters):
 
 def ugf_estimate_hz(parameters):
     c = parameters.compensation
-    return parameters.stage_one.gm_s / (c.cc_f + c.cgd_f) / (2 * np.pi)
+    return parameters.stage_one.gm_s / (miller_c_f(parameters) + c.cgd_f) / (2 * np.pi)
 
 
 def second_pole_hz(parameters):
     """Textbook estimate, with loop two's Miller capacitor lumped into C2 and its resistor left out."""
     one, two, c = parameters.stage_one, parameters.stage_two, parameters.compensation
-    cm = c.cc_f + c.cgd_f
+    cm = miller_c_f(parameters) + c.cgd_f
     c2 = lumped_output_c_f(parameters)
     return two.gm_s * cm / (one.c_f * c2 + cm * (one.c_f + c2)) / (2 * np.pi)
 
 
 def nulling_zero_hz(parameters):
-    """Left half plane for a positive result, where Rz is above 1/gm2."""
+    """Left half plane for a positive result, where Rz is above 1/gm2, the switch's own resistance left out."""
     c = parameters.compensation
     offset = c.rz_ohm - 1 / parameters.stage_two.gm_s
-    return math.inf if offset == 0 else 1 / (c.cc_f * offset) / (2 * np.pi)
+    return math.inf if offset == 0 else 1 / (miller_c_f(parameters) * offset) / (2 * np.pi)
 
 
 def feedback(parameters, frequency_hz):

@@ -61,6 +61,7 @@ class Netlist:
     resistors: list = field(default_factory=list)
     mim: list = field(default_factory=list)
     wiring: list = field(default_factory=list)
+    paths: dict = field(default_factory=dict)
 
 
 def _parameters(fields):
@@ -99,41 +100,78 @@ def _lines(text):
 
 
 def read_cell(path, cell, transistors=True):
-    """Devices of one flat subcircuit, node names in lower case."""
+    """Devices of one subcircuit, flattened, node names in lower case.
+
+    A schematic's subcircuit instances are opened in place. Their inner nets
+    are named as in an extracted netlist (xota/tail becomes xota_tail) and
+    keep their simulation path in paths (xota.tail), and their devices are
+    named by path (xota.xm5).
+    """
     try:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
     except OSError as error:
         raise NetlistError(f"{path}: cannot read ({error.strerror})") from None
 
-    netlist = None
+    cells, current = {}, None
     for line in _lines(text):
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            netlist = Netlist(ports=[word.lower() for word in words[2:]])
-            continue
-        if netlist is None:
+        if head == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            cells.setdefault(current, ([word.lower() for word in words[2:]], []))
             continue
         if head.startswith(".ends"):
-            break
-        _add(netlist, words)
+            current = None
+            continue
+        if current is not None and not head.startswith("."):
+            cells[current][1].append(words)
 
-    if netlist is None:
+    if cell not in cells:
         raise NetlistError(f"{path}: no subcircuit {cell}")
+    netlist = Netlist(ports=cells[cell][0])
+    _flatten(netlist, cells, cell, {port: port for port in cells[cell][0]}, "", [cell])
     if transistors and not netlist.mos:
         raise NetlistError(f"{path}: subcircuit {cell} has no transistors")
     return netlist
 
 
-def _add(netlist, words):
-    name = words[0].lower()
-    if name.startswith("c"):
+def _flatten(netlist, cells, cell, nets, path, stack):
+    """Adds the devices of cell, its nets mapped by nets and its inner nets under path."""
+    def net(node):
+        node = node.lower()
+        if node == "0":
+            return node
+        if node not in nets:
+            nets[node] = (path + node).replace(".", "_")
+            if path:
+                netlist.paths[nets[node]] = path + node
+        return nets[node]
+
+    for words in cells[cell][1]:
+        name = words[0].lower()
+        positional = [word for word in words[1:] if "=" not in word]
+        model = positional[-1].lower() if positional else ""
+        if name.startswith("x") and model in cells:
+            if model in stack:
+                raise NetlistError(f"subcircuit {model} instantiates itself")
+            ports, nodes = cells[model][0], positional[:-1]
+            if len(nodes) != len(ports):
+                raise NetlistError(f"instance {path}{name} of {model} has {len(nodes)} nodes, {len(ports)} expected")
+            inner = {port: net(node) for port, node in zip(ports, nodes)}
+            _flatten(netlist, cells, model, inner, f"{path}{name}.", stack + [model])
+            continue
+        _add(netlist, words, net, path)
+
+
+def _add(netlist, words, net, path):
+    name = path + words[0].lower()
+    if name.rsplit(".", 1)[-1].startswith("c"):
         if len(words) < 4:
             raise NetlistError(f"capacitor {name} is truncated")
-        netlist.wiring.append((words[1].lower(), words[2].lower(), _number(words[3])))
+        netlist.wiring.append((net(words[1]), net(words[2]), _number(words[3])))
         return
-    if not name.startswith("x"):
+    if not name.rsplit(".", 1)[-1].startswith("x"):
         raise NetlistError(f"element {name} is neither a subcircuit nor a capacitor")
 
     positional = [word for word in words[1:] if "=" not in word]
@@ -141,7 +179,7 @@ def _add(netlist, words):
     if len(positional) < 2:
         raise NetlistError(f"instance {name} is truncated")
     model = positional[-1].lower()
-    nodes = [node.lower() for node in positional[:-1]]
+    nodes = [net(node) for node in positional[:-1]]
     if not model.startswith(KIT):
         raise NetlistError(f"instance {name} is of {model}, not a kit device")
     kind = model[len(KIT):]
@@ -229,6 +267,103 @@ def _source(devices, drain, half, role):
     return sources.pop()
 
 
+# bandwidth setting
+
+def _inverter(netlist, gate):
+    """The output of the static inverter whose input is gate."""
+    def outputs(model, rail):
+        return {node for device in netlist.mos if device.model == model and device.gate == gate
+                and rail in device.channel for node in device.channel - {rail}}
+
+    found = outputs("nfet_01v8", "vss") & outputs("pfet_01v8", "vdd")
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} inverters on {gate}, one expected (bandwidth setting)")
+    return found.pop()
+
+
+def setting_nodes(netlist):
+    """WON and WOFF, the two inverters from the WIDE port, or None for a core without the setting."""
+    if "wide" not in netlist.ports:
+        return None
+    off = _inverter(netlist, "wide")
+    return _inverter(netlist, off), off
+
+
+def _switch(netlist, setting, first, second):
+    """Transmission gate between two nodes, its gates on WON and WOFF."""
+    found = [device for device in netlist.mos if device.channel == {first, second} and device.gate in setting]
+    nfet = {device.gate for device in found if device.model.startswith("n")}
+    pfet = {device.gate for device in found if device.model.startswith("p")}
+    if len(nfet) != 1 or len(pfet) > 1 or nfet == pfet:
+        raise NetlistError(f"no transmission gate between {first} and {second} on the setting's nodes")
+    return found
+
+
+def closed(switch, setting, wide):
+    """Whether a transmission gate conducts in the given setting."""
+    nfet_gate = next(device.gate for device in switch if device.model.startswith("n"))
+    return (nfet_gate == setting[0]) == bool(wide)
+
+
+def _switched_fingers(netlist, setting, node, model, channel, role):
+    """Fingers whose gate a transmission gate joins to node, the gate, the gate's switch and the rest on it.
+
+    The fingers are those of model with channel on channel. The rest is the
+    pull-up or pull-down that parks the gate in the other setting.
+    """
+    found = []
+    for device in netlist.mos:
+        if device.gate not in setting or node not in device.channel or len(device.channel) != 2:
+            continue
+        gate = next(iter(device.channel - {node}))
+        fingers = [d for d in netlist.mos if d.model == model and d.gate == gate and channel in d.channel and _active(d)]
+        if fingers and gate not in (item[1] for item in found):
+            found.append((fingers, gate))
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} switched {role} gates joined to {node}, one expected")
+    fingers, gate = found[0]
+    switch = _switch(netlist, setting, node, gate)
+    parking = [d for d in netlist.mos if gate in d.channel and d.gate in setting and d not in switch]
+    return fingers, gate, switch, parking
+
+
+def _miller_network(netlist, setting, node, half):
+    """Nulling resistor, its switched section and the switched capacitor of one half.
+
+    Returns the roles rz, rz_switched, rz_switch, cs and cs_switch, and the
+    nodes zm (between the two resistor sections) and cs_node (the switched
+    capacitor's free plate). A core without the setting has a single Rz.
+    """
+    vo1, z = node["vo1"], node["z"]
+    direct = [segments for segments, end in _chains(netlist, vo1) if end == z]
+    found = {"rz": None, "rz_switched": [], "rz_switch": [], "cs": [], "cs_switch": [], "zm": None, "cs_node": None}
+    if setting is None:
+        if len(direct) != 1:
+            raise NetlistError(f"{len(direct)} resistor chains from {vo1} to {z} (nulling resistor), one expected")
+        found["rz"] = direct[0]
+        return found
+
+    series = []
+    for segments, middle in _chains(netlist, vo1):
+        rest = [more for more, end in _chains(netlist, middle) if end == z]
+        if middle != z and len(rest) == 1:
+            series.append((segments, middle, rest[0]))
+    if len(series) != 1 or direct:
+        raise NetlistError(f"{len(series)} switched nulling resistors from {vo1} to {z} (half {half}), one expected")
+    found["rz"], found["zm"], found["rz_switched"] = series[0]
+    found["rz_switch"] = _switch(netlist, setting, found["zm"], z)
+
+    sides = {end for device in netlist.mos if device.gate in setting and z in device.channel
+             for end in device.channel - {z, found["zm"]}}
+    capacitors = [(side, cap) for side in sides for cap in netlist.mim if set(cap.ends) == {side, node["out"]}]
+    if len({side for side, _ in capacitors}) != 1:
+        raise NetlistError(f"{len(capacitors)} switched Miller capacitors from {z} to {node['out']} (half {half}), one expected")
+    found["cs_node"] = capacitors[0][0]
+    found["cs"] = [cap for _, cap in capacitors]
+    found["cs_switch"] = _switch(netlist, setting, z, found["cs_node"])
+    return found
+
+
 def find_roles(netlist):
     """Devices of each role in each half, found by their terminals."""
     missing = [port for port in ("inp", "inn", "outp", "outn", "pgate", "ngate", "ref1", "ctl1", "ctl2")
@@ -236,8 +371,9 @@ def find_roles(netlist):
     if missing:
         raise NetlistError(f"herdcm_core lacks ports {', '.join(missing)}")
 
+    setting = setting_nodes(netlist)
     tails = {node for device in netlist.mos if device.gate == "ibias" for node in device.channel} - {"vss"}
-    roles = {}
+    roles = {"setting": setting}
     for half, node in HALVES.items():
         other = HALVES[OTHER[half]]
         roles[half] = {
@@ -250,13 +386,13 @@ def find_roles(netlist):
             "sense1": [d for d in netlist.mos if d.model == "nfet_01v8_lvt" and d.gate == node["vo1"] and _active(d)],
             "sense2": [d for d in netlist.mos if d.model == "nfet_01v8_lvt" and d.gate == node["tap"] and _active(d)],
             "cc": _mim_between(netlist, node["z"], node["out"], "Miller capacitor"),
-            "rz": _chain(netlist, node["vo1"], node["z"], "nulling resistor"),
             "tap_outer": _chain(netlist, node["out"], node["tap"], "loop-two outer tap"),
             "c_tap_outer": _mim_between(netlist, node["out"], node["tap"], "loop-two tap capacitor"),
             "c_loop1": _mim_between(netlist, node["vo1"], "ctl1", "loop-one capacitor"),
             "c_loop2": _mim_between(netlist, node["mil"], node["out"], "loop-two Miller capacitor"),
             "r_loop2": _chain(netlist, node["mil"], "ctl2", "loop-two Miller resistor"),
         }
+        roles[half].update(_switched_roles(netlist, setting, node, half))
         for role in ("sense1", "sense2"):
             if not roles[half][role]:
                 raise NetlistError(f"no split-pair gate on {node['vo1'] if role == 'sense1' else node['tap']}")
@@ -272,16 +408,34 @@ def find_roles(netlist):
                 raise NetlistError(f"{name} of half {half} has its source on {source}, a source resistor is expected")
             found[role + "_rs"] = _chain(netlist, source, stop, name + " source resistor")
     roles["tail"] = _pick(netlist, "nfet_01v8", "ibias", TAIL, "-", "stage-one tail")
+    roles["tail_switched"], roles["tail_switch"], roles["tail_park"] = [], [], []
+    if setting:
+        roles["tail_switched"], _, roles["tail_switch"], roles["tail_park"] = _switched_fingers(
+            netlist, setting, "ibias", "nfet_01v8", TAIL, "stage-one tail")
     roles["loop2_source"] = _pick(netlist, "pfet_01v8", "xloop2_sense", "ctl2", "-", "loop-two mirror output")
     roles["loop2_sink"] = _pick(netlist, "nfet_01v8", "xloop2_nmir", "ctl2", "-", "loop-two mirror output")
     roles["tap_middle"] = _chain(netlist, "xloop2_tapp", "xloop2_tapn", "loop-two middle tap")
     roles["c_tap_middle"] = _mim_between(netlist, "xloop2_tapp", "xloop2_tapn", "loop-two middle capacitor")
 
-    for role in ("pair", "load", "cm_diode", "cm_cross", "driver", "sink", "cc"):
+    for role in ("pair", "load", "cm_diode", "cm_cross", "driver", "sink", "cc", "driver_switched", "sink_switched", "cs"):
         sizes = [sorted((d.w_um, d.l_um) for d in roles[half][role]) for half in HALVES]
         if sizes[0] != sizes[1]:
             raise NetlistError(f"{role} differs between the halves")
     return roles
+
+
+def _switched_roles(netlist, setting, node, half):
+    """Stage two's switched fingers and the Miller network of one half, empty without the setting."""
+    found = _miller_network(netlist, setting, node, half)
+    for role in ("driver", "sink"):
+        found.update({role + "_switched": [], role + "_switch": [], role + "_park": []})
+    found["g5"] = found["g9"] = None
+    if setting:
+        found["driver_switched"], found["g5"], found["driver_switch"], found["driver_park"] = _switched_fingers(
+            netlist, setting, node["vo1"], "pfet_01v8", node["out"], "stage-two driver")
+        found["sink_switched"], found["g9"], found["sink_switch"], found["sink_park"] = _switched_fingers(
+            netlist, setting, "ngate", "nfet_01v8", node["out"], "stage-two sink")
+    return found
 
 
 def wiring_split(netlist):

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Generates doc/hd3.csv, doc/model_corners.csv and the plot doc/hd3.png.
 
-`make model_records` runs it after copying one model bench run a corner into
-build/model_records.
+`make model_records` runs it after copying one model bench run a corner and
+setting into build/model_records, CORNER for the specified setting and
+CORNER_wide for the wide one.
 """
 import argparse
 import csv
@@ -30,8 +31,10 @@ import herdcm  # noqa: E402
 from wrdata import InputError, read  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+# run folder suffix of each bandwidth setting
+SETTINGS = {"specified": "", "wide": "_wide"}
 FIGURES = ("ugf_error_pct", "ugf_mhz", "transistor_ugf_mhz", "gain_db", "transistor_gain_db", "pm_deg",
-           "offset_mv", "noise_nv", "cm_error_mv", "hd3_dbc")
+           "offset_mv", "noise_nv", "cm_error_mv", "hd3_dbc", "gm2_ms", "rz_ohm", "cc_pf")
 AMPLITUDES_VPP = (0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 FREQUENCIES_HZ = (0.5e6, 1e6, 2e6, 5e6, 10e6)
 # transistor runs: output Vpp, frequency, periods kept for the spectrum
@@ -47,21 +50,29 @@ class RecordError(Exception):
 
 
 def corner_figures(runs):
+    """Figures of every corner and setting, keyed by (setting, corner)."""
     table = {}
-    for corner in CORNERS:
-        log = runs / corner / "command.log"
-        if not log.is_file():
-            raise RecordError(f"{log} is missing, run make model_records")
-        values = {}
-        for line in log.read_text().splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match:
-                values[match.group(1)] = float(match.group(2))
-        missing = [name for name in FIGURES if name not in values]
-        if missing:
-            raise RecordError(f"{log}: no {', '.join(missing)}")
-        table[corner] = values
+    for setting, suffix in SETTINGS.items():
+        for corner in CORNERS:
+            log = runs / (corner + suffix) / "command.log"
+            if not log.is_file():
+                raise RecordError(f"{log} is missing, run make model_records")
+            values = {}
+            for line in log.read_text().splitlines():
+                match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+                if match:
+                    values[match.group(1)] = float(match.group(2))
+            missing = [name for name in FIGURES if name not in values]
+            if missing:
+                raise RecordError(f"{log}: no {', '.join(missing)}")
+            table[setting, corner] = values
     return table
+
+
+def print_table(table):
+    print(" ".join(f"{name:>10.10}" for name in ("setting", "corner") + FIGURES))
+    for (setting, corner), values in table.items():
+        print(" ".join([f"{setting:>10}", f"{corner:>10}"] + [f"{values[name]:>10.4g}" for name in FIGURES]))
 
 
 def transient(run, output_vpp, frequency_hz, periods, work):
@@ -141,10 +152,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="HD3 over amplitude and frequency, transistor spectra, corner table.")
     parser.add_argument("runs", type=Path, help="folder with one model bench run a corner (build/model_records)")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc", help="where the table, CSV files and plot go")
+    parser.add_argument("--table", action="store_true",
+                        help="print the corner table of both settings and stop, without spectra or files")
     args = parser.parse_args(argv)
     source = "make model_records"
     try:
         table = corner_figures(args.runs)
+        if args.table:
+            print_table(table)
+            return 0
         run = (args.runs / "tt").resolve()
         try:
             parameters = herdcm.from_dict(json.loads((run / "parameters.json").read_text()))
@@ -159,8 +175,8 @@ def main(argv=None):
         print(f"model records: {error}", file=sys.stderr)
         return 1
 
-    write_csv(args.doc / "model_corners.csv", ("corner",) + FIGURES,
-              [(corner,) + tuple(f"{table[corner][name]:.4g}" for name in FIGURES) for corner in CORNERS], source)
+    write_csv(args.doc / "model_corners.csv", ("setting", "corner") + FIGURES,
+              [key + tuple(f"{values[name]:.4g}" for name in FIGURES) for key, values in table.items()], source)
     rows = []
     for vpp in AMPLITUDES_VPP:
         for frequency in FREQUENCIES_HZ:
@@ -170,6 +186,7 @@ def main(argv=None):
     write_csv(args.doc / "hd3.csv", ("output_vpp", "frequency_mhz", "model_hd3_dbc", "transistor_hd3_dbc"), rows, source)
     plot(args.doc / "hd3.png", parameters, spectra, source)
 
+    print_table(table)
     for spectrum in spectra:
         model = float(herdcm.hd3_dbc(parameters, spectrum["output_vpp"], spectrum["frequency_hz"]))
         print(f"{spectrum['name']}: fundamental {spectrum['fundamental_vpp']:.4f} Vpp, "

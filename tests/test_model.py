@@ -17,6 +17,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
 import herdcm  # noqa: E402
+import netlist  # noqa: E402
 
 
 def run(script, *args, env=None):
@@ -145,6 +146,84 @@ def test_loop_two_resistor_costs_the_output_capacitance_above_its_corner():
     bare = replace(base, stage_two=replace(base.stage_two, c_loop2_f=0.0, r_loop2_ohm=0.0))
     assert herdcm.ugf_hz(damped) == pytest.approx(herdcm.ugf_hz(bare), rel=1e-3)
     assert herdcm.ugf_hz(bare) != pytest.approx(herdcm.ugf_hz(lumped(base)), rel=1e-2)
+
+
+# wide setting's Miller network
+
+def with_compensation(parameters, **values):
+    return replace(parameters, compensation=replace(parameters.compensation, **values))
+
+
+def test_switched_capacitor_without_resistance_is_one_capacitor():
+    base = typical()
+    c = base.compensation
+    split = with_compensation(base, cc_f=0.66e-12, cs_f=c.cc_f - 0.66e-12, rs_ohm=0.0)
+    frequency = np.array([1e3, 1e6, 3e7, 3e8])
+    np.testing.assert_allclose(herdcm.open_loop(split, frequency), herdcm.open_loop(base, frequency), rtol=1e-12)
+    np.testing.assert_allclose(herdcm.poles_hz(split), herdcm.poles_hz(base), rtol=1e-6)
+    assert herdcm.nulling_zero_hz(split) == pytest.approx(herdcm.nulling_zero_hz(base))
+
+
+def test_switched_capacitor_behind_a_large_resistance_drops_out():
+    # a parked switch, its capacitor's pole far below the crossover
+    base = with_compensation(typical(), cc_f=0.66e-12)
+    parked = with_compensation(base, cs_f=0.17e-12, rs_ohm=1e12)
+    assert herdcm.ugf_hz(parked) == pytest.approx(herdcm.ugf_hz(base), rel=1e-4)
+    assert len(herdcm.poles_hz(parked)) == len(herdcm.poles_hz(base)) + 1
+
+
+def test_switched_capacitor_adds_its_own_pole():
+    base = with_compensation(typical(), cc_f=0.66e-12, cs_f=0.17e-12, rs_ohm=1e3)
+    numerator, denominator = herdcm.polynomials(base)
+    frequency = np.array([1e3, 1e6, 3e7, 1e9])
+    s = 2j * np.pi * frequency
+    np.testing.assert_allclose(numerator(s) / denominator(s), herdcm.open_loop(base, frequency), rtol=1e-6)
+    assert len(herdcm.poles_hz(base)) == 5
+
+
+def test_capacitance_inside_the_network_without_resistor_joins_node_one():
+    base = typical()
+    inside = with_compensation(base, rz_ohm=1e-9, cz_f=50e-15)
+    moved = replace(with_compensation(base, rz_ohm=1e-9), stage_one=replace(base.stage_one, c_f=base.stage_one.c_f + 50e-15))
+    frequency = np.array([1e3, 1e6, 3e7, 3e8])
+    np.testing.assert_allclose(herdcm.open_loop(inside, frequency), herdcm.open_loop(moved, frequency), rtol=1e-6)
+
+
+def test_capacitance_inside_the_network_keeps_the_polynomials():
+    base = with_compensation(typical(), cz_f=50e-15, cs_f=0.17e-12, rs_ohm=1e3)
+    numerator, denominator = herdcm.polynomials(base)
+    frequency = np.array([1e3, 1e6, 3e7, 1e9])
+    s = 2j * np.pi * frequency
+    np.testing.assert_allclose(numerator(s) / denominator(s), herdcm.open_loop(base, frequency), rtol=1e-6)
+    # Cz, Cc and C2 close a loop of capacitors, so the order stays
+    assert len(herdcm.poles_hz(base)) == 5
+
+
+@pytest.mark.parametrize("rz_ohm, cc_f, gm2_s, zero_hz", [
+    (3000.0, 0.66e-12, 7.5e-3, 84.120e6),  # wide
+    (850.0, 0.83e-12, 3.75e-3, 328.72e6),  # specified
+])
+def test_nulling_zero_of_each_setting(rz_ohm, cc_f, gm2_s, zero_hz):
+    # gm2 = Y at s = -1 / (Cc (Rz - 1/gm2)) with Cgd out of the way
+    base = typical()
+    parameters = replace(with_compensation(base, rz_ohm=rz_ohm, cc_f=cc_f, cgd_f=0.0),
+                         stage_two=replace(base.stage_two, gm_s=gm2_s))
+    assert herdcm.nulling_zero_hz(parameters) == pytest.approx(zero_hz, rel=1e-4)
+    numerator, _ = herdcm.polynomials(parameters)
+    assert min(abs(numerator.roots() + 2 * math.pi * zero_hz)) < 1e-4 * 2 * math.pi * zero_hz
+
+
+def test_doubled_stage_two_gm_moves_the_crossover():
+    # second pole at gm1 / (2 pi Cc): the crossover is 0.786 of it, and 0.910 with gm2 doubled
+    gm1, cc, c2 = 0.5e-3, 1e-12, 1e-12
+    unity_hz = gm1 / (2 * math.pi * cc)
+    gm2 = 2 * math.pi * unity_hz * (c2 + 1e-18 * (1 + c2 / cc))
+    specified = one_pole(gm1_s=gm1, cc_f=cc, gm2_s=gm2, c2_f=c2)
+    wide = one_pole(gm1_s=gm1, cc_f=cc, gm2_s=2 * gm2, c2_f=c2)
+    assert herdcm.ugf_hz(specified) == pytest.approx(0.78615 * unity_hz, rel=1e-3)
+    assert herdcm.ugf_hz(wide) == pytest.approx(0.91018 * unity_hz, rel=1e-3)
+    # a stage-two gm summed over the fixed fingers alone would fail the 10 % row
+    assert herdcm.ugf_hz(wide) / herdcm.ugf_hz(specified) > 1.1
 
 
 # phase margin
@@ -317,17 +396,38 @@ def square_ohm(model, length):
     return RESISTOR_OHM_PER_SQUARE * length / width
 
 
-def write_logs(directory):
-    # stages: every probe the deck asks for
+def setting_operating(wide):
+    """Switched fingers on and switches closed as the setting has them, the rest off."""
+    on, off = (1.0, 1e-12) if wide else (1e-12, 1.0)
+    return {
+        "gm": {"x51": 3.7e-3 * on, "x61": 3.7e-3 * on, "x71": 2e-3 * on, "x81": 2e-3 * on},
+        "gds": {"x51": 1e-4 if wide else 1e-8, "x61": 1e-4 if wide else 1e-8, "x71": 1.4e-5 * on, "x81": 1.4e-5 * on,
+                "x52": 2e-3 * on, "x53": 2e-3 * on, "x62": 2e-3 * on, "x63": 2e-3 * on,
+                "x192": 6e-4 * off, "x193": 4e-4 * off, "x202": 6e-4 * off, "x203": 4e-4 * off,
+                "x172": 5e-4 * off, "x173": 5e-4 * off, "x182": 5e-4 * off, "x183": 5e-4 * off},
+    }, {"xcore.won": 1.8 * on if wide else 0.0}
+
+
+def write_logs(directory, wide=None, ota=""):
+    # stages: every probe the deck asks for, a schematic's inner nets as the extracted names
+    operating, voltages = OPERATING, dict(VOLTAGES)
+    if wide is not None:
+        switched, levels = setting_operating(wide)
+        operating = {key: dict(value, **switched.get(key, {})) if isinstance(value, dict) else value
+                     for key, value in OPERATING.items()}
+        voltages.update(levels)
     lines = []
     for expression in re.findall(r"^print (\S+)$", (directory / "stages.sp").read_text(), re.M):
-        match = re.fullmatch(r"@m\.xcore\.(x\d+)\.\S+\[(\w+)\]", expression)
+        match = re.fullmatch(r"@m\.xcore\.(?:\w+\.)*?(x\d+)\.m\S+\[(\w+)\]", expression)
         if match:
             device, parameter = match.groups()
-            table = OPERATING[parameter]
+            table = operating[parameter]
             value = table.get(device, 1e-9) if isinstance(table, dict) else table
         else:
-            value = VOLTAGES[re.fullmatch(r"v\((\S+)\)", expression).group(1)]
+            node = re.fullmatch(r"v\((\S+)\)", expression).group(1)
+            if node.startswith("xcore."):
+                node = "xcore." + node[len("xcore."):].replace(".", "_")
+            value = voltages.get(node, 0.9)
         lines.append(f"{expression} = {value:.6e}")
     lines += ["gain_low            =  6.000000e+01", "ugf                 =  4.999998e+07"]
     (directory / "stages.log").write_text("\n".join(lines) + "\n")
@@ -351,10 +451,11 @@ def write_logs(directory):
     (directory / "devices.log").write_text("\n".join(lines) + "\n")
 
     # noise: six devices of the core, one of the network
-    shares = {"onoise.m.xcore.x1.msky130_fd_pr__nfet_01v8_lvt": 8e-7, "onoise.m.xcore.x2.msky130_fd_pr__nfet_01v8_lvt": 8e-7,
-              "onoise.m.xcore.x3.msky130_fd_pr__pfet_01v8": 4e-7, "onoise_r.xcore.x19.x0.rbody": 1e-8,
-              "onoise_r.xnet.xrinp.rbody": 2e-8, "onoise.m.xcore.x23.msky130_fd_pr__pfet_01v8": 1e-7,
-              "onoise_r.xcore.x36.x0.rbody": 3e-8}
+    core = "xcore." + ota
+    shares = {f"onoise.m.{core}x1.msky130_fd_pr__nfet_01v8_lvt": 8e-7, f"onoise.m.{core}x2.msky130_fd_pr__nfet_01v8_lvt": 8e-7,
+              f"onoise.m.{core}x3.msky130_fd_pr__pfet_01v8": 4e-7, f"onoise_r.{core}x19.x0.rbody": 1e-8,
+              "onoise_r.xnet.xrinp.rbody": 2e-8, f"onoise.m.{core}x23.msky130_fd_pr__pfet_01v8": 1e-7,
+              f"onoise_r.{core}x36.x0.rbody": 3e-8}
     total = math.sqrt(sum(value ** 2 for value in shares.values()))
     lines = [f"{key} = {value:.8e}" for key, value in shares.items()]
     lines += [f"{key}.id = {value:.8e}" for key, value in shares.items() if ".m." in key]
@@ -376,9 +477,8 @@ def write_logs(directory):
     return total
 
 
-@pytest.fixture
-def bench_run(tmp_path):
-    (tmp_path / "cells.spice").write_text((CASES / "model_core.spice").read_text())
+def bench_folder(tmp_path, core, wide=None):
+    (tmp_path / "cells.spice").write_text((CASES / core).read_text())
     (tmp_path / "models_global.spice").write_text(
         "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03\n"
         "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03\n"
@@ -386,13 +486,21 @@ def bench_run(tmp_path):
     (tmp_path / "header.spice").write_text(f"* tt\n.include {tmp_path / 'models_global.spice'}\n.temp 27\n")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_TEMP="27")
+    env.pop("SIGNOFF_WIDE", None)
+    if wide is not None:
+        env["SIGNOFF_WIDE"] = f"{wide:.1f}"
 
     # the first pass writes the decks and finds no output
     result, _ = run(BENCH, "--reuse", env=env)
     assert result.returncode == 1
     assert "stages.log is missing" in result.stderr
-    total = write_logs(tmp_path)
+    total = write_logs(tmp_path, wide, "" if wide is None else "xota.")
     return tmp_path, env, total
+
+
+@pytest.fixture
+def bench_run(tmp_path):
+    return bench_folder(tmp_path, "model_core.spice")
 
 
 def test_bench_assembles_the_half_circuit(bench_run):
@@ -439,6 +547,81 @@ def test_bench_assembles_the_half_circuit(bench_run):
     assert figures["transistor_ugf_mhz"] == pytest.approx(50.0, rel=1e-5)
     assert figures["ugf_error_pct"] == pytest.approx(abs(figures["ugf_mhz"] / 50.0 - 1) * 100, rel=1e-4)
     assert figures["resistor_noise_ratio"] == pytest.approx(1, rel=1e-6)
+
+
+@pytest.mark.parametrize("wide", [0, 1])
+def test_bench_takes_the_switched_parts_of_its_setting(tmp_path, wide):
+    directory, env, _ = bench_folder(tmp_path, "model_core_wide.spice", wide)
+    assert (directory / "stages.sp").read_text().count(f".param wide={wide}\n") == 1
+    assert ".param wide=" not in (directory / "stages.sp").read_text().replace(f".param wide={wide}\n", "")
+    result, figures = run(BENCH, "--reuse", env=env)
+    assert result.returncode == 0, result.stderr
+    parameters = json.loads((directory / "parameters.json").read_text())
+    stages = json.loads((directory / "stages.json").read_text())
+
+    # stage two and the sinks doubled in the wide setting, a missed finger is a factor of 2
+    assert parameters["stage_two"]["gm_s"] == pytest.approx(3.7e-3 * (1 + wide))
+    assert figures["gm2_ms"] == pytest.approx(3.7 * (1 + wide))
+    assert parameters["stage_two"]["gm_sink_s"] == pytest.approx(2e-3 * (1 + wide))
+    # parked fingers still load the output
+    assert stages["stage_two"]["go_driver_s"] == pytest.approx(1e-4 * (1 + wide) + 1e-8 * (1 - wide))
+
+    # nulling resistor with its section shorted by the switch, and the switched capacitor
+    fixed = square_ohm("sky130_fd_pr__res_high_po_1p41", 2.5)
+    section = square_ohm("sky130_fd_pr__res_high_po_1p41", 6)
+    compensation = parameters["compensation"]
+    assert compensation["cc_f"] == pytest.approx(MIM_F_PER_UM2 * 324)
+    if wide:
+        assert compensation["rz_ohm"] == pytest.approx(fixed + section, rel=1e-6)
+        assert compensation["cs_f"] == 0
+        assert stages["stage_two"]["c_parked_miller_f"] > 0
+    else:
+        assert compensation["rz_ohm"] == pytest.approx(fixed + 1 / (1 / section + 1e-3))
+        assert compensation["cs_f"] == pytest.approx(MIM_F_PER_UM2 * 81)
+        assert compensation["rs_ohm"] == pytest.approx(1e3)
+        assert stages["stage_two"]["c_parked_miller_f"] == 0
+    assert compensation["cz_f"] > 0
+    assert figures["cc_pf"] == pytest.approx((compensation["cc_f"] + compensation["cs_f"]) * 1e12)
+    assert parameters["noise_v2_per_hz"]["common-mode load resistors"] == pytest.approx((3e-8 / NOISE_GAIN) ** 2, rel=1e-6)
+
+
+def test_switches_are_not_taken_for_the_amplifier():
+    roles = netlist.find_roles(netlist.read_cell(CASES / "model_core_wide.spice", "herdcm_core"))
+    names = {role: [device.name for device in roles["p"][role]]
+             for role in ("pair", "load", "driver", "sink", "driver_switched", "sink_switched", "driver_switch", "rz_switch")}
+    assert names == {"pair": ["xota.x1"], "load": ["xota.x3"], "driver": ["xota.x5"], "sink": ["xota.x7"],
+                     "driver_switched": ["xota.x51"], "sink_switched": ["xota.x71"],
+                     "driver_switch": ["xota.x52", "xota.x53"], "rz_switch": ["xota.x192", "xota.x193"]}
+    assert [device.name for device in roles["tail"]] == ["xota.x9"]
+    assert [device.name for device in roles["tail_switched"]] == ["xota.x91"]
+    assert roles["setting"] == ("won", "woff")
+
+
+def test_schematic_nets_keep_their_simulation_path():
+    core = netlist.read_cell(CASES / "model_core_wide.spice", "herdcm_core")
+    assert core.paths["xota_tail"] == "xota.tail"
+    assert "vo1p" not in core.paths
+    driver = next(device for device in core.mos if device.name == "xota.x5")
+    assert driver.probe("xcore") == "@m.xcore.xota.x5.msky130_fd_pr__pfet_01v8"
+
+
+def test_bench_refuses_a_setting_that_the_core_does_not_hold(tmp_path):
+    directory, env, _ = bench_folder(tmp_path, "model_core_wide.spice", 1)
+    garble(directory / "stages.log", r"^v\(xcore\.won\) = .*$", "v(xcore.won) = 0.000000e+00")
+    result, _ = run(BENCH, "--reuse", env=env)
+    assert result.returncode == 1
+    assert "won sits at 0.00 VDD in the setting wide=1" in result.stderr
+
+
+@pytest.mark.parametrize("core, setting, fault", [
+    ("model_core_wide.spice", "0.5", "SIGNOFF_WIDE is '0.5', 0 or 1 expected"),
+    ("model_core.spice", "1.0", "herdcm_core has no WIDE port"),
+])
+def test_bench_fails_on_a_bad_setting(tmp_path, core, setting, fault):
+    directory, env, _ = bench_folder(tmp_path, core)
+    result, _ = run(BENCH, "--reuse", env=dict(env, SIGNOFF_WIDE=setting))
+    assert result.returncode == 1
+    assert fault in result.stderr
 
 
 def cut(path, fraction=0.5):
