@@ -286,6 +286,11 @@ def stage_parameters(roles, wiring, op, resistance, capacitance, network, wide):
         found = roles[side]
         return found["driver_switch"] + found["driver_park"] if conducting(roles, side, "driver", wide)[0] else []
 
+    def gate_leaks(side):
+        # parked, the open gate switch leaks from node 1 to the gate held at VDD, a microsiemens at ff_hot
+        found = roles[side]
+        return found["driver_park"] if conducting(roles, side, "driver", wide)[0] else found["driver_switch"]
+
     drivers = [device for side in half for device in driving(side)]
     sinks = both("sink") + [device for side in half for device in conducting(roles, side, "sink", wide)[0]]
 
@@ -293,6 +298,7 @@ def stage_parameters(roles, wiring, op, resistance, capacitance, network, wide):
     go_pair = op.total(both("pair"), "gds")
     go_load = op.total(both("load"), "gds")
     g_cm_load = cm_load_s(roles, op, resistance)
+    go_gate_switch = over(gate_leaks, lambda d, s: abs(op.get(d, "gds")))
     gm2 = op.total(drivers, "gm")
     go_driver = op.total(both("driver") + both("driver_switched"), "gds")
     go_sink = op.total(both("sink") + both("sink_switched"), "gds")
@@ -330,13 +336,13 @@ def stage_parameters(roles, wiring, op, resistance, capacitance, network, wide):
     return {
         "stage_one": {
             "gm_s": gm1,
-            "go_s": go_pair + go_load + g_cm_load,
+            "go_s": go_pair + go_load + g_cm_load + go_gate_switch,
             "c_f": c_pair_drain + c_load_drain + c_cm_diode + c_cm_cross + c_driver_gate - c_driver_bridge + c_sense1_gate
             + c_gate_switch + mim("c_loop1") + ground.get("vo1", 0.0) + bridge.get(("in", "vo1"), 0.0)
             + bridge.get(("vo1", "z"), 0.0),
             "id_a": op.total(both("pair"), "id"),
             "tail_a": 2 * op.total(both("pair"), "id"),
-            "go_pair_s": go_pair, "go_load_s": go_load, "g_cm_load_s": g_cm_load,
+            "go_pair_s": go_pair, "go_load_s": go_load, "g_cm_load_s": g_cm_load, "go_gate_switch_s": go_gate_switch,
             "gm_load_s": op.total(both("load"), "gm"),
             "c_gate_switch_f": c_gate_switch,
         },

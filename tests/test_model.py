@@ -402,7 +402,8 @@ def setting_operating(wide):
     return {
         "gm": {"x51": 3.7e-3 * on, "x61": 3.7e-3 * on, "x71": 2e-3 * on, "x81": 2e-3 * on},
         "gds": {"x51": 1e-4 if wide else 1e-8, "x61": 1e-4 if wide else 1e-8, "x71": 1.4e-5 * on, "x81": 1.4e-5 * on,
-                "x52": 2e-3 * on, "x53": 2e-3 * on, "x62": 2e-3 * on, "x63": 2e-3 * on,
+                "x52": 2e-3 if wide else 5e-7, "x53": 2e-3 if wide else 5e-7,
+                "x62": 2e-3 if wide else 5e-7, "x63": 2e-3 if wide else 5e-7,
                 "x192": 6e-4 * off, "x193": 4e-4 * off, "x202": 6e-4 * off, "x203": 4e-4 * off,
                 "x172": 5e-4 * off, "x173": 5e-4 * off, "x182": 5e-4 * off, "x183": 5e-4 * off},
     }, {"xcore.won": 1.8 * on if wide else 0.0}
@@ -563,8 +564,9 @@ def test_bench_takes_the_switched_parts_of_its_setting(tmp_path, wide):
     assert parameters["stage_two"]["gm_s"] == pytest.approx(3.7e-3 * (1 + wide))
     assert figures["gm2_ms"] == pytest.approx(3.7 * (1 + wide))
     assert parameters["stage_two"]["gm_sink_s"] == pytest.approx(2e-3 * (1 + wide))
-    # parked fingers still load the output
+    # parked fingers still load the output, and their open gate switches the first stage
     assert stages["stage_two"]["go_driver_s"] == pytest.approx(1e-4 * (1 + wide) + 1e-8 * (1 - wide))
+    assert stages["stage_one"]["go_gate_switch_s"] == pytest.approx(1e-9 if wide else 1e-6)
 
     # nulling resistor with its section shorted by the switch, and the switched capacitor
     fixed = square_ohm("sky130_fd_pr__res_high_po_1p41", 2.5)
