@@ -1,12 +1,12 @@
 Model
 =====
 
-The Python model of herdcm (model/herdcm.py) treats the amplifier as its differential half circuit. Two gain nodes, the first-stage output (node 1) and the output (node 2), are joined by the Miller branch, Cgd of stage two in parallel with Cc in series with Rz. The first-stage output is loaded by the input pair, the stage-one load and the common-mode load. The output is loaded by stage two, the gain-2 network, the tap string and loop two's Miller capacitor in series with its 5 kOhm resistor to CTL2, which is an AC ground for the differential signal. The gain-2 network closes the loop. Every parameter is taken per corner from block benches run on the netlist that Magic extracts from the layout, so wiring capacitance and the corner's resistor and capacitor values are included.
+The Python model of herdcm (model/herdcm.py) treats the amplifier as its differential half circuit. Two gain nodes, the first-stage output (node 1) and the output (node 2), are joined by the Miller branch, Cgd of stage two in parallel with Rz in series with the Miller capacitors. The first-stage output is loaded by the input pair, the stage-one load and the common-mode load. The output is loaded by stage two, the gain-2 network, the tap string and loop two's Miller capacitor in series with its 5 kOhm resistor to CTL2, which is an AC ground for the differential signal. The gain-2 network closes the loop. Every parameter is taken per corner and per bandwidth setting from block benches run on the netlist under test, so the corner's resistor and capacitor values are included, and on the netlist that Magic extracts from the layout also the wiring capacitance.
 
 Equations
 ---------
 
-With G1 = go1 + sC1, G2 = go2 + sC2 + sCl / (1 + sRlCl) and Y = sCgd + sCc / (1 + sRzCc), where Cl and Rl are loop two's Miller capacitor and its series resistor, the node equations give the open-loop gain
+The Miller branch of one half runs from node 1 through Rz to its middle node (ZP). The middle node carries Cz, the capacitance of the network's switches, to ground, and Yc = sCc + sCs / (1 + sRsCs) to the output, where Cs is the switched capacitor and Rs its switch. As a pi network the branch joins the two nodes by Y = sCgd + Yc / D and adds sCz / D to node 1 and Rz Yc sCz / D to node 2, with D = 1 + Rz (Yc + sCz). Without Cz and Cs, Y is sCgd + sCc / (1 + sRzCc). With G1 = go1 + sC1 and G2 = go2 + sC2 + sCl / (1 + sRlCl), each with its share of the branch, where Cl and Rl are loop two's Miller capacitor and its series resistor, the node equations give the open-loop gain
 
     A(s) = gm1 (gm2 - Y) / (G1 G2 + Y (G1 + G2 + gm2))
 
@@ -21,13 +21,13 @@ and the open-loop output impedance (G1 + Y) / (G1 G2 + Y (G1 + G2 + gm2)). The m
    * - DC gain
      - (gm1 / go1) (gm2 / go2)
    * - Miller pole
-     - go1 go2 / (go2 (C1 + Cm) + go1 (C2' + Cm) + gm2 Cm), with Cm = Cc + Cgd and C2' = C2 + Cl
+     - go1 go2 / (go2 (C1 + Cm) + go1 (C2' + Cm) + gm2 Cm), with Cm = Cc + Cs + Cgd and C2' = C2 + Cl
    * - unity-gain estimate
      - gm1 / Cm
    * - second pole
      - gm2 Cm / (C1 C2' + Cm (C1 + C2'))
    * - nulling zero
-     - 1 / (Cc (Rz - 1/gm2)), in the left half plane for Rz above 1/gm2
+     - 1 / ((Cc + Cs) (Rz - 1/gm2)), in the left half plane for Rz above 1/gm2
    * - feedback factor
      - (1/Rf) / (1/Rin + 1/Rf + sCin)
    * - closed-loop gain
@@ -56,10 +56,54 @@ and their sum is added to the output conductances of the input pair and the stag
 
 The capacitance of these pfets is added to C1. The diode's gate-drain capacitance is left out because both its ends are on the same node. The cross-coupled pfet's gate-drain capacitance spans the two halves and counts twice. The gate-source capacitance is taken to AC ground, although the source follows the node through Rs, which overstates C1 by a few femtofarads. The pfets' threshold mismatch is not included in the offset sigma.
 
+Bandwidth settings
+------------------
+
+The WIDE pin selects the specified setting (low, or open) or the wide one (high). In the wide setting a second set of stage-two fingers (XM5W, XM6W) takes its gates from the first-stage outputs through transmission gates, the sinks and the replica double, the stage-one tail takes seven more fingers (XMTW), and the Miller network changes. The model takes these per setting:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - quantity
+     - specified
+     - wide
+   * - gm2
+     - XM5, XM6
+     - XM5 with XM5W, XM6 with XM6W
+   * - go2 and drain capacitance
+     - every finger, the parked ones included
+     - every finger
+   * - gate capacitance on node 1
+     - XM5, XM6, and the open gate switches at VO1P and VO1N
+     - both sets of fingers, and both sides of their gate switches
+   * - leakage on node 1
+     - the open gate switch to the parked gate at VDD
+     - the open pull-up of the switched gate
+   * - sink gm, for the offset
+     - XM9, XM10
+     - XM9 with XM9W, XM10 with XM10W
+   * - tail current
+     - from the operating point
+     - from the operating point
+   * - Rz
+     - XRZ1 and XRZS1 in parallel with its switch
+     - XRZ1 and XRZS1
+   * - Cs and Rs
+     - XCS1 and its switch
+     - none, XCS1 in series with the open switch's capacitance at CSP loads the output
+   * - Cz
+     - the switches' capacitance at ZMP, ZP and CSP
+     - the switches' capacitance at ZMP and ZP
+
+The bench takes the setting from SIGNOFF_WIDE, which signoff sets from the bench's at parameter wide, and runs the specified setting when it is unset. It writes the setting into the ``.param wide`` line of each deck and stops when WON does not sit at the setting's level in the operating point, or when the wide setting is asked of a core without the WIDE pin. It finds WOFF and WON as the inverters from WIDE, and the switched fingers as those whose gate a transmission gate on WON and WOFF joins to VO1P, NGATE or IBIAS. The state of a switch follows from which of the two drives its nfet. A switch's resistance is 1 / gds of its two devices at the operating point, where its drain-source voltage is zero.
+
+The switch across XRZS1 is far from a short. On the schematic it measures 209 to 1021 Ohm at the five corners, so Rz is 955 to 1678 Ohm in the specified setting against 854 Ohm for XRZ1 alone at tt, and 2118 to 2978 Ohm in the wide setting. The open gate switch of the parked fingers leaks 1.55 uS into each first-stage output at ff_hot, against 5.9 uS for all of go1, and with it counted the model's DC gain there is 63.45 dB against the transistors' 63.54 dB. The tail carries 54.8 to 59.3 uA in the specified setting and 70.4 to 76.4 uA in the wide one. These figures come from the runs of the results table below. The gate switches of the wide setting (251 Ohm at tt) and the switched fingers' gates (1.1 pF) form a pole near 600 MHz, which the model leaves out.
+
 Block benches
 -------------
 
-The model bench is the command bench model in signoff/herdcm.toml (``python3 model/bench.py``). It finds the devices of each role in $SIGNOFF_NETLIST by their terminals, sums their fingers, writes the decks below into $SIGNOFF_DIR and runs them two at a time.
+The model bench is the command bench model in signoff/herdcm.toml (``python3 model/bench.py``). It finds the devices of each role in $SIGNOFF_NETLIST by their terminals, sums their fingers, writes the decks below into $SIGNOFF_DIR and runs them two at a time. A schematic netlist is opened in place, its inner nets named as in the extracted one (xota/zp becomes xota_zp), so the same search serves both.
 
 .. list-table::
    :header-rows: 1
@@ -108,12 +152,12 @@ The kit's res_high_po makes thermal noise in .noise. tests/test_resistor_noise.p
    * - test mux resistors
      - the isolation resistors of the test bus
 
-The transistors fall in the groups input pair, stage-one loads, common-mode loads (the diode-connected and cross-coupled pfets, 1.16 nV/rtHz at tt), stage-one tail, stage two, loop one, loop two and test mux. noise_nv is the input-referred noise of the bare OTA at 1 MHz, as in the noise row. loop_noise_nv adds the thermal noise of Rin and Rf at the summing junctions and refers the sum to the input of the gain-2 loop.
+The transistors fall in the groups input pair, stage-one loads, common-mode loads (the diode-connected and cross-coupled pfets, 1.16 nV/rtHz at tt), stage-one tail, stage two, loop one, loop two, setting switches (the inverters from WIDE and every device they drive) and test mux. The switched fingers fall in the groups of their fixed partners. noise_nv is the input-referred noise of the bare OTA at 1 MHz, as in the noise row. loop_noise_nv adds the thermal noise of Rin and Rf at the summing junctions and refers the sum to the input of the gain-2 loop.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/herdcm.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`` on the extracted core. The row model_ugf holds at every corner.
+The figures below come from ``signoff sim signoff/herdcm.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`` on the extracted core, before the bandwidth setting was added. The row model_ugf holds at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -181,10 +225,142 @@ The figures below come from ``signoff sim signoff/herdcm.toml model --corner tt,
 
 The model's phase margin at ff_cold is 63.3 deg, against 61.4 deg for pm_differential from ``signoff sim signoff/herdcm.toml loop_diff --corner ff_cold``. The offset sigma is set by the pair's threshold mismatch, and the other terms are small. The common-mode error is the systematic part only, without mismatch, and covers the mirror outputs of loop two alone. The output_cm bench reads 2.25 mV at tt with code 00 (``signoff sim signoff/herdcm.toml output_cm --corner tt``).
 
+Both settings on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn core does not hold the setting's devices yet, so both settings are run on the schematic, with ``signoff sim signoff/herdcm.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic`` and the same command with ``--at wide=1``. ``python3 model/records.py RUNS --table`` prints the table from the runs, copied as for ``make model_records``. The row model_ugf holds at every corner in both settings, and the model's unity-gain frequency is 1.9 to 2.7 % below the transistors'.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - corner
+     - UGF model (MHz)
+     - UGF transistors (MHz)
+     - ugf_error_pct
+     - gain model / transistors (dB)
+     - pm_deg
+     - Rz (Ohm)
+     - Cc + Cs (pF)
+     - gm2 (mS)
+     - hd3_dbc
+   * - specified
+     - tt
+     - 66.77
+     - 68.58
+     - 2.64
+     - 67.61 / 67.61
+     - 70.4
+     - 1480
+     - 0.826
+     - 3.73
+     - -89.7
+   * - specified
+     - ss_hot
+     - 51.66
+     - 52.76
+     - 2.07
+     - 67.66 / 67.66
+     - 73.1
+     - 1678
+     - 0.933
+     - 3.26
+     - -92.8
+   * - specified
+     - ss_cold
+     - 68.99
+     - 70.63
+     - 2.32
+     - 68.34 / 68.34
+     - 69.7
+     - 1204
+     - 0.933
+     - 4.49
+     - -84.1
+   * - specified
+     - ff_cold
+     - 80.66
+     - 82.86
+     - 2.65
+     - 67.15 / 67.16
+     - 66.3
+     - 985
+     - 0.726
+     - 4.45
+     - -95.2
+   * - specified
+     - ff_hot
+     - 57.21
+     - 58.42
+     - 2.07
+     - 63.45 / 63.54
+     - 68.0
+     - 955
+     - 0.726
+     - 3.38
+     - -100.3
+   * - wide
+     - tt
+     - 110.3
+     - 113.1
+     - 2.54
+     - 67.89 / 67.90
+     - 71.4
+     - 2513
+     - 0.659
+     - 7.52
+     - -92.4
+   * - wide
+     - ss_hot
+     - 92.68
+     - 94.75
+     - 2.18
+     - 67.86 / 67.84
+     - 75.0
+     - 2978
+     - 0.742
+     - 6.58
+     - -74.7
+   * - wide
+     - ss_cold
+     - 135.6
+     - 138.2
+     - 1.90
+     - 68.75 / 68.76
+     - 73.4
+     - 2767
+     - 0.742
+     - 9.06
+     - -97.2
+   * - wide
+     - ff_cold
+     - 133.0
+     - 136.6
+     - 2.65
+     - 67.51 / 67.52
+     - 68.4
+     - 2118
+     - 0.580
+     - 8.98
+     - -95.1
+   * - wide
+     - ff_hot
+     - 90.55
+     - 92.31
+     - 1.91
+     - 65.92 / 65.91
+     - 71.2
+     - 2278
+     - 0.580
+     - 6.84
+     - -79.2
+
+The schematic has no wiring capacitance, so its unity-gain frequencies are higher than the extracted core's. The wide setting gains 1.65 times the bandwidth at tt. In the wide setting hd3_dbc is -74.7 dBc at ss_hot and -79.2 dBc at ff_hot, where the static cubic of stage two is larger, and the stretch row hd3 still holds.
+
 HD3 records
 -----------
 
-The records in this section come from ``make model_records`` on the core with its common-mode load and loop two's Miller resistor. It also runs the transistors in the gain-2 loop at tt for several amplitudes and frequencies (model/benches/spectrum.sp, 2 us to settle, then 8 periods, or 32 for the long spectrum) and takes the harmonics over whole periods. It writes doc/hd3.csv with the model over 0.4 to 1.6 Vpp and 0.5 to 10 MHz, doc/model_corners.csv with the table above and doc/hd3.png.
+The records in this section come from ``make model_records`` on the core with its common-mode load and loop two's Miller resistor. It also runs the transistors in the gain-2 loop at tt for several amplitudes and frequencies (model/benches/spectrum.sp, 2 us to settle, then 8 periods, or 32 for the long spectrum) and takes the harmonics over whole periods. It writes doc/hd3.csv with the model over 0.4 to 1.6 Vpp and 0.5 to 10 MHz, doc/model_corners.csv with the corner figures and doc/hd3.png. The spectra are taken in the specified setting, and since the bandwidth setting was added the corner figures cover both settings (the file in the repository predates it).
 
 .. list-table::
    :header-rows: 1

@@ -101,7 +101,7 @@ make          # installs the Python packages, builds the layout, runs the whole 
 make test     # builds the layout, runs pytest on the measurement scripts, then signoff run on every configuration in signoff/
 make decode_bench   # runs the decode testbench in Icarus
 make decode_flow    # runs the decode through ORFS into build/decode_flow
-make model_records  # the model bench at every corner, HD3 over amplitude and frequency against transistor spectra, outside CI
+make model_records  # the model bench at every corner in both bandwidth settings, HD3 over amplitude and frequency against transistor spectra, outside CI
 make datasheet      # after make test: the datasheet's plots and table of characteristics from the last signoff runs
 ```
 
