@@ -48,6 +48,27 @@ foreach start 15e-6 40e-6 65e-6 90e-6
 end
 echo "gain_error_pct = $&gain_error_pct"
 
+* output common mode in the 5 us after each code change, then from 10 us to the next
+let error = abs((v(outp) + v(outn)) / 2 - v(vdd) / 2)
+let code_excursion_mv = 0
+let code_settle_mv = 0
+foreach change 25 50 75
+  let early = (time ge $change * 1e-6) * (time le ($change + 5) * 1e-6)
+  let late = (time ge ($change + 10) * 1e-6) * (time le ($change + 25) * 1e-6)
+  let peak = 1000 * vecmax(early * error)
+  let left = 1000 * vecmax(late * error)
+  let code_excursion_mv = (code_excursion_mv + peak + abs(code_excursion_mv - peak)) / 2
+  let code_settle_mv = (code_settle_mv + left + abs(code_settle_mv - left)) / 2
+end
+
+* a run cut short would leave the last window part empty
+if vecmax(time) lt 99.999e-6
+  echo "function: the run ends before its last window"
+else
+  echo "code_excursion_mv = $&code_excursion_mv"
+  echo "code_settle_mv = $&code_settle_mv"
+end
+
 let outp = v(outp)
 let outn = v(outn)
 let atb = v(atb)
