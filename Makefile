@@ -2,6 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
+SIM_JOBS ?= 2
 
 .PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow datasheet_plots datasheet model_records test clean
 
@@ -35,10 +36,10 @@ crossings: layout
 	$(PYTHON) scripts/crossings.py
 	signoff run build/crossings/herdcm_crossings.toml
 
-# vds - vdsat of every current source and pair, schematic, all corners and crossings
+# vds - vdsat of every current source and pair, schematic, all corners and crossings, a table for each setting
 headroom:
 	$(PYTHON) scripts/crossings.py --out build/headroom/herdcm_headroom.toml --lock-corners --no-rows --bench headroom=benches/headroom.sp
-	$(PYTHON) scripts/headroom.py build/headroom/herdcm_headroom.toml
+	$(PYTHON) scripts/headroom.py build/headroom/herdcm_headroom.toml -j $(SIM_JOBS)
 
 # test decode: icarus testbench, then the orfs flow into build/decode_flow
 decode_bench:
