@@ -46,19 +46,20 @@ XM10W OUTN G9 VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=1 nf=4 ad=12.76 as=12.76 pd
 * doubled sinks keep CTL2 at its level, so the test bus reads it as in the specified setting
 
 * miller compensation
-XCC1 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=18 L=18
-XCC2 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=18 L=18
-XCS1 CSP OUTP sky130_fd_pr__cap_mim_m3_1 W=9 L=9
-XCS2 CSN OUTN sky130_fd_pr__cap_mim_m3_1 W=9 L=9
-* 0.66 pF wide. the specified setting adds 0.17 pF through a switch on the low-swing side
-* and keeps its 0.82 pF
+XCC1 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XCC2 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XCS1 CSP OUTP sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCS2 CSN OUTN sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* 0.74 pF wide. the specified setting adds 0.10 pF through a switch on the low-swing side
+* and keeps its 0.84 pF
 XRZ1 VO1P ZMP VSS sky130_fd_pr__res_high_po W=1.41 L=2.5
 XRZ2 VO1N ZMN VSS sky130_fd_pr__res_high_po W=1.41 L=2.5
-XRZS1 ZMP ZP VSS sky130_fd_pr__res_high_po W=1.41 L=6
-XRZS2 ZMN ZN VSS sky130_fd_pr__res_high_po W=1.41 L=6
-* 850 Ohm in the specified setting, where a switch shorts the second part. about 3 kOhm in
-* the wide setting brings the zero near the crossover, where its lead pays for the second pole.
-* a longer one or a smaller capacitor gains bandwidth but costs gain margin at ss_cold
+XRZS1 ZMP ZP VSS sky130_fd_pr__res_high_po W=1.41 L=5
+XRZS2 ZMN ZN VSS sky130_fd_pr__res_high_po W=1.41 L=5
+* 850 Ohm and the switch in the specified setting, where the switch shorts the second part.
+* about 2.5 kOhm in the wide setting brings the zero near the crossover, where its lead pays
+* for the second pole. a longer one or a smaller capacitor gains bandwidth but costs margin at
+* ss_cold, in the integrator network most
 
 * setting
 XMPD1 WIDE VDD PD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,13 +72,14 @@ XMI2P WON WOFF VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=2 ad=0.4872 as=0
 XMI2N WON WOFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 
 * stage-two gate switches
-XMS5NP VO1P WON G5P VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-XMS5PP VO1P WOFF G5P VDD sky130_fd_pr__pfet_01v8 W=120 L=0.25 nf=16 ad=34.8 as=34.8 pd=249.28 ps=249.28
-XMS5NN VO1N WON G5N VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-XMS5PN VO1N WOFF G5N VDD sky130_fd_pr__pfet_01v8 W=120 L=0.25 nf=16 ad=34.8 as=34.8 pd=249.28 ps=249.28
-* a few hundred ohms against the switched fingers' 1.1 pF, a pole far above the wide crossover.
-* the pfets are 0.25 um long because at 0.15 um each parked one leaked 0.74 uA from VDD into
-* the first-stage output at ff_hot, which cost 2.5 dB of dc gain in the specified setting
+XMS5NP VO1P WON G5P VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMS5PP VO1P WOFF G5P VDD sky130_fd_pr__pfet_01v8 W=60 L=0.25 nf=8 ad=17.4 as=17.4 pd=124.64 ps=124.64
+XMS5NN VO1N WON G5N VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMS5PN VO1N WOFF G5N VDD sky130_fd_pr__pfet_01v8 W=60 L=0.25 nf=8 ad=17.4 as=17.4 pd=124.64 ps=124.64
+* small, since their own capacitance on the first-stage output costs more bandwidth than
+* their resistance against the switched fingers' gates. the pfets are 0.25 um long because at
+* 0.15 um each parked one leaked 0.74 uA from VDD into the first-stage output at ff_hot,
+* which cost 2.5 dB of dc gain in the specified setting
 XMU5P G5P WON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU5N G5N WON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

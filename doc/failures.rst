@@ -122,7 +122,7 @@ The first netlist of the wide setting gave WIDE a pull-down of one nfet_01v8 at 
 
 Gain margin of the first wide Miller network
 --------------------------------------------
-The first wide Miller network was 0.52 pF (16 um square) with 0.30 pF switched in for the specified setting, and a zero resistor of 1.41/2.5 um in series with 1.41/7.5 um. On the schematic it reached 97.3 MHz at ss_hot, but the gain-2 loop kept only 10.9 dB of gain margin at ss_cold with the input common mode 100 mV high, against the 10 dB of its row, before extraction. A longer zero resistor lowered the margin further (10.0 dB at 1.41/9.5 um), and a larger fixed capacitor raised the phase margin by 5 deg. The network is now 18 um square fixed with a 9 um square switched section (0.66 and 0.83 pF) and 1.41/6 um switched out, which reads 94.7 MHz at ss_hot, 12.1 dB at ss_cold and 65.4 deg at ff_cold on the schematic.
+The first wide Miller network was 0.52 pF (16 um square) with 0.30 pF switched in for the specified setting, and a zero resistor of 1.41/2.5 um in series with 1.41/7.5 um. On the schematic it reached 97.3 MHz at ss_hot, but the gain-2 loop kept only 10.9 dB of gain margin at ss_cold with the input common mode 100 mV high, against the 10 dB of its row, before extraction. A longer zero resistor lowered the margin further (10.0 dB at 1.41/9.5 um), and a larger fixed capacitor raised the phase margin by 5 deg. The network is now 18 um square fixed with a 9 um square switched section (0.66 and 0.83 pF) and 1.41/6 um switched out, which reads 94.7 MHz at ss_hot, 12.1 dB at ss_cold and 65.4 deg at ff_cold on the schematic. The integrator network of an active-RC filter (2 pF across each 40 kOhm) then showed that this point was still too fast for a loop that crosses near the amplifier's own unity-gain frequency: the gain-2 loop read 49.7 deg at 128 MHz at ss_cold in the wide setting. The fixed section is now 19 um square with a 7 um square switched section (0.74 and 0.84 pF), 1.41/5 um is switched out, and the stage-two gate switches are 20/0.15 um and 60/0.25 um, whose smaller junctions gave back bandwidth. That reads 90.7 MHz at ss_hot, 87.7 MHz at ff_hot, 53.5 deg in the integrator network and 12.8 dB of gain margin at ss_cold on the schematic.
 
 Leakage of the parked stage-two gate switches
 ---------------------------------------------
