@@ -6,7 +6,7 @@ source [file join $here cmfb_second.tcl]
 namespace eval herdcm_core {
 
     # ports in the order of the subcircuit
-    variable ports {VDD VSS INP INN OUTP OUTN IBIAS CTL1 REF1 CTL2 PGATE NGATE}
+    variable ports {VDD VSS INP INN OUTP OUTN IBIAS CTL1 REF1 CTL2 PGATE NGATE WIDE}
 
     # blocks west to east, each joined by its own south-edge pins
     variable blocks {ota cmfb_first cmfb_second}
@@ -14,7 +14,7 @@ namespace eval herdcm_core {
     # channel tracks on metal3 from the blocks down, with their widths
     variable tracks {
         VDD 4.0 VSS 4.0 OUTP 2.0 OUTN 2.0 VO1P 1.0 VO1N 1.0 REF1 1.0
-        IBIAS 1.0 CTL1 1.0 CTL2 1.0 PGATE 1.0 NGATE 1.0 INP 1.0 INN 1.0
+        IBIAS 1.0 CTL1 1.0 CTL2 1.0 PGATE 1.0 NGATE 1.0 INP 1.0 INN 1.0 WIDE 1.0
     }
     variable gap 6.0
     variable spacing 1.2

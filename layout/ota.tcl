@@ -2,30 +2,107 @@ namespace eval ota {
 
     # device sizes, W is the total width as in cells/
     variable sizes {
-        XMB  {w 64   l 1    nf 8}
-        XMT  {w 192  l 1    nf 24}
-        XMRS {w 192  l 1    nf 24}
-        XM1  {w 20   l 1    nf 4}
-        XM2  {w 20   l 1    nf 4}
-        XM3  {w 20   l 1    nf 2}
-        XM4  {w 20   l 1    nf 2}
-        XM5  {w 800  l 0.25 nf 80}
-        XM6  {w 800  l 0.25 nf 80}
-        XMR  {w 220  l 0.25 nf 22}
-        XM9  {w 44   l 1    nf 4}
-        XM10 {w 44   l 1    nf 4}
-        XMDP {w 8    l 0.25 nf 2}
-        XMDN {w 8    l 0.25 nf 2}
-        XMXP {w 12   l 0.25 nf 3}
-        XMXN {w 12   l 0.25 nf 3}
-        XCC1 {w 20   l 20}
-        XCC2 {w 20   l 20}
-        XRZ1 {w 1.41 l 2.5}
-        XRZ2 {w 1.41 l 2.5}
-        XRSDP {w 0.35 l 26 nx 3}
-        XRSXP {w 0.35 l 26 nx 3}
-        XRSXN {w 0.35 l 26 nx 3}
-        XRSDN {w 0.35 l 26 nx 3}
+        XMB    {w 64    l 1     nf 8}
+        XMT    {w 192   l 1     nf 24}
+        XMTW   {w 56    l 1     nf 7}
+        XMRS   {w 192   l 1     nf 24}
+        XMRSW  {w 192   l 1     nf 24}
+        XM1    {w 20    l 1     nf 4}
+        XM2    {w 20    l 1     nf 4}
+        XM3    {w 20    l 1     nf 2}
+        XM4    {w 20    l 1     nf 2}
+        XM5    {w 800   l 0.25  nf 80}
+        XM6    {w 800   l 0.25  nf 80}
+        XM5W   {w 800   l 0.25  nf 80}
+        XM6W   {w 800   l 0.25  nf 80}
+        XMR    {w 220   l 0.25  nf 22}
+        XMRW   {w 220   l 0.25  nf 22}
+        XM9    {w 44    l 1     nf 4}
+        XM10   {w 44    l 1     nf 4}
+        XM9W   {w 44    l 1     nf 4}
+        XM10W  {w 44    l 1     nf 4}
+        XMDP   {w 8     l 0.25  nf 2}
+        XMDN   {w 8     l 0.25  nf 2}
+        XMXP   {w 12    l 0.25  nf 3}
+        XMXN   {w 12    l 0.25  nf 3}
+        XCC1   {w 18    l 18}
+        XCC2   {w 18    l 18}
+        XCS1   {w 9     l 9}
+        XCS2   {w 9     l 9}
+        XRZ1   {w 1.41  l 2.5}
+        XRZ2   {w 1.41  l 2.5}
+        XRZS1  {w 1.41  l 6}
+        XRZS2  {w 1.41  l 6}
+        XRSDP  {w 0.35  l 26    nx 3}
+        XRSXP  {w 0.35  l 26    nx 3}
+        XRSXN  {w 0.35  l 26    nx 3}
+        XRSDN  {w 0.35  l 26    nx 3}
+        XMPD1  {w 0.42  l 6     nf 1}
+        XMPD2  {w 0.42  l 6     nf 1}
+        XMI1P  {w 0.84  l 0.15  nf 1}
+        XMI1N  {w 0.42  l 0.15  nf 1}
+        XMI2P  {w 1.68  l 0.15  nf 2}
+        XMI2N  {w 0.84  l 0.15  nf 2}
+        XMS5NP {w 40    l 0.15  nf 8}
+        XMS5PP {w 80    l 0.15  nf 16}
+        XMS5NN {w 40    l 0.15  nf 8}
+        XMS5PN {w 80    l 0.15  nf 16}
+        XMU5P  {w 1     l 0.15  nf 1}
+        XMU5N  {w 1     l 0.15  nf 1}
+        XMS9N  {w 4     l 0.15  nf 1}
+        XMS9P  {w 4     l 0.15  nf 1}
+        XMD9   {w 1     l 0.15  nf 1}
+        XMSTN  {w 2     l 0.15  nf 1}
+        XMSTP  {w 2     l 0.15  nf 1}
+        XMDT   {w 1     l 0.15  nf 1}
+        XMSRN  {w 2     l 0.15  nf 1}
+        XMSRP  {w 2     l 0.15  nf 1}
+        XMDRS  {w 1     l 0.15  nf 1}
+        XMSPN  {w 4     l 0.15  nf 1}
+        XMSPP  {w 4     l 0.15  nf 1}
+        XMURP  {w 1     l 0.15  nf 1}
+        XMSZNP {w 10    l 0.15  nf 2}
+        XMSZPP {w 20    l 0.15  nf 4}
+        XMSZNN {w 10    l 0.15  nf 2}
+        XMSZPN {w 20    l 0.15  nf 4}
+        XMSCNP {w 10    l 0.15  nf 2}
+        XMSCPP {w 20    l 0.15  nf 4}
+        XMSCNN {w 10    l 0.15  nf 2}
+        XMSCPN {w 20    l 0.15  nf 4}
+    }
+
+    # switched fingers drawn in the gencell of their fixed device
+    variable switched {XMRS XMRSW XMT XMTW XM9 XM9W XMR XMRW XM5 XM5W}
+
+    # setting switches by the gate line each drives: its transmission gate
+    # nfet and pfet, and the pull device that holds the line in the specified setting
+    variable switches {
+        GRS {XMSRN XMSRP XMDRS nfet}
+        GRP {XMSPN XMSPP XMURP pfet}
+        GTW {XMSTN XMSTP XMDT nfet}
+        G5P {XMS5NP XMS5PP XMU5P pfet}
+        G5N {XMS5NN XMS5PN XMU5N pfet}
+        G9 {XMS9N XMS9P XMD9 nfet}
+    }
+
+    # miller switches by the net on their far side from the zero resistor
+    variable miller {
+        ZP {XMSZNP XMSZPP}
+        ZN {XMSZNN XMSZPN}
+        CSP {XMSCNP XMSCPP}
+        CSN {XMSCNN XMSCPN}
+    }
+
+    # gate of every switch
+    variable gates {
+        XMSRN WON XMSRP WOFF XMDRS WOFF
+        XMSPN WON XMSPP WOFF XMURP WON
+        XMSTN WON XMSTP WOFF XMDT WOFF
+        XMS5NP WON XMS5PP WOFF XMU5P WON
+        XMS5NN WON XMS5PN WOFF XMU5N WON
+        XMS9N WON XMS9P WOFF XMD9 WOFF
+        XMSZNP WOFF XMSZPP WON XMSZNN WOFF XMSZPN WON
+        XMSCNP WOFF XMSCPP WON XMSCNN WOFF XMSCPN WON
     }
 
     # common-mode load fingers west to east, with drain, gate and source.
@@ -42,7 +119,7 @@ namespace eval ota {
     variable degeneration {XRSDP SDP XRSXP SXP XRSXN SXN XRSDN SDN}
 
     # pins on the south edge, in the order of the subcircuit
-    variable ports {VDD VSS INP INN OUTP OUTN IBIAS VO1P VO1N PGATE NGATE REF1}
+    variable ports {VDD VSS INP INN OUTP OUTN IBIAS VO1P VO1N PGATE NGATE WIDE REF1}
 
     proc size {name key} {
         variable sizes
@@ -127,11 +204,13 @@ namespace eval ota {
 
     # geometry of a generated MOSFET with both gate contacts, read from its box.
     # The generator puts diffusion strips one pitch apart, each 0.23 wide in
-    # metal1, and the gate contacts gpc beyond the diffusion ends.
+    # metal1, and the gate contacts gpc beyond the diffusion ends. The box is
+    # 1.67 wider than the fingers, and below L = 0.26 a device of two or more
+    # fingers has a wider pitch than l + 0.29, so the pitch is read from the box.
     proc mos {bb w l nf type} {
         set gpc [expr {$type eq "pfet" ? 0.32 : 0.275}]
         return [dict create bb $bb w $w l $l nf $nf gpc $gpc \
-            pitch [expr {$l + 0.29}] x [cx $bb] y [cy $bb] \
+            pitch [expr {([width $bb] - 1.67) / $nf}] x [cx $bb] y [cy $bb] \
             pad [expr {max($l / 2.0 - 0.02, 0.145)}]]
     }
 
@@ -256,16 +335,170 @@ namespace eval ota {
         label $name FreeSans 0.4 0 0 0 c metal2
         port make
     }
+
+    # k of n fingers, spread so that both sets share their centroid
+    proc spread {n k} {
+        set picks {}
+        for {set i 1} {$i <= $k} {incr i} {
+            lappend picks [expr {int(round(double($i) * ($n + 1) / ($k + 1)))}]
+        }
+        return $picks
+    }
+
+    # via1 onto one gate contact of a long-channel finger
+    proc contact {x y} {
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.18}] [expr {$x + 0.145}] [expr {$y + 0.18}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+
+    # metal2 from a tap's track at x to a metal1 rail, via1 onto the rail
+    proc drop {x span rail} {
+        set c [expr {([lindex $rail 0] + [lindex $rail 1]) / 2.0}]
+        rect metal2 [expr {$x - 0.15}] [expr {min([lindex $span 0], $c - 0.15)}] \
+            [expr {$x + 0.15}] [expr {max([lindex $span 1], $c + 0.15)}]
+        via via1 [expr {$x - 0.13}] [expr {$c - 0.13}] [expr {$x + 0.13}] [expr {$c + 0.13}]
+    }
+
+    # a switch device from the sizes table, generated aside until its place is known.
+    # Its ring has metal1 on the supply side only, so that gate bars can leave sideways.
+    proc small {name type} {
+        variable park
+        set park [expr {[info exists park] ? $park + 20.0 : 0.0}]
+        set w [expr {double([size $name w]) / [size $name nf]}]
+        set side [expr {$type eq "pfet" ? {viagt 100 viagb 0} : {viagb 100 viagt 0}}]
+        return [place $name sky130_fd_pr__${type}_01v8 [expr {-200.0 - $park}] -200 w $w l [size $name l] \
+            nf [size $name nf] guard 1 viagl 0 viagr 0 {*}$side]
+    }
+
+    # moves a switch device into its row, an nfet onto the row's base and a
+    # pfet under its top, and returns its geometry
+    proc settle {name type x row} {
+        select cell $name
+        set bb [box values]
+        select clear
+        set y [expr {$type eq "pfet" ? [dict get $row top] - ([lindex $bb 3] - [lindex $bb 1]) : [dict get $row base]}]
+        set bb [moveto $name $x $y]
+        set w [expr {double([size $name w]) / [size $name nf]}]
+        return [mos $bb $w [size $name l] [size $name nf] $type]
+    }
+
+    # gate contacts of a switch joined and taken to the line of the row that
+    # drives them. Below L = 0.26 the contacts alternate between the ends, so
+    # both bars are joined by a jumper outside the ring on the west side.
+    proc switch_gate {m type line} {
+        set bb [dict get $m bb]
+        set nf [dict get $m nf]
+        set near [expr {$type eq "pfet" ? [padbottom $m] : [padtop $m]}]
+        set far [expr {$type eq "pfet" ? [padtop $m] : [padbottom $m]}]
+        if {$nf == 1} {
+            # the unused contact is widened to the least metal1 area
+            set x [dict get $m x]
+            stub $x $near $line
+            rect metal1 [expr {$x - 0.25}] [expr {$far - 0.115}] [expr {$x + 0.25}] [expr {$far + 0.115}]
+            return
+        }
+        set jx [expr {[lindex $bb 0] - 0.55}]
+        foreach py [list $near $far] first {2 1} {
+            if {$type eq "pfet"} {set first [expr {3 - $first}]}
+            set last [expr {$nf - ($nf - $first) % 2}]
+            rect metal1 $jx [expr {$py - 0.115}] [expr {[gate $m $last] + 0.145}] [expr {$py + 0.115}]
+        }
+        rect metal1 $jx [expr {min($near, $far) - 0.115}] [expr {$jx + 0.3}] [expr {max($near, $far) + 0.115}]
+        set j [expr {$type eq "pfet" ? $nf - 1 : 2}]
+        stub [gate $m $j] $near $line
+    }
+
+    # source and drain of a switch onto metal2: a single finger sends its west
+    # strip west and its east strip east, wider ones tap alternate strips
+    # onto two tracks that run out to both sides. Returns the west and east spans.
+    proc switch_taps {m xw xe} {
+        set nf [dict get $m nf]
+        if {$nf == 1} {
+            set y [dict get $m y]
+            set span [list [expr {$y - 0.28}] [expr {$y + 0.28}]]
+            tap [strip $m 0] $span
+            tap [strip $m 1] $span
+            track $xw [expr {[strip $m 0] + 0.13}] $span
+            track [expr {[strip $m 1] - 0.13}] $xe $span
+            return [list $span $span]
+        }
+        lassign [tracks $m 2] west east
+        for {set k 0} {$k <= $nf} {incr k} {
+            tap [strip $m $k] [expr {$k % 2 ? $east : $west}]
+        }
+        track $xw [expr {[strip $m $nf] + 0.2}] $west
+        track [expr {[strip $m 1] - 0.2}] $xe $east
+        return [list $west $east]
+    }
+
+    # one switch group in a row of switches: the transmission gate between
+    # column a on the west and column b on the east, the pfet a finger east of
+    # the nfet so that their gate stubs never meet, and the pull device east
+    # of column b. With anchor east, x is column b. Returns both columns, the
+    # spans each must reach and the group's east edge.
+    proc group {row names x {anchor west}} {
+        variable gates
+        lassign $names nName pName pull pullType
+        set bbN [small $nName nfet]
+        set bbP [small $pName pfet]
+        set reach [expr {1.6 + max([width $bbN], 1.0 + [width $bbP]) + 0.4}]
+        if {$anchor eq "west"} {
+            set xa $x
+            set xb [expr {$x + $reach}]
+        } else {
+            set xb $x
+            set xa [expr {$x - $reach}]
+        }
+        set lines [dict get $row lines]
+        set spansA {}
+        set spansB {}
+        set xn [expr {$xa + 1.6}]
+        foreach name [list $nName $pName] type {nfet pfet} dx {0.0 1.0} {
+            set m [settle $name $type [expr {$xn + $dx}] $row]
+            lassign [switch_taps $m $xa [expr {$xb + 0.6}]] a b
+            lappend spansA $a
+            lappend spansB $b
+            switch_gate $m $type [dict get $lines [dict get $gates $name]]
+        }
+        set east [expr {$xb + 0.6}]
+        if {$pull ne ""} {
+            small $pull $pullType
+            set m [settle $pull $pullType [expr {$xb + 1.0}] $row]
+            set y [dict get $m y]
+            set span [list [expr {$y - 0.28}] [expr {$y + 0.28}]]
+            set s0 [strip $m 0]
+            set s1 [strip $m 1]
+            set edge [expr {[lindex [dict get $m bb] 2] + 0.35}]
+            tap $s0 $span
+            tap $s1 $span
+            track $xb [expr {$s0 + 0.13}] $span
+            track [expr {$s1 - 0.13}] [expr {$edge + 0.15}] $span
+            drop $edge $span [dict get $row [expr {$pullType eq "pfet" ? "vdd" : "vss"}]]
+            switch_gate $m $pullType [dict get $lines [dict get $gates $pull]]
+            lappend spansB $span
+            set east [expr {$edge + 0.15}]
+        }
+        return [dict create a $xa b $xb spansA $spansA spansB $spansB east $east]
+    }
 }
 
 proc draw_ota {} {
     foreach {a b} {XM1 XM2 XM3 XM4 XM5 XM6 XM9 XM10 XCC1 XCC2 XRZ1 XRZ2 XMDP XMDN XMXP XMXN
-            XRSDP XRSDN XRSDP XRSXP XRSXP XRSXN} {ota::same $a $b}
+            XRSDP XRSDN XRSDP XRSXP XRSXP XRSXN XM5W XM6W XM9W XM10W XCS1 XCS2 XRZS1 XRZS2
+            XMPD1 XMPD2 XMS5NP XMS5NN XMS5PP XMS5PN XMU5P XMU5N} {ota::same $a $b}
+    foreach {fixed switched} $ota::switched {
+        if {[ota::finger $fixed] != [ota::finger $switched] || [ota::size $fixed l] != [ota::size $switched l]} {
+            error "ota: $switched needs the fingers of $fixed"
+        }
+    }
     if {[ota::finger XMB] != [ota::finger XMT] || [ota::finger XMRS] != [ota::finger XMT]} {
         error "ota: the mirror group needs one finger width"
     }
     if {[ota::finger XMDP] != [ota::finger XMXP] || [ota::size XMDP l] != [ota::size XMXP l]} {
         error "ota: the common-mode load needs one finger size"
+    }
+    if {[ota::size XM5 nf] != [ota::size XM5W nf] || [ota::size XMR nf] != [ota::size XMRW nf]} {
+        error "ota: stage two and the replica pfet need as many switched fingers as fixed ones"
     }
 
     units microns
@@ -284,14 +517,19 @@ proc draw_ota {} {
     set pinTop 6.0
     set rowN 7.0
 
-    # mirror group, replica source, bias diode and tail
+    # mirror group, replica source, bias diode and tail, the switched fingers
+    # of the replica source and the tail in their fixed devices' gencells
     set x 0.0
-    foreach name {XMRS XMB XMT} {
+    foreach {name extra} {XMRS XMRSW XMB {} XMT XMTW} {
         set w [ota::finger $name]
         set l [ota::size $name l]
         set nf [ota::size $name nf]
+        if {$extra ne ""} {set nf [expr {$nf + [ota::size $extra nf]}]}
         set bb [ota::place $name $nfet $x $rowN w $w l $l nf $nf {*}$ring]
         set dev($name) [ota::mos $bb $w $l $nf nfet]
+        if {$extra ne ""} {
+            set picks($name) [ota::spread $nf [ota::size $extra nf]]
+        }
         set x [expr {[lindex $bb 2] + 0.6}]
     }
 
@@ -308,37 +546,63 @@ proc draw_ota {} {
     set colVo1n [expr {[lindex $bbPair 2] + 1.0}]
     set colInn [expr {$colVo1n + 4.0}]
 
-    # output sinks, interdigitated, with the output lines above them
+    # output sinks, the fixed and switched fingers of both sides interdigitated,
+    # with the output lines above them
     set colOutp [expr {$colInn + 4.0}]
     set colOutn [expr {$colOutp + 2.0 + 3.2}]
     set colNgate [expr {$colOutn + 2.0 + 3.4}]
     set w [ota::finger XM9]
     set l [ota::size XM9 l]
-    set nf [expr {2 * [ota::size XM9 nf]}]
+    set nf [expr {2 * ([ota::size XM9 nf] + [ota::size XM9W nf])}]
     set bb [ota::place XM9 $nfet [expr {$colInn + 2.0}] $rowN w $w l $l nf $nf {*}$ring]
     set dev(XM9) [ota::mos $bb $w $l $nf nfet]
 
     set rowNTop 0.0
-    foreach bb [list $bbPair [dict get $dev(XM9) bb] [dict get $dev(XMT) bb]] {
+    foreach bb [list $bbPair [dict get $dev(XM9) bb] [dict get $dev(XMT) bb] [dict get $dev(XMRS) bb]] {
         set rowNTop [expr {max($rowNTop, [lindex $bb 3])}]
     }
     set rowNRight [expr {max([lindex [dict get $dev(XM9) bb] 2], $colNgate + 1.6)}]
 
-    # channel lines, which are also the lower gate lines of stage two
-    set rowP [expr {$rowNTop + 2.3}]
+    # setting row between the nfet row and stage two: a VSS rail, the switch
+    # nfets, the gate lines, the switch pfets and a VDD rail. Generated
+    # devices are 2.1 (nfet) and 2.19 (pfet) taller than their fingers.
+    set widest(nfet) 0.0
+    set widest(pfet) 0.0
+    dict for {group names} $ota::switches {
+        lassign $names nName pName pull pullType
+        foreach name [list $nName $pName $pull] type [list nfet pfet $pullType] {
+            if {$name eq ""} continue
+            set widest($type) [expr {max($widest($type), [ota::finger $name])}]
+        }
+    }
+    set rowS [expr {$rowNTop + 0.6}]
+    set topN [expr {$rowS + $widest(nfet) + 2.1}]
+    set topS [expr {$topN + 3.5 + $widest(pfet) + 2.19}]
+    set setting [dict create base $rowS top $topS \
+        vss [list $rowS [expr {$rowS + 0.4}]] vdd [list [expr {$topS - 0.4}] $topS] \
+        lines [dict create WIDE [list [expr {$topN + 0.5}] [expr {$topN + 1.0}]] \
+            WON [list [expr {$topN + 1.5}] [expr {$topN + 2.0}]] \
+            WOFF [list [expr {$topN + 2.5}] [expr {$topN + 3.0}]]]]
+
+    # channel lines, the first-stage outputs under stage two and the switched
+    # fingers' gates below them
+    set rowP [expr {$topS + 4.3}]
     set lineVo1pLow [list [expr {$rowP - 0.8}] [expr {$rowP - 0.3}]]
     set lineVo1nLow [list [expr {$rowP - 1.8}] [expr {$rowP - 1.3}]]
+    set lineG5p [list [expr {$rowP - 2.8}] [expr {$rowP - 2.3}]]
+    set lineG5n [list [expr {$rowP - 3.8}] [expr {$rowP - 3.3}]]
 
-    # stage two row, replica, interleaved XM5 and XM6, loads XM3 and XM4
+    # stage two row, replica, interleaved XM5 and XM6, loads XM3 and XM4.
+    # The replica and stage two carry their switched fingers in the same gencell.
     set w [ota::finger XMR]
     set l [ota::size XMR l]
-    set nf [ota::size XMR nf]
+    set nf [expr {[ota::size XMR nf] + [ota::size XMRW nf]}]
     set bb [ota::place XMR $pfet 0 $rowP w $w l $l nf $nf {*}$ring]
     set dev(XMR) [ota::mos $bb $w $l $nf pfet]
 
     set w [ota::finger XM5]
     set l [ota::size XM5 l]
-    set nf [expr {2 * [ota::size XM5 nf]}]
+    set nf [expr {2 * ([ota::size XM5 nf] + [ota::size XM5W nf])}]
     set bb [ota::place XM5 $pfet [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring]
     set dev(XM5) [ota::mos $bb $w $l $nf pfet]
 
@@ -404,14 +668,32 @@ proc draw_ota {} {
     lassign [ota::ring $bbS w] x0 - x1 -
     ota::rect metal1 $x0 [expr {$rowN + 0.05}] $x1 [ota::cy $bbS]
 
-    # nfet mirror group
+    # the setting row's rails, strapped to the rings of the rows beside it
+    set settingEnd [expr {[lindex [dict get $dev(XM5) bb] 2] - 1.0}]
+    ota::rect metal1 0 [lindex [dict get $setting vss] 0] $settingEnd [lindex [dict get $setting vss] 1]
+    ota::rect metal1 0 [lindex [dict get $setting vdd] 0] $settingEnd [lindex [dict get $setting vdd] 1]
+    foreach bb [list [dict get $dev(XMRS) bb] [dict get $dev(XMB) bb] [dict get $dev(XMT) bb] \
+            $bbPair [dict get $dev(XM9) bb]] {
+        foreach side {w e} {
+            lassign [ota::ring $bb $side] x0 - x1 -
+            ota::rect metal1 $x0 [expr {[lindex $bb 3] - 0.5}] $x1 [expr {$rowS + 0.3}]
+        }
+    }
+    foreach bb [list [dict get $dev(XMR) bb] [dict get $dev(XM5) bb]] {
+        foreach side {w e} {
+            lassign [ota::ring $bb $side] x0 - x1 -
+            if {$x1 > $settingEnd} continue
+            ota::rect metal1 $x0 [expr {$topS - 0.3}] $x1 [expr {$rowP + 0.5}]
+        }
+    }
+
+    # nfet mirror group, the switched fingers' gates on the lower contact row
     set ibias {}
-    foreach name {XMRS XMB XMT} {
+    foreach {name gate} {XMRS GRS XMB {} XMT GTW} {
         set m $dev($name)
         set bb [dict get $m bb]
         set nf [dict get $m nf]
         lassign [ota::tracks $m 2] drain vss
-        lassign [ota::padline $m] px0 px1 py
         for {set k 1} {$k <= $nf} {incr k 2} {ota::tap [ota::strip $m $k] $vss}
         ota::track [lindex $bb 0] [lindex $bb 2] $vss
         ota::tie $bb w $vss
@@ -420,17 +702,33 @@ proc draw_ota {} {
             set xs [ota::strip $m $k]
             if {$name eq "XMB"} {
                 # diode, drain strips run up into the gate line
-                ota::rect metal1 [expr {$xs - 0.115}] [ota::top $m] [expr {$xs + 0.115}] $py
+                ota::rect metal1 [expr {$xs - 0.115}] [ota::top $m] [expr {$xs + 0.115}] [ota::padtop $m]
             } else {
                 ota::tap $xs $drain
             }
         }
-        lappend ibias $px0 $px1
+        if {$name eq "XMB"} {
+            lassign [ota::padline $m] px0 px1 py
+            lappend ibias $px0 $px1
+        } else {
+            set switchedPads($gate) {}
+            for {set j 1} {$j <= $nf} {incr j} {
+                set fc [ota::gate $m $j]
+                if {$j in $picks($name)} {
+                    ota::contact $fc [ota::padbottom $m]
+                    lappend switchedPads($gate) [expr {$fc - 0.3}] [expr {$fc + 0.3}]
+                } else {
+                    ota::contact $fc [ota::padtop $m]
+                    lappend ibias [expr {$fc - 0.3}] [expr {$fc + 0.3}]
+                }
+            }
+            set py [ota::padbottom $m]
+            set switchedLine($gate) [list [expr {$py - 0.195}] [expr {$py + 0.165}]]
+        }
         set spanDrain($name) $drain
     }
     set py [ota::padtop $dev(XMB)]
     set ibiasLine [list [expr {$py - 0.165}] [expr {$py + 0.195}]]
-    ota::track [lindex $ibias 0] [lindex $ibias end] $ibiasLine
 
     set mrs $dev(XMRS)
     ota::track [expr {[ota::strip $mrs 0] - 0.2}] [expr {[ota::strip $mrs [dict get $mrs nf]] + 0.2}] $spanDrain(XMRS)
@@ -516,7 +814,9 @@ proc draw_ota {} {
     ota::column $colVo1n [expr {$colVo1n + 0.6}] $y5 [lindex $lineVo1nLow 1] \
         [list $span(VO1N,0) $span(VO1N,1) $lineVo1nLow]
 
-    # output sinks, drain strips alternate XM9 and XM10
+    # output sinks, drain strips alternate the two sides. Each side's fingers
+    # are split fixed and switched so that both sets share the centroid, the
+    # fixed gates on NGATE over the upper contact row, the switched on G9 under it.
     set m $dev(XM9)
     set bb [dict get $m bb]
     set nf [dict get $m nf]
@@ -524,27 +824,56 @@ proc draw_ota {} {
     set trackEnd [expr {max([lindex $bb 2], $colNgate + 1.0)}]
     ota::track [expr {[ota::strip $m 0] - 0.2}] $trackEnd $sinkP
     ota::track [expr {[ota::strip $m 0] - 0.2}] $trackEnd $sinkN
-    lassign [ota::padline $m] px0 px1 py
+    set fingers(P) {}
+    set fingers(N) {}
+    for {set j 1} {$j <= $nf} {incr j} {
+        set drain [expr {$j % 2 ? $j - 1 : $j}]
+        lappend fingers([expr {($drain / 2) % 2 ? "N" : "P"}]) $j
+    }
+    set sinkSwitched {}
+    foreach side {P N} {
+        foreach i [ota::spread [llength $fingers($side)] [ota::size XM9W nf]] {
+            lappend sinkSwitched [lindex $fingers($side) [expr {$i - 1}]]
+        }
+    }
+    set switchedPads(G9) {}
+    set ngate {}
+    for {set j 1} {$j <= $nf} {incr j} {
+        set fc [ota::gate $m $j]
+        if {$j in $sinkSwitched} {
+            ota::contact $fc [ota::padbottom $m]
+            lappend switchedPads(G9) [expr {$fc - 0.3}] [expr {$fc + 0.3}]
+        } else {
+            ota::contact $fc [ota::padtop $m]
+            lappend ngate [expr {$fc - 0.3}] [expr {$fc + 0.3}]
+        }
+    }
+    set py [ota::padtop $m]
     set ngateLine [list [expr {$py - 0.165}] [expr {$py + 0.195}]]
-    ota::track $px0 [expr {max($px1, $colNgate + 0.9)}] $ngateLine
+    ota::track [tcl::mathfunc::min {*}$ngate] [expr {max([tcl::mathfunc::max {*}$ngate], $colNgate + 0.9)}] $ngateLine
+    set py [ota::padbottom $m]
+    set switchedLine(G9) [list [expr {$py - 0.195}] [expr {$py + 0.165}]]
 
-    # replica, gate lines at both ends joined to the drain strips
+    # replica, the fixed fingers on the upper contact row, which joins the
+    # drain strips, and the switched ones on the lower row. L = 0.25 puts
+    # even fingers' contacts at the top, so both alternate finger by finger.
     set m $dev(XMR)
     set bb [dict get $m bb]
     set nf [dict get $m nf]
     lassign [ota::tracks $m 2] replica supply
-    set x0 [expr {[ota::strip $m 0] - 0.115}]
-    set x1 [expr {[ota::strip $m $nf] + 0.115}]
-    foreach py [list [ota::padtop $m] [ota::padbottom $m]] {
-        ota::rect metal1 $x0 [expr {$py - 0.115}] $x1 [expr {$py + 0.115}]
-    }
+    set pt [ota::padtop $m]
+    set pb [ota::padbottom $m]
+    ota::rect metal1 [expr {[ota::strip $m 0] - 0.115}] [expr {$pt - 0.115}] \
+        [expr {[ota::strip $m $nf] + 0.115}] [expr {$pt + 0.115}]
+    ota::rect metal1 [expr {[ota::gate $m 1] - 0.145}] [expr {$pb - 0.115}] \
+        [expr {[ota::gate $m [expr {$nf - 1}]] + 0.145}] [expr {$pb + 0.115}]
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [ota::strip $m $k]
         if {$k % 2} {
             ota::tap $xs $supply
         } else {
             ota::tap $xs $replica
-            ota::rect metal1 [expr {$xs - 0.115}] [ota::padbottom $m] [expr {$xs + 0.115}] [ota::padtop $m]
+            ota::rect metal1 [expr {$xs - 0.115}] [ota::top $m] [expr {$xs + 0.115}] $pt
         }
     }
     ota::track [expr {[ota::strip $m 0] - 0.2}] [expr {[ota::strip $m $nf] + 0.2}] $replica
@@ -553,23 +882,38 @@ proc draw_ota {} {
     ota::tie $bb e $supply
     set spanRef1 $replica
 
-    # stage two, drain strips alternate XM5 and XM6 so that each gets nf fingers
+    # stage two, sources on the even strips and drains on the odd ones in the
+    # order P N N P, so that both sides share the centroid, fixed and switched
+    # alike. Even fingers are the fixed ones with their contacts at the top,
+    # odd fingers the switched ones with theirs at the bottom. Each contact
+    # runs out in metal1 over the ring's li to its gate line.
     set m $dev(XM5)
+    set bb [dict get $m bb]
     set nf [dict get $m nf]
     set pad [dict get $m pad]
-    lassign [ota::interleave $m] outP outN supply
-    ota::track [expr {[ota::strip $m 0] - 0.2}] [expr {[ota::strip $m $nf] + 0.2}] $outP
-    ota::track [expr {[ota::strip $m 0] - 0.2}] [expr {[ota::strip $m $nf] + 0.2}] $outN
-
-    # L = 0.25 puts the gate contacts on alternate ends, odd fingers at the bottom.
-    # Each contact runs out in metal1 over the ring's li to its gate line.
+    lassign [ota::tracks $m 3] outP outN supply
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [ota::strip $m $k]
+        if {$k % 2 == 0} {
+            ota::tap $xs $supply
+        } elseif {(($k - 1) / 2) % 4 in {0 3}} {
+            ota::tap $xs $outP
+        } else {
+            ota::tap $xs $outN
+        }
+    }
+    ota::track [lindex $bb 0] [lindex $bb 2] $supply
+    ota::tie $bb w $supply
+    ota::tie $bb e $supply
+    ota::track [expr {[ota::strip $m 1] - 0.2}] [expr {[ota::strip $m [expr {$nf - 1}]] + 0.2}] $outP
+    ota::track [expr {[ota::strip $m 1] - 0.2}] [expr {[ota::strip $m [expr {$nf - 1}]] + 0.2}] $outN
     for {set j 1} {$j <= $nf} {incr j} {
         set fc [ota::gate $m $j]
-        set drain [expr {$j % 2 ? $j - 1 : $j}]
-        set toP [expr {($drain / 2) % 2 == 0}]
+        set drain [expr {$j % 2 ? $j : $j - 1}]
+        set toP [expr {(($drain - 1) / 2) % 4 in {0 3}}]
         if {$j % 2} {
             set py [ota::padbottom $m]
-            set line [expr {$toP ? $lineVo1pLow : $lineVo1nLow}]
+            set line [expr {$toP ? $lineG5p : $lineG5n}]
             set ly [expr {([lindex $line 0] + [lindex $line 1]) / 2.0}]
             ota::rect metal1 [expr {$fc - $pad}] [expr {$ly - 0.18}] [expr {$fc + $pad}] $py
         } else {
@@ -580,6 +924,8 @@ proc draw_ota {} {
         }
         ota::rect via1 [expr {$fc - 0.13}] [expr {$ly - 0.13}] [expr {$fc + 0.13}] [expr {$ly + 0.13}]
     }
+    ota::track [expr {[ota::strip $m 0] - 0.2}] [expr {[ota::strip $m $nf] + 0.2}] $lineG5p
+    ota::track [expr {[ota::strip $m 0] - 0.2}] [expr {[ota::strip $m $nf] + 0.2}] $lineG5n
 
     # loads XM3 and XM4, drain strips A B A from the left
     set m $dev(XM3)
@@ -686,66 +1032,310 @@ proc draw_ota {} {
         ota::rect via1 [expr {$x0 + 0.05}] [expr {$railLow + 0.2}] [expr {$x1 - 0.05}] [expr {$railHigh - 0.2}]
     }
 
-    # compensation row, XRZ1 and XCC1 left of the output columns, mirrored on the right
+    # setting row, each switch group beside what it drives: the replica
+    # source's and the replica pfet's at the west end, the decode of WIDE, the
+    # tail's, stage two's under stage two and the sinks' over the sinks
+    set y5 [expr {$pinTop - 0.8}]
+    set colRef1 [expr {min([ota::cx [dict get $dev(XMRS) bb]], [ota::cx [dict get $dev(XMR) bb]]) - 0.3}]
+    set colIbias [expr {[ota::cx [dict get $dev(XMB) bb]] - 0.3}]
+    set lines [dict get $setting lines]
+    set groups(GRS) [ota::group $setting [dict get $ota::switches GRS] 0.5]
+    set groups(GRP) [ota::group $setting [dict get $ota::switches GRP] $colRef1]
+    set xLogic [expr {[dict get $groups(GRP) east] + 1.4}]
+
+    # WIDE decode: the weak pull-down, two fingers of one gencell with PD
+    # between them, then WOFF and WON from two inverters
+    set w [ota::size XMPD1 w]
+    set l [ota::size XMPD1 l]
+    set bb [ota::place XMPD $nfet $xLogic [dict get $setting base] w $w l $l nf 2 \
+        guard 1 viagl 0 viagr 0 viagb 100 viagt 0]
+    set m [ota::mos $bb $w $l 2 nfet]
+    set y [dict get $m y]
+    set tapSpan [list [expr {$y - 0.28}] [expr {$y + 0.28}]]
+    set colWide [expr {[lindex $bb 2] + 0.4}]
+    ota::tap [ota::strip $m 0] $tapSpan
+    ota::tap [ota::strip $m 2] $tapSpan
+    ota::track [expr {[lindex $bb 0] - 0.5}] [expr {[ota::strip $m 0] + 0.13}] $tapSpan
+    ota::drop [expr {[lindex $bb 0] - 0.35}] $tapSpan [dict get $setting vss]
+    ota::track [expr {[ota::strip $m 2] - 0.13}] [expr {$colWide + 0.6}] $tapSpan
+    set spansWide [list $tapSpan [dict get $lines WIDE]]
+    set py [ota::padtop $m]
+    set g1 [ota::gate $m 1]
+    ota::rect metal1 $g1 [expr {$py - 0.115}] [ota::gate $m 2] [expr {$py + 0.115}]
+    ota::rect metal1 [expr {$g1 - 0.15}] $py [expr {$g1 + 0.15}] [expr {$topS - 0.1}]
+
+    set x [expr {$colWide + 1.6}]
+    set inverter {}
+    foreach name {XMI1N XMI1P} type {nfet pfet} {
+        ota::small $name $type
+        set m [ota::settle $name $type $x $setting]
+        set bb [dict get $m bb]
+        set y [dict get $m y]
+        set tapSpan [list [expr {$y - 0.28}] [expr {$y + 0.28}]]
+        set colWoff [expr {[lindex $bb 2] + 0.4}]
+        ota::tap [ota::strip $m 0] $tapSpan
+        ota::tap [ota::strip $m 1] $tapSpan
+        ota::track [expr {[lindex $bb 0] - 0.5}] [expr {[ota::strip $m 0] + 0.13}] $tapSpan
+        ota::drop [expr {[lindex $bb 0] - 0.35}] $tapSpan [dict get $setting [expr {$type eq "pfet" ? "vdd" : "vss"}]]
+        ota::track [expr {[ota::strip $m 1] - 0.13}] [expr {$colWoff + 0.6}] $tapSpan
+        ota::switch_gate $m $type [dict get $lines WIDE]
+        lappend inverter $tapSpan
+        set wideEnd [expr {[dict get $m x] + 0.3}]
+    }
+    ota::track $colWide $wideEnd [dict get $lines WIDE]
+    ota::column $colWoff [expr {$colWoff + 0.6}] [lindex $inverter 0 0] [lindex $inverter 1 1] \
+        [concat $inverter [list [dict get $lines WOFF]]]
+
+    # the second inverter's drain is its middle strip, taken out over the
+    # contact row to a column of its own
+    set x [expr {$colWoff + 1.6}]
+    set inverter {}
+    foreach name {XMI2N XMI2P} type {nfet pfet} {
+        ota::small $name $type
+        set m [ota::settle $name $type $x $setting]
+        set bb [dict get $m bb]
+        set y [dict get $m y]
+        set tapSpan [list [expr {$y - 0.28}] [expr {$y + 0.28}]]
+        set supplyRail [dict get $setting [expr {$type eq "pfet" ? "vdd" : "vss"}]]
+        foreach k {0 1 2} {ota::tap [ota::strip $m $k] $tapSpan}
+        ota::track [expr {[lindex $bb 0] - 0.5}] [expr {[ota::strip $m 0] + 0.13}] $tapSpan
+        ota::drop [expr {[lindex $bb 0] - 0.35}] $tapSpan $supplyRail
+        ota::track [expr {[ota::strip $m 2] - 0.13}] [expr {[lindex $bb 2] + 0.5}] $tapSpan
+        ota::drop [expr {[lindex $bb 2] + 0.35}] $tapSpan $supplyRail
+        set xd [ota::strip $m 1]
+        if {$type eq "pfet"} {
+            set out [list [expr {[lindex $bb 1] - 0.55}] [expr {[lindex $bb 1] - 0.05}]]
+        } else {
+            set out [list [expr {[lindex $bb 3] + 0.05}] [expr {[lindex $bb 3] + 0.55}]]
+        }
+        ota::rect metal2 [expr {$xd - 0.16}] [expr {min($y - 0.16, [lindex $out 0])}] \
+            [expr {$xd + 0.16}] [expr {max($y + 0.16, [lindex $out 1])}]
+        ota::switch_gate $m $type [dict get $lines WOFF]
+        lappend inverter $out
+    }
+    set colWon [expr {$xd - 0.3}]
+    ota::column $colWon [expr {$colWon + 0.6}] [lindex $inverter 0 0] [lindex $inverter 1 1] \
+        [concat $inverter [list [dict get $lines WON]]]
+    set xGtw [expr {max([lindex $bb 2] + 2.0, [lindex [dict get $dev(XMT) bb] 0] - 1.0)}]
+
+    set groups(GTW) [ota::group $setting [dict get $ota::switches GTW] $xGtw]
+    set groups(G5P) [ota::group $setting [dict get $ota::switches G5P] \
+        [expr {[dict get $groups(GTW) east] + 1.4}]]
+    set groups(G5N) [ota::group $setting [dict get $ota::switches G5N] \
+        [expr {[dict get $groups(G5P) east] + 1.4}]]
+    set groups(G9) [ota::group $setting [dict get $ota::switches G9] $colNgate]
+
+    # inputs: IBIAS from the mirror group's gate line under the row, VO1P
+    # and VO1N from the channel lines over it
+    foreach group {GRS GTW} {
+        set xa [dict get $groups($group) a]
+        ota::column $xa [expr {$xa + 0.6}] [lindex $ibiasLine 0] [lindex $ibiasLine 1] \
+            [concat [list $ibiasLine] [dict get $groups($group) spansA]]
+        lappend ibias $xa [expr {$xa + 0.6}]
+    }
+    ota::track [tcl::mathfunc::min {*}$ibias] [tcl::mathfunc::max {*}$ibias] $ibiasLine
+    foreach group {G5P G5N} source [list $lineVo1pLow $lineVo1nLow] out [list $lineG5p $lineG5n] {
+        set xa [dict get $groups($group) a]
+        ota::column $xa [expr {$xa + 0.6}] [lindex $source 0] [lindex $source 1] \
+            [concat [list $source] [dict get $groups($group) spansA]]
+        set xb [dict get $groups($group) b]
+        ota::column $xb [expr {$xb + 0.6}] [lindex $out 0] [lindex $out 1] \
+            [concat [list $out] [dict get $groups($group) spansB]]
+    }
+
+    # outputs: the switched fingers' gate lines under the mirror group and
+    # the sinks, each run out to its column
+    foreach group {GRS GTW G9} {
+        set xb [dict get $groups($group) b]
+        lappend switchedPads($group) $xb [expr {$xb + 0.6}]
+        ota::track [tcl::mathfunc::min {*}$switchedPads($group)] [tcl::mathfunc::max {*}$switchedPads($group)] $switchedLine($group)
+        ota::column $xb [expr {$xb + 0.6}] [lindex $switchedLine($group) 0] [lindex $switchedLine($group) 1] \
+            [concat [list $switchedLine($group)] [dict get $groups($group) spansB]]
+    }
+
+    # the replica pfet's lower contact row, via1 and via2 down to its column
+    set m $dev(XMR)
+    set bbR [dict get $m bb]
+    set xb [dict get $groups(GRP) b]
+    set xg [expr {$xb + 0.3}]
+    set pb [ota::padbottom $m]
+    ota::via via1 [expr {$xg - 0.3}] [expr {$pb - 0.13}] [expr {$xg + 0.3}] [expr {$pb + 0.13}]
+    set grp [list [expr {[lindex $bbR 1] - 0.6}] [expr {[lindex $bbR 1] - 0.1}]]
+    ota::rect metal2 [expr {$xg - 0.33}] [lindex $grp 0] [expr {$xg + 0.33}] [expr {$pb + 0.13}]
+    ota::column $xb [expr {$xb + 0.6}] [lindex $grp 0] [lindex $grp 1] \
+        [concat [list $grp] [dict get $groups(GRP) spansB]]
+
+    # WON and WOFF along the row
+    set lineEast [expr {$settingEnd - 0.5}]
+    ota::track 0.5 $lineEast [dict get $lines WON]
+    ota::track 0.5 $lineEast [dict get $lines WOFF]
+
+    # compensation row: XCC1 left of the output columns with its switched
+    # section XCS1 over it, XRZ1 and XRZS1 west of them and their switches
+    # further west, all mirrored on the right
     set rowC [expr {$railHigh + 0.8}]
+    set cap sky130_fd_pr__cap_mim_m3_1
     set capW [ota::size XCC1 w]
     set capL [ota::size XCC1 l]
-    set bbC1 [ota::place XCC1 sky130_fd_pr__cap_mim_m3_1 0 [expr {$rowC + 1.6}] w $capW l $capL]
+    set bbC1 [ota::place XCC1 $cap 0 [expr {$rowC + 1.6}] w $capW l $capL]
     set bbC1 [ota::moveto XCC1 [expr {$colOutp + 2.0 - [ota::width $bbC1]}] [expr {$rowC + 1.6}]]
-    set bbC2 [ota::place XCC2 sky130_fd_pr__cap_mim_m3_1 $colOutn [expr {$rowC + 1.6}] w $capW l $capL]
+    set bbC2 [ota::place XCC2 $cap $colOutn [expr {$rowC + 1.6}] w $capW l $capL]
     set bbC2 [ota::flip XCC2]
-    set resW [ota::size XRZ1 w]
-    set resL [ota::size XRZ1 l]
-    set resDev sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $resW]]
-    set bbZ1 [ota::place XRZ1 $resDev 0 [expr {$rowC - 0.15}] w $resW l $resL viagb 100]
-    set bbZ1 [ota::moveto XRZ1 [expr {[lindex $bbC1 0] - 1.0 - [ota::width $bbZ1]}] [expr {$rowC - 0.15}]]
-    set bbZ2 [ota::place XRZ2 $resDev [expr {[lindex $bbC2 2] + 1.0}] [expr {$rowC - 0.15}] w $resW l $resL viagb 100]
+    set capW [ota::size XCS1 w]
+    set capL [ota::size XCS1 l]
+    set bbS1 [ota::place XCS1 $cap 0 [expr {[lindex $bbC1 3] + 0.6}] w $capW l $capL]
+    set bbS1 [ota::moveto XCS1 [expr {[lindex $bbC1 2] - [ota::width $bbS1]}] [expr {[lindex $bbC1 3] + 0.6}]]
+    set bbS2 [ota::place XCS2 $cap [lindex $bbC2 0] [expr {[lindex $bbC2 3] + 0.6}] w $capW l $capL]
+    set bbS2 [ota::flip XCS2]
+    # the bottom plates joined in metal3, on past the switched one's open
+    # side so that no gap between the plates is left uncovered
+    foreach bbC [list $bbC1 $bbC2] bbS [list $bbS1 $bbS2] sign {-1 1} {
+        set x0 [expr {[lindex $bbS 0] - ($sign < 0 ? 1.5 : 0.0)}]
+        set x1 [expr {[lindex $bbS 2] + ($sign > 0 ? 1.5 : 0.0)}]
+        ota::rect metal3 $x0 [expr {[lindex $bbC 3] - 0.2}] $x1 [expr {[lindex $bbS 1] + 0.2}]
+    }
 
-    # VSS under the resistors, fed from the pin by a column over the pair
+    set resW [ota::size XRZ1 w]
+    set resDev sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $resW]]
+    # equal cells can't be generated on one spot, so each gets its own
+    set x -100.0
+    foreach name {XRZ1 XRZS1 XRZ2 XRZS2} {
+        set bbZ($name) [ota::place $name $resDev $x [expr {$rowC - 0.15}] w $resW l [ota::size $name l] viagb 100]
+        set x [expr {$x - 10.0}]
+    }
+    set bbZ(XRZ1) [ota::moveto XRZ1 [expr {[lindex $bbC1 0] - 1.0 - [ota::width $bbZ(XRZ1)]}] [expr {$rowC - 0.15}]]
+    set bbZ(XRZS1) [ota::moveto XRZS1 [expr {[lindex $bbZ(XRZ1) 0] - 0.8 - [ota::width $bbZ(XRZS1)]}] [expr {$rowC - 0.15}]]
+    set bbZ(XRZ2) [ota::moveto XRZ2 [expr {[lindex $bbC2 2] + 1.0}] [expr {$rowC - 0.15}]]
+    set bbZ(XRZS2) [ota::moveto XRZS2 [expr {[lindex $bbZ(XRZ2) 2] + 0.8}] [expr {$rowC - 0.15}]]
+
+    # the switches' own row: nfets on the VSS line under the resistors,
+    # WOFF and WON, pfets under a VDD line fed from the rail
+    set widest(nfet) 0.0
+    set widest(pfet) 0.0
+    foreach group {ZP CSP} {
+        lassign [dict get $ota::miller $group] nName pName
+        set widest(nfet) [expr {max($widest(nfet), [ota::finger $nName])}]
+        set widest(pfet) [expr {max($widest(pfet), [ota::finger $pName])}]
+    }
+    set topN [expr {$rowC - 0.15 + $widest(nfet) + 2.1}]
+    set topC [expr {$topN + 2.5 + $widest(pfet) + 2.19}]
     set vssLine [list [expr {$rowC - 0.5}] [expr {$rowC + 0.3}]]
-    ota::rect metal1 [lindex $bbZ1 0] [lindex $vssLine 0] [lindex $bbZ2 2] [lindex $vssLine 1]
+    set comp [dict create base [expr {$rowC - 0.15}] top $topC vss $vssLine \
+        vdd [list [expr {$topC - 0.4}] $topC] \
+        lines [dict create WOFF [list [expr {$topN + 0.5}] [expr {$topN + 1.0}]] \
+            WON [list [expr {$topN + 1.5}] [expr {$topN + 2.0}]]]]
+    set groups(ZP) [ota::group $comp [dict get $ota::miller ZP] \
+        [expr {[lindex $bbZ(XRZS1) 0] - 1.4}] east]
+    set groups(CSP) [ota::group $comp [dict get $ota::miller CSP] \
+        [dict get $groups(ZP) a] east]
+    set groups(ZN) [ota::group $comp [dict get $ota::miller ZN] \
+        [expr {[lindex $bbZ(XRZS2) 2] + 0.8}]]
+    set groups(CSN) [ota::group $comp [dict get $ota::miller CSN] \
+        [dict get $groups(ZN) b]]
+
+    # VSS under the resistors and the switch nfets, fed from the pin by a column over the pair
+    ota::rect metal1 [dict get $groups(CSP) a] [lindex $vssLine 0] [expr {[dict get $groups(CSN) b] + 0.6}] [lindex $vssLine 1]
     set colVss [expr {[ota::cx $bbPair] - 0.5}]
     ota::rect metal2 [expr {$colVss - 1.2}] [lindex $vssLine 0] [expr {$colVss + 1.0}] [lindex $vssLine 1]
     ota::via via1 [expr {$colVss - 1.1}] [expr {$rowC - 0.4}] [expr {$colVss - 0.3}] [expr {$rowC + 0.2}]
     ota::column $colVss [expr {$colVss + 1.0}] $y5 [lindex $vssLine 1] [list $vssLine]
 
-    # resistor ends, the lower one drops to its output line, the upper one rises to the top plate
-    foreach z {1 2} bbZ [list $bbZ1 $bbZ2] bbC [list $bbC1 $bbC2] line [list $lineVo1pHigh $lineVo1nHigh] {
-        set zx [ota::cx $bbZ]
-        set zy [ota::cy $bbZ]
+    # VDD, WOFF and WON come in on columns outside each side's switches,
+    # VDD from the rail and the gate lines from the setting row
+    foreach sign {-1 1} edge [list [dict get $groups(CSP) a] [dict get $groups(CSN) b]] {
+        set near [expr {$sign < 0 ? [dict get $groups(ZP) b] + 0.6 : [dict get $groups(ZN) a]}]
+        foreach net {VDD WON WOFF} step {3.6 2.4 1.2} {
+            set x [expr {$edge + $sign * $step}]
+            if {$net eq "VDD"} {
+                set land [list [expr {$topC - 0.4}] $topC]
+                ota::column $x [expr {$x + 0.6}] [lindex $rail 0] $topC [list $rail $land]
+                set xv [expr {$x + ($sign < 0 ? 1.0 : -1.0)}]
+                ota::rect metal2 [expr {min($x, $xv - 0.3)}] [lindex $land 0] [expr {max($x + 0.6, $xv + 0.3)}] [lindex $land 1]
+                ota::via via1 [expr {$xv - 0.2}] [expr {$topC - 0.33}] [expr {$xv + 0.2}] [expr {$topC - 0.07}]
+                ota::rect metal1 [expr {min($xv - 0.3, $near)}] [lindex $land 0] [expr {max($xv + 0.3, $near)}] $topC
+            } else {
+                set compLine [dict get $comp lines $net]
+                ota::column $x [expr {$x + 0.6}] [lindex [dict get $lines $net] 0] [lindex $compLine 1] \
+                    [list [dict get $lines $net] $compLine]
+                ota::track [expr {min($x, $near)}] [expr {max($x + 0.6, $near)}] $compLine
+            }
+        }
+    }
+
+    # resistor ends: each fixed part's lower end drops to its output line, the
+    # upper ends of both parts meet and run out to the switch between them,
+    # and the switched part's lower end rises to the capacitor's top plate
+    foreach sign {-1 1} fixed {XRZ1 XRZ2} switched {XRZS1 XRZS2} bbC [list $bbC1 $bbC2] \
+            bbS [list $bbS1 $bbS2] line [list $lineVo1pHigh $lineVo1nHigh] \
+            zm [list ZP ZN] cs [list CSP CSN] {
+        set zx [ota::cx $bbZ($fixed)]
+        set zy [ota::cy $bbZ($fixed)]
+        set head [expr {[ota::size $fixed l] / 2.0 - 0.055}]
         ota::track [expr {min($zx - 0.5, $joinLeft - 0.3)}] [expr {max($zx + 0.5, $joinRight + 1.9)}] $line
-        set low [expr {$zy - 1.195 - 0.2}]
-        set high [expr {$zy + 1.195 + 0.2}]
+        set low [expr {$zy - $head - 0.2}]
         ota::via via1 [expr {$zx - 0.4}] [expr {$low - 0.6}] [expr {$zx + 0.4}] $low
         ota::rect metal2 [expr {$zx - 0.4}] [expr {$low - 1.9}] [expr {$zx + 0.4}] $low
         ota::via via2 [expr {$zx - 0.35}] [expr {$low - 1.8}] [expr {$zx + 0.35}] [expr {$low - 1.2}]
         ota::column [expr {$zx - 0.4}] [expr {$zx + 0.4}] [lindex $line 0] [expr {$low - 1.15}] [list $line]
+
+        set sx [ota::cx $bbZ($switched)]
+        set sy [ota::cy $bbZ($switched)]
+        set shead [expr {[ota::size $switched l] / 2.0 - 0.055}]
+        set high [expr {$zy + $head + 0.2}]
+        set join [expr {$sy + $shead + 1.3}]
         ota::via via1 [expr {$zx - 0.4}] $high [expr {$zx + 0.4}] [expr {$high + 0.6}]
-        ota::rect metal2 [expr {$zx - 0.4}] $high [expr {$zx + 0.4}] [expr {$high + 2.0}]
-        ota::via via2 [expr {$zx - 0.4}] [expr {$high + 1.2}] [expr {$zx + 0.4}] [expr {$high + 1.8}]
-        ota::rect metal3 [expr {$zx - 0.45}] [expr {$high + 1.1}] [expr {$zx + 0.45}] [expr {$high + 3.4}]
-        ota::via via3 [expr {$zx - 0.4}] [expr {$high + 2.6}] [expr {$zx + 0.4}] [expr {$high + 3.3}]
-        set plate [expr {$z == 1 ? [lindex $bbC 0] + 1.5 : [lindex $bbC 2] - 1.5}]
-        ota::rect metal4 [expr {min($zx - 0.45, $plate)}] [expr {$high + 2.5}] [expr {max($zx + 0.45, $plate)}] [expr {$high + 3.4}]
+        ota::via via1 [expr {$sx - 0.4}] [expr {$join - 0.3}] [expr {$sx + 0.4}] [expr {$join + 0.3}]
+        ota::rect metal2 [expr {$zx - 0.4}] $high [expr {$zx + 0.4}] [expr {$join + 0.3}]
+        set xm [expr {$sign < 0 ? [dict get $groups($zm) b] : [dict get $groups($zm) a]}]
+        ota::rect metal2 [expr {min($xm, $zx - 0.4)}] [expr {$join - 0.3}] [expr {max($xm + 0.6, $zx + 0.4)}] [expr {$join + 0.3}]
+        set spans [dict get $groups($zm) [expr {$sign < 0 ? "spansB" : "spansA"}]]
+        ota::column $xm [expr {$xm + 0.6}] [expr {$join - 0.3}] [expr {$join + 0.3}] \
+            [concat $spans [list [list [expr {$join - 0.3}] [expr {$join + 0.3}]]]]
+
+        # the switched part's lower end to a metal4 bar into the top plate
+        set foot [expr {$sy - $shead - 1.0}]
+        set bar [expr {[lindex $bbC 1] + 2.5}]
+        ota::via via1 [expr {$sx - 0.4}] [expr {$foot - 0.5}] [expr {$sx + 0.4}] [expr {$foot + 0.1}]
+        ota::rect metal2 [expr {$sx - 0.4}] [expr {$foot - 0.5}] [expr {$sx + 0.4}] [expr {$foot + 1.2}]
+        ota::via via2 [expr {$sx - 0.35}] [expr {$foot + 0.5}] [expr {$sx + 0.35}] [expr {$foot + 1.1}]
+        ota::rect metal3 [expr {$sx - 0.45}] [expr {$foot + 0.4}] [expr {$sx + 0.45}] [expr {$bar + 0.45}]
+        ota::via via3 [expr {$sx - 0.4}] [expr {$bar - 0.35}] [expr {$sx + 0.4}] [expr {$bar + 0.35}]
+        set xz [expr {$sign < 0 ? [dict get $groups($zm) a] : [dict get $groups($zm) b]}]
+        set spans [concat [dict get $groups($zm) [expr {$sign < 0 ? "spansA" : "spansB"}]] \
+            [dict get $groups($cs) [expr {$sign < 0 ? "spansB" : "spansA"}]]]
+        ota::column $xz [expr {$xz + 0.6}] $bar [expr {$bar + 0.45}] $spans
+        ota::via via3 [expr {$xz + 0.05}] [expr {$bar - 0.35}] [expr {$xz + 0.55}] [expr {$bar + 0.35}]
+        set plate [expr {$sign < 0 ? [lindex $bbC 0] + 2.0 : [lindex $bbC 2] - 2.0}]
+        ota::rect metal4 [expr {min($xz, $plate)}] [expr {$bar - 0.45}] [expr {max($xz + 0.6, $plate)}] [expr {$bar + 0.45}]
+
+        # the switched capacitor's top plate to its switch
+        set xc [expr {$sign < 0 ? [dict get $groups($cs) a] : [dict get $groups($cs) b]}]
+        set bar [ota::cy $bbS]
+        set spans [dict get $groups($cs) [expr {$sign < 0 ? "spansA" : "spansB"}]]
+        ota::column $xc [expr {$xc + 0.6}] $bar [expr {$bar + 0.45}] $spans
+        ota::via via3 [expr {$xc + 0.05}] [expr {$bar - 0.35}] [expr {$xc + 0.55}] [expr {$bar + 0.35}]
+        set plate [expr {$sign < 0 ? [lindex $bbS 0] + 2.0 : [lindex $bbS 2] - 2.0}]
+        ota::rect metal4 [expr {min($xc, $plate)}] [expr {$bar - 0.45}] [expr {max($xc + 0.6, $plate)}] [expr {$bar + 0.45}]
     }
 
     # trunks from the south edge
-    set y5 [expr {$pinTop - 0.8}]
     ota::column $colOutp [expr {$colOutp + 2.0}] $y5 [expr {[lindex $bbC1 1] + 1.0}] [list $sinkP $outP]
     ota::column $colOutn [expr {$colOutn + 2.0}] $y5 [expr {[lindex $bbC2 1] + 1.0}] [list $sinkN $outN]
-    ota::column $colNgate [expr {$colNgate + 0.6}] $y5 [lindex $ngateLine 1] [list $ngateLine]
+    ota::column $colNgate [expr {$colNgate + 0.6}] $y5 [lindex $ngateLine 1] \
+        [concat [list $ngateLine] [dict get $groups(G9) spansA]]
     ota::column $colPgate [expr {$colPgate + 0.6}] $y5 [lindex $pgateLine 1] [list $pgateLine]
     ota::column $colVdd [expr {$colVdd + 2.0}] $y5 $railHigh [list $rail]
-    set colRef1 [expr {min([ota::cx [dict get $dev(XMRS) bb]], [ota::cx [dict get $dev(XMR) bb]]) - 0.3}]
-    ota::column $colRef1 [expr {$colRef1 + 0.6}] $y5 [lindex $spanRef1 1] [list $spanDrain(XMRS) $spanRef1]
-    set colIbias [expr {[ota::cx [dict get $dev(XMB) bb]] - 0.3}]
+    ota::column $colRef1 [expr {$colRef1 + 0.6}] $y5 [lindex $spanRef1 1] \
+        [concat [list $spanDrain(XMRS) $spanRef1] [dict get $groups(GRP) spansA]]
     ota::column $colIbias [expr {$colIbias + 0.6}] $y5 [lindex $ibiasLine 1] [list $ibiasLine]
+    ota::column $colWide [expr {$colWide + 0.6}] $y5 [lindex $spansWide end 1] $spansWide
 
     # south-edge pins, each column's via2 sits on the top of its pin
     set at [dict create VDD [list $colVdd 2.0] VSS [list $colVss 1.0] INP [list $colInp 0.6] \
         INN [list $colInn 0.6] OUTP [list $colOutp 2.0] OUTN [list $colOutn 2.0] \
         IBIAS [list $colIbias 0.6] VO1P [list $colVo1p 0.6] VO1N [list $colVo1n 0.6] \
-        PGATE [list $colPgate 0.6] NGATE [list $colNgate 0.6] REF1 [list $colRef1 0.6]]
+        PGATE [list $colPgate 0.6] NGATE [list $colNgate 0.6] WIDE [list $colWide 0.6] \
+        REF1 [list $colRef1 0.6]]
     foreach name $ota::ports {
         lassign [dict get $at $name] x colw
         set pw [expr {max($colw, 1.0)}]
