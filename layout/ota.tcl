@@ -1240,12 +1240,20 @@ proc draw_ota {} {
     ota::via via1 [expr {$colVss - 1.1}] [expr {$rowC - 0.4}] [expr {$colVss - 0.3}] [expr {$rowC + 0.2}]
     ota::column $colVss [expr {$colVss + 1.0}] $y5 [lindex $vssLine 1] [list $vssLine]
 
-    # VDD, WOFF and WON come in on columns outside each side's switches,
-    # VDD from the rail and the gate lines from the setting row
-    foreach sign {-1 1} edge [list [dict get $groups(CSP) a] [dict get $groups(CSN) b]] {
+    # VDD comes in from the rail on a column outside each side's switches,
+    # WON and WOFF from the setting row on columns that cross stage two where
+    # no other column does: east of the right side's switches, and on the
+    # left in the gap west of stage two, because the setting switches under
+    # the left side's own switches have columns of their own
+    set xm5 [lindex [dict get $dev(XM5) bb] 0]
+    set westEdge [dict get $groups(CSP) a]
+    set eastEdge [dict get $groups(CSN) b]
+    set feeds [list \
+        -1 [dict create VDD [expr {$westEdge - 3.6}] WON [expr {$xm5 - 3.4}] WOFF [expr {$xm5 - 2.2}]] \
+        1 [dict create VDD [expr {$eastEdge + 3.6}] WON [expr {$eastEdge + 2.4}] WOFF [expr {$eastEdge + 1.2}]]]
+    foreach {sign at} $feeds {
         set near [expr {$sign < 0 ? [dict get $groups(ZP) b] + 0.6 : [dict get $groups(ZN) a]}]
-        foreach net {VDD WON WOFF} step {3.6 2.4 1.2} {
-            set x [expr {$edge + $sign * $step}]
+        dict for {net x} $at {
             if {$net eq "VDD"} {
                 set land [list [expr {$topC - 0.4}] $topC]
                 ota::column $x [expr {$x + 0.6}] [lindex $rail 0] $topC [list $rail $land]
