@@ -517,8 +517,7 @@ proc draw_ota {} {
     set pinTop 6.0
     set rowN 7.0
 
-    # mirror group, replica source, bias diode and tail, the switched fingers
-    # of the replica source and the tail in their fixed devices' gencells
+    # mirror group, replica source, bias diode and tail
     set x 0.0
     foreach {name extra} {XMRS XMRSW XMB {} XMT XMTW} {
         set w [ota::finger $name]
@@ -546,8 +545,7 @@ proc draw_ota {} {
     set colVo1n [expr {[lindex $bbPair 2] + 1.0}]
     set colInn [expr {$colVo1n + 4.0}]
 
-    # output sinks, the fixed and switched fingers of both sides interdigitated,
-    # with the output lines above them
+    # output sinks, interdigitated, with the output lines above them
     set colOutp [expr {$colInn + 4.0}]
     set colOutn [expr {$colOutp + 2.0 + 3.2}]
     set colNgate [expr {$colOutn + 2.0 + 3.4}]
@@ -563,9 +561,8 @@ proc draw_ota {} {
     }
     set rowNRight [expr {max([lindex [dict get $dev(XM9) bb] 2], $colNgate + 1.6)}]
 
-    # setting row between the nfet row and stage two: a VSS rail, the switch
-    # nfets, the gate lines, the switch pfets and a VDD rail. Generated
-    # devices are 2.1 (nfet) and 2.19 (pfet) taller than their fingers.
+    # setting row between the nfet row and stage two. Generated devices
+    # are 2.1 (nfet) and 2.19 (pfet) taller than their fingers.
     set widest(nfet) 0.0
     set widest(pfet) 0.0
     dict for {group names} $ota::switches {
@@ -584,16 +581,14 @@ proc draw_ota {} {
             WON [list [expr {$topN + 1.5}] [expr {$topN + 2.0}]] \
             WOFF [list [expr {$topN + 2.5}] [expr {$topN + 3.0}]]]]
 
-    # channel lines, the first-stage outputs under stage two and the switched
-    # fingers' gates below them
+    # channel lines under stage two
     set rowP [expr {$topS + 4.3}]
     set lineVo1pLow [list [expr {$rowP - 0.8}] [expr {$rowP - 0.3}]]
     set lineVo1nLow [list [expr {$rowP - 1.8}] [expr {$rowP - 1.3}]]
     set lineG5p [list [expr {$rowP - 2.8}] [expr {$rowP - 2.3}]]
     set lineG5n [list [expr {$rowP - 3.8}] [expr {$rowP - 3.3}]]
 
-    # stage two row, replica, interleaved XM5 and XM6, loads XM3 and XM4.
-    # The replica and stage two carry their switched fingers in the same gencell.
+    # stage two row, replica, interleaved XM5 and XM6, loads XM3 and XM4
     set w [ota::finger XMR]
     set l [ota::size XMR l]
     set nf [expr {[ota::size XMR nf] + [ota::size XMRW nf]}]
@@ -668,7 +663,7 @@ proc draw_ota {} {
     lassign [ota::ring $bbS w] x0 - x1 -
     ota::rect metal1 $x0 [expr {$rowN + 0.05}] $x1 [ota::cy $bbS]
 
-    # the setting row's rails, strapped to the rings of the rows beside it
+    # setting row rails
     set settingEnd [expr {[lindex [dict get $dev(XM5) bb] 2] - 1.0}]
     ota::rect metal1 0 [lindex [dict get $setting vss] 0] $settingEnd [lindex [dict get $setting vss] 1]
     ota::rect metal1 0 [lindex [dict get $setting vdd] 0] $settingEnd [lindex [dict get $setting vdd] 1]
@@ -687,7 +682,7 @@ proc draw_ota {} {
         }
     }
 
-    # nfet mirror group, the switched fingers' gates on the lower contact row
+    # nfet mirror group, switched gates on the lower contacts
     set ibias {}
     foreach {name gate} {XMRS GRS XMB {} XMT GTW} {
         set m $dev($name)
@@ -814,9 +809,8 @@ proc draw_ota {} {
     ota::column $colVo1n [expr {$colVo1n + 0.6}] $y5 [lindex $lineVo1nLow 1] \
         [list $span(VO1N,0) $span(VO1N,1) $lineVo1nLow]
 
-    # output sinks, drain strips alternate the two sides. Each side's fingers
-    # are split fixed and switched so that both sets share the centroid, the
-    # fixed gates on NGATE over the upper contact row, the switched on G9 under it.
+    # output sinks, drain strips alternate the two sides. The switched
+    # fingers are spread over each side, their gates on the lower contacts.
     set m $dev(XM9)
     set bb [dict get $m bb]
     set nf [dict get $m nf]
@@ -854,9 +848,8 @@ proc draw_ota {} {
     set py [ota::padbottom $m]
     set switchedLine(G9) [list [expr {$py - 0.195}] [expr {$py + 0.165}]]
 
-    # replica, the fixed fingers on the upper contact row, which joins the
-    # drain strips, and the switched ones on the lower row. L = 0.25 puts
-    # even fingers' contacts at the top, so both alternate finger by finger.
+    # replica, the fixed fingers diode-connected on the upper contacts and
+    # the switched ones on the lower. L = 0.25 alternates the contacts finger by finger.
     set m $dev(XMR)
     set bb [dict get $m bb]
     set nf [dict get $m nf]
@@ -1032,9 +1025,7 @@ proc draw_ota {} {
         ota::rect via1 [expr {$x0 + 0.05}] [expr {$railLow + 0.2}] [expr {$x1 - 0.05}] [expr {$railHigh - 0.2}]
     }
 
-    # setting row, each switch group beside what it drives: the replica
-    # source's and the replica pfet's at the west end, the decode of WIDE, the
-    # tail's, stage two's under stage two and the sinks' over the sinks
+    # setting switches beside what they drive
     set y5 [expr {$pinTop - 0.8}]
     set colRef1 [expr {min([ota::cx [dict get $dev(XMRS) bb]], [ota::cx [dict get $dev(XMR) bb]]) - 0.3}]
     set colIbias [expr {[ota::cx [dict get $dev(XMB) bb]] - 0.3}]
@@ -1043,8 +1034,7 @@ proc draw_ota {} {
     set groups(GRP) [ota::group $setting [dict get $ota::switches GRP] $colRef1]
     set xLogic [expr {[dict get $groups(GRP) east] + 1.4}]
 
-    # WIDE decode: the weak pull-down, two fingers of one gencell with PD
-    # between them, then WOFF and WON from two inverters
+    # WIDE decode. XMPD1 and XMPD2 are the two fingers of one gencell, PD the strip between them.
     set w [ota::size XMPD1 w]
     set l [ota::size XMPD1 l]
     set bb [ota::place XMPD $nfet $xLogic [dict get $setting base] w $w l $l nf 2 \
@@ -1086,8 +1076,7 @@ proc draw_ota {} {
     ota::column $colWoff [expr {$colWoff + 0.6}] [lindex $inverter 0 0] [lindex $inverter 1 1] \
         [concat $inverter [list [dict get $lines WOFF]]]
 
-    # the second inverter's drain is its middle strip, taken out over the
-    # contact row to a column of its own
+    # second inverter, its drain the middle strip
     set x [expr {$colWoff + 1.6}]
     set inverter {}
     foreach name {XMI2N XMI2P} type {nfet pfet} {
@@ -1125,8 +1114,7 @@ proc draw_ota {} {
         [expr {[dict get $groups(G5P) east] + 1.4}]]
     set groups(G9) [ota::group $setting [dict get $ota::switches G9] $colNgate]
 
-    # inputs: IBIAS from the mirror group's gate line under the row, VO1P
-    # and VO1N from the channel lines over it
+    # switch inputs
     foreach group {GRS GTW} {
         set xa [dict get $groups($group) a]
         ota::column $xa [expr {$xa + 0.6}] [lindex $ibiasLine 0] [lindex $ibiasLine 1] \
@@ -1143,8 +1131,7 @@ proc draw_ota {} {
             [concat [list $out] [dict get $groups($group) spansB]]
     }
 
-    # outputs: the switched fingers' gate lines under the mirror group and
-    # the sinks, each run out to its column
+    # switched gate lines
     foreach group {GRS GTW G9} {
         set xb [dict get $groups($group) b]
         lappend switchedPads($group) $xb [expr {$xb + 0.6}]
@@ -1153,7 +1140,7 @@ proc draw_ota {} {
             [concat [list $switchedLine($group)] [dict get $groups($group) spansB]]
     }
 
-    # the replica pfet's lower contact row, via1 and via2 down to its column
+    # replica pfet's switched gates
     set m $dev(XMR)
     set bbR [dict get $m bb]
     set xb [dict get $groups(GRP) b]
@@ -1170,9 +1157,8 @@ proc draw_ota {} {
     ota::track 0.5 $lineEast [dict get $lines WON]
     ota::track 0.5 $lineEast [dict get $lines WOFF]
 
-    # compensation row: XCC1 left of the output columns with its switched
-    # section XCS1 over it, XRZ1 and XRZS1 west of them and their switches
-    # further west, all mirrored on the right
+    # compensation row, XCS1 over XCC1 left of the output columns, XRZ1 and
+    # XRZS1 west of them, mirrored on the right
     set rowC [expr {$railHigh + 0.8}]
     set cap sky130_fd_pr__cap_mim_m3_1
     set capW [ota::size XCC1 w]
@@ -1187,8 +1173,8 @@ proc draw_ota {} {
     set bbS1 [ota::moveto XCS1 [expr {[lindex $bbC1 2] - [ota::width $bbS1]}] [expr {[lindex $bbC1 3] + 0.6}]]
     set bbS2 [ota::place XCS2 $cap [lindex $bbC2 0] [expr {[lindex $bbC2 3] + 0.6}] w $capW l $capL]
     set bbS2 [ota::flip XCS2]
-    # the bottom plates joined in metal3, on past the switched one's open
-    # side so that no gap between the plates is left uncovered
+    # bottom plates joined in metal3 past the smaller plate's open side,
+    # because capm.2b counts any gap between plates that metal3 leaves open
     foreach bbC [list $bbC1 $bbC2] bbS [list $bbS1 $bbS2] sign {-1 1} {
         set x0 [expr {[lindex $bbS 0] - ($sign < 0 ? 1.5 : 0.0)}]
         set x1 [expr {[lindex $bbS 2] + ($sign > 0 ? 1.5 : 0.0)}]
@@ -1208,8 +1194,7 @@ proc draw_ota {} {
     set bbZ(XRZ2) [ota::moveto XRZ2 [expr {[lindex $bbC2 2] + 1.0}] [expr {$rowC - 0.15}]]
     set bbZ(XRZS2) [ota::moveto XRZS2 [expr {[lindex $bbZ(XRZ2) 2] + 0.8}] [expr {$rowC - 0.15}]]
 
-    # the switches' own row: nfets on the VSS line under the resistors,
-    # WOFF and WON, pfets under a VDD line fed from the rail
+    # miller switch rows
     set widest(nfet) 0.0
     set widest(pfet) 0.0
     foreach group {ZP CSP} {
@@ -1233,18 +1218,16 @@ proc draw_ota {} {
     set groups(CSN) [ota::group $comp [dict get $ota::miller CSN] \
         [dict get $groups(ZN) b]]
 
-    # VSS under the resistors and the switch nfets, fed from the pin by a column over the pair
+    # VSS line, fed from the pin over the pair
     ota::rect metal1 [dict get $groups(CSP) a] [lindex $vssLine 0] [expr {[dict get $groups(CSN) b] + 0.6}] [lindex $vssLine 1]
     set colVss [expr {[ota::cx $bbPair] - 0.5}]
     ota::rect metal2 [expr {$colVss - 1.2}] [lindex $vssLine 0] [expr {$colVss + 1.0}] [lindex $vssLine 1]
     ota::via via1 [expr {$colVss - 1.1}] [expr {$rowC - 0.4}] [expr {$colVss - 0.3}] [expr {$rowC + 0.2}]
     ota::column $colVss [expr {$colVss + 1.0}] $y5 [lindex $vssLine 1] [list $vssLine]
 
-    # VDD comes in from the rail on a column outside each side's switches,
-    # WON and WOFF from the setting row on columns that cross stage two where
-    # no other column does: east of the right side's switches, and on the
-    # left in the gap west of stage two, because the setting switches under
-    # the left side's own switches have columns of their own
+    # VDD comes up from the rail beside each side's switches. WON and WOFF
+    # come up from the setting row where no other column crosses stage two,
+    # so on the left through the gap west of stage two.
     set xm5 [lindex [dict get $dev(XM5) bb] 0]
     set westEdge [dict get $groups(CSP) a]
     set eastEdge [dict get $groups(CSN) b]
@@ -1270,9 +1253,7 @@ proc draw_ota {} {
         }
     }
 
-    # resistor ends: each fixed part's lower end drops to its output line, the
-    # upper ends of both parts meet and run out to the switch between them,
-    # and the switched part's lower end rises to the capacitor's top plate
+    # zero resistor ends
     foreach sign {-1 1} fixed {XRZ1 XRZ2} switched {XRZS1 XRZS2} bbC [list $bbC1 $bbC2] \
             bbS [list $bbS1 $bbS2] line [list $lineVo1pHigh $lineVo1nHigh] \
             zm [list ZP ZN] cs [list CSP CSN] {
@@ -1300,7 +1281,7 @@ proc draw_ota {} {
         ota::column $xm [expr {$xm + 0.6}] [expr {$join - 0.3}] [expr {$join + 0.3}] \
             [concat $spans [list [list [expr {$join - 0.3}] [expr {$join + 0.3}]]]]
 
-        # the switched part's lower end to a metal4 bar into the top plate
+        # switched part to the top plate
         set foot [expr {$sy - $shead - 1.0}]
         set bar [expr {[lindex $bbC 1] + 2.5}]
         ota::via via1 [expr {$sx - 0.4}] [expr {$foot - 0.5}] [expr {$sx + 0.4}] [expr {$foot + 0.1}]
@@ -1316,7 +1297,7 @@ proc draw_ota {} {
         set plate [expr {$sign < 0 ? [lindex $bbC 0] + 2.0 : [lindex $bbC 2] - 2.0}]
         ota::rect metal4 [expr {min($xz, $plate)}] [expr {$bar - 0.45}] [expr {max($xz + 0.6, $plate)}] [expr {$bar + 0.45}]
 
-        # the switched capacitor's top plate to its switch
+        # switched capacitor to its switch
         set xc [expr {$sign < 0 ? [dict get $groups($cs) a] : [dict get $groups($cs) b]}]
         set bar [ota::cy $bbS]
         set spans [dict get $groups($cs) [expr {$sign < 0 ? "spansA" : "spansB"}]]
