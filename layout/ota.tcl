@@ -25,14 +25,14 @@ namespace eval ota {
         XMDN   {w 8     l 0.25  nf 2}
         XMXP   {w 12    l 0.25  nf 3}
         XMXN   {w 12    l 0.25  nf 3}
-        XCC1   {w 18    l 18}
-        XCC2   {w 18    l 18}
-        XCS1   {w 9     l 9}
-        XCS2   {w 9     l 9}
+        XCC1   {w 19    l 19}
+        XCC2   {w 19    l 19}
+        XCS1   {w 7     l 7}
+        XCS2   {w 7     l 7}
         XRZ1   {w 1.41  l 2.5}
         XRZ2   {w 1.41  l 2.5}
-        XRZS1  {w 1.41  l 6}
-        XRZS2  {w 1.41  l 6}
+        XRZS1  {w 1.41  l 5}
+        XRZS2  {w 1.41  l 5}
         XRSDP  {w 0.35  l 26    nx 3}
         XRSXP  {w 0.35  l 26    nx 3}
         XRSXN  {w 0.35  l 26    nx 3}
@@ -43,10 +43,10 @@ namespace eval ota {
         XMI1N  {w 0.42  l 0.15  nf 1}
         XMI2P  {w 1.68  l 0.15  nf 2}
         XMI2N  {w 0.84  l 0.15  nf 2}
-        XMS5NP {w 40    l 0.15  nf 8}
-        XMS5PP {w 80    l 0.15  nf 16}
-        XMS5NN {w 40    l 0.15  nf 8}
-        XMS5PN {w 80    l 0.15  nf 16}
+        XMS5NP {w 20    l 0.15  nf 4}
+        XMS5PP {w 60    l 0.25  nf 8}
+        XMS5NN {w 20    l 0.15  nf 4}
+        XMS5PN {w 60    l 0.25  nf 8}
         XMU5P  {w 1     l 0.15  nf 1}
         XMU5N  {w 1     l 0.15  nf 1}
         XMS9N  {w 4     l 0.15  nf 1}
@@ -1190,9 +1190,11 @@ proc draw_ota {} {
         set x [expr {$x - 10.0}]
     }
     set bbZ(XRZ1) [ota::moveto XRZ1 [expr {[lindex $bbC1 0] - 1.0 - [ota::width $bbZ(XRZ1)]}] [expr {$rowC - 0.15}]]
-    set bbZ(XRZS1) [ota::moveto XRZS1 [expr {[lindex $bbZ(XRZ1) 0] - 0.8 - [ota::width $bbZ(XRZS1)]}] [expr {$rowC - 0.15}]]
+    # the switched parts' upper ends stay where a 6 um part puts them, clear of the WON line
+    set lift [expr {max(0.0, 6.0 - [ota::size XRZS1 l])}]
+    set bbZ(XRZS1) [ota::moveto XRZS1 [expr {[lindex $bbZ(XRZ1) 0] - 0.8 - [ota::width $bbZ(XRZS1)]}] [expr {$rowC - 0.15 + $lift}]]
     set bbZ(XRZ2) [ota::moveto XRZ2 [expr {[lindex $bbC2 2] + 1.0}] [expr {$rowC - 0.15}]]
-    set bbZ(XRZS2) [ota::moveto XRZS2 [expr {[lindex $bbZ(XRZ2) 2] + 0.8}] [expr {$rowC - 0.15}]]
+    set bbZ(XRZS2) [ota::moveto XRZS2 [expr {[lindex $bbZ(XRZ2) 2] + 0.8}] [expr {$rowC - 0.15 + $lift}]]
 
     # miller switch rows
     set widest(nfet) 0.0
