@@ -3,10 +3,6 @@ herdcm setting changed while a 1 MHz sine runs
 .include cells/herdcm.spice
 .include benches/gain2.spice
 
-* VWIDE switches the setting, and the wide parameter is not used. it is read into a vector
-* alone, so that rows and corners that set it for every bench leave this one unchanged
-.param wide=0
-.csparam setting_unused={wide}
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 20u
 VCM cm 0 {vdd/2}
