@@ -7,8 +7,8 @@ XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=8 ad=18.56 as=18.56 
 * stage one
 XMT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=1 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92
 * 60 uA tail, saturated at ss_cold with the input common mode 100 mV low
-XMTW TAIL GTW VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=1 nf=7 ad=16.24 as=16.24 pd=116.06 ps=116.06
-* seven more fingers in the wide setting, 1.29 times the tail, so the pair's density
+XMTW TAIL GTW VSS VSS sky130_fd_pr__nfet_01v8 W=88 L=1 nf=11 ad=25.52 as=25.52 pd=182.38 ps=182.38
+* eleven more fingers in the wide setting, 1.46 times the tail, so the pair's density
 * rises less than stage two's and the tail keeps its headroom at ss_cold
 XM1 VO1P INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XM2 VO1N INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32

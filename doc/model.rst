@@ -59,7 +59,7 @@ The capacitance of these pfets is added to C1. The diode's gate-drain capacitanc
 Bandwidth settings
 ------------------
 
-The WIDE pin selects the specified setting (low, or open) or the wide one (high). In the wide setting a second set of stage-two fingers (XM5W, XM6W) takes its gates from the first-stage outputs through transmission gates, the sinks and the replica double, the stage-one tail takes seven more fingers (XMTW), and the Miller network changes. The model takes these per setting:
+The WIDE pin selects the specified setting (low, or open) or the wide one (high). In the wide setting a second set of stage-two fingers (XM5W, XM6W) takes its gates from the first-stage outputs through transmission gates, the sinks and the replica double, the stage-one tail takes eleven more fingers (XMTW), and the Miller network changes. The model takes these per setting:
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ namespace eval ota {
     variable sizes {
         XMB    {w 64    l 1     nf 8}
         XMT    {w 192   l 1     nf 24}
-        XMTW   {w 56    l 1     nf 7}
+        XMTW   {w 88    l 1     nf 11}
         XMRS   {w 192   l 1     nf 24}
         XMRSW  {w 192   l 1     nf 24}
         XM1    {w 20    l 1     nf 4}
@@ -1233,9 +1233,17 @@ proc draw_ota {} {
     set xm5 [lindex [dict get $dev(XM5) bb] 0]
     set westEdge [dict get $groups(CSP) a]
     set eastEdge [dict get $groups(CSN) b]
+    set xOff [expr {$eastEdge + 1.2}]
+    if {$xOff + 1.8 > $lineEast} {
+        # past the end of the setting lines the right feeds would meet the
+        # first-stage joins, so they pass east of the pfet row instead
+        set xOff [expr {max($right, $eastEdge + 4.2) + 0.6}]
+        ota::track $lineEast [expr {$xOff + 1.8}] [dict get $lines WON]
+        ota::track $lineEast [expr {$xOff + 1.8}] [dict get $lines WOFF]
+    }
     set feeds [list \
         -1 [dict create VDD [expr {$westEdge - 3.6}] WON [expr {$xm5 - 3.4}] WOFF [expr {$xm5 - 2.2}]] \
-        1 [dict create VDD [expr {$eastEdge + 3.6}] WON [expr {$eastEdge + 2.4}] WOFF [expr {$eastEdge + 1.2}]]]
+        1 [dict create VDD [expr {$eastEdge + 3.6}] WON [expr {$xOff + 1.2}] WOFF $xOff]]
     foreach {sign at} $feeds {
         set near [expr {$sign < 0 ? [dict get $groups(ZP) b] + 0.6 : [dict get $groups(ZN) a]}]
         dict for {net x} $at {
