@@ -260,6 +260,15 @@ namespace eval ota {
         rect via1 $x0 [expr {$y0 + 0.15}] $x1 [expr {$y1 - 0.15}]
     }
 
+    # the same onto a strip that has li only, with its own mcon below the via1
+    proc litap {x span} {
+        lassign $span y0 y1
+        set split [expr {$y0 + 0.45}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
+        rect viali [expr {$x - 0.085}] [expr {$y0 + 0.16}] [expr {$x + 0.085}] $split
+        rect via1 [expr {$x - 0.13}] [expr {$split + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.15}]
+    }
+
     proc track {x0 x1 span} {
         lassign $span y0 y1
         rect metal2 $x0 $y0 $x1 $y1
@@ -598,7 +607,9 @@ proc draw_ota {} {
     set w [ota::finger XM5]
     set l [ota::size XM5 l]
     set nf [expr {2 * ([ota::size XM5 nf] + [ota::size XM5W nf])}]
-    set bb [ota::place XM5 $pfet [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring]
+    # strips in li only, so that the outputs meet the supply strips in li alone
+    set bb [ota::place XM5 $pfet [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring \
+        viasrc 0 viadrn 0]
     set dev(XM5) [ota::mos $bb $w $l $nf pfet]
 
     set w [ota::finger XM3]
@@ -884,15 +895,19 @@ proc draw_ota {} {
     set bb [dict get $m bb]
     set nf [dict get $m nf]
     set pad [dict get $m pad]
-    lassign [ota::tracks $m 3] outP outN supply
+
+    set y0 [expr {[ota::bottom $m] + 0.3}]
+    set outP [list $y0 [expr {$y0 + 1.0}]]
+    set outN [list [expr {$y0 + 4.0}] [expr {$y0 + 5.0}]]
+    set supply [list [expr {[ota::top $m] - 1.9}] [expr {[ota::top $m] - 0.3}]]
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [ota::strip $m $k]
         if {$k % 2 == 0} {
-            ota::tap $xs $supply
+            ota::litap $xs $supply
         } elseif {(($k - 1) / 2) % 4 in {0 3}} {
-            ota::tap $xs $outP
+            ota::litap $xs $outP
         } else {
-            ota::tap $xs $outN
+            ota::litap $xs $outN
         }
     }
     ota::track [lindex $bb 0] [lindex $bb 2] $supply
