@@ -12,11 +12,11 @@ namespace eval herdcm_core {
     variable blocks {ota cmfb_first cmfb_second}
 
     # channel tracks on metal3 from the blocks down, with their widths.
-    # IBIAS and REF1 keep the outputs apart and off the first-stage lines,
-    # and the short CTL1 track gives VO1P and VO1N a wider gap.
+    # IBIAS and REF1 keep the outputs apart and off the first-stage lines.
+    # CTL1 and CTL2 run only under the loops, so they leave gaps around VO1P.
     variable tracks {
-        VDD 4.0 VSS 4.0 OUTP 1.0 IBIAS 1.0 OUTN 1.0 REF1 1.0 VO1P 1.0 CTL1 1.0
-        VO1N 1.0 CTL2 1.0 PGATE 1.0 NGATE 1.0 INP 1.0 INN 1.0 WIDE 1.0
+        VDD 4.0 VSS 4.0 OUTP 1.0 IBIAS 1.0 OUTN 1.0 REF1 1.0 CTL1 1.0 VO1P 0.6
+        CTL2 1.0 VO1N 0.6 PGATE 1.0 NGATE 1.0 INP 1.0 INN 1.0 WIDE 1.0
     }
     variable gap 6.0
     variable spacing 1.2

@@ -263,10 +263,10 @@ namespace eval ota {
     # the same onto a strip that has li only, with its own mcon below the via1
     proc litap {x span} {
         lassign $span y0 y1
-        set split [expr {$y0 + 0.45}]
+        set c [expr {($y0 + $y1) / 2.0}]
         rect metal1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
-        rect viali [expr {$x - 0.085}] [expr {$y0 + 0.16}] [expr {$x + 0.085}] $split
-        rect via1 [expr {$x - 0.13}] [expr {$split + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.15}]
+        rect viali [expr {$x - 0.085}] [expr {$y0 + 0.16}] [expr {$x + 0.085}] [expr {$c - 0.05}]
+        rect via1 [expr {$x - 0.13}] [expr {$c + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.15}]
     }
 
     proc track {x0 x1 span} {
@@ -290,8 +290,9 @@ namespace eval ota {
         rect via1 $x0 [expr {$y0 + 0.15}] $x1 [expr {$y1 - 0.15}]
     }
 
-    # two devices interleaved in one gencell: even strips alternate A and B, odd
-    # strips are the common source on the supply track, tied to the ring at both ends
+    # two devices interleaved in one gencell drawn with li strips: even strips
+    # alternate A and B, odd strips are the common source on the supply track,
+    # tied to the ring at both ends
     proc interleave {m} {
         set bb [dict get $m bb]
         set nf [dict get $m nf]
@@ -299,11 +300,11 @@ namespace eval ota {
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [strip $m $k]
             if {$k % 2} {
-                tap $xs $supply
+                litap $xs $supply
             } elseif {($k / 2) % 2 == 0} {
-                tap $xs $trackA
+                litap $xs $trackA
             } else {
-                tap $xs $trackB
+                litap $xs $trackB
             }
         }
         track [lindex $bb 0] [lindex $bb 2] $supply
@@ -561,7 +562,7 @@ proc draw_ota {} {
     set w [ota::finger XM9]
     set l [ota::size XM9 l]
     set nf [expr {2 * ([ota::size XM9 nf] + [ota::size XM9W nf])}]
-    set bb [ota::place XM9 $nfet [expr {$colInn + 2.0}] $rowN w $w l $l nf $nf {*}$ring]
+    set bb [ota::place XM9 $nfet [expr {$colInn + 2.0}] $rowN w $w l $l nf $nf {*}$ring viasrc 0 viadrn 0]
     set dev(XM9) [ota::mos $bb $w $l $nf nfet]
 
     set rowNTop 0.0
@@ -590,12 +591,13 @@ proc draw_ota {} {
             WON [list [expr {$topN + 1.5}] [expr {$topN + 2.0}]] \
             WOFF [list [expr {$topN + 2.5}] [expr {$topN + 3.0}]]]]
 
-    # channel lines under stage two
+    # channel lines under the pfet row. The first-stage ones run east of stage
+    # two only, so G5P takes the top line under stage two, well apart from G5N.
     set rowP [expr {$topS + 4.3}]
-    set lineVo1pLow [list [expr {$rowP - 0.8}] [expr {$rowP - 0.3}]]
-    set lineVo1nLow [list [expr {$rowP - 1.8}] [expr {$rowP - 1.3}]]
-    set lineG5p [list [expr {$rowP - 2.8}] [expr {$rowP - 2.3}]]
-    set lineG5n [list [expr {$rowP - 3.8}] [expr {$rowP - 3.3}]]
+    set lineVo1pLow [list [expr {$rowP - 0.7}] [expr {$rowP - 0.3}]]
+    set lineVo1nLow [list [expr {$rowP - 1.8}] [expr {$rowP - 1.4}]]
+    set lineG5p [list [expr {$rowP - 0.7}] [expr {$rowP - 0.3}]]
+    set lineG5n [list [expr {$rowP - 3.8}] [expr {$rowP - 3.4}]]
 
     # stage two row, replica, interleaved XM5 and XM6, loads XM3 and XM4
     set w [ota::finger XMR]
@@ -615,7 +617,7 @@ proc draw_ota {} {
     set w [ota::finger XM3]
     set l [ota::size XM3 l]
     set nf [expr {2 * [ota::size XM3 nf]}]
-    set bb [ota::place XM3 $pfet [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring]
+    set bb [ota::place XM3 $pfet [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring viasrc 0 viadrn 0]
     set dev(XM3) [ota::mos $bb $w $l $nf pfet]
 
     # shift the pfet row right where the nfet row is wider, so that the
@@ -649,9 +651,9 @@ proc draw_ota {} {
     foreach name {XMR XM5 XM3 XCML} {
         set rowPTop [expr {max($rowPTop, [lindex [dict get $dev($name) bb] 3])}]
     }
-    set lineVo1nHigh [list [expr {$rowPTop + 0.3}] [expr {$rowPTop + 0.8}]]
-    set lineVo1pHigh [list [expr {$rowPTop + 1.3}] [expr {$rowPTop + 1.8}]]
-    set rail [list [expr {$rowPTop + 2.3}] [expr {$rowPTop + 4.3}]]
+    set lineVo1nHigh [list [expr {$rowPTop + 0.3}] [expr {$rowPTop + 0.7}]]
+    set lineVo1pHigh [list [expr {$rowPTop + 1.8}] [expr {$rowPTop + 2.2}]]
+    set rail [list [expr {$rowPTop + 3.8}] [expr {$rowPTop + 5.8}]]
 
     set bb3 [dict get $dev(XM3) bb]
     set colLoadP [expr {[lindex $bb3 0] + 1.7}]
@@ -815,10 +817,10 @@ proc draw_ota {} {
         [list $span(INP,0) $span(INP,1)]
     ota::column $colInn [expr {$colInn + 0.6}] $y5 [lindex $span(INN,1) 1] \
         [list $span(INN,0) $span(INN,1)]
-    ota::column $colVo1p [expr {$colVo1p + 0.6}] $y5 [lindex $lineVo1pLow 1] \
-        [list $span(VO1P,0) $span(VO1P,1) $lineVo1pLow]
-    ota::column $colVo1n [expr {$colVo1n + 0.6}] $y5 [lindex $lineVo1nLow 1] \
-        [list $span(VO1N,0) $span(VO1N,1) $lineVo1nLow]
+    ota::column $colVo1p [expr {$colVo1p + 0.6}] $y5 [lindex $lineVo1pHigh 1] \
+        [list $span(VO1P,0) $span(VO1P,1) $lineVo1pHigh]
+    ota::column $colVo1n [expr {$colVo1n + 0.6}] $y5 [lindex $lineVo1nHigh 1] \
+        [list $span(VO1N,0) $span(VO1N,1) $lineVo1nHigh]
 
     # output sinks, drain strips alternate the two sides. The switched
     # fingers are spread over each side, their gates on the lower contacts.
@@ -1001,23 +1003,20 @@ proc draw_ota {} {
         }
     }
 
-    # first-stage output lines under and over stage two
+    # first-stage output lines over stage two, and under the loads east of it
     set bb5 [dict get $dev(XM5) bb]
     set joinLeft [expr {[lindex $bb5 0] - 1.2}]
     set joinRight [expr {[lindex $bb5 2] + 0.6}]
-    set lowStart [expr {min($colVo1p, $joinLeft) - 0.3}]
     set lineEnd [expr {$fcN + 0.3}]
-    ota::track $lowStart $lineEnd $lineVo1pLow
-    ota::track $lowStart $lineEnd $lineVo1nLow
+    ota::track [expr {$joinRight - 0.3}] $lineEnd $lineVo1pLow
+    ota::track [expr {$joinRight - 0.3}] $lineEnd $lineVo1nLow
     ota::track [expr {$joinLeft - 0.3}] $lineEnd $lineVo1pHigh
     ota::track [expr {$joinLeft - 0.3}] $lineEnd $lineVo1nHigh
-    foreach x [list $joinLeft $joinRight] {
-        ota::column $x [expr {$x + 0.6}] [lindex $lineVo1pLow 0] [lindex $lineVo1pHigh 1] \
-            [list $lineVo1pLow $lineVo1pHigh]
-        set x [expr {$x + 1.3}]
-        ota::column $x [expr {$x + 0.6}] [lindex $lineVo1nLow 0] [lindex $lineVo1nHigh 1] \
-            [list $lineVo1nLow $lineVo1nHigh]
-    }
+    ota::column $joinRight [expr {$joinRight + 0.6}] [lindex $lineVo1pLow 0] [lindex $lineVo1pHigh 1] \
+        [list $lineVo1pLow $lineVo1pHigh]
+    set x [expr {$joinRight + 1.3}]
+    ota::column $x [expr {$x + 0.6}] [lindex $lineVo1nLow 0] [lindex $lineVo1nHigh 1] \
+        [list $lineVo1nLow $lineVo1nHigh]
     ota::column $colLoadP [expr {$colLoadP + 0.6}] [lindex $lineVo1pLow 0] [lindex $loadP 1] \
         [list $lineVo1pLow $loadP]
     ota::column $colLoadN [expr {$colLoadN + 0.6}] [lindex $lineVo1nLow 0] [lindex $loadN 1] \
@@ -1137,7 +1136,7 @@ proc draw_ota {} {
         lappend ibias $xa [expr {$xa + 0.6}]
     }
     ota::track [tcl::mathfunc::min {*}$ibias] [tcl::mathfunc::max {*}$ibias] $ibiasLine
-    foreach group {G5P G5N} source [list $lineVo1pLow $lineVo1nLow] out [list $lineG5p $lineG5n] {
+    foreach group {G5P G5N} source [list $lineVo1pHigh $lineVo1nHigh] out [list $lineG5p $lineG5n] {
         set xa [dict get $groups($group) a]
         ota::column $xa [expr {$xa + 0.6}] [lindex $source 0] [lindex $source 1] \
             [concat [list $source] [dict get $groups($group) spansA]]
