@@ -562,7 +562,8 @@ proc draw_ota {} {
     set w [ota::finger XM9]
     set l [ota::size XM9 l]
     set nf [expr {2 * ([ota::size XM9 nf] + [ota::size XM9W nf])}]
-    set bb [ota::place XM9 $nfet [expr {$colInn + 2.0}] $rowN w $w l $l nf $nf {*}$ring viasrc 0 viadrn 0]
+    set bb [ota::place XM9 $nfet [expr {$colInn + 2.0}] $rowN w $w l $l nf $nf {*}$ring \
+        viasrc 0 viadrn 0]
     set dev(XM9) [ota::mos $bb $w $l $nf nfet]
 
     set rowNTop 0.0
@@ -609,7 +610,8 @@ proc draw_ota {} {
     set w [ota::finger XM5]
     set l [ota::size XM5 l]
     set nf [expr {2 * ([ota::size XM5 nf] + [ota::size XM5W nf])}]
-    # strips in li only, so that the outputs meet the supply strips in li alone
+    # strips without metal1, each taking it only under its own track, so that
+    # no output strip runs beside a supply strip in metal1
     set bb [ota::place XM5 $pfet [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring \
         viasrc 0 viadrn 0]
     set dev(XM5) [ota::mos $bb $w $l $nf pfet]
@@ -617,7 +619,8 @@ proc draw_ota {} {
     set w [ota::finger XM3]
     set l [ota::size XM3 l]
     set nf [expr {2 * [ota::size XM3 nf]}]
-    set bb [ota::place XM3 $pfet [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring viasrc 0 viadrn 0]
+    set bb [ota::place XM3 $pfet [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring \
+        viasrc 0 viadrn 0]
     set dev(XM3) [ota::mos $bb $w $l $nf pfet]
 
     # shift the pfet row right where the nfet row is wider, so that the
@@ -897,7 +900,7 @@ proc draw_ota {} {
     set bb [dict get $m bb]
     set nf [dict get $m nf]
     set pad [dict get $m pad]
-
+    # narrow output tracks apart, the supply at the top
     set y0 [expr {[ota::bottom $m] + 0.3}]
     set outP [list $y0 [expr {$y0 + 1.0}]]
     set outN [list [expr {$y0 + 4.0}] [expr {$y0 + 5.0}]]
