@@ -4,7 +4,7 @@ herdcm is a fully differential two-stage OTA in SKY130 for the active-RC channel
 
 Two common-mode loops hold the two stages. Loop one senses the first-stage outputs with an nfet_01v8_lvt split pair and drives the first-stage pfet loads, so the first stage sits at the gate voltage that a diode-connected replica of the second stage needs for its current (REF1). Loop two senses the outputs through a compensated resistive tap string with a second split pair and drives the nfet sinks of the second stage, so the outputs sit at VDD/2 from a res_high_po divider. A diode-connected and a cross-coupled pfet on each first-stage output, each degenerated, give the first stage a strong common-mode load and almost no differential one, and loop two's split pairs are degenerated, so every loop keeps its phase margin across its band and not only at its crossover. A transmission-gate mux with a static CMOS decode puts either loop's control node or loop one's reference on an analog test bus (ATB) for production test.
 
-A second bandwidth setting serves a wider channel whose filter keeps its resistors and halves its capacitors, so herdcm must give twice the unity-gain frequency in the same gain-2 network. With the pin WIDE high, stage two, its sinks and both halves of the replica take twice their current at their own density, the stage-one tail takes 1.29 times its current, and each Miller network switches from 0.83 pF and about 850 Ohm to 0.66 pF and about 3 kOhm. Every switched current finger is switched at its gate, so no switch carries DC, and REF1 and CTL2 keep their levels, so both loops and the test bus work as in the specified setting. WIDE has a weak pull-down, and an open pin selects the specified channel.
+A second bandwidth setting serves a wider channel whose filter keeps its resistors and halves its capacitors, so herdcm must give twice the unity-gain frequency in the same gain-2 network. With the pin WIDE high, stage two, its sinks and both halves of the replica take twice their current at their own density, the stage-one tail takes 1.46 times its current, and each Miller network switches from 0.83 pF and about 850 Ohm to 0.66 pF and about 3 kOhm. Every switched current finger is switched at its gate, so no switch carries DC, and REF1 and CTL2 keep their levels, so both loops and the test bus work as in the specified setting. WIDE has a weak pull-down, and an open pin selects the specified channel.
 
 | setting | WIDE | stage two a side | stage-one tail | Miller network |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch)
 
 ## Layout
 
-herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The four pfets of the first stage's common-mode load share one row in one orientation, the cross-coupled pair interdigitated between the diodes. Loop one's split pairs are interdigitated with their partners, and loop two's form a cross quad over two rows with their source resistors beside it. The fingers that the wide setting switches in are drawn in the gencell of their fixed device. The tail's, the replica source's and the sinks' are spread among the fixed fingers so that both sets share their centroid, and the replica pfet's and stage two's alternate with the fixed fingers one by one, stage two keeping its two sides common-centroid in either setting. The setting switches, the weak pull-down on WIDE and the two inverters that make WOFF and WON sit in a row of their own between the nfet row and stage two, each switch beside the gate line it drives. The switched Miller capacitors sit over the fixed ones and the switched zero resistors beside theirs, with their switches next to them. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 582 by 189 um, and `signoff run signoff/herdcm_core.toml` gives its area as 110,007 um2.
+herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The four pfets of the first stage's common-mode load share one row in one orientation, the cross-coupled pair interdigitated between the diodes. Loop one's split pairs are interdigitated with their partners, and loop two's form a cross quad over two rows with their source resistors beside it. The fingers that the wide setting switches in are drawn in the gencell of their fixed device. The tail's, the replica source's and the sinks' are spread among the fixed fingers so that both sets share their centroid, and the replica pfet's and stage two's alternate with the fixed fingers one by one, stage two keeping its two sides common-centroid in either setting. The setting switches, the weak pull-down on WIDE and the two inverters that make WOFF and WON sit in a row of their own between the nfet row and stage two, each switch beside the gate line it drives. The switched Miller capacitors sit over the fixed ones and the switched zero resistors beside theirs, with their switches next to them. The strips of stage two, the sinks and the stage-one loads carry metal1 only where they meet their own track, so no output strip runs beside a supply strip in metal1. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 584 by 186 um, and `signoff run signoff/herdcm_core.toml` gives its area as 108,824 um2.
 
 ![herdcm_core layout](doc/layout.png)
 
