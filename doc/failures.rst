@@ -127,3 +127,7 @@ The first wide Miller network was 0.52 pF (16 um square) with 0.30 pF switched i
 Leakage of the parked stage-two gate switches
 ---------------------------------------------
 The model bench of the wide setting's first netlist found 0.74 uA flowing from each parked stage-two gate (held at VDD in the specified setting) through the off pfet of its transmission gate into the first-stage output at ff_hot. That pfet was 80/0.15 um and sat at 0.4 V of VSD, and its 1.55 uS of leakage conductance against about 4.5 uS of first-stage output conductance lowered the DC gain of the specified setting at ff_hot from 66.0 to 63.5 dB on the schematic. The pfets are now 120/0.25 um, which restores 66.0 dB and costs the wide setting 2.8 MHz of its unity-gain frequency at ss_hot (91.9 MHz, schematic).
+
+Wide unity-gain frequency of the drawn core
+-------------------------------------------
+The first drawing of the wide setting put stage two's 320 fingers in one row, and the extracted core reached only 75.8 MHz at ss_hot and 74.5 MHz at ff_hot in the wide setting, against 90.7 MHz on the schematic and the 80 MHz of its row (30 samples at ss_hot gave 71.1 MHz at 3 sigma). The outputs carried 683 fF of wiring, 293 fF of it to VDD from output strips beside supply strips in metal1 along the whole row, and the first-stage outputs 308 fF. Below the crossover the open-loop gain times frequency read 62 MHz, so the loss was in the Miller node and its wiring rather than in Cc, and neither a smaller Cc (0.59 pF) nor larger stage-two gate switches raised it. Two changes closed it. The stage-one tail takes eleven switched fingers instead of seven (1.46 times its current, 81.2 MHz at ss_hot), and stage two, the sinks and the loads now carry metal1 only under their own tracks, with the output tracks narrower and apart and the first-stage lines over stage two only. The outputs carry 429 fF and the first-stage outputs 249 fF, and the extracted core reads 88.1 MHz at ss_hot and 86.5 MHz at ff_hot.

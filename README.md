@@ -4,12 +4,12 @@ herdcm is a fully differential two-stage OTA in SKY130 for the active-RC channel
 
 Two common-mode loops hold the two stages. Loop one senses the first-stage outputs with an nfet_01v8_lvt split pair and drives the first-stage pfet loads, so the first stage sits at the gate voltage that a diode-connected replica of the second stage needs for its current (REF1). Loop two senses the outputs through a compensated resistive tap string with a second split pair and drives the nfet sinks of the second stage, so the outputs sit at VDD/2 from a res_high_po divider. A diode-connected and a cross-coupled pfet on each first-stage output, each degenerated, give the first stage a strong common-mode load and almost no differential one, and loop two's split pairs are degenerated, so every loop keeps its phase margin across its band and not only at its crossover. A transmission-gate mux with a static CMOS decode puts either loop's control node or loop one's reference on an analog test bus (ATB) for production test.
 
-A second bandwidth setting serves a wider channel whose filter keeps its resistors and halves its capacitors, so herdcm must give twice the unity-gain frequency in the same gain-2 network. With the pin WIDE high, stage two, its sinks and both halves of the replica take twice their current at their own density, the stage-one tail takes 1.46 times its current, and each Miller network switches from 0.83 pF and about 850 Ohm to 0.66 pF and about 3 kOhm. Every switched current finger is switched at its gate, so no switch carries DC, and REF1 and CTL2 keep their levels, so both loops and the test bus work as in the specified setting. WIDE has a weak pull-down, and an open pin selects the specified channel.
+A second bandwidth setting serves a wider channel whose filter keeps its resistors and halves its capacitors, so herdcm must give twice the unity-gain frequency in the same gain-2 network. With the pin WIDE high, stage two, its sinks and both halves of the replica take twice their current at their own density, the stage-one tail takes 1.46 times its current, and each Miller network switches from 0.84 pF and about 850 Ohm to 0.74 pF and about 2.5 kOhm. Every switched current finger is switched at its gate, so no switch carries DC, and REF1 and CTL2 keep their levels, so both loops and the test bus work as in the specified setting. WIDE has a weak pull-down, and an open pin selects the specified channel.
 
 | setting | WIDE | stage two a side | stage-one tail | Miller network |
 |---|---|---|---|---|
-| specified channel | 0 (or open) | 220 uA | 60 uA | 0.83 pF, about 850 Ohm |
-| wide channel | 1 | 440 uA | 77 uA | 0.66 pF, about 3 kOhm |
+| specified channel | 0 (or open) | 220 uA | 60 uA | 0.84 pF, about 850 Ohm |
+| wide channel | 1 | 440 uA | 87 uA | 0.74 pF, about 2.5 kOhm |
 
 ```
                 IBIAS (20 uA)
