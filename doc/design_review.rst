@@ -136,7 +136,9 @@ The plan was reviewed before any design work by reviewers who received only the 
 Headroom
 --------
 
-VDS - VDSAT in mV from ``make headroom``, the least over the input common mode at VDD/2 and 100 mV either side, on the schematic. Each column is the least device of its group, and the pfets are read as \|VDS\| - \|VDSAT\|. The mirror outputs are XMOS and XMNO on CTL1 and CTL2.
+VDS - VDSAT in mV from ``make headroom``, the least over the input common mode at VDD/2 and 100 mV either side, on the schematic, in each setting. Each column is the least device of its group, and the pfets are read as \|VDS\| - \|VDSAT\|. The mirror outputs are XMOS and XMNO on CTL1 and CTL2. The common-mode load is the diode-connected and cross-coupled pfets on the first-stage outputs. In the wide setting the switched fingers join their groups (the stage-one tail, stage two, the sinks and the replica source), while in the specified setting they carry no current and are left out.
+
+Specified setting:
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +147,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - stage-one tail
      - input pair
      - stage-one loads
+     - common-mode load
      - stage-two pfets
      - sinks
      - loop-one tails
@@ -158,6 +161,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 168
      - 493
      - 672
+     - 754
      - 833
      - 716
      - 360
@@ -171,6 +175,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 91
      - 513
      - 466
+     - 557
      - 723
      - 571
      - 371
@@ -184,6 +189,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 54
      - 288
      - 875
+     - 941
      - 753
      - 665
      - 15
@@ -197,6 +203,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 248
      - 520
      - 806
+     - 883
      - 938
      - 844
      - 411
@@ -210,6 +217,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 285
      - 747
      - 395
+     - 495
      - 907
      - 748
      - 783
@@ -223,6 +231,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 130
      - 540
      - 404
+     - 498
      - 725
      - 568
      - 465
@@ -236,6 +245,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 92
      - 313
      - 815
+     - 886
      - 756
      - 664
      - 101
@@ -249,6 +259,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 209
      - 494
      - 869
+     - 940
      - 934
      - 845
      - 319
@@ -262,6 +273,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 91
      - 513
      - 467
+     - 563
      - 724
      - 570
      - 371
@@ -275,6 +287,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 54
      - 288
      - 876
+     - 946
      - 754
      - 664
      - 15
@@ -288,6 +301,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 285
      - 747
      - 394
+     - 489
      - 906
      - 749
      - 783
@@ -301,6 +315,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 248
      - 519
      - 806
+     - 879
      - 937
      - 845
      - 411
@@ -314,6 +329,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 135
      - 441
      - 493
+     - 587
      - 725
      - 573
      - 393
@@ -327,6 +343,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 97
      - 213
      - 905
+     - 975
      - 755
      - 666
      - 31
@@ -340,6 +357,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 85
      - 608
      - 381
+     - 470
      - 723
      - 568
      - 440
@@ -353,6 +371,7 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 49
      - 383
      - 789
+     - 855
      - 754
      - 663
      - 79
@@ -363,8 +382,253 @@ VDS - VDSAT in mV from ``make headroom``, the least over the input common mode a
      - 738
      - 633
 
-
 Below 50 mV are loop one's tails at ss_cold and ss_cold_rclow (14.5 mV) and at sf_cold (30.9 mV), and the stage-one tail at fs_cold (49.0 mV). No device has VDS at or below VDSAT. The reasons are in R4-6 above.
+
+Wide setting:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage-one tail
+     - input pair
+     - stage-one loads
+     - common-mode load
+     - stage-two pfets
+     - sinks
+     - loop-one tails
+     - loop-one pair
+     - loop-one outputs
+     - loop-two tails
+     - loop-two pair
+     - loop-two outputs
+     - replica source
+   * - tt
+     - 146
+     - 498
+     - 636
+     - 754
+     - 833
+     - 715
+     - 359
+     - 422
+     - 370
+     - 244
+     - 357
+     - 684
+     - 883
+   * - ss_hot
+     - 66
+     - 517
+     - 425
+     - 557
+     - 723
+     - 570
+     - 370
+     - 355
+     - 245
+     - 175
+     - 358
+     - 651
+     - 856
+   * - ss_cold
+     - 37
+     - 293
+     - 844
+     - 942
+     - 753
+     - 664
+     - 14
+     - 458
+     - 152
+     - 113
+     - 198
+     - 738
+     - 545
+   * - ff_cold
+     - 229
+     - 524
+     - 776
+     - 884
+     - 938
+     - 844
+     - 410
+     - 476
+     - 520
+     - 322
+     - 386
+     - 707
+     - 966
+   * - ff_hot
+     - 260
+     - 751
+     - 354
+     - 496
+     - 907
+     - 747
+     - 782
+     - 360
+     - 615
+     - 390
+     - 543
+     - 624
+     - 1280
+   * - ff_hot_low
+     - 105
+     - 544
+     - 363
+     - 499
+     - 725
+     - 566
+     - 465
+     - 324
+     - 269
+     - 234
+     - 345
+     - 626
+     - 922
+   * - ff_cold_low
+     - 74
+     - 318
+     - 784
+     - 887
+     - 756
+     - 663
+     - 101
+     - 427
+     - 173
+     - 168
+     - 186
+     - 709
+     - 609
+   * - ss_cold_high
+     - 191
+     - 499
+     - 837
+     - 940
+     - 934
+     - 844
+     - 319
+     - 506
+     - 496
+     - 266
+     - 398
+     - 736
+     - 903
+   * - ss_hot_rclow
+     - 66
+     - 518
+     - 426
+     - 563
+     - 724
+     - 569
+     - 370
+     - 355
+     - 247
+     - 203
+     - 358
+     - 650
+     - 856
+   * - ss_cold_rclow
+     - 37
+     - 293
+     - 845
+     - 946
+     - 754
+     - 664
+     - 14
+     - 458
+     - 154
+     - 138
+     - 198
+     - 738
+     - 545
+   * - ff_hot_rchigh
+     - 260
+     - 751
+     - 353
+     - 490
+     - 906
+     - 747
+     - 782
+     - 360
+     - 613
+     - 359
+     - 543
+     - 624
+     - 1280
+   * - ff_cold_rchigh
+     - 229
+     - 524
+     - 775
+     - 879
+     - 937
+     - 844
+     - 410
+     - 476
+     - 519
+     - 294
+     - 386
+     - 707
+     - 966
+   * - sf_hot
+     - 110
+     - 445
+     - 451
+     - 588
+     - 725
+     - 572
+     - 392
+     - 306
+     - 215
+     - 228
+     - 283
+     - 606
+     - 830
+   * - sf_cold
+     - 79
+     - 218
+     - 874
+     - 976
+     - 755
+     - 665
+     - 31
+     - 408
+     - 120
+     - 162
+     - 124
+     - 693
+     - 516
+   * - fs_hot
+     - 61
+     - 613
+     - 340
+     - 470
+     - 723
+     - 566
+     - 440
+     - 374
+     - 301
+     - 180
+     - 420
+     - 668
+     - 944
+   * - fs_cold
+     - 32
+     - 389
+     - 759
+     - 855
+     - 754
+     - 663
+     - 79
+     - 476
+     - 204
+     - 116
+     - 260
+     - 737
+     - 633
+
+In the wide setting every group keeps at least 30 mV at ss_cold and its crossings but loop one's tails, which keep 14.3 mV at ss_cold and ss_cold_rclow against 14.5 mV in the specified setting (W-9). The stage-one tail keeps 37 mV at ss_cold and 32 mV at fs_cold with its eleven switched fingers.
 
 Crossings
 ---------
