@@ -125,7 +125,7 @@ The rows hold with the sources of the gain-2 network at a common mode of VDD/2 p
 Electrical characteristics
 --------------------------
 
-The table below holds every row of ``signoff run signoff/herdcm.toml`` and ``signoff run signoff/herdcm_core.toml`` as .ci/run ran them on a clean clone on 2026-12-25. Minimum and maximum are taken over the five corners (tt at 1.8 V and 27 C, ss at 1.62 V and 125 C or -40 C, ff at 1.98 V and -40 C or 125 C, with the passives' corner following the transistors'), over every test code and over the input common-mode range where the row asks for them. Typical is the tt value with code 00. The netlist column says whether a figure comes from the model, the netlist extracted from the layout of herdcm_core (capacitance only), or the SPICE netlist of the test mux, which is not drawn. The run column names the configuration of the ``signoff run`` that made the figure.
+The table below holds every row of ``signoff run signoff/herdcm.toml`` and ``signoff run signoff/herdcm_core.toml`` as they were run in the work tree on 2026-12-25 on the design of this release. Minimum and maximum are taken over the five corners (tt at 1.8 V and 27 C, ss at 1.62 V and 125 C or -40 C, ff at 1.98 V and -40 C or 125 C, with the passives' corner following the transistors'), over every test code and over the input common-mode range where the row asks for them. Typical is the tt value with code 00. The columns headed wide hold the own rows of the wide setting, with WIDE high. The netlist column says whether a figure comes from the model, the netlist extracted from the layout of herdcm_core (capacitance only), or the SPICE netlist of the test mux, which is not drawn. The run column names the configuration of the ``signoff run`` that made the figure.
 
 .. include:: characteristics.rst
 
@@ -141,6 +141,14 @@ The curves below are drawn by scripts/plot_datasheet.py (``make datasheet_plots`
 .. figure:: loop_gain.png
 
    Loop gain of the differential loop and of both common-mode loops with code 00 at tt, at the corner of least phase margin at the crossover and at the corner of least in-band margin (the least phase margin wherever the loop gain exceeds 1). Each label gives both margins.
+
+.. figure:: open_loop_wide.png
+
+   Open-loop differential gain and phase in the wide setting, as above.
+
+.. figure:: loop_gain_wide.png
+
+   Loop gains in the wide setting, as above.
 
 .. figure:: output_cm.png
 
@@ -202,15 +210,17 @@ The levels and times below come from the test_bus bench in ``signoff run signoff
      - 0.784
      - 0.754 to 0.816
      - 10.4, 15.1 (ss_cold)
-     - 4.11, 4.75 (ss_hot)
+     - 4.11, 4.76 (ss_hot)
      - 0.50 (ss_cold)
 
-Code 11 disturbs the outputs most, because the bus draws its charge from CTL2 and so from the sinks of stage two. The largest output excursion is 246 mV (ff_hot), and the outputs are back within 20 mV of VDD/2 after at most 4.75 us (ss_hot). Loop two's degenerated split pairs need a larger output error than before to deliver the bus current, so code 11 moves the outputs further and for longer than it did with undegenerated pairs (107 mV and 1.98 us). The transmission gates' pfets are 0.5 um long, so the off gates leak at most a few nanoamperes at 125 C. The nfets carry the mid-rail levels at ss and -40 C, where the long pfets are off.
+In the wide setting REF1 and CTL2 read as in the specified setting (0.948 and 0.785 V at tt), because the replica and the sinks switch in fingers at their own density. CTL1 sits lower (0.559 V at tt, 0.290 to 0.871 V over the corners), because the first-stage loads carry the larger tail current. The worst error at 20 us is 0.52 mV (code 11, ss_cold), the largest output excursion 243 mV (code 11, ff_hot) and the longest recovery 4.76 us (code 11, ss_hot), from the same run.
+
+Code 11 disturbs the outputs most, because the bus draws its charge from CTL2 and so from the sinks of stage two. The largest output excursion is 246 mV (ff_hot), and the outputs are back within 20 mV of VDD/2 after at most 4.76 us (ss_hot). Loop two's degenerated split pairs need a larger output error than before to deliver the bus current, so code 11 moves the outputs further and for longer than it did with undegenerated pairs (107 mV and 1.98 us). The transmission gates' pfets are 0.5 um long, so the off gates leak at most a few nanoamperes at 125 C. The nfets carry the mid-rail levels at ss and -40 C, where the long pfets are off.
 
 Offset and common mode under mismatch
 -------------------------------------
 
-Mismatch runs use the kit's mismatch models with fixed seeds at the typical corner, and the unity-gain frequency at ss_hot, where it is lowest. The input pair is a common-centroid array of 20/1 um nfet_01v8_lvt devices.
+Mismatch runs use the kit's mismatch models with fixed seeds at the typical corner, and the unity-gain frequency at ss_hot in both settings. The input pair is a common-centroid array of 20/1 um nfet_01v8_lvt devices.
 
 .. list-table::
    :header-rows: 1
@@ -226,36 +236,42 @@ Mismatch runs use the kit's mismatch models with fixed seeds at the typical corn
      - tt, 50
      - 
      - 
-     - 1.98 (sigma)
+     - 2.06 (sigma)
      - mV
    * - Output common mode less VDD/2
      - tt, 30
-     - 2.24
-     - -8.38
-     - 12.87
+     - 1.95
+     - -8.15
+     - 12.06
      - mV
    * - Output common mode less VDD/2, outputs 0.6 V apart
      - tt, 30
-     - 2.01
-     - -8.56
-     - 12.57
+     - 1.80
+     - -8.50
+     - 12.11
      - mV
    * - Supply power
      - tt, 30
-     - 1.38
-     - 1.25
+     - 1.39
+     - 1.26
      - 1.51
      - mW
    * - Unity-gain frequency
      - ss_hot, 30
-     - 46.3
-     - 44.4
-     - 48.1
+     - 48.5
+     - 46.1
+     - 50.9
+     - MHz
+   * - Unity-gain frequency, wide setting
+     - ss_hot, 30
+     - 88.1
+     - 82.8
+     - 93.4
      - MHz
    * - Least in-band phase margin of loop two
      - ss_cold, VDD/2 - 100 mV, 30
      - 
-     - 67.8 (least)
+     - 68.9 (least)
      - 
      - deg
 
@@ -264,13 +280,14 @@ The figures come from ``signoff run signoff/herdcm.toml`` on the extracted core.
 Model
 -----
 
-The Python model (model/herdcm.py) takes its parameters at each corner from block benches run on the extracted core, and gives gain, poles and zero, phase margin, offset, output common-mode error, noise and HD3. Its unity-gain frequency is compared with the transistors' open-loop AC in the same command (row model_ugf), and HD3 comes from the model alone. The equations, the block benches and the records are described in the Model document.
+The Python model (model/herdcm.py) takes its parameters at each corner and in each setting from block benches run on the extracted core, and gives gain, poles and zero, phase margin, offset, output common-mode error, noise and HD3. Its unity-gain frequency is compared with the transistors' open-loop AC in the same command (row model_ugf), and HD3 comes from the model alone. The equations, the block benches and the records are described in the Model document.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 16 12 14 16 16
+   :widths: 12 12 12 14 10 12 14 14
 
    * - Corner
+     - Setting
      - Model UGF (MHz)
      - Transistor UGF (MHz)
      - Error (%)
@@ -278,42 +295,87 @@ The Python model (model/herdcm.py) takes its parameters at each corner from bloc
      - Model phase margin (deg)
      - Model HD3 (dBc)
    * - tt
-     - 58.2
-     - 59.2
-     - 1.62
+     - specified
+     - 61.0
+     - 62.1
+     - 1.74
      - 67.4
-     - 65.5
-     - -88.4
-   * - ss_hot
-     - 45.5
-     - 46.1
-     - 1.32
+     - 68.4
+     - -87.8
+   * - tt
+     - wide
+     - 109.0
+     - 107.5
+     - 1.34
      - 67.6
-     - 68.3
-     - -91.0
+     - 70.9
+     - -92.4
+   * - ss_hot
+     - specified
+     - 47.7
+     - 48.4
+     - 1.51
+     - 67.6
+     - 71.2
+     - -90.1
+   * - ss_hot
+     - wide
+     - 91.5
+     - 88.1
+     - 3.90
+     - 67.5
+     - 74.5
+     - -80.5
    * - ss_cold
-     - 63.1
-     - 64.0
-     - 1.47
+     - specified
+     - 64.2
+     - 65.3
+     - 1.71
      - 68.2
-     - 66.4
-     - -83.5
+     - 68.0
+     - -82.8
+   * - ss_cold
+     - wide
+     - 135.0
+     - 133.9
+     - 0.82
+     - 68.5
+     - 72.9
+     - -97.2
    * - ff_cold
+     - specified
      - 74.1
-     - 75.6
-     - 1.95
+     - 75.5
+     - 1.88
      - 67.0
-     - 63.3
-     - -93.4
+     - 64.5
+     - -92.8
+   * - ff_cold
+     - wide
+     - 131.5
+     - 131.4
+     - 0.13
+     - 67.3
+     - 67.9
+     - -95.3
    * - ff_hot
-     - 54.1
-     - 55.0
-     - 1.68
+     - specified
+     - 52.7
+     - 53.5
+     - 1.44
      - 65.8
-     - 66.1
-     - -97.0
+     - 66.4
+     - -96.4
+   * - ff_hot
+     - wide
+     - 87.7
+     - 86.4
+     - 1.43
+     - 65.5
+     - 70.6
+     - -88.2
 
-The figures come from the model bench in ``signoff run signoff/herdcm.toml``. The model's phase margin reads 1.6 to 2.5 deg above pm_differential of the same run at every corner. The model's output common-mode error is the systematic part only (at most 3.5 mV, at ss_cold). At 1.2 Vpp the transistors themselves reach -58.5 dBc at 5 MHz, so -60 dBc holds up to about 4.7 MHz (Model document, HD3 records).
+The figures come from the model bench in ``signoff run signoff/herdcm.toml``, run in each setting (rows model_ugf and model_ugf_wide). The model's output common-mode error is the systematic part only. At 1.2 Vpp the transistors themselves reach -58.5 dBc at 5 MHz in the specified setting, so -60 dBc holds up to about 4.7 MHz (Model document, HD3 records).
 
 Test decode
 -----------
@@ -332,4 +394,4 @@ herdcm_core is drawn in Magic from the kit's generated devices by the scripts in
 Notes
 -----
 
-Every figure of the specification's table is met, and so is every own row of the project, among them the DC gain margin of 63 dB, the in-band phase margin, gain margin and roll-off of every loop, and the power budget of 1.4 mW at tt.
+Every figure of the specification's table is met, and so is every own row of the project in both settings, among them the DC gain margin of 63 dB, the in-band phase margin, gain margin and roll-off of every loop, the loops in the integrator network, and the power budget of 1.4 mW at tt. The wide setting meets 80 MHz at every corner and at 3 sigma of 30 mismatch samples at ss_hot. In the wide setting loop one's tails keep 14.3 mV of VDS - VDSAT at ss_cold, 0.2 mV less than in the specified setting (design review, W-9).

@@ -122,6 +122,9 @@ def number(value):
 def place(where):
     """Corner and parameters of a value's where, for example 'tt cm_shift=0 code=0 wide=1'."""
     words = where.split(",")[0].split()
+    # a row that holds every sample names each one, as in 'ss_cold code=0 sample 7'
+    if len(words) >= 3 and words[-2] == "sample" and words[-1].isdigit():
+        words = words[:-2]
     parameters = {}
     for word in words[1:]:
         name, _, value = word.partition("=")

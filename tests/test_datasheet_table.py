@@ -60,6 +60,8 @@ def test_settings_in_their_own_columns(tmp_path):
     integrator = cells_of(text, "Phase margin, gain-2 loop, integrator")
     assert integrator[2:5] == ["57", "66.1", "66.1"]
     assert integrator[6:9] == ["52.5", "61.3", "61.3"]
+    held = cells_of(text, "In-band phase margin, common-mode loop two, under mismatch")
+    assert held[2:5] == ["67.8", "", "72.5"]
 
 
 def test_unreadable_where_fails(tmp_path):

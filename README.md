@@ -28,53 +28,64 @@ A second bandwidth setting serves a wider channel whose filter keeps its resisto
 
 ## Results
 
-The table follows the table of electrical characteristics in the datasheet (doc/datasheet.rst) and is written with it by scripts/datasheet_table.py (`make datasheet`). Its figures come from `signoff run signoff/herdcm.toml` and `signoff run signoff/herdcm_core.toml` as .ci/run ran them on a clean clone on 2026-12-25, at the five corners of the limits file, with every test code and input common mode that a row asks for. Minimum and maximum are taken over those runs, and typical is the tt value with code 00. herdcm_core is simulated from the netlist that Magic extracts from its layout (capacitance only) and test_mux from its SPICE netlist, so signoff labels the rows "met on the schematic" because test_mux has no layout.
+The table follows the table of electrical characteristics in the datasheet (doc/datasheet.rst) and is written with it by scripts/datasheet_table.py (`make datasheet`). Its figures come from `signoff run signoff/herdcm.toml` and `signoff run signoff/herdcm_core.toml` as they were run in the work tree on 2026-12-25 on the design of this commit, at the five corners of the limits file, with every test code and input common mode that a row asks for. Minimum and maximum are taken over those runs, and typical is the tt value with code 00. The wide columns hold the own rows of the wide setting (WIDE high). herdcm_core is simulated from the netlist that Magic extracts from its layout (capacitance only) and test_mux from its SPICE netlist, so signoff labels the rows "met on the schematic" because test_mux has no layout.
 
-| parameter | condition | min | typ | max | unit | limit | netlist | run |
-|---|---|---|---|---|---|---|---|---|
-| Differential DC gain | open loop, gain-2 network as load | 65.8 | 67.5 | 68.2 | dB | at least 60 | extracted core, schematic mux | herdcm |
-| Unity-gain frequency | open loop, gain-2 network as load | 46.2 | 59.2 | 75.7 | MHz | at least 40 | extracted core, schematic mux | herdcm |
-| Unity-gain frequency under mismatch | ss_hot, 30 samples, mean and 3 sigma | 44.4 | 46.2 | 48.1 | MHz | at least 40 | extracted core, schematic mux | herdcm |
-| Model unity-gain frequency error | model against the transistors' open-loop AC | 1.32 | 1.62 | 1.95 | % | at most 10 | model and extracted core, schematic mux | herdcm |
-| Phase margin, gain-2 loop | every test code | 61.4 | 63.5 | 66.2 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, gain-2 loop | input common mode VDD/2 +-100 mV | 61.2 |  | 66.4 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, gain-2 loop, core alone | no test mux | 61.4 | 63.5 | 66.2 | deg | at least 50 | extracted core | herdcm_core |
-| Phase margin, common-mode loop one | loop two closed, every test code | 57.9 | 59.5 | 64.7 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop one | input common mode VDD/2 +-100 mV | 57.5 |  | 64.7 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop two | loop one closed, every test code | 78.5 | 82.2 | 92.1 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop two | input common mode VDD/2 +-100 mV | 76.3 |  | 92.1 | deg | at least 50 | extracted core, schematic mux | herdcm |
-| In-band phase margin, gain-2 loop | least wherever the loop gain exceeds 1, every code and input common mode | 61.2 | 63.5 | 66.4 | deg | at least 30 | extracted core, schematic mux | herdcm |
-| In-band phase margin, common-mode loop one | least wherever the loop gain exceeds 1, every code and input common mode | 57.5 | 59.5 | 64.2 | deg | at least 30 | extracted core, schematic mux | herdcm |
-| In-band phase margin, common-mode loop two | least wherever the loop gain exceeds 1, every code and input common mode | 70.1 | 79 | 84.2 | deg | at least 30 | extracted core, schematic mux | herdcm |
-| In-band phase margin, common-mode loop two, under mismatch | ss_cold, input common mode VDD/2 - 100 mV, 30 samples, least | 67.8 |  | 72.5 | deg | at least 30 | extracted core, schematic mux | herdcm |
-| Gain margin, gain-2 loop | every code and input common mode | 17 | 17.9 | 19 | dB | at least 10 | extracted core, schematic mux | herdcm |
-| Gain margin, common-mode loop one | every code and input common mode | 29 | 34.2 | 49.9 | dB | at least 10 | extracted core, schematic mux | herdcm |
-| Gain margin, common-mode loop two | every code and input common mode | 33.8 | 37.3 | 40.8 | dB | at least 10 | extracted core, schematic mux | herdcm |
-| Loop gain a decade above the crossover, gain-2 loop | every code and input common mode | -34 | -32.9 | -31.4 | dB | at most -10 | extracted core, schematic mux | herdcm |
-| Loop gain a decade above the crossover, common-mode loop one | every code and input common mode | -51.2 | -47.1 | -36.3 | dB | at most -10 | extracted core, schematic mux | herdcm |
-| Loop gain a decade above the crossover, common-mode loop two | every code and input common mode | -14.8 | -14.7 | -12.9 | dB | at most -10 | extracted core, schematic mux | herdcm |
-| Output common-mode error, abs(VOCM - VDD/2) | input common mode VDD/2 +-100 mV | 1.89 | 2.25 | 2.91 | mV | at most 20 | extracted core, schematic mux | herdcm |
-| Output common-mode error at full swing | outputs 0.6 V apart | 1.8 | 2.15 | 2.81 | mV | at most 20 | extracted core, schematic mux | herdcm |
-| Output common-mode error under mismatch | tt, 30 samples, mean and 3 sigma | -8.38 | 2.24 | 12.9 | mV | at least -20, at most 20 | extracted core, schematic mux | herdcm |
-| Output common-mode error at full swing under mismatch | tt, 30 samples, mean and 3 sigma | -8.56 | 2 | 12.6 | mV | at least -20, at most 20 | extracted core, schematic mux | herdcm |
-| Input-referred offset, sigma | tt, 50 samples, no trim |  | 1.98 |  | mV | at most 3 | extracted core, schematic mux | herdcm |
-| Input-referred noise density | 1 MHz, from .noise | 13.3 | 13.3 | 13.3 | nV/rtHz | at most 20 (stretch) | extracted core, schematic mux | herdcm |
-| HD3 | 1.2 Vpp differential output at 2 MHz, gain-2 loop | -97 | -88.4 | -83.5 | dBc | at most -60 (stretch) | model | herdcm |
-| Supply power | idle, 20 uA bias | 1.38 | 1.38 | 1.38 | mW | at most 1.6 | extracted core, schematic mux | herdcm |
-| Supply power under mismatch | tt, 30 samples, mean and 3 sigma | 1.25 | 1.38 | 1.51 | mW | at most 1.6 | extracted core, schematic mux | herdcm |
-| Closed-loop gain error against 2 | 1.2 Vpp at 1 MHz, TEST stepping through every code | 0.105 | 0.105 | 0.105 | % | at most 1 | extracted core, schematic mux | herdcm |
-| Closed-loop gain error against 2 | differential step | 0.124 | 0.135 | 0.163 | % | at most 1 | extracted core, schematic mux | herdcm |
-| Start-up time | outputs within 20 mV of VDD/2 after the supply ramp | 0.025 | 0.585 | 1.56 | us | at most 10 | extracted core, schematic mux | herdcm |
-| Test bus error, abs(ATB - node) | codes 01 to 11, 20 us into 20 pF | 0.007 |  | 0.503 | mV | at most 5 | extracted core, schematic mux | herdcm |
-| Output excursion while the bus settles | bus parked at either rail | 1.88 | 2.23 | 246.2 | mV | at most 300 | extracted core, schematic mux | herdcm |
-| Output recovery after a code change | bus parked at either rail | 0 | 0 | 4.75 | us | at most 10 | extracted core, schematic mux | herdcm |
-| Test bus drift with TEST at 00 | parked at either rail, 20 us into 20 pF | 0.0137 | 0.0352 | 1.15 | mV | at most 5 | extracted core, schematic mux | herdcm |
-| Decode testbench failures | every code, both orders of each pair | 0 | 0 | 0 |  | at most 0 | RTL in Icarus | herdcm |
-| Unknown decode outputs | TEST driven to 00 from unknown, then every code | 0 | 0 | 0 |  | at most 0 | RTL in Icarus | herdcm |
-| Decode worst slack | slow and fast corners, 5 % derate, setup and hold | 38.6 | 38.6 | 38.6 | ns | at least 0 | sky130hd flow | herdcm |
-| Decode routing, DRC and antenna violations | routed | 0 | 0 | 0 |  | at most 0 | sky130hd flow | herdcm |
+| parameter | condition | unit | min | typ | max | limit | wide min | wide typ | wide max | wide limit | netlist | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Differential DC gain | open loop, gain-2 network as load | dB | 65.8 | 67.5 | 68.2 | at least 60 | 65.5 | 67.6 | 68.6 | at least 60 | extracted core, schematic mux | herdcm |
+| Unity-gain frequency | open loop, gain-2 network as load | MHz | 48.5 | 62.2 | 75.6 | at least 40 | 86.5 | 107.5 | 133.8 | at least 80 | extracted core, schematic mux | herdcm |
+| Unity-gain frequency under mismatch | ss_hot, 30 samples, mean and 3 sigma | MHz | 46.1 | 48.5 | 50.9 | at least 40 | 82.8 | 88.1 | 93.4 | at least 80 | extracted core, schematic mux | herdcm |
+| Model unity-gain frequency error | model against the transistors' open-loop AC | % | 1.44 | 1.74 | 1.88 | at most 10 | 0.129 | 1.34 | 3.9 | at most 10 | model and extracted core, schematic mux | herdcm |
+| Phase margin, gain-2 loop | every test code | deg | 62.7 | 66.4 | 69.2 | at least 50 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Phase margin, gain-2 loop | input common mode VDD/2 +-100 mV | deg | 62.5 |  | 69.3 | at least 50 | 65 | 67.2 | 70.4 | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, gain-2 loop, core alone | no test mux | deg | 62.7 | 66.4 | 69.2 | at least 50 |  |  |  |  | extracted core | herdcm_core |
+| Phase margin, common-mode loop one | loop two closed, every test code | deg | 60 | 62.9 | 67.2 | at least 50 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop one | input common mode VDD/2 +-100 mV | deg | 59.7 |  | 67.4 | at least 50 | 51 | 60.7 | 63.9 | at least 50 | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop two | loop one closed, every test code | deg | 81.4 | 87.1 | 94.7 | at least 50 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop two | input common mode VDD/2 +-100 mV | deg | 79.2 |  | 94.7 | at least 50 | 68.5 | 92.1 | 102.4 | at least 50 | extracted core, schematic mux | herdcm |
+| In-band phase margin, gain-2 loop | least wherever the loop gain exceeds 1, every code and input common mode | deg | 62.5 | 66.4 | 69.3 | at least 30 | 65 | 67.2 | 70.4 | at least 30 | extracted core, schematic mux | herdcm |
+| In-band phase margin, common-mode loop one | least wherever the loop gain exceeds 1, every code and input common mode | deg | 58.7 | 62.9 | 66.7 | at least 30 | 44.9 | 60.6 | 63.9 | at least 30 | extracted core, schematic mux | herdcm |
+| In-band phase margin, common-mode loop two | least wherever the loop gain exceeds 1, every code and input common mode | deg | 70 | 79.5 | 84.2 | at least 30 | 53.4 | 82.5 | 88.8 | at least 30 | extracted core, schematic mux | herdcm |
+| In-band phase margin, common-mode loop two, under mismatch | ss_cold, input common mode VDD/2 - 100 mV, 30 samples, least | deg | 68.9 |  | 72.2 | at least 30 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Gain margin, gain-2 loop | every code and input common mode | dB | 17.4 | 17.9 | 18.9 | at least 10 | 12.6 | 13.7 | 16.3 | at least 10 | extracted core, schematic mux | herdcm |
+| Gain margin, common-mode loop one | every code and input common mode | dB | 28.7 | 32.8 | 45.1 | at least 10 | 30.6 | 33 | 39.7 | at least 10 | extracted core, schematic mux | herdcm |
+| Gain margin, common-mode loop two | every code and input common mode | dB | 35.5 | 39 | 42.4 | at least 10 | 34 | 38.3 | 42.2 | at least 10 | extracted core, schematic mux | herdcm |
+| Loop gain a decade above the crossover, gain-2 loop | every code and input common mode | dB | -33.4 | -31.6 | -29.8 | at most -10 | -35.2 | -34.8 | -31.8 | at most -10 | extracted core, schematic mux | herdcm |
+| Loop gain a decade above the crossover, common-mode loop one | every code and input common mode | dB | -47.3 | -42 | -33.1 | at most -10 | -39.5 | -39.2 | -34.3 | at most -10 | extracted core, schematic mux | herdcm |
+| Loop gain a decade above the crossover, common-mode loop two | every code and input common mode | dB | -15.4 | -15.1 | -13.4 | at most -10 | -16.8 | -16.2 | -12 | at most -10 | extracted core, schematic mux | herdcm |
+| Phase margin, gain-2 loop, integrator | 2 pF across each 40 kOhm, code 00 | deg | 67 | 71.1 | 74.4 | at least 50 | 51.2 | 59.1 | 70.7 | at least 50 | extracted core, schematic mux | herdcm |
+| In-band phase margin, gain-2 loop, integrator | 2 pF across each 40 kOhm, code 00 | deg | 67 | 71.1 | 74.4 | at least 30 | 51.2 | 59.1 | 70.7 | at least 30 | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop one, integrator | 2 pF across each 40 kOhm, code 00 | deg | 58.4 | 61.3 | 63.4 | at least 50 | 50.9 | 58.1 | 59.8 | at least 50 | extracted core, schematic mux | herdcm |
+| In-band phase margin, common-mode loop one, integrator | 2 pF across each 40 kOhm, code 00 | deg | 58.4 | 61.3 | 63.4 | at least 30 | 50.9 | 58.1 | 59.1 | at least 30 | extracted core, schematic mux | herdcm |
+| Phase margin, common-mode loop two, integrator | 2 pF across each 40 kOhm, code 00 | deg | 79.4 | 86.6 | 92.7 | at least 50 | 70.8 | 90.4 | 100.3 | at least 50 | extracted core, schematic mux | herdcm |
+| In-band phase margin, common-mode loop two, integrator | 2 pF across each 40 kOhm, code 00 | deg | 75.7 | 82.6 | 83.1 | at least 30 | 61.2 | 79.4 | 86.7 | at least 30 | extracted core, schematic mux | herdcm |
+| Output common-mode error, abs(VOCM - VDD/2) | input common mode VDD/2 +-100 mV | mV | 1.89 | 2.25 | 2.92 | at most 20 | 1.91 | 2.26 | 2.94 | at most 20 | extracted core, schematic mux | herdcm |
+| Output common-mode error at full swing | outputs 0.6 V apart | mV | 1.8 | 2.15 | 2.81 | at most 20 | 1.81 | 2.17 | 2.84 | at most 20 | extracted core, schematic mux | herdcm |
+| Output common mode after a source common-mode step | 300 mV step either way, from 2 us after | mV | 1.91 | 2.27 | 2.94 | at most 20 | 1.92 | 2.27 | 2.95 | at most 20 | extracted core, schematic mux | herdcm |
+| Output common-mode error under mismatch | tt, 30 samples, mean and 3 sigma | mV | -8.15 | 1.95 | 12.1 | at least -20, at most 20 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Output common-mode error at full swing under mismatch | tt, 30 samples, mean and 3 sigma | mV | -8.5 | 1.8 | 12.1 | at least -20, at most 20 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Input-referred offset, sigma | tt, 50 samples, no trim | mV |  | 2.06 |  | at most 3 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Input-referred noise density | 1 MHz, from .noise | nV/rtHz | 13.3 | 13.3 | 13.3 | at most 20 (stretch) | 11.9 | 11.9 | 11.9 | at most 20 | extracted core, schematic mux | herdcm |
+| HD3 | 1.2 Vpp differential output at 2 MHz, gain-2 loop | dBc | -96.4 | -87.8 | -82.8 | at most -60 (stretch) |  |  |  |  | model | herdcm |
+| Supply power | idle, 20 uA bias | mW | 1.38 | 1.38 | 1.38 | at most 1.6 | 2.44 | 2.44 | 2.44 | at most 3.2 | extracted core, schematic mux | herdcm |
+| Supply power under mismatch | tt, 30 samples, mean and 3 sigma | mW | 1.26 | 1.39 | 1.51 | at most 1.6 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Closed-loop gain error against 2 | 1.2 Vpp at 1 MHz, TEST stepping through every code | % | 0.116 | 0.116 | 0.116 | at most 1 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Closed-loop gain error against 2 | differential step | % | 0.124 | 0.135 | 0.163 | at most 1 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Output common-mode excursion at a code change | 1.2 Vpp at 1 MHz, first 5 us after each change | mV | 28.3 | 28.3 | 28.3 | at most 300 | 28 | 28 | 28 | at most 300 | extracted core, schematic mux | herdcm |
+| Output common mode after a code change | 1.2 Vpp at 1 MHz, from 10 us after each change | mV | 2.71 | 2.71 | 2.71 | at most 20 | 2.76 | 2.76 | 2.76 | at most 20 | extracted core, schematic mux | herdcm |
+| Output common mode after WIDE changes | 1.2 Vpp at 1 MHz, from 5 us after a change either way | mV | 2.76 | 2.76 | 2.76 | at most 20 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Gain shift after WIDE changes | against the settled gain, 5 us after a change either way | % | 6.67e-05 | 6.67e-05 | 6.67e-05 | at most 0.1 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Start-up time | outputs within 20 mV of VDD/2 after the supply ramp | us | 0.025 | 0.585 | 1.57 | at most 10 | 0.045 | 0.618 | 1.61 | at most 10 | extracted core, schematic mux | herdcm |
+| Test bus error, abs(ATB - node) | codes 01 to 11, 20 us into 20 pF | mV | 0.0071 |  | 0.503 | at most 5 | 0.007 |  | 0.52 | at most 5 | extracted core, schematic mux | herdcm |
+| Output excursion while the bus settles | bus parked at either rail | mV | 1.88 | 2.23 | 246.2 | at most 300 | 1.9 | 2.26 | 243.4 | at most 300 | extracted core, schematic mux | herdcm |
+| Output recovery after a code change | bus parked at either rail | us | 0 | 0 | 4.76 | at most 10 | 0 | 0 | 4.76 | at most 10 | extracted core, schematic mux | herdcm |
+| Test bus drift with TEST at 00 | parked at either rail, 20 us into 20 pF | mV | 0.0137 | 0.0352 | 1.15 | at most 5 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Decode testbench failures | every code, both orders of each pair |  | 0 | 0 | 0 | at most 0 |  |  |  |  | RTL in Icarus | herdcm |
+| Unknown decode outputs | TEST driven to 00 from unknown, then every code |  | 0 | 0 | 0 | at most 0 |  |  |  |  | RTL in Icarus | herdcm |
+| Decode worst slack | slow and fast corners, 5 % derate, setup and hold | ns | 38.6 | 38.6 | 38.6 | at least 0 |  |  |  |  | sky130hd flow | herdcm |
+| Decode routing, DRC and antenna violations | routed |  | 0 | 0 | 0 | at most 0 |  |  |  |  | sky130hd flow | herdcm |
 
-Every row of the specification's table is met, and so is every own row of the project, among them the DC gain margin of 63 dB (65.8 dB at worst, ff_hot), the in-band phase margin, gain margin and roll-off of each of the three loops at every corner, test code and input common mode, and the power budget of 1.4 mW at tt. The crossing run (`make crossings`) and the headroom table (`make headroom`) are recorded in the design review.
+Every row of the specification's table is met, and so is every own row of the project in both settings, among them the DC gain margin of 63 dB (65.8 dB at worst, ff_hot), the in-band phase margin, gain margin and roll-off of each of the three loops at every corner, test code and input common mode, the loops in the integrator network of an active-RC filter, and the power budget of 1.4 mW at tt. The wide setting meets its 80 MHz at every corner (86.5 MHz at worst, ff_hot) and at 3 sigma of 30 mismatch samples at ss_hot (82.8 MHz). The crossing run (`make crossings`) and the headroom tables of both settings (`make headroom`) are recorded in the design review.
 
 ## Test decode
 
@@ -93,7 +104,7 @@ The testbench (benches/herdcm_decode_tb.sv) compares the RTL with a reference mo
 
 flow/run.sh takes the decode through the stock ORFS flow for sky130hd on a 60 by 60 um die and runs the flow's KLayout DRC on the GDS. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), and the SDC applies a 5% derate to both. A virtual clock at the tester's 10 MHz code rate, with 30 ns input and output delays, constrains the paths from TEST to the enables. flow/slack.tcl then times the final database with its extracted parasitics at both corners. scripts/flow_report.py reads the reports and prints slack_ns, the worst setup or hold slack, and violations, the sum of the routing, DRC and antenna violations. The flow's LVS target fails as installed on a pin-count mismatch in its CDL, so it is not run. The flow takes about a minute. Its figures are in the Results table above.
 
-The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch) swaps codes 01 and 10 in the RTL, and decode_bench then counts 14 failures in the faults check of the same `signoff run signoff/herdcm.toml`. In that check the quarter-size Miller capacitor (tests/faults/miller_quarter.patch) brings pm_differential down to 22.7 deg and loop one's output taken from the wrong side of its mirror brings output_cm_error to 918 mV, both on the extracted core.
+The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch) swaps codes 01 and 10 in the RTL, and decode_bench then counts 14 failures in the faults check of the same `signoff run signoff/herdcm.toml`. In that check the quarter-size Miller capacitor (tests/faults/miller_quarter.patch) brings pm_differential down to 22.9 deg and loop one's output taken from the wrong side of its mirror brings output_cm_error to 918 mV, both on the extracted core. The fault of the wide setting (tests/faults/wide_sink_switch_inverted.patch) drives the switch of the sinks' switched fingers by the complement of the setting, so the wide setting runs with the sinks undoubled and CTL2 rises into the dead zone of its transmission gate at ss_cold: test_bus_error_wide reads 15.7 mV with code 11 there.
 
 ## Layout
 
