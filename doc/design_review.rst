@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who received only the requirements and the plan. Three later reviews worked cases through the landed circuit. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the run or bench that covers it. DR1 to DR8 come from the first review, R2-1 from the second, R3-1 to R3-8 from the third and R4-1 to R4-7 from the fourth, which read the loop gains over their whole band. Figures named "the signoff run" come from ``signoff run signoff/herdcm.toml`` with herdcm_core extracted from its layout and test_mux simulated from its netlist, unless the entry says otherwise.
+The plan was reviewed before any design work by reviewers who received only the requirements and the plan. Three later reviews worked cases through the landed circuit. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the run or bench that covers it. DR1 to DR8 come from the first review, R2-1 from the second, R3-1 to R3-8 from the third and R4-1 to R4-7 from the fourth, which read the loop gains over their whole band. W-1 to W-11 come from the reviews of the plan for the second bandwidth setting and from a feasibility run of that plan on schematic copies, and R5-1 to R5-4 from a review of the landed margin work. Figures named "the signoff run" come from ``signoff run signoff/herdcm.toml`` with herdcm_core extracted from its layout and test_mux simulated from its netlist, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,81 @@ The plan was reviewed before any design work by reviewers who received only the 
      - moderate
      - The note now gives both steps of its history.
      - The note Bias diode model bin.
+   * - W-1
+     - Wide setting, ss_hot: every current at 2.2 times reaches only 81.0 MHz on the extracted core, 1.3 % above the 80 MHz of its row.
+     - serious
+     - Current is only part of the bandwidth. Stage two doubles, the stage-one tail takes 1.46 times its current, and the Miller network moves its zero (W-11). The error amplifiers' tails stay fixed. The first drawing reached only 75.8 MHz at ss_hot through its wiring, which was then cut (design failures, Wide unity-gain frequency of the drawn core).
+     - unity_gain_freq_wide at every corner and unity_gain_freq_wide_mismatch, 30 samples at ss_hot at 3 sigma (86.5 MHz worst, 82.8 MHz at 3 sigma in the signoff run).
+   * - W-2
+     - Wide setting, ss_hot: switches in the sources of weak-inversion fingers drop 7 to 8 mV, so the switched fingers run about 15 % short (hand estimate).
+     - serious
+     - Every switched finger is switched at its gate. A stage-two finger's gate joins the first-stage output through a transmission gate or sits at VDD, a sink, tail or replica finger's gate joins its shared gate or sits at its rail. No switch carries DC.
+     - unity_gain_freq_wide; the wide table of ``make headroom``, where the switched fingers carry their share of the current in the wide setting and picoamperes in the specified one.
+   * - W-3
+     - Wide setting, ss_cold, code 11: sinks at 2.2 times their density raise CTL2 into the transmission gate's dead zone, 24.7 mV of test bus error.
+     - serious
+     - The sinks get switched fingers on CTL2, so CTL2 keeps its level. The planted fault wide_sink_switch_inverted drives those fingers' switches by the complement of the setting and fails test_bus_error_wide.
+     - test_bus_error_wide at every corner and code (0.52 mV worst in the signoff run).
+   * - W-4
+     - Wide setting, ss_cold, VDD/2 - 100 mV: the stage-one tail keeps 16 mV of VDS - VDSAT at 2.2 times its density.
+     - serious
+     - The tail takes 1.46 times its current, and ``make headroom`` prints a table for each setting.
+     - ``make headroom``: every group keeps at least 30 mV in the wide setting at ss_cold and its crossings (the stage-one tail 37 mV at ss_cold and 32 mV at fs_cold) except loop one's tails (W-9).
+   * - W-5
+     - CI time, DC gain, noise, an open WIDE pin, the planted fault and the criterion of a mode change.
+     - moderate
+     - The wide loop rows run at codes 00 and 11, and the long whole-circuit runs at tt. WIDE has a weak pull-down of two 0.42/6 um nfets in series. The fault patches netlist and layout. A mode change is held to 0.1 % of gain.
+     - dc_gain_wide (65.5 dB worst), noise_wide (11.9 nV/rtHz), mode_change_cm and mode_change_gain (2.76 mV and 7e-05 %), and the fault wide_sink_switch_inverted in the fault check.
+   * - W-6
+     - Wide copy, ss_hot, VDD/2 - 100 mV: loop one 46.6 deg at 20.9 MHz while REF1 fell.
+     - serious
+     - REF1 is held (W-9). Loop one's series network is the same in both settings.
+     - pm_cm_first_wide and its in-band, gain-margin and roll-off rows at every corner and input common mode (51.0 deg worst).
+   * - W-7
+     - Wide copy, ss_cold, VDD/2 - 100 mV, the pair at twice its density: the stage-one tail keeps 21.3 mV and both common-mode loops open with an unstable pole.
+     - serious
+     - The pair keeps its size and its current rises 1.46 times, which leaves the tail 37 mV at ss_cold.
+     - pm_cm_first_wide and pm_cm_second_wide at ss_cold and VDD/2 - 100 mV (an unstable pole fails the row), and the wide headroom table.
+   * - W-8
+     - A doubled input pair takes the gain-2 loop to 41.9 deg at ff_cold through its gate against 13.3 kOhm.
+     - serious
+     - The pair keeps its gate area.
+     - pm_differential_wide at ff_cold (65.0 deg worst).
+   * - W-9
+     - Wide copy, ss_cold: the doubled replica current through a fixed replica pfet lowers REF1 from 597 to 562 mV and puts loop one's tails in triode.
+     - serious
+     - Both halves of the replica get switched fingers, so REF1 holds. Loop one's tails keep 14.4 mV at ss_cold in the wide setting against 14.5 mV in the specified one, 0.2 mV short of the plan's aim, which stands in the pending list.
+     - ``make headroom``, the wide output_cm and test_bus rows.
+   * - W-10
+     - Loop two's Miller branch costs about 5 % of the wide unity-gain frequency, and loop two kept 46.9 deg in band in the wide copy.
+     - moderate
+     - None beyond the rows.
+     - pm_cm_second_inband_wide (53.4 deg worst).
+   * - W-11
+     - The revised plan's levers with today's zero resistor reach 72.5 to 74.9 MHz at ss_hot, and halving loop one's series resistor leaves loop two with an unstable pole at ss_cold.
+     - serious
+     - The Miller network switches from 0.84 pF with about 850 Ohm to 0.74 pF with about 2.5 kOhm, by a transmission gate across 1.41/5 um of the zero resistor and another to a 7 um square MIM section, both closed in the specified setting. Loop one's resistor is unchanged. A first network of 0.52 pF and 3.4 kOhm left 10.9 dB of gain margin at ss_cold and 49.7 deg in the integrator network (design failures, Gain margin of the first wide Miller network).
+     - unity_gain_freq_wide, gain_margin_differential_wide (12.6 dB worst), pm_cm_second_wide at ss_cold and VDD/2 - 100 mV.
+   * - R5-1
+     - A 300 mV step of the source common mode opens both loops with an unstable pole at ss_cold and ss_hot, and kicks the output common mode by -44 mV.
+     - moderate
+     - The datasheet gives the input common-mode range over which the rows hold and a schematic sweep beyond it.
+     - cm_step_settle, the output common mode within 20 mV of VDD/2 2 us after a 300 mV step either way, every corner, both settings (2.95 mV worst).
+   * - R5-2
+     - Integrator network (2 pF across each 40 kOhm), ff, 1.98 V, -40 C, passives high: loop one 49.0 deg at 25.3 MHz.
+     - moderate
+     - The loop benches take the feedback capacitance as a parameter, and the wide Miller network was chosen with the integrator in view (W-11).
+     - pm_*_integrator and pm_*_inband_integrator in both settings at every corner (50.9 deg worst at the crossover); ``make crossings`` runs them too.
+   * - R5-3
+     - Changing the test code under a 1.2 Vpp signal dips the output common mode by 120 mV at ff_hot.
+     - moderate
+     - The function bench prints the peak excursion in the 5 us after each change and the error from 10 us on.
+     - code_change_excursion and code_change_settle at tt in both settings (28.3 mV and 2.76 mV).
+   * - R5-4
+     - The headroom bench left out the common-mode load's pfets.
+     - moderate
+     - The bench has a group for them, and the switched fingers join their groups in the wide setting.
+     - ``make headroom``.
 
 Headroom
 --------
