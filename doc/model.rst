@@ -98,7 +98,7 @@ The WIDE pin selects the specified setting (low, or open) or the wide one (high)
 
 The bench takes the setting from SIGNOFF_WIDE, which signoff sets from the bench's at parameter wide, and runs the specified setting when it is unset. It writes the setting into the ``.param wide`` line of each deck and stops when WON does not sit at the setting's level in the operating point, or when the wide setting is asked of a core without the WIDE pin. It finds WOFF and WON as the inverters from WIDE, and the switched fingers as those whose gate a transmission gate on WON and WOFF joins to VO1P, NGATE or IBIAS. The state of a switch follows from which of the two drives its nfet. A switch's resistance is 1 / gds of its two devices at the operating point, where its drain-source voltage is zero.
 
-The switch across XRZS1 is far from a short. On the schematic it measures 209 to 1021 Ohm at the five corners, so Rz is 955 to 1678 Ohm in the specified setting against 854 Ohm for XRZ1 alone at tt, and 2118 to 2978 Ohm in the wide setting. The open gate switch of the parked fingers leaks 1.55 uS into each first-stage output at ff_hot, against 5.9 uS for all of go1, and with it counted the model's DC gain there is 63.45 dB against the transistors' 63.54 dB. The tail carries 54.8 to 59.3 uA in the specified setting and 70.4 to 76.4 uA in the wide one. These figures come from the runs of the results table below. The gate switches of the wide setting (251 Ohm at tt) and the switched fingers' gates (1.1 pF) form a pole near 600 MHz, which the model leaves out.
+The switch across XRZS1 is far from a short. In the signoff run of the extracted core Rz reads 951 to 1647 Ohm in the specified setting and 1926 to 2701 Ohm in the wide one over the five corners, against about 850 Ohm for XRZ1 alone. The open gate switch of the parked fingers leaks into each first-stage output, most at ff_hot, and the model counts it in go1. Its pfets were 0.15 um long at first, and that leakage then cost the specified setting 2.5 dB of DC gain at ff_hot (design failures, Leakage of the parked stage-two gate switches). The tail carries 54.7 to 59.4 uA in the specified setting and 79.2 to 86.3 uA in the wide one. The gate switches' resistance against the switched fingers' gates forms a pole that the model leaves out, and its unity-gain frequency still agrees with the transistors' within 3.9 % in the wide setting.
 
 Block benches
 -------------
@@ -157,78 +157,7 @@ The transistors fall in the groups input pair, stage-one loads, common-mode load
 Results
 -------
 
-The figures below come from ``signoff sim signoff/herdcm.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`` on the extracted core, before the bandwidth setting was added. The row model_ugf holds at every corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - UGF model (MHz)
-     - UGF transistors (MHz)
-     - ugf_error_pct
-     - gain model / transistors (dB)
-     - pm_deg
-     - offset_mv
-     - noise_nv
-     - cm_error_mv
-     - hd3_dbc
-   * - tt
-     - 58.20
-     - 59.15
-     - 1.62
-     - 67.45 / 67.45
-     - 65.5
-     - 2.00
-     - 13.3
-     - 1.18
-     - -88.4
-   * - ss_hot
-     - 45.52
-     - 46.13
-     - 1.32
-     - 67.58 / 67.58
-     - 68.3
-     - 2.00
-     - 17.4
-     - 1.45
-     - -91.0
-   * - ss_cold
-     - 63.10
-     - 64.04
-     - 1.47
-     - 68.20 / 68.20
-     - 66.4
-     - 2.01
-     - 10.9
-     - 3.50
-     - -83.5
-   * - ff_cold
-     - 74.13
-     - 75.61
-     - 1.95
-     - 67.01 / 67.01
-     - 63.3
-     - 2.00
-     - 10.5
-     - 0.73
-     - -93.4
-   * - ff_hot
-     - 54.06
-     - 54.98
-     - 1.68
-     - 65.83 / 65.83
-     - 66.1
-     - 1.99
-     - 17.0
-     - 0.73
-     - -97.0
-
-The model's phase margin at ff_cold is 63.3 deg, against 61.4 deg for pm_differential from ``signoff sim signoff/herdcm.toml loop_diff --corner ff_cold``. The offset sigma is set by the pair's threshold mismatch, and the other terms are small. The common-mode error is the systematic part only, without mismatch, and covers the mirror outputs of loop two alone. The output_cm bench reads 2.25 mV at tt with code 00 (``signoff sim signoff/herdcm.toml output_cm --corner tt``).
-
-Both settings on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The drawn core does not hold the setting's devices yet, so both settings are run on the schematic, with ``signoff sim signoff/herdcm.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic`` and the same command with ``--at wide=1``. ``python3 model/records.py RUNS --table`` prints the table from the runs, copied as for ``make model_records``. The row model_ugf holds at every corner in both settings, and the model's unity-gain frequency is 1.9 to 2.7 % below the transistors'.
+The figures below come from ``make model_records`` on the extracted core of this design, which runs ``signoff sim signoff/herdcm.toml model`` at the five corners in each setting (``--at wide=1`` for the wide one), and ``python3 model/records.py build/model_records`` prints the table. The rows model_ugf and model_ugf_wide hold at every corner, with the model within 3.9 % of the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -240,127 +169,149 @@ The drawn core does not hold the setting's devices yet, so both settings are run
      - ugf_error_pct
      - gain model / transistors (dB)
      - pm_deg
-     - Rz (Ohm)
-     - Cc + Cs (pF)
-     - gm2 (mS)
+     - offset_mv
+     - noise_nv
+     - cm_error_mv
      - hd3_dbc
+     - Rz (Ohm)
+     - Cc (pF)
    * - specified
      - tt
-     - 66.77
-     - 68.58
-     - 2.64
-     - 67.61 / 67.61
-     - 70.4
-     - 1480
-     - 0.826
-     - 3.73
-     - -89.7
-   * - specified
-     - ss_hot
-     - 51.66
-     - 52.76
-     - 2.07
-     - 67.66 / 67.66
-     - 73.1
-     - 1678
-     - 0.933
-     - 3.26
-     - -92.8
-   * - specified
-     - ss_cold
-     - 68.99
-     - 70.63
-     - 2.32
-     - 68.34 / 68.34
-     - 69.7
-     - 1204
-     - 0.933
-     - 4.49
-     - -84.1
-   * - specified
-     - ff_cold
-     - 80.66
-     - 82.86
-     - 2.65
-     - 67.15 / 67.16
-     - 66.3
-     - 985
-     - 0.726
-     - 4.45
-     - -95.2
-   * - specified
-     - ff_hot
-     - 57.21
-     - 58.42
-     - 2.07
-     - 63.45 / 63.54
-     - 68.0
-     - 955
-     - 0.726
-     - 3.38
-     - -100.3
-   * - wide
-     - tt
-     - 110.3
-     - 113.1
-     - 2.54
-     - 67.89 / 67.90
-     - 71.4
-     - 2513
-     - 0.659
-     - 7.52
-     - -92.4
-   * - wide
-     - ss_hot
-     - 92.68
-     - 94.75
-     - 2.18
-     - 67.86 / 67.84
-     - 75.0
-     - 2978
-     - 0.742
-     - 6.58
-     - -74.7
-   * - wide
-     - ss_cold
-     - 135.6
-     - 138.2
-     - 1.90
-     - 68.75 / 68.76
-     - 73.4
-     - 2767
-     - 0.742
-     - 9.06
-     - -97.2
-   * - wide
-     - ff_cold
-     - 133.0
-     - 136.6
-     - 2.65
-     - 67.51 / 67.52
+     - 61.0
+     - 62.1
+     - 1.74
+     - 67.45 / 67.45
      - 68.4
-     - 2118
-     - 0.580
-     - 8.98
-     - -95.1
+     - 2.00
+     - 13.3
+     - 1.18
+     - -87.8
+     - 1444
+     - 0.869
+   * - specified
+     - ss_hot
+     - 47.7
+     - 48.4
+     - 1.51
+     - 67.58 / 67.58
+     - 71.2
+     - 2.00
+     - 17.4
+     - 1.46
+     - -90.1
+     - 1647
+     - 0.976
+   * - specified
+     - ss_cold
+     - 64.2
+     - 65.3
+     - 1.71
+     - 68.20 / 68.20
+     - 68.0
+     - 2.01
+     - 10.9
+     - 3.50
+     - -82.8
+     - 1199
+     - 0.976
+   * - specified
+     - ff_cold
+     - 74.0
+     - 75.5
+     - 1.88
+     - 67.01 / 67.01
+     - 64.5
+     - 2.00
+     - 10.5
+     - 0.73
+     - -92.8
+     - 975
+     - 0.768
+   * - specified
+     - ff_hot
+     - 52.7
+     - 53.5
+     - 1.44
+     - 65.83 / 65.83
+     - 66.4
+     - 1.99
+     - 17.0
+     - 0.73
+     - -96.4
+     - 951
+     - 0.768
+   * - wide
+     - tt
+     - 109.0
+     - 107.5
+     - 1.34
+     - 67.59 / 67.60
+     - 70.9
+     - 1.99
+     - 11.9
+     - 1.20
+     - -92.4
+     - 2283
+     - 0.766
+   * - wide
+     - ss_hot
+     - 91.5
+     - 88.1
+     - 3.90
+     - 67.47 / 67.46
+     - 74.5
+     - 1.99
+     - 15.6
+     - 1.48
+     - -80.5
+     - 2701
+     - 0.859
+   * - wide
+     - ss_cold
+     - 135.0
+     - 133.9
+     - 0.82
+     - 68.54 / 68.55
+     - 72.9
+     - 1.99
+     - 9.7
+     - 3.52
+     - -97.2
+     - 2514
+     - 0.859
+   * - wide
+     - ff_cold
+     - 131.5
+     - 131.4
+     - 0.13
+     - 67.28 / 67.28
+     - 67.9
+     - 1.98
+     - 9.4
+     - 0.75
+     - -95.3
+     - 1926
+     - 0.679
    * - wide
      - ff_hot
-     - 90.55
-     - 92.31
-     - 1.91
-     - 65.92 / 65.91
-     - 71.2
-     - 2278
-     - 0.580
-     - 6.84
-     - -79.2
+     - 87.7
+     - 86.4
+     - 1.43
+     - 65.46 / 65.46
+     - 70.6
+     - 1.98
+     - 15.2
+     - 0.70
+     - -88.2
+     - 2068
+     - 0.679
 
-The schematic has no wiring capacitance, so its unity-gain frequencies are higher than the extracted core's. The wide setting gains 1.65 times the bandwidth at tt. In the wide setting hd3_dbc is -74.7 dBc at ss_hot and -79.2 dBc at ff_hot, where the static cubic of stage two is larger, and the stretch row hd3 still holds.
+The wide setting gains 1.73 times the bandwidth at tt for 1.77 times the power. The model's phase margin reads 3 to 4 deg above pm_differential of the signoff run. The offset sigma is set by the pair's threshold mismatch, and the other terms are small. The common-mode error is the systematic part only, without mismatch, and covers the mirror outputs of loop two alone. In the wide setting hd3_dbc is -80.5 dBc at ss_hot, where the static cubic of stage two is larger, and the stretch row hd3 still holds. Rz and Cc are the Miller network's values at the operating point, the switches' resistance and capacitance included.
 
 HD3 records
 -----------
 
-The records in this section come from ``make model_records`` on the core with its common-mode load and loop two's Miller resistor. It also runs the transistors in the gain-2 loop at tt for several amplitudes and frequencies (model/benches/spectrum.sp, 2 us to settle, then 8 periods, or 32 for the long spectrum) and takes the harmonics over whole periods. It writes doc/hd3.csv with the model over 0.4 to 1.6 Vpp and 0.5 to 10 MHz, doc/model_corners.csv with the corner figures and doc/hd3.png. The spectra are taken in the specified setting, and since the bandwidth setting was added the corner figures cover both settings (the file in the repository predates it).
+The records in this section come from ``make model_records`` on the extracted core of this design. It also runs the transistors in the gain-2 loop at tt for several amplitudes and frequencies (model/benches/spectrum.sp, 2 us to settle, then 8 periods, or 32 for the long spectrum) and takes the harmonics over whole periods. It writes doc/hd3.csv with the model over 0.4 to 1.6 Vpp and 0.5 to 10 MHz, doc/model_corners.csv with the corner figures of both settings and doc/hd3.png. The spectra are taken in the specified setting.
 
 .. list-table::
    :header-rows: 1
@@ -371,30 +322,30 @@ The records in this section come from ``make model_records`` on the core with it
      - transistors (dBc)
    * - 1.2
      - 1
-     - -97.5
-     - -93.8
+     - -97.0
+     - -93.2
    * - 1.2
      - 2
-     - -88.4
-     - -90.0 (32 periods)
+     - -87.8
+     - -89.3 (32 periods)
    * - 1.2
      - 5
+     - -57.7
      - -58.1
-     - -58.5
    * - 0.6
      - 2
-     - -100.5
-     - -99.0
+     - -99.9
+     - -98.3
    * - 1.6
      - 2
-     - -83.4
-     - -89.2
+     - -82.8
+     - -87.9
 
 .. image:: hd3.png
 
-The stretch row hd3 (at most -60 dBc for 1.2 Vpp at 2 MHz) holds at every corner, at -83.5 dBc or lower in the run of the results table. The model tracks the transistors within 4 dB at 1.2 Vpp and below, and reads 6 dB high at 1.6 Vpp, where terms above the cubic matter. At 5 MHz the pair term takes HD3 to -58 dBc, and the model puts the -60 dBc crossing at 4.7 MHz for 1.2 Vpp.
+The stretch row hd3 (at most -60 dBc for 1.2 Vpp at 2 MHz) holds at every corner in both settings, at -80.5 dBc or lower in the run of the results table. The model tracks the transistors within 4 dB at 1.2 Vpp and below, and reads 5 dB high at 1.6 Vpp, where terms above the cubic matter. At 5 MHz the pair term takes HD3 to -58 dBc, and the model puts the -60 dBc crossing at 4.8 MHz for 1.2 Vpp.
 
 Planted fault
 -------------
 
-The fault miller_quarter (tests/faults/miller_quarter.patch) draws both Miller capacitors at 10 x 10 um in cells/ota.spice and layout/ota.tcl, and is rebuilt with ``make layout``. On the faulted copy the model's ugf_mhz rises from 58.2 to 90.9 MHz and its pm_deg falls from 65.5 to 30.3 deg at tt, while ugf_error_pct stays at 1.7 % (``signoff sim signoff/herdcm.toml model --corner tt,ff_cold`` on the faulted copy). The row pm_differential, which the fault entry names, reads 22.7 to 31.9 deg at the five corners and four codes in the faults check of ``signoff run signoff/herdcm.toml``.
+The fault miller_quarter (tests/faults/miller_quarter.patch) draws both Miller capacitors and their switched sections at a quarter of their area (9.5 and 3.5 um squares) in cells/ota.spice and layout/ota.tcl, and is rebuilt with ``make layout``. The row pm_differential, which the fault entry names, reads 22.9 to 31.5 deg at the five corners and four codes in the faults check of ``signoff run signoff/herdcm.toml``. The model was not run on the faulted copy of this design. On the faulted copy of the design before the bandwidth setting its ugf_mhz rose from 58.2 to 90.9 MHz and its pm_deg fell from 65.5 to 30.3 deg at tt, with ugf_error_pct at 1.7 %.
