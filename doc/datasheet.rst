@@ -10,7 +10,7 @@ herdcm is a fully differential two-stage Miller OTA for the active-RC channel fi
 
 The first stage is an nfet_01v8_lvt pair with pfet loads, and the second stage is a pfet common-source device on each side with an nfet sink. Each first-stage output also carries a diode-connected pfet and a cross-coupled pfet, each with a resistor in its source, which load the common mode and leave the difference nearly unloaded, so the first stage keeps its gain while its common mode stays well damped. Each side is compensated by a MIM capacitor (0.82 pF) in series with a res_high_po nulling resistor. Two common-mode loops hold the two stages. Loop one senses the first-stage outputs with a split pair and drives the first-stage loads (CTL1), so that the first stage sits at REF1, the gate voltage that a diode-connected replica of the second stage needs for its current. Loop two senses the outputs through a compensated resistive tap string and drives the second-stage sinks (CTL2), so that the outputs sit at VDD/2 from a res_high_po divider. Its split pairs have resistors in their sources and its Miller capacitors to the outputs a resistor in series, which keep its loop gain free of a phase dip below the crossover and rolling off above it. A transmission-gate mux with a static CMOS decode puts CTL1, REF1 or CTL2 on an analog test bus (ATB) for production test.
 
-A second bandwidth setting serves a wider channel, whose filter keeps its resistors and halves its capacitors. With WIDE high, stage two, its sinks and both halves of the replica take twice their current at their own density, the stage-one tail takes 1.46 times its current, and each Miller network changes from 0.84 pF with about 850 Ohm to 0.74 pF with about 2.5 kOhm, which brings the nulling zero near the wide crossover. Every switched current finger is switched at its gate, never in its source or drain, so no switch carries DC and the current ratio is set by the drawn fingers alone. REF1 and CTL2 keep their levels in both settings, both loops and their compensation are the same, and the test bus reads the same nodes. The unity-gain frequency roughly doubles for 1.7 times the power.
+A second bandwidth setting serves a wider channel, whose filter keeps its resistors and halves its capacitors. With WIDE high, stage two, its sinks and both halves of the replica take twice their current at their own density, the stage-one tail takes 1.46 times its current, and each Miller network changes from 0.84 pF with about 850 Ohm to 0.74 pF with about 2.5 kOhm, which brings the nulling zero near the wide crossover. Every switched current finger is switched at its gate, never in its source or drain, so no switch carries DC and the current ratio is set by the drawn fingers alone. REF1 and CTL2 keep their levels in both settings, both loops and their compensation are the same, and the test bus reads the same nodes. The unity-gain frequency rises 1.7 to 1.8 times for 1.8 times the power.
 
 .. code-block:: text
 

@@ -306,7 +306,7 @@ The figures below come from ``make model_records`` on the extracted core of this
      - 2068
      - 0.679
 
-The wide setting gains 1.73 times the bandwidth at tt for 1.77 times the power. The model's phase margin reads 3 to 4 deg above pm_differential of the signoff run. The offset sigma is set by the pair's threshold mismatch, and the other terms are small. The common-mode error is the systematic part only, without mismatch, and covers the mirror outputs of loop two alone. In the wide setting hd3_dbc is -80.5 dBc at ss_hot, where the static cubic of stage two is larger, and the stretch row hd3 still holds. Rz and Cc are the Miller network's values at the operating point, the switches' resistance and capacitance included.
+The wide setting gains 1.73 times the bandwidth at tt for 1.77 times the power. The model's phase margin reads 1.5 to 2.4 deg above pm_differential of the signoff run in the specified setting, and 2.4 to 4.3 deg above pm_differential_wide in the wide one. The offset sigma is set by the pair's threshold mismatch, and the other terms are small. The common-mode error is the systematic part only, without mismatch, and covers the mirror outputs of loop two alone. In the wide setting hd3_dbc is -80.5 dBc at ss_hot, where the static cubic of stage two is larger, and the stretch row hd3 still holds. Rz and Cc are the Miller network's values at the operating point, the switches' resistance and capacitance included.
 
 HD3 records
 -----------
