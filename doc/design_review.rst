@@ -191,7 +191,7 @@ The plan was reviewed before any design work by reviewers who received only the 
      - A 300 mV step of the source common mode opens both loops with an unstable pole at ss_cold and ss_hot, and kicks the output common mode by -44 mV.
      - moderate
      - The datasheet gives the input common-mode range over which the rows hold and a schematic sweep beyond it.
-     - cm_step_settle, the output common mode within 20 mV of VDD/2 2 us after a 300 mV step either way, every corner, both settings (2.95 mV worst).
+     - cm_step_settle, the output common mode within 20 mV of VDD/2 2 us after each 300 mV step, up and back and down and back, every corner, both settings (2.95 mV worst). The step down kicks the output common mode by 88 mV at ss_cold in the specified setting and 202 mV in the wide one, and it settles within the 2 us.
    * - R5-2
      - Integrator network (2 pF across each 40 kOhm), ff, 1.98 V, -40 C, passives high: loop one 49.0 deg at 25.3 MHz.
      - moderate
