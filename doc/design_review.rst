@@ -774,7 +774,7 @@ Crossings
      - -40 C
      - nominal
 
-The crossing run of this design (``make crossings``, on the extracted core with the schematic mux) ended with SIGNOFF PASS, every row met at every one of the eleven crossings, every code and input common mode. The worst figures were:
+The crossing run of this design (``make crossings``, on the extracted core with the schematic mux, every row of both settings that reads the short benches) ended with SIGNOFF FAIL: three own rows of the wide setting are missed at a crossing, and every other row is met at every one of the eleven crossings, every code and input common mode. The worst figures were:
 
 .. list-table::
    :header-rows: 1
@@ -785,99 +785,199 @@ The crossing run of this design (``make crossings``, on the extracted core with 
      - where
    * - dc_gain
      - at least 60 dB
-     - 64.811 dB
+     - 64.81 dB
      - ff_hot_low
    * - unity_gain_freq
      - at least 40 MHz
-     - 48.458 MHz
+     - 47.89 MHz
      - ff_hot_rchigh
    * - pm_differential
      - at least 50 deg
-     - 61.439 deg
-     - ss_cold_rclow code=0
+     - 62.44 deg
+     - ss_cold_rclow code=1
    * - pm_cm_first
      - at least 50 deg
-     - 51.058 deg
+     - 54.35 deg
      - ff_cold_rchigh code=0
    * - pm_cm_second
      - at least 50 deg
-     - 69.187 deg
+     - 72.64 deg
      - ff_cold_rchigh code=0
    * - output_cm_error
      - at most 20 mV
-     - 2.9581 mV
+     - 2.967 mV
      - ff_hot_rchigh code=3
    * - test_bus_error
      - at most 5 mV
-     - 0.4427 mV
+     - 0.443 mV
      - sf_cold code=2
    * - output_cm_swing
      - at most 20 mV
-     - 2.8716 mV
+     - 2.881 mV
      - ff_hot_rchigh code=3
    * - dc_gain_margin
      - at least 63 dB
-     - 64.811 dB
+     - 64.81 dB
      - ff_hot_low
    * - test_bus_excursion
      - at most 300 mV
-     - 207.03 mV
+     - 207 mV
      - ff_hot_rchigh code=3
    * - test_bus_recovery
      - at most 10 us
-     - 5.3751 us
+     - 5.375 us
      - ff_hot_rchigh code=3
    * - test_bus_isolation
      - at most 5 mV
-     - 1.6968 mV
+     - 1.697 mV
      - sf_hot code=0
    * - pm_differential_cm_range
      - at least 50 deg
-     - 61.145 deg
+     - 62.15 deg
      - ss_cold_rclow cm_shift=0.1 code=0
    * - pm_cm_first_cm_range
      - at least 50 deg
-     - 50.917 deg
+     - 54.22 deg
      - ff_cold_rchigh cm_shift=0.1 code=0
    * - pm_cm_second_cm_range
      - at least 50 deg
-     - 69.063 deg
+     - 72.53 deg
      - ff_cold_rchigh cm_shift=0.1 code=0
    * - pm_differential_inband
      - at least 30 deg
-     - 61.145 deg
+     - 62.15 deg
      - ss_cold_rclow cm_shift=0.1 code=0
    * - gain_margin_differential
      - at least 10 dB
-     - 17.118 dB
+     - 17.36 dB
      - ss_cold_rclow cm_shift=0.1 code=0
    * - rolloff_differential
      - at most -10 dB
-     - -31.255 dB
-     - ff_hot_rchigh cm_shift=-0.1 code=3
+     - -30.57 dB
+     - ff_hot_rchigh cm_shift=-0.1 code=2
    * - pm_cm_first_inband
      - at least 30 deg
-     - 50.917 deg
+     - 54.22 deg
      - ff_cold_rchigh cm_shift=0.1 code=0
    * - gain_margin_cm_first
      - at least 10 dB
-     - 29.815 dB
+     - 29.74 dB
      - ff_cold_low cm_shift=0.1 code=3
    * - rolloff_cm_first
      - at most -10 dB
-     - -32.633 dB
+     - -29.56 dB
      - ss_hot_rclow cm_shift=-0.1 code=1
    * - pm_cm_second_inband
      - at least 30 deg
-     - 53.057 deg
+     - 53.12 deg
      - ss_cold_rclow cm_shift=-0.1 code=1
    * - gain_margin_cm_second
      - at least 10 dB
-     - 33.967 dB
-     - ss_cold_rclow cm_shift=0.1 code=3
+     - 35.57 dB
+     - ff_cold_low cm_shift=0.1 code=3
    * - rolloff_cm_second
      - at most -10 dB
-     - -11.684 dB
+     - -12.15 dB
      - ss_hot_rclow cm_shift=0 code=3
+   * - dc_gain_wide
+     - at least 60 dB
+     - 64.44 dB
+     - ff_hot_low wide=1
+   * - unity_gain_freq_wide
+     - at least 80 MHz
+     - 81.28 MHz
+     - ss_hot_rclow wide=1
+   * - pm_differential_wide
+     - at least 50 deg
+     - 64.77 deg
+     - ss_cold_rclow cm_shift=0.1 code=0 wide=1
+   * - pm_differential_inband_wide
+     - at least 30 deg
+     - 64.77 deg
+     - ss_cold_rclow cm_shift=0.1 code=0 wide=1
+   * - gain_margin_differential_wide
+     - at least 10 dB
+     - 12.12 dB
+     - ss_cold_high cm_shift=0.1 code=0 wide=1
+   * - rolloff_differential_wide
+     - at most -10 dB
+     - -31.76 dB
+     - ff_hot_rchigh cm_shift=-0.1 code=3 wide=1
+   * - pm_cm_first_wide
+     - at least 50 deg
+     - 50.36 deg
+     - ss_cold_rclow cm_shift=-0.1 code=0 wide=1
+   * - pm_cm_first_inband_wide
+     - at least 30 deg
+     - 36.38 deg
+     - fs_cold cm_shift=-0.1 code=3 wide=1
+   * - gain_margin_cm_first_wide
+     - at least 10 dB
+     - 31.04 dB
+     - ff_cold_rchigh cm_shift=0.1 code=0 wide=1
+   * - rolloff_cm_first_wide
+     - at most -10 dB
+     - -29.36 dB
+     - ss_hot_rclow cm_shift=-0.1 code=3 wide=1
+   * - pm_cm_second_wide
+     - at least 50 deg
+     - 71.31 deg
+     - fs_cold cm_shift=-0.1 code=0 wide=1
+   * - pm_cm_second_inband_wide
+     - at least 30 deg
+     - 32.95 deg
+     - ss_cold_rclow cm_shift=-0.1 code=0 wide=1
+   * - gain_margin_cm_second_wide
+     - at least 10 dB
+     - 35.36 dB
+     - ff_cold_low cm_shift=0.1 code=3 wide=1
+   * - rolloff_cm_second_wide
+     - at most -10 dB
+     - -9.375 dB (missed)
+     - ss_cold_rclow cm_shift=0.1 code=3 wide=1
+   * - output_cm_error_wide
+     - at most 20 mV
+     - 2.991 mV
+     - ff_hot_rchigh code=3 wide=1
+   * - output_cm_swing_wide
+     - at most 20 mV
+     - 2.904 mV
+     - ff_hot_rchigh code=3 wide=1
+   * - test_bus_error_wide
+     - at most 5 mV
+     - 0.4413 mV
+     - sf_cold code=2 wide=1
+   * - test_bus_excursion_wide
+     - at most 300 mV
+     - 205.5 mV
+     - ff_hot_rchigh code=3 wide=1
+   * - test_bus_recovery_wide
+     - at most 10 us
+     - 5.381 us
+     - ff_hot_rchigh code=3 wide=1
+   * - pm_differential_integrator
+     - at least 50 deg
+     - 47.99 deg (missed)
+     - ss_cold_high cfb=2 code=0 wide=1
+   * - pm_differential_inband_integrator
+     - at least 30 deg
+     - 47.99 deg
+     - ss_cold_high cfb=2 code=0 wide=1
+   * - pm_cm_first_integrator
+     - at least 50 deg
+     - 48.99 deg (missed)
+     - ff_cold_rchigh cfb=2 code=0 wide=1
+   * - pm_cm_first_inband_integrator
+     - at least 30 deg
+     - 48.99 deg
+     - ff_cold_rchigh cfb=2 code=0 wide=1
+   * - pm_cm_second_integrator
+     - at least 50 deg
+     - 71.35 deg
+     - ff_cold_rchigh cfb=2 code=0 wide=0
+   * - pm_cm_second_inband_integrator
+     - at least 30 deg
+     - 64.82 deg
+     - fs_cold cfb=2 code=0 wide=1
 
-Loop one's margin at the crossover is the thinnest, 50.9 deg at ff, 1.98 V, -40 C with res and cap high. The earlier crossing run, before the common-mode load and loop two changed, read 56.8 deg there, so the changed core costs loop one about 6 deg at its crossover there, while loop one's least in-band margin over the crossings is now 50.9 deg against 21.5 deg over the five corners before. A series resistor of 3.7 instead of 4.2 kOhm at CTL1 lifts that margin by 3 deg on the schematic but lowers loop one's least in-band margin, at ss, 1.62 V, 125 C with res and cap low, by as much (56.1 to 53.0 deg), so the network stays as it is. The DC gain keeps 1.8 dB above the 63 dB target at ff_hot_low, where it read 60.7 dB before.
+The three misses are in the wide setting and stand in the pending list. Loop two's roll-off reads -9.4 to -9.9 dB a decade above its crossover at ss, 1.62 V, -40 C with res and cap low (six of its cases), where it reads -12.0 dB at worst over the five corners. In the integrator network the gain-2 loop reads 48.0 deg at ss, 1.98 V, -40 C with res and cap high, where the higher supply puts its crossover near the amplifier's own unity-gain frequency, and loop one reads 49.0 deg at ff, 1.98 V, -40 C with res and cap high, the corner of the review's own case R5-2 (58.4 deg at worst over the five corners in the specified setting, 50.9 deg in the wide one). A larger wide Miller capacitor or a lower zero resistor buys the integrator margin back at the cost of the wide unity-gain frequency, which keeps 3.5 % above its 3 sigma limit (design failures, Wide setting at the crossings). The specified setting meets every row at every crossing, with loop one at 54.2 deg at its crossover at ff_cold_rchigh as its thinnest margin.

@@ -131,3 +131,7 @@ The model bench of the wide setting's first netlist found 0.74 uA flowing from e
 Wide unity-gain frequency of the drawn core
 -------------------------------------------
 The first drawing of the wide setting put stage two's 320 fingers in one row, and the extracted core reached only 75.8 MHz at ss_hot and 74.5 MHz at ff_hot in the wide setting, against 90.7 MHz on the schematic and the 80 MHz of its row (30 samples at ss_hot gave 71.1 MHz at 3 sigma). The outputs carried 683 fF of wiring, 293 fF of it to VDD from output strips beside supply strips in metal1 along the whole row, and the first-stage outputs 308 fF. Below the crossover the open-loop gain times frequency read 62 MHz, so the loss was in the Miller node and its wiring rather than in Cc, and neither a smaller Cc (0.59 pF) nor larger stage-two gate switches raised it. Two changes closed it. The stage-one tail takes eleven switched fingers instead of seven (1.46 times its current, 81.2 MHz at ss_hot), and stage two, the sinks and the loads now carry metal1 only under their own tracks, with the output tracks narrower and apart and the first-stage lines over stage two only. The outputs carry 429 fF and the first-stage outputs 249 fF, and the extracted core reads 88.1 MHz at ss_hot and 86.5 MHz at ff_hot.
+
+Wide setting at the crossings
+-----------------------------
+The crossing run of the drawn core (``make crossings``) found three own rows of the wide setting missed, while the five corners meet them. Loop two's loop gain a decade above its crossover reads -9.4 dB at ss, 1.62 V, -40 C with res and cap low, against -12.0 dB at ss_cold. In the integrator network the gain-2 loop reads 48.0 deg at ss, 1.98 V, -40 C with res and cap high, and loop one 49.0 deg at ff, 1.98 V, -40 C with res and cap high. The integrator's gain-2 loop crosses close to the amplifier's own unity-gain frequency, which the cold corners at high supply push furthest up, and every change of the wide Miller network tried so far (three sizes of the capacitor and zero resistor, and the tail's share) traded this margin one for one against the wide unity-gain frequency at ss_hot and ff_hot, which keeps only 3.5 % above its 3 sigma limit. Loop two's roll-off and loop one's margin in the integrator have had no attempt of their own. The three cases stand in the pending list.
