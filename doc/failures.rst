@@ -134,4 +134,4 @@ The first drawing of the wide setting put stage two's 320 fingers in one row, an
 
 Wide setting at the crossings
 -----------------------------
-The crossing run of the drawn core (``make crossings``) found three own rows of the wide setting missed, while the five corners meet them. Loop two's loop gain a decade above its crossover reads -9.4 dB at ss, 1.62 V, -40 C with res and cap low, against -12.0 dB at ss_cold. In the integrator network the gain-2 loop reads 48.0 deg at ss, 1.98 V, -40 C with res and cap high, and loop one 49.0 deg at ff, 1.98 V, -40 C with res and cap high. The integrator's gain-2 loop crosses close to the amplifier's own unity-gain frequency, which the cold corners at high supply push furthest up, and every change of the wide Miller network tried so far (three sizes of the capacitor and zero resistor, and the tail's share) traded this margin one for one against the wide unity-gain frequency at ss_hot and ff_hot, which keeps only 3.5 % above its 3 sigma limit. Loop two's roll-off and loop one's margin in the integrator have had no attempt of their own. The three cases stand in the pending list.
+The crossing run of the drawn core (``make crossings``) found three own rows of the wide setting missed, while the five corners meet them. Loop two's loop gain a decade above its crossover reads -9.4 dB at ss, 1.62 V, -40 C with res and cap low, against -12.0 dB at ss_cold. In the integrator network the gain-2 loop reads 48.0 deg at ss, 1.98 V, -40 C with res and cap high, and loop one 49.0 deg at ff, 1.98 V, -40 C with res and cap high. The integrator's gain-2 loop crosses close to the amplifier's own unity-gain frequency, which the cold corners at high supply push furthest up, and every change of the wide Miller network tried so far (three sizes of the capacitor and zero resistor, and the tail's share) traded this margin one for one against the wide unity-gain frequency at ss_hot and ff_hot, which keeps only 3.5 % above its 3 sigma limit. One attempt on the extracted decks of the crossing run (ngspice on the decks that signoff wrote, with the Miller capacitors' size changed in the extracted netlist) took the fixed capacitor to 20 um square, which leaves a 3 um switched section for the specified setting's 0.84 pF. It lifted loop one's integrator margin at ff, 1.98 V, -40 C by 2.1 deg but the gain-2 loop's at ss, 1.98 V, -40 C by only 0.4 deg, and cost 1.2 MHz at ff_hot, so it was not taken. Loop two's roll-off has had no attempt of its own. The three cases stand in the pending list.
