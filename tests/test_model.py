@@ -172,8 +172,15 @@ def test_switched_capacitor_behind_a_large_resistance_drops_out():
     assert len(herdcm.poles_hz(parked)) == len(herdcm.poles_hz(base)) + 1
 
 
-def test_switched_capacitor_adds_its_own_pole():
-    base = with_compensation(typical(), cc_f=0.66e-12, cs_f=0.17e-12, rs_ohm=1e3)
+# the switched capacitor adds its own pole; Cz, Cc and C2 close a loop of capacitors, so Cz
+# adds none
+@pytest.mark.parametrize(
+    "network",
+    [dict(cc_f=0.66e-12, cs_f=0.17e-12, rs_ohm=1e3), dict(cz_f=50e-15, cs_f=0.17e-12, rs_ohm=1e3)],
+    ids=["switched_capacitor", "capacitance_inside"],
+)
+def test_polynomials_of_the_switched_network(network):
+    base = with_compensation(typical(), **network)
     numerator, denominator = herdcm.polynomials(base)
     frequency = np.array([1e3, 1e6, 3e7, 1e9])
     s = 2j * np.pi * frequency
@@ -187,16 +194,6 @@ def test_capacitance_inside_the_network_without_resistor_joins_node_one():
     moved = replace(with_compensation(base, rz_ohm=1e-9), stage_one=replace(base.stage_one, c_f=base.stage_one.c_f + 50e-15))
     frequency = np.array([1e3, 1e6, 3e7, 3e8])
     np.testing.assert_allclose(herdcm.open_loop(inside, frequency), herdcm.open_loop(moved, frequency), rtol=1e-6)
-
-
-def test_capacitance_inside_the_network_keeps_the_polynomials():
-    base = with_compensation(typical(), cz_f=50e-15, cs_f=0.17e-12, rs_ohm=1e3)
-    numerator, denominator = herdcm.polynomials(base)
-    frequency = np.array([1e3, 1e6, 3e7, 1e9])
-    s = 2j * np.pi * frequency
-    np.testing.assert_allclose(numerator(s) / denominator(s), herdcm.open_loop(base, frequency), rtol=1e-6)
-    # Cz, Cc and C2 close a loop of capacitors, so the order stays
-    assert len(herdcm.poles_hz(base)) == 5
 
 
 @pytest.mark.parametrize("rz_ohm, cc_f, gm2_s, zero_hz", [
