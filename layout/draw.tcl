@@ -1,14 +1,8 @@
-# Drawing procedures shared by every block script of herdcm (Magic, sky130A).
-# A block script sources this file and holds only its placement, matching and
-# wiring. Coordinates are in um and every edge is snapped to the 5 nm grid.
-# The procedures draw rectangles, vias with their landings, generated devices
-# from the kit's generators and the pins of a cell; nothing here routes.
-
 namespace eval draw {
     variable park 0.0
 }
 
-# --- numbers and rectangles ---------------------------------------------
+# numbers and rectangles
 
 proc draw::snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -39,7 +33,7 @@ proc draw::square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# --- vias ---------------------------------------------------------------
+# vias
 
 # one cut centred at x y with the least landing on both layers that passes
 # the enclosure rules in every direction
@@ -88,14 +82,14 @@ proc draw::via {type x0 y0 x1 y1} {
     rect $type $x0 $y0 $x1 $y1
 }
 
-# a stack of point vias from metal`from` up to metal`to` at x y
+# point vias from one metal up to another
 proc draw::stack {x y from to} {
     for {set k $from} {$k < $to} {incr k} {
         via$k $x $y
     }
 }
 
-# --- generated devices --------------------------------------------------
+# generated devices
 
 # a device from the kit's generator, e.g. device nfet_01v8, with its box's
 # lower left corner at x y; returns the box
@@ -142,7 +136,7 @@ proc draw::bbox {name} {
     return $bb
 }
 
-# --- boxes --------------------------------------------------------------
+# boxes
 
 proc draw::width {bb} {return [expr {[lindex $bb 2] - [lindex $bb 0]}]}
 proc draw::height {bb} {return [expr {[lindex $bb 3] - [lindex $bb 1]}]}
@@ -153,7 +147,7 @@ proc draw::edge {bb side} {
     return [lindex $bb [lsearch {w s e n} $side]]
 }
 
-# --- a generated MOSFET's terminals -------------------------------------
+# a generated MOSFET's terminals
 
 # geometry of a MOSFET placed with the generator's guard ring, read from its
 # box: diffusion strips one pitch apart, each 0.23 um wide in metal1, gate
@@ -192,7 +186,7 @@ proc draw::ring {bb side} {
     }
 }
 
-# --- cells and pins -----------------------------------------------------
+# cells and pins
 
 # starts a cell from nothing, also where an older .mag of it is on disk
 proc draw::begin {cell} {
