@@ -16,16 +16,18 @@ function: layout
 	signoff sim signoff/herdcm.toml function --corner tt
 	$(PYTHON) scripts/plot_function.py $(FUNCTION_RUN)/function.txt doc/function_tt.png
 
-# drawn core, built from its script, never committed
+# drawn blocks and the macro, built from their scripts, never committed
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LAYOUT := build/layout
+CORE_SOURCES := layout/draw.tcl layout/herdcm_core.tcl layout/ota.tcl layout/cmfb_first.tcl layout/cmfb_second.tcl
 
-layout: build/layout/herdcm_core.gds
+layout: $(LAYOUT)/herdcm_core.gds
 
-build/layout/herdcm_core.gds: $(LAYOUT_SOURCES)
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/herdcm_core.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
-	test -s $@ || (tail -20 build/layout/magic.log; exit 1)
+$(LAYOUT)/herdcm_core.gds: $(CORE_SOURCES)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) ../../layout/herdcm_core.tcl < /dev/null > herdcm_core.log 2>&1 || (tail -20 herdcm_core.log; exit 1)
+	test -s $@ || (tail -20 $(LAYOUT)/herdcm_core.log; exit 1)
 
 # picture of the drawn core for the documents
 layout_png: layout
