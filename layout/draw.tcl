@@ -1,5 +1,6 @@
 namespace eval draw {
-    variable park 0.0
+    variable park
+    if {![info exists park]} {set park 0.0}
 }
 
 # numbers and rectangles
@@ -157,7 +158,14 @@ proc draw::edge {bb side} {
 proc draw::mos {bb w l nf type} {
     set gpc [expr {$type eq "pfet" ? 0.32 : 0.275}]
     return [dict create bb $bb w $w l $l nf $nf type $type gpc $gpc \
-        pitch [expr {([width $bb] - 1.67) / $nf}] x [cx $bb] y [cy $bb]]
+        pitch [expr {([width $bb] - 1.67) / $nf}] x [cx $bb] y [cy $bb] \
+        alternate [expr {$nf > 1 && $l < 0.26}]]
+}
+
+# the same MOSFET after its cell is moved to x y
+proc draw::place {name m x y} {
+    set bb [moveto $name $x $y]
+    return [mos $bb [dict get $m w] [dict get $m l] [dict get $m nf] [dict get $m type]]
 }
 
 # x of diffusion strip k (0 to nf) and of gate j (1 to nf)
@@ -184,6 +192,36 @@ proc draw::ring {bb side} {
         w {return [list [expr {$x0 + 0.15}] $y0 [expr {$x0 + 0.38}] $y1]}
         e {return [list [expr {$x1 - 0.38}] $y0 [expr {$x1 - 0.15}] $y1]}
     }
+}
+
+# centre line of the guard ring's li bar on side w, s, e or n
+proc draw::guard {bb side type} {
+    set inset [expr {$type eq "pfet" ? 0.265 : 0.21}]
+    switch $side {
+        w {return [expr {[lindex $bb 0] + $inset}]}
+        s {return [expr {[lindex $bb 1] + $inset}]}
+        e {return [expr {[lindex $bb 2] - $inset}]}
+        n {return [expr {[lindex $bb 3] - $inset}]}
+    }
+}
+
+# a generated resistor's terminals
+
+# x of segment k (0 to nx - 1), the segments 0.48 um apart
+proc draw::segment {bb w nx k} {
+    return [expr {[cx $bb] + ($k - ($nx - 1) / 2.0) * ($w + 0.48)}]
+}
+
+# y0 y1 of the metal1 contact head at end n or s of a segment of length l,
+# which runs from 0.055 um inside the end of the body to 2.05 um beyond it
+proc draw::head {bb l side} {
+    set y [cy $bb]
+    set inner [expr {$l / 2.0 - 0.055}]
+    set outer [expr {$l / 2.0 + 2.05}]
+    if {$side eq "n"} {
+        return [list [expr {$y + $inner}] [expr {$y + $outer}]]
+    }
+    return [list [expr {$y - $outer}] [expr {$y - $inner}]]
 }
 
 # cells and pins
