@@ -1,4 +1,5 @@
 set here [file dirname [file normalize [info script]]]
+source [file join $here draw.tcl]
 source [file join $here ota.tcl]
 source [file join $here cmfb_first.tcl]
 source [file join $here cmfb_second.tcl]
@@ -20,46 +21,15 @@ namespace eval herdcm_core {
     }
     variable gap 6.0
     variable spacing 1.2
-
-    proc snap5 {value} {
-        return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-    }
-
-    proc rect {layer x0 y0 x1 y1} {
-        box [snap5 $x0]um [snap5 $y0]um [snap5 $x1]um [snap5 $y1]um
-        paint $layer
-    }
-
-    # south-edge pins of the block just drawn, read back from its labels
-    proc pin_spans {cell names} {
-        if {[cellname list self] ne $cell} {
-            error "herdcm_core: $cell is not the cell in hand"
-        }
-        set spans {}
-        foreach name $names {
-            box 0 0 0 0
-            findlabel $name
-            lassign [box values] x0 y0 x1 y1
-            if {$x1 <= $x0} {
-                error "herdcm_core: $cell has no pin $name"
-            }
-            dict set spans $name [list $x0 $x1]
-        }
-        select top cell
-        dict set spans bbox [box values]
-        return $spans
-    }
 }
 
 proc draw_herdcm_core {} {
     namespace upvar herdcm_core blocks blocks tracks tracks gap gap spacing spacing ports ports
 
-    units microns
-    snap internal
     foreach block $blocks {
         draw_$block
         set pins($block) [set ${block}::ports]
-        set spans($block) [herdcm_core::pin_spans $block $pins($block)]
+        set spans($block) [draw::pins $block $pins($block)]
     }
 
     # channel height from the track widths
@@ -68,19 +38,14 @@ proc draw_herdcm_core {} {
         set channel [expr {$channel + $width + $spacing}]
     }
 
-    load herdcm_core -silent
-    select top cell
-    select area
-    delete
+    draw::begin herdcm_core
 
     # blocks side by side above the channel
     set x 0.0
     foreach block $blocks {
         lassign [dict get $spans($block) bbox] bx0 by0 bx1 by1
         set origin($block) [list [expr {$x - $bx0}] [expr {$channel - $by0}]]
-        box [herdcm_core::snap5 [lindex $origin($block) 0]]um [herdcm_core::snap5 [lindex $origin($block) 1]]um \
-            [herdcm_core::snap5 [lindex $origin($block) 0]]um [herdcm_core::snap5 [lindex $origin($block) 1]]um
-        getcell $block
+        draw::instance $block $block $x $channel
         set x [expr {$x + $bx1 - $bx0 + $gap}]
     }
 
@@ -96,12 +61,12 @@ proc draw_herdcm_core {} {
     foreach block $blocks {
         lassign $origin($block) ox oy
         foreach name $pins($block) {
-            lassign [dict get $spans($block) $name] px0 px1
+            lassign [dict get $spans($block) $name] px0 - px1 -
             set net $name
             set x0 [expr {$ox + $px0}]
             set x1 [expr {$ox + $px1}]
-            herdcm_core::rect metal2 $x0 $bottom($net) $x1 [expr {$oy + 0.5}]
-            herdcm_core::rect via2 [expr {$x0 + 0.1}] [expr {$bottom($net) + 0.1}] [expr {$x1 - 0.1}] [expr {$top($net) - 0.1}]
+            draw::rect metal2 $x0 $bottom($net) $x1 [expr {$oy + 0.5}]
+            draw::rect via2 [expr {$x0 + 0.1}] [expr {$bottom($net) + 0.1}] [expr {$x1 - 0.1}] [expr {$top($net) - 0.1}]
             lappend reach($net) $x0 $x1
         }
     }
@@ -109,7 +74,7 @@ proc draw_herdcm_core {} {
     # tracks from the westmost to the eastmost stub of each net
     foreach {net width} $tracks {
         set xs [lsort -real $reach($net)]
-        herdcm_core::rect metal3 [lindex $xs 0] $bottom($net) [lindex $xs end] $top($net)
+        draw::rect metal3 [lindex $xs 0] $bottom($net) [lindex $xs end] $top($net)
     }
 
     # core ports labelled on their tracks
@@ -117,9 +82,7 @@ proc draw_herdcm_core {} {
     foreach name $ports {
         set xs [lsort -real $reach($name)]
         set x0 [lindex $xs 0]
-        herdcm_core::rect metal3 $x0 $bottom($name) [expr {$x0 + 1.0}] $top($name)
-        label $name FreeSans 0.4 0 0 0 c metal3
-        port make [incr index]
+        draw::pin $name metal3 $x0 $bottom($name) [expr {$x0 + 1.0}] $top($name) [incr index]
     }
 
     select top cell
