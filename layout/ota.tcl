@@ -138,110 +138,9 @@ namespace eval ota {
         }
     }
 
-    proc snap5 {v} {
-        return [expr {round($v * 200.0) / 200.0}]
-    }
-
-    proc rect {layer x0 y0 x1 y1} {
-        box [snap5 $x0]um [snap5 $y0]um [snap5 $x1]um [snap5 $y1]um
-        paint $layer
-    }
-
-    # a via with its own landing on both metals
-    proc via {type x0 y0 x1 y1} {
-        switch $type {
-            via1 {
-                rect metal1 $x0 [expr {$y0 - 0.03}] $x1 [expr {$y1 + 0.03}]
-                rect metal2 [expr {$x0 - 0.03}] $y0 [expr {$x1 + 0.03}] $y1
-            }
-            via2 {
-                rect metal2 $x0 [expr {$y0 - 0.045}] $x1 [expr {$y1 + 0.045}]
-                rect metal3 [expr {$x0 - 0.03}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}]
-            }
-            via3 {
-                rect metal3 $x0 [expr {$y0 - 0.03}] $x1 [expr {$y1 + 0.03}]
-                rect metal4 [expr {$x0 - 0.01}] [expr {$y0 - 0.01}] [expr {$x1 + 0.01}] [expr {$y1 + 0.01}]
-            }
-        }
-        rect $type $x0 $y0 $x1 $y1
-    }
-
-    # places a generated device with its bounding box at x, y and returns the box
-    proc place {name device x y args} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::$device $name {*}$args
-        select cell $name
-        move to [snap5 $x]um [snap5 $y]um
-        select cell $name
-        set bb [box values]
-        select clear
-        return $bb
-    }
-
-    proc moveto {name x y} {
-        select cell $name
-        move to [snap5 $x]um [snap5 $y]um
-        select cell $name
-        set bb [box values]
-        select clear
-        return $bb
-    }
-
-    proc flip {name} {
-        select cell $name
-        set bb [box values]
-        sideways
-        move to [lindex $bb 0]um [lindex $bb 1]um
-        select cell $name
-        set bb [box values]
-        select clear
-        return $bb
-    }
-
-    proc width {bb} {return [expr {[lindex $bb 2] - [lindex $bb 0]}]}
-    proc cx {bb} {return [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]}
-    proc cy {bb} {return [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]}
-
-    # geometry of a generated MOSFET with both gate contacts, read from its box.
-    # The generator puts diffusion strips one pitch apart, each 0.23 wide in
-    # metal1, and the gate contacts gpc beyond the diffusion ends. The box is
-    # 1.67 wider than the fingers, and below L = 0.26 a device of two or more
-    # fingers has a wider pitch than l + 0.29, so the pitch is read from the box.
-    proc mos {bb w l nf type} {
-        set gpc [expr {$type eq "pfet" ? 0.32 : 0.275}]
-        return [dict create bb $bb w $w l $l nf $nf gpc $gpc \
-            pitch [expr {([width $bb] - 1.67) / $nf}] x [cx $bb] y [cy $bb] \
-            pad [expr {max($l / 2.0 - 0.02, 0.145)}]]
-    }
-
-    proc strip {m k} {
-        dict with m {}
-        return [expr {$x + ($k - $nf / 2.0) * $pitch}]
-    }
-
-    proc gate {m j} {
-        dict with m {}
-        return [expr {$x + ($j - ($nf + 1) / 2.0) * $pitch}]
-    }
-
-    # diffusion ends and gate contact rows
-    proc bottom {m} {dict with m {}; return [expr {$y - $w / 2.0}]}
-    proc top {m} {dict with m {}; return [expr {$y + $w / 2.0}]}
-    proc padtop {m} {dict with m {}; return [expr {$y + $w / 2.0 + $gpc}]}
-    proc padbottom {m} {dict with m {}; return [expr {$y - $w / 2.0 - $gpc}]}
-
-    # the guard ring's side metal1 runs 0.15 to 0.38 inside the device box
-    proc ring {bb side} {
-        lassign $bb x0 y0 x1 y1
-        switch $side {
-            w {return [list [expr {$x0 + 0.15}] $y0 [expr {$x0 + 0.38}] $y1]}
-            e {return [list [expr {$x1 - 0.38}] $y0 [expr {$x1 - 0.15}] $y1]}
-        }
-    }
-
     # horizontal tracks that share the diffusion height, from the bottom up
     proc tracks {m count {gap 0.5}} {
-        set lo [expr {[bottom $m] + 0.3}]
+        set lo [expr {[draw::bottom $m] + 0.3}]
         set h [expr {([dict get $m w] - 0.6 - $gap * ($count - 1)) / $count}]
         set spans {}
         for {set i 0} {$i < $count} {incr i} {
@@ -256,38 +155,38 @@ namespace eval ota {
         lassign $span y0 y1
         set x0 [expr {$x - 0.13}]
         set x1 [expr {$x + 0.13}]
-        rect metal1 $x0 [expr {$y0 + 0.1}] $x1 [expr {$y1 - 0.1}]
-        rect via1 $x0 [expr {$y0 + 0.15}] $x1 [expr {$y1 - 0.15}]
+        draw::rect metal1 $x0 [expr {$y0 + 0.1}] $x1 [expr {$y1 - 0.1}]
+        draw::rect via1 $x0 [expr {$y0 + 0.15}] $x1 [expr {$y1 - 0.15}]
     }
 
     # the same onto a strip that has li only, with its own mcon below the via1
     proc litap {x span} {
         lassign $span y0 y1
         set c [expr {($y0 + $y1) / 2.0}]
-        rect metal1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
-        rect viali [expr {$x - 0.085}] [expr {$y0 + 0.16}] [expr {$x + 0.085}] [expr {$c - 0.05}]
-        rect via1 [expr {$x - 0.13}] [expr {$c + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.15}]
+        draw::rect metal1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
+        draw::rect viali [expr {$x - 0.085}] [expr {$y0 + 0.16}] [expr {$x + 0.085}] [expr {$c - 0.05}]
+        draw::rect via1 [expr {$x - 0.13}] [expr {$c + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.15}]
     }
 
     proc track {x0 x1 span} {
         lassign $span y0 y1
-        rect metal2 $x0 $y0 $x1 $y1
+        draw::rect metal2 $x0 $y0 $x1 $y1
     }
 
     # metal1 from a strip or gate contact at x, y to a line, via1 onto the line
     proc stub {x y span} {
         set ly [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
-        rect metal1 [expr {$x - 0.145}] [expr {min($y, $ly - 0.18)}] [expr {$x + 0.145}] [expr {max($y, $ly + 0.18)}]
-        rect via1 [expr {$x - 0.13}] [expr {$ly - 0.13}] [expr {$x + 0.13}] [expr {$ly + 0.13}]
+        draw::rect metal1 [expr {$x - 0.145}] [expr {min($y, $ly - 0.18)}] [expr {$x + 0.145}] [expr {max($y, $ly + 0.18)}]
+        draw::rect via1 [expr {$x - 0.13}] [expr {$ly - 0.13}] [expr {$x + 0.13}] [expr {$ly + 0.13}]
     }
 
     # via1 from a track onto the guard ring's metal1 where the track crosses it
     proc tie {bb side span} {
-        lassign [ring $bb $side] x0 - x1 -
+        lassign [draw::ring $bb $side] x0 - x1 -
         lassign $span y0 y1
         if {$side eq "w"} {set x0 [expr {$x0 - 0.03}]} else {set x1 [expr {$x1 + 0.03}]}
-        rect metal1 $x0 [expr {$y0 + 0.1}] $x1 [expr {$y1 - 0.1}]
-        rect via1 $x0 [expr {$y0 + 0.15}] $x1 [expr {$y1 - 0.15}]
+        draw::rect metal1 $x0 [expr {$y0 + 0.1}] $x1 [expr {$y1 - 0.1}]
+        draw::rect via1 $x0 [expr {$y0 + 0.15}] $x1 [expr {$y1 - 0.15}]
     }
 
     # two devices interleaved in one gencell drawn with li strips: even strips
@@ -298,7 +197,7 @@ namespace eval ota {
         set nf [dict get $m nf]
         lassign [tracks $m 3] trackA trackB supply
         for {set k 0} {$k <= $nf} {incr k} {
-            set xs [strip $m $k]
+            set xs [draw::strip $m $k]
             if {$k % 2} {
                 litap $xs $supply
             } elseif {($k / 2) % 2 == 0} {
@@ -319,31 +218,24 @@ namespace eval ota {
             set y0 [expr {min($y0, [lindex $span 0])}]
             set y1 [expr {max($y1, [lindex $span 1])}]
         }
-        rect metal3 $x0 $y0 $x1 $y1
+        draw::rect metal3 $x0 $y0 $x1 $y1
         foreach span $spans {
             lassign $span s0 s1
             set c [expr {($s0 + $s1) / 2.0}]
             set h [expr {max(min(($s1 - $s0) / 2.0 - 0.05, 0.6), 0.14)}]
-            via via2 [expr {$x0 + 0.05}] [expr {$c - $h}] [expr {$x1 - 0.05}] [expr {$c + $h}]
+            draw::via via2 [expr {$x0 + 0.05}] [expr {$c - $h}] [expr {$x1 - 0.05}] [expr {$c + $h}]
         }
     }
 
     # gate contacts of one row joined in metal1 over the whole strip range,
     # widened upwards to land a via1 row on it
     proc padline {m} {
-        set py [padtop $m]
-        set x0 [expr {[strip $m 0] - 0.115}]
-        set x1 [expr {[strip $m [dict get $m nf]] + 0.115}]
-        rect metal1 $x0 [expr {$py - 0.115}] $x1 [expr {$py + 0.145}]
-        rect via1 [expr {$x0 + 0.05}] [expr {$py - 0.115}] [expr {$x1 - 0.05}] [expr {$py + 0.145}]
+        set py [draw::padtop $m]
+        set x0 [expr {[draw::strip $m 0] - 0.115}]
+        set x1 [expr {[draw::strip $m [dict get $m nf]] + 0.115}]
+        draw::rect metal1 $x0 [expr {$py - 0.115}] $x1 [expr {$py + 0.145}]
+        draw::rect via1 [expr {$x0 + 0.05}] [expr {$py - 0.115}] [expr {$x1 - 0.05}] [expr {$py + 0.145}]
         return [list $x0 $x1 $py]
-    }
-
-    proc pin {name x0 x1 y1} {
-        rect metal2 $x0 0 $x1 $y1
-        box [snap5 $x0]um 0um [snap5 $x1]um 1um
-        label $name FreeSans 0.4 0 0 0 c metal2
-        port make
     }
 
     # k of n fingers, spread so that both sets share their centroid
@@ -357,39 +249,33 @@ namespace eval ota {
 
     # via1 onto one gate contact of a long-channel finger
     proc contact {x y} {
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.18}] [expr {$x + 0.145}] [expr {$y + 0.18}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        draw::rect metal1 [expr {$x - 0.145}] [expr {$y - 0.18}] [expr {$x + 0.145}] [expr {$y + 0.18}]
+        draw::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 
     # metal2 from a tap's track at x to a metal1 rail, via1 onto the rail
     proc drop {x span rail} {
         set c [expr {([lindex $rail 0] + [lindex $rail 1]) / 2.0}]
-        rect metal2 [expr {$x - 0.15}] [expr {min([lindex $span 0], $c - 0.15)}] \
+        draw::rect metal2 [expr {$x - 0.15}] [expr {min([lindex $span 0], $c - 0.15)}] \
             [expr {$x + 0.15}] [expr {max([lindex $span 1], $c + 0.15)}]
-        via via1 [expr {$x - 0.13}] [expr {$c - 0.13}] [expr {$x + 0.13}] [expr {$c + 0.13}]
+        draw::via via1 [expr {$x - 0.13}] [expr {$c - 0.13}] [expr {$x + 0.13}] [expr {$c + 0.13}]
     }
 
     # a switch device from the sizes table, generated aside until its place is known.
     # Its ring has metal1 on the supply side only, so that gate bars can leave sideways.
     proc small {name type} {
-        variable park
-        set park [expr {[info exists park] ? $park + 20.0 : 0.0}]
-        set w [expr {double([size $name w]) / [size $name nf]}]
         set side [expr {$type eq "pfet" ? {viagt 100 viagb 0} : {viagb 100 viagt 0}}]
-        return [place $name sky130_fd_pr__${type}_01v8 [expr {-200.0 - $park}] -200 w $w l [size $name l] \
+        return [draw::aside ${type}_01v8 $name w [finger $name] l [size $name l] \
             nf [size $name nf] guard 1 viagl 0 viagr 0 {*}$side]
     }
 
     # moves a switch device into its row, an nfet onto the row's base and a
     # pfet under its top, and returns its geometry
     proc settle {name type x row} {
-        select cell $name
-        set bb [box values]
-        select clear
-        set y [expr {$type eq "pfet" ? [dict get $row top] - ([lindex $bb 3] - [lindex $bb 1]) : [dict get $row base]}]
-        set bb [moveto $name $x $y]
-        set w [expr {double([size $name w]) / [size $name nf]}]
-        return [mos $bb $w [size $name l] [size $name nf] $type]
+        set bb [draw::bbox $name]
+        set y [expr {$type eq "pfet" ? [dict get $row top] - [draw::height $bb] : [dict get $row base]}]
+        set bb [draw::moveto $name $x $y]
+        return [draw::mos $bb [finger $name] [size $name l] [size $name nf] $type]
     }
 
     # gate contacts of a switch joined and taken to the line of the row that
@@ -398,24 +284,24 @@ namespace eval ota {
     proc switch_gate {m type line} {
         set bb [dict get $m bb]
         set nf [dict get $m nf]
-        set near [expr {$type eq "pfet" ? [padbottom $m] : [padtop $m]}]
-        set far [expr {$type eq "pfet" ? [padtop $m] : [padbottom $m]}]
+        set near [expr {$type eq "pfet" ? [draw::padbottom $m] : [draw::padtop $m]}]
+        set far [expr {$type eq "pfet" ? [draw::padtop $m] : [draw::padbottom $m]}]
         if {$nf == 1} {
             # the unused contact is widened to the least metal1 area
             set x [dict get $m x]
             stub $x $near $line
-            rect metal1 [expr {$x - 0.25}] [expr {$far - 0.115}] [expr {$x + 0.25}] [expr {$far + 0.115}]
+            draw::rect metal1 [expr {$x - 0.25}] [expr {$far - 0.115}] [expr {$x + 0.25}] [expr {$far + 0.115}]
             return
         }
         set jx [expr {[lindex $bb 0] - 0.55}]
         foreach py [list $near $far] first {2 1} {
             if {$type eq "pfet"} {set first [expr {3 - $first}]}
             set last [expr {$nf - ($nf - $first) % 2}]
-            rect metal1 $jx [expr {$py - 0.115}] [expr {[gate $m $last] + 0.145}] [expr {$py + 0.115}]
+            draw::rect metal1 $jx [expr {$py - 0.115}] [expr {[draw::gate $m $last] + 0.145}] [expr {$py + 0.115}]
         }
-        rect metal1 $jx [expr {min($near, $far) - 0.115}] [expr {$jx + 0.3}] [expr {max($near, $far) + 0.115}]
+        draw::rect metal1 $jx [expr {min($near, $far) - 0.115}] [expr {$jx + 0.3}] [expr {max($near, $far) + 0.115}]
         set j [expr {$type eq "pfet" ? $nf - 1 : 2}]
-        stub [gate $m $j] $near $line
+        stub [draw::gate $m $j] $near $line
     }
 
     # source and drain of a switch onto metal2: a single finger sends its west
@@ -426,18 +312,18 @@ namespace eval ota {
         if {$nf == 1} {
             set y [dict get $m y]
             set span [list [expr {$y - 0.28}] [expr {$y + 0.28}]]
-            tap [strip $m 0] $span
-            tap [strip $m 1] $span
-            track $xw [expr {[strip $m 0] + 0.13}] $span
-            track [expr {[strip $m 1] - 0.13}] $xe $span
+            tap [draw::strip $m 0] $span
+            tap [draw::strip $m 1] $span
+            track $xw [expr {[draw::strip $m 0] + 0.13}] $span
+            track [expr {[draw::strip $m 1] - 0.13}] $xe $span
             return [list $span $span]
         }
         lassign [tracks $m 2] west east
         for {set k 0} {$k <= $nf} {incr k} {
-            tap [strip $m $k] [expr {$k % 2 ? $east : $west}]
+            tap [draw::strip $m $k] [expr {$k % 2 ? $east : $west}]
         }
-        track $xw [expr {[strip $m $nf] + 0.2}] $west
-        track [expr {[strip $m 1] - 0.2}] $xe $east
+        track $xw [expr {[draw::strip $m $nf] + 0.2}] $west
+        track [expr {[draw::strip $m 1] - 0.2}] $xe $east
         return [list $west $east]
     }
 
@@ -451,7 +337,7 @@ namespace eval ota {
         lassign $names nName pName pull pullType
         set bbN [small $nName nfet]
         set bbP [small $pName pfet]
-        set reach [expr {1.6 + max([width $bbN], 1.0 + [width $bbP]) + 0.4}]
+        set reach [expr {1.6 + max([draw::width $bbN], 1.0 + [draw::width $bbP]) + 0.4}]
         if {$anchor eq "west"} {
             set xa $x
             set xb [expr {$x + $reach}]
@@ -476,8 +362,8 @@ namespace eval ota {
             set m [settle $pull $pullType [expr {$xb + 1.0}] $row]
             set y [dict get $m y]
             set span [list [expr {$y - 0.28}] [expr {$y + 0.28}]]
-            set s0 [strip $m 0]
-            set s1 [strip $m 1]
+            set s0 [draw::strip $m 0]
+            set s1 [draw::strip $m 1]
             set edge [expr {[lindex [dict get $m bb] 2] + 0.35}]
             tap $s0 $span
             tap $s1 $span
@@ -511,17 +397,11 @@ proc draw_ota {} {
         error "ota: stage two and the replica pfet need as many switched fingers as fixed ones"
     }
 
-    units microns
-    snap internal
-    # start from an empty cell, also where an older ota.mag is on disk
-    load ota -silent
-    select top cell
-    select area
-    delete
+    draw::begin ota
 
-    set nfet sky130_fd_pr__nfet_01v8
-    set lvt sky130_fd_pr__nfet_01v8_lvt
-    set pfet sky130_fd_pr__pfet_01v8
+    set nfet nfet_01v8
+    set lvt nfet_01v8_lvt
+    set pfet pfet_01v8
     set ring {guard 1 viagb 0 viagt 0 viagl 100 viagr 100}
 
     set pinTop 6.0
@@ -534,8 +414,8 @@ proc draw_ota {} {
         set l [ota::size $name l]
         set nf [ota::size $name nf]
         if {$extra ne ""} {set nf [expr {$nf + [ota::size $extra nf]}]}
-        set bb [ota::place $name $nfet $x $rowN w $w l $l nf $nf {*}$ring]
-        set dev($name) [ota::mos $bb $w $l $nf nfet]
+        set bb [draw::device $nfet $name $x $rowN w $w l $l nf $nf {*}$ring]
+        set dev($name) [draw::mos $bb $w $l $nf nfet]
         if {$extra ne ""} {
             set picks($name) [ota::spread $nf [ota::size $extra nf]]
         }
@@ -551,7 +431,7 @@ proc draw_ota {} {
     set colInp [expr {$colTail + 1.4}]
     set colVo1p [expr {$colInp + 4.0}]
     set pairX [expr {$colVo1p + 1.6}]
-    set bbPair [ota::place XPAIR $lvt $pairX $rowN w $w l $l nf $nfPair m 2 doverlap 0 {*}$ring]
+    set bbPair [draw::device $lvt XPAIR $pairX $rowN w $w l $l nf $nfPair m 2 doverlap 0 {*}$ring]
     set colVo1n [expr {[lindex $bbPair 2] + 1.0}]
     set colInn [expr {$colVo1n + 4.0}]
 
@@ -562,9 +442,9 @@ proc draw_ota {} {
     set w [ota::finger XM9]
     set l [ota::size XM9 l]
     set nf [expr {2 * ([ota::size XM9 nf] + [ota::size XM9W nf])}]
-    set bb [ota::place XM9 $nfet [expr {$colInn + 2.0}] $rowN w $w l $l nf $nf {*}$ring \
+    set bb [draw::device $nfet XM9 [expr {$colInn + 2.0}] $rowN w $w l $l nf $nf {*}$ring \
         viasrc 0 viadrn 0]
-    set dev(XM9) [ota::mos $bb $w $l $nf nfet]
+    set dev(XM9) [draw::mos $bb $w $l $nf nfet]
 
     set rowNTop 0.0
     foreach bb [list $bbPair [dict get $dev(XM9) bb] [dict get $dev(XMT) bb] [dict get $dev(XMRS) bb]] {
@@ -604,24 +484,24 @@ proc draw_ota {} {
     set w [ota::finger XMR]
     set l [ota::size XMR l]
     set nf [expr {[ota::size XMR nf] + [ota::size XMRW nf]}]
-    set bb [ota::place XMR $pfet 0 $rowP w $w l $l nf $nf {*}$ring]
-    set dev(XMR) [ota::mos $bb $w $l $nf pfet]
+    set bb [draw::device $pfet XMR 0 $rowP w $w l $l nf $nf {*}$ring]
+    set dev(XMR) [draw::mos $bb $w $l $nf pfet]
 
     set w [ota::finger XM5]
     set l [ota::size XM5 l]
     set nf [expr {2 * ([ota::size XM5 nf] + [ota::size XM5W nf])}]
     # strips without metal1, each taking it only under its own track, so that
     # no output strip runs beside a supply strip in metal1
-    set bb [ota::place XM5 $pfet [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring \
+    set bb [draw::device $pfet XM5 [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring \
         viasrc 0 viadrn 0]
-    set dev(XM5) [ota::mos $bb $w $l $nf pfet]
+    set dev(XM5) [draw::mos $bb $w $l $nf pfet]
 
     set w [ota::finger XM3]
     set l [ota::size XM3 l]
     set nf [expr {2 * [ota::size XM3 nf]}]
-    set bb [ota::place XM3 $pfet [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring \
+    set bb [draw::device $pfet XM3 [expr {[lindex $bb 2] + 1.6}] $rowP w $w l $l nf $nf {*}$ring \
         viasrc 0 viadrn 0]
-    set dev(XM3) [ota::mos $bb $w $l $nf pfet]
+    set dev(XM3) [draw::mos $bb $w $l $nf pfet]
 
     # shift the pfet row right where the nfet row is wider, so that the
     # output columns still cross stage two
@@ -630,8 +510,7 @@ proc draw_ota {} {
         foreach name {XMR XM5 XM3} {
             set m $dev($name)
             lassign [dict get $m bb] x0 y0
-            set bb [ota::moveto $name [expr {$x0 + $shift}] $y0]
-            set dev($name) [ota::mos $bb [dict get $m w] [dict get $m l] [dict get $m nf] pfet]
+            set dev($name) [draw::place $name $m [expr {$x0 + $shift}] $y0]
         }
     }
     # common-mode load east of the loads, then its source resistors.
@@ -640,14 +519,14 @@ proc draw_ota {} {
     set l [ota::size XMXP l]
     set nf [expr {[llength $ota::load] + 2}]
     set x [expr {[lindex [dict get $dev(XM3) bb] 2] + 1.6}]
-    set bb [ota::place XCML $pfet $x $rowP w $w l $l nf $nf doverlap 0 {*}$ring]
-    set dev(XCML) [ota::mos $bb $w $l $nf pfet]
+    set bb [draw::device $pfet XCML $x $rowP w $w l $l nf $nf doverlap 0 {*}$ring]
+    set dev(XCML) [draw::mos $bb $w $l $nf pfet]
 
     set resW [ota::size XRSDP w]
     set segments [ota::size XRSDP nx]
-    set segmentL [ota::snap5 [expr {double([ota::size XRSDP l]) / $segments}]]
-    set resDev sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $resW]]
-    set bbS [ota::place XRS $resDev [expr {[lindex $bb 2] + 1.6}] $rowP w $resW l $segmentL \
+    set segmentL [draw::snap [expr {double([ota::size XRSDP l]) / $segments}]]
+    set resDev res_high_po_[string map {. p} [format %.2f $resW]]
+    set bbS [draw::device $resDev XRS [expr {[lindex $bb 2] + 1.6}] $rowP w $resW l $segmentL \
         nx [expr {[llength $ota::degeneration] / 2 * $segments}] viagl 100]
 
     set rowPTop [lindex $bbS 3]
@@ -661,40 +540,40 @@ proc draw_ota {} {
     set bb3 [dict get $dev(XM3) bb]
     set colLoadP [expr {[lindex $bb3 0] + 1.7}]
     set colLoadN [expr {$colLoadP + 1.0}]
-    set colPgate [expr {max([ota::cx $bb3] + 1.5, $colNgate + 4.0)}]
+    set colPgate [expr {max([draw::cx $bb3] + 1.5, $colNgate + 4.0)}]
     set colVdd [expr {max([lindex $bb3 2] + 1.0, $colPgate + 4.6)}]
     set right [expr {max($colVdd + 2.0 + 0.5, $rowNRight, [lindex $bbS 2])}]
 
     # VSS rail under the nfet row, strapped to the side of every ring.
     # Ring vias on two adjacent sides break mcon rules at the corner,
     # so the rings carry metal1 on their sides only.
-    ota::rect metal1 0 [expr {$pinTop + 0.3}] [expr {[lindex $bbS 0] + 0.5}] [expr {$rowN + 0.1}]
+    draw::rect metal1 0 [expr {$pinTop + 0.3}] [expr {[lindex $bbS 0] + 0.5}] [expr {$rowN + 0.1}]
     foreach bb [list [dict get $dev(XMRS) bb] [dict get $dev(XMB) bb] [dict get $dev(XMT) bb] \
             $bbPair [dict get $dev(XM9) bb]] {
         foreach side {w e} {
-            lassign [ota::ring $bb $side] x0 - x1 -
-            ota::rect metal1 $x0 [expr {$rowN + 0.05}] $x1 [expr {[ota::cy $bb] + 1.0}]
+            lassign [draw::ring $bb $side] x0 - x1 -
+            draw::rect metal1 $x0 [expr {$rowN + 0.05}] $x1 [expr {[draw::cy $bb] + 1.0}]
         }
     }
-    lassign [ota::ring $bbS w] x0 - x1 -
-    ota::rect metal1 $x0 [expr {$rowN + 0.05}] $x1 [ota::cy $bbS]
+    lassign [draw::ring $bbS w] x0 - x1 -
+    draw::rect metal1 $x0 [expr {$rowN + 0.05}] $x1 [draw::cy $bbS]
 
     # setting row rails
     set settingEnd [expr {[lindex [dict get $dev(XM5) bb] 2] - 1.0}]
-    ota::rect metal1 0 [lindex [dict get $setting vss] 0] $settingEnd [lindex [dict get $setting vss] 1]
-    ota::rect metal1 0 [lindex [dict get $setting vdd] 0] $settingEnd [lindex [dict get $setting vdd] 1]
+    draw::rect metal1 0 [lindex [dict get $setting vss] 0] $settingEnd [lindex [dict get $setting vss] 1]
+    draw::rect metal1 0 [lindex [dict get $setting vdd] 0] $settingEnd [lindex [dict get $setting vdd] 1]
     foreach bb [list [dict get $dev(XMRS) bb] [dict get $dev(XMB) bb] [dict get $dev(XMT) bb] \
             $bbPair [dict get $dev(XM9) bb]] {
         foreach side {w e} {
-            lassign [ota::ring $bb $side] x0 - x1 -
-            ota::rect metal1 $x0 [expr {[lindex $bb 3] - 0.5}] $x1 [expr {$rowS + 0.3}]
+            lassign [draw::ring $bb $side] x0 - x1 -
+            draw::rect metal1 $x0 [expr {[lindex $bb 3] - 0.5}] $x1 [expr {$rowS + 0.3}]
         }
     }
     foreach bb [list [dict get $dev(XMR) bb] [dict get $dev(XM5) bb]] {
         foreach side {w e} {
-            lassign [ota::ring $bb $side] x0 - x1 -
+            lassign [draw::ring $bb $side] x0 - x1 -
             if {$x1 > $settingEnd} continue
-            ota::rect metal1 $x0 [expr {$topS - 0.3}] $x1 [expr {$rowP + 0.5}]
+            draw::rect metal1 $x0 [expr {$topS - 0.3}] $x1 [expr {$rowP + 0.5}]
         }
     }
 
@@ -705,15 +584,15 @@ proc draw_ota {} {
         set bb [dict get $m bb]
         set nf [dict get $m nf]
         lassign [ota::tracks $m 2] drain vss
-        for {set k 1} {$k <= $nf} {incr k 2} {ota::tap [ota::strip $m $k] $vss}
+        for {set k 1} {$k <= $nf} {incr k 2} {ota::tap [draw::strip $m $k] $vss}
         ota::track [lindex $bb 0] [lindex $bb 2] $vss
         ota::tie $bb w $vss
         ota::tie $bb e $vss
         for {set k 0} {$k <= $nf} {incr k 2} {
-            set xs [ota::strip $m $k]
+            set xs [draw::strip $m $k]
             if {$name eq "XMB"} {
                 # diode, drain strips run up into the gate line
-                ota::rect metal1 [expr {$xs - 0.115}] [ota::top $m] [expr {$xs + 0.115}] [ota::padtop $m]
+                draw::rect metal1 [expr {$xs - 0.115}] [draw::top $m] [expr {$xs + 0.115}] [draw::padtop $m]
             } else {
                 ota::tap $xs $drain
             }
@@ -724,27 +603,27 @@ proc draw_ota {} {
         } else {
             set switchedPads($gate) {}
             for {set j 1} {$j <= $nf} {incr j} {
-                set fc [ota::gate $m $j]
+                set fc [draw::gate $m $j]
                 if {$j in $picks($name)} {
-                    ota::contact $fc [ota::padbottom $m]
+                    ota::contact $fc [draw::padbottom $m]
                     lappend switchedPads($gate) [expr {$fc - 0.3}] [expr {$fc + 0.3}]
                 } else {
-                    ota::contact $fc [ota::padtop $m]
+                    ota::contact $fc [draw::padtop $m]
                     lappend ibias [expr {$fc - 0.3}] [expr {$fc + 0.3}]
                 }
             }
-            set py [ota::padbottom $m]
+            set py [draw::padbottom $m]
             set switchedLine($gate) [list [expr {$py - 0.195}] [expr {$py + 0.165}]]
         }
         set spanDrain($name) $drain
     }
-    set py [ota::padtop $dev(XMB)]
+    set py [draw::padtop $dev(XMB)]
     set ibiasLine [list [expr {$py - 0.165}] [expr {$py + 0.195}]]
 
     set mrs $dev(XMRS)
-    ota::track [expr {[ota::strip $mrs 0] - 0.2}] [expr {[ota::strip $mrs [dict get $mrs nf]] + 0.2}] $spanDrain(XMRS)
+    ota::track [expr {[draw::strip $mrs 0] - 0.2}] [expr {[draw::strip $mrs [dict get $mrs nf]] + 0.2}] $spanDrain(XMRS)
     set mt $dev(XMT)
-    ota::track [expr {[ota::strip $mt 0] - 0.2}] [expr {$colTail + 0.9}] $spanDrain(XMT)
+    ota::track [expr {[draw::strip $mt 0] - 0.2}] [expr {$colTail + 0.9}] $spanDrain(XMT)
 
     # input pair fingers, dummies at both ends of each row
     set w [ota::finger XM1]
@@ -753,8 +632,8 @@ proc draw_ota {} {
     set rpitch [expr {$w + 1.09}]
     set half [expr {$l / 2.0 + 0.145}]
     set padHalf [expr {max($l / 2.0 - 0.02, 0.145)}]
-    set pcx [ota::cx $bbPair]
-    set pcy [ota::cy $bbPair]
+    set pcx [draw::cx $bbPair]
+    set pcy [draw::cy $bbPair]
     for {set r 0} {$r < 2} {incr r} {
         set yr [expr {$pcy + ($r - 0.5) * $rpitch}]
         set row [dict create w $w y $yr]
@@ -792,15 +671,15 @@ proc draw_ota {} {
                 ota::tap $xd $span(VO1N,$r)
                 set py $bot
             }
-            ota::rect metal1 [expr {$fc - $padHalf}] [expr {$py - 0.13}] [expr {$fc + $padHalf}] [expr {$py + 0.13}]
-            ota::rect via1 [expr {$fc - 0.13}] [expr {$py - 0.13}] [expr {$fc + 0.13}] [expr {$py + 0.13}]
+            draw::rect metal1 [expr {$fc - $padHalf}] [expr {$py - 0.13}] [expr {$fc + $padHalf}] [expr {$py + 0.13}]
+            draw::rect via1 [expr {$fc - 0.13}] [expr {$py - 0.13}] [expr {$fc + 0.13}] [expr {$py + 0.13}]
         }
     }
     lassign $bbPair bx0 by0 bx1 by1
     set fc0 [expr {$pcx - ($nfPair - 1) / 2.0 * $fpitch}]
     set fcN [expr {$pcx + ($nfPair - 1) / 2.0 * $fpitch}]
-    ota::rect metal1 [expr {$bx0 + 0.15}] [expr {$by0 + 0.05}] [expr {$fc0 + $half + 0.115}] [expr {$by1 - 0.15}]
-    ota::rect metal1 [expr {$fcN - $half - 0.115}] [expr {$by0 + 0.05}] [expr {$bx1 - 0.15}] [expr {$by1 - 0.15}]
+    draw::rect metal1 [expr {$bx0 + 0.15}] [expr {$by0 + 0.05}] [expr {$fc0 + $half + 0.115}] [expr {$by1 - 0.15}]
+    draw::rect metal1 [expr {$fcN - $half - 0.115}] [expr {$by0 + 0.05}] [expr {$bx1 - 0.15}] [expr {$by1 - 0.15}]
 
     set inner0 [expr {$fc0 + $half}]
     set innerN [expr {$fcN - $half}]
@@ -832,8 +711,8 @@ proc draw_ota {} {
     set nf [dict get $m nf]
     lassign [ota::interleave $m] sinkP sinkN sinkS
     set trackEnd [expr {max([lindex $bb 2], $colNgate + 1.0)}]
-    ota::track [expr {[ota::strip $m 0] - 0.2}] $trackEnd $sinkP
-    ota::track [expr {[ota::strip $m 0] - 0.2}] $trackEnd $sinkN
+    ota::track [expr {[draw::strip $m 0] - 0.2}] $trackEnd $sinkP
+    ota::track [expr {[draw::strip $m 0] - 0.2}] $trackEnd $sinkN
     set fingers(P) {}
     set fingers(N) {}
     for {set j 1} {$j <= $nf} {incr j} {
@@ -849,19 +728,19 @@ proc draw_ota {} {
     set switchedPads(G9) {}
     set ngate {}
     for {set j 1} {$j <= $nf} {incr j} {
-        set fc [ota::gate $m $j]
+        set fc [draw::gate $m $j]
         if {$j in $sinkSwitched} {
-            ota::contact $fc [ota::padbottom $m]
+            ota::contact $fc [draw::padbottom $m]
             lappend switchedPads(G9) [expr {$fc - 0.3}] [expr {$fc + 0.3}]
         } else {
-            ota::contact $fc [ota::padtop $m]
+            ota::contact $fc [draw::padtop $m]
             lappend ngate [expr {$fc - 0.3}] [expr {$fc + 0.3}]
         }
     }
-    set py [ota::padtop $m]
+    set py [draw::padtop $m]
     set ngateLine [list [expr {$py - 0.165}] [expr {$py + 0.195}]]
     ota::track [tcl::mathfunc::min {*}$ngate] [expr {max([tcl::mathfunc::max {*}$ngate], $colNgate + 0.9)}] $ngateLine
-    set py [ota::padbottom $m]
+    set py [draw::padbottom $m]
     set switchedLine(G9) [list [expr {$py - 0.195}] [expr {$py + 0.165}]]
 
     # replica, the fixed fingers diode-connected on the upper contacts and
@@ -870,22 +749,22 @@ proc draw_ota {} {
     set bb [dict get $m bb]
     set nf [dict get $m nf]
     lassign [ota::tracks $m 2] replica supply
-    set pt [ota::padtop $m]
-    set pb [ota::padbottom $m]
-    ota::rect metal1 [expr {[ota::strip $m 0] - 0.115}] [expr {$pt - 0.115}] \
-        [expr {[ota::strip $m $nf] + 0.115}] [expr {$pt + 0.115}]
-    ota::rect metal1 [expr {[ota::gate $m 1] - 0.145}] [expr {$pb - 0.115}] \
-        [expr {[ota::gate $m [expr {$nf - 1}]] + 0.145}] [expr {$pb + 0.115}]
+    set pt [draw::padtop $m]
+    set pb [draw::padbottom $m]
+    draw::rect metal1 [expr {[draw::strip $m 0] - 0.115}] [expr {$pt - 0.115}] \
+        [expr {[draw::strip $m $nf] + 0.115}] [expr {$pt + 0.115}]
+    draw::rect metal1 [expr {[draw::gate $m 1] - 0.145}] [expr {$pb - 0.115}] \
+        [expr {[draw::gate $m [expr {$nf - 1}]] + 0.145}] [expr {$pb + 0.115}]
     for {set k 0} {$k <= $nf} {incr k} {
-        set xs [ota::strip $m $k]
+        set xs [draw::strip $m $k]
         if {$k % 2} {
             ota::tap $xs $supply
         } else {
             ota::tap $xs $replica
-            ota::rect metal1 [expr {$xs - 0.115}] [ota::top $m] [expr {$xs + 0.115}] $pt
+            draw::rect metal1 [expr {$xs - 0.115}] [draw::top $m] [expr {$xs + 0.115}] $pt
         }
     }
-    ota::track [expr {[ota::strip $m 0] - 0.2}] [expr {[ota::strip $m $nf] + 0.2}] $replica
+    ota::track [expr {[draw::strip $m 0] - 0.2}] [expr {[draw::strip $m $nf] + 0.2}] $replica
     ota::track [lindex $bb 0] [lindex $bb 2] $supply
     ota::tie $bb w $supply
     ota::tie $bb e $supply
@@ -899,14 +778,14 @@ proc draw_ota {} {
     set m $dev(XM5)
     set bb [dict get $m bb]
     set nf [dict get $m nf]
-    set pad [dict get $m pad]
+    set pad [expr {max([dict get $m l] / 2.0 - 0.02, 0.145)}]
     # narrow output tracks apart, the supply at the top
-    set y0 [expr {[ota::bottom $m] + 0.3}]
+    set y0 [expr {[draw::bottom $m] + 0.3}]
     set outP [list $y0 [expr {$y0 + 1.0}]]
     set outN [list [expr {$y0 + 4.0}] [expr {$y0 + 5.0}]]
-    set supply [list [expr {[ota::top $m] - 1.9}] [expr {[ota::top $m] - 0.3}]]
+    set supply [list [expr {[draw::top $m] - 1.9}] [expr {[draw::top $m] - 0.3}]]
     for {set k 0} {$k <= $nf} {incr k} {
-        set xs [ota::strip $m $k]
+        set xs [draw::strip $m $k]
         if {$k % 2 == 0} {
             ota::litap $xs $supply
         } elseif {(($k - 1) / 2) % 4 in {0 3}} {
@@ -918,34 +797,34 @@ proc draw_ota {} {
     ota::track [lindex $bb 0] [lindex $bb 2] $supply
     ota::tie $bb w $supply
     ota::tie $bb e $supply
-    ota::track [expr {[ota::strip $m 1] - 0.2}] [expr {[ota::strip $m [expr {$nf - 1}]] + 0.2}] $outP
-    ota::track [expr {[ota::strip $m 1] - 0.2}] [expr {[ota::strip $m [expr {$nf - 1}]] + 0.2}] $outN
+    ota::track [expr {[draw::strip $m 1] - 0.2}] [expr {[draw::strip $m [expr {$nf - 1}]] + 0.2}] $outP
+    ota::track [expr {[draw::strip $m 1] - 0.2}] [expr {[draw::strip $m [expr {$nf - 1}]] + 0.2}] $outN
     for {set j 1} {$j <= $nf} {incr j} {
-        set fc [ota::gate $m $j]
+        set fc [draw::gate $m $j]
         set drain [expr {$j % 2 ? $j : $j - 1}]
         set toP [expr {(($drain - 1) / 2) % 4 in {0 3}}]
         if {$j % 2} {
-            set py [ota::padbottom $m]
+            set py [draw::padbottom $m]
             set line [expr {$toP ? $lineG5p : $lineG5n}]
             set ly [expr {([lindex $line 0] + [lindex $line 1]) / 2.0}]
-            ota::rect metal1 [expr {$fc - $pad}] [expr {$ly - 0.18}] [expr {$fc + $pad}] $py
+            draw::rect metal1 [expr {$fc - $pad}] [expr {$ly - 0.18}] [expr {$fc + $pad}] $py
         } else {
-            set py [ota::padtop $m]
+            set py [draw::padtop $m]
             set line [expr {$toP ? $lineVo1pHigh : $lineVo1nHigh}]
             set ly [expr {([lindex $line 0] + [lindex $line 1]) / 2.0}]
-            ota::rect metal1 [expr {$fc - $pad}] $py [expr {$fc + $pad}] [expr {$ly + 0.18}]
+            draw::rect metal1 [expr {$fc - $pad}] $py [expr {$fc + $pad}] [expr {$ly + 0.18}]
         }
-        ota::rect via1 [expr {$fc - 0.13}] [expr {$ly - 0.13}] [expr {$fc + 0.13}] [expr {$ly + 0.13}]
+        draw::rect via1 [expr {$fc - 0.13}] [expr {$ly - 0.13}] [expr {$fc + 0.13}] [expr {$ly + 0.13}]
     }
-    ota::track [expr {[ota::strip $m 0] - 0.2}] [expr {[ota::strip $m $nf] + 0.2}] $lineG5p
-    ota::track [expr {[ota::strip $m 0] - 0.2}] [expr {[ota::strip $m $nf] + 0.2}] $lineG5n
+    ota::track [expr {[draw::strip $m 0] - 0.2}] [expr {[draw::strip $m $nf] + 0.2}] $lineG5p
+    ota::track [expr {[draw::strip $m 0] - 0.2}] [expr {[draw::strip $m $nf] + 0.2}] $lineG5n
 
     # loads XM3 and XM4, drain strips A B A from the left
     set m $dev(XM3)
     set nf [dict get $m nf]
     lassign [ota::interleave $m] loadP loadN supply
-    ota::track [expr {min([ota::strip $m 0] - 0.2, $colLoadP - 0.3)}] [expr {[ota::strip $m $nf] + 0.2}] $loadP
-    ota::track [expr {min([ota::strip $m 0] - 0.2, $colLoadP - 0.3)}] [expr {[ota::strip $m $nf] + 0.2}] $loadN
+    ota::track [expr {min([draw::strip $m 0] - 0.2, $colLoadP - 0.3)}] [expr {[draw::strip $m $nf] + 0.2}] $loadP
+    ota::track [expr {min([draw::strip $m 0] - 0.2, $colLoadP - 0.3)}] [expr {[draw::strip $m $nf] + 0.2}] $loadN
     lassign [ota::padline $m] px0 px1 py
     set pgateLine [list [expr {$py - 0.165}] [expr {$py + 0.195}]]
     ota::track $px0 [expr {max($px1, $colPgate + 0.9)}] $pgateLine
@@ -969,11 +848,11 @@ proc draw_ota {} {
         ota::tap [expr {$fc - $half}] [dict get $spanSource $source]
         if {![info exists reachSource($source)]} {set reachSource($source) [expr {$fc - $half}]}
         if {$j % 2} {
-            ota::stub [expr {$fc + $half}] [expr {[ota::bottom $m] + 0.3}] [dict get $line $drain,low]
-            ota::stub $fc [ota::padtop $m] [dict get $line $gate,high]
+            ota::stub [expr {$fc + $half}] [expr {[draw::bottom $m] + 0.3}] [dict get $line $drain,low]
+            ota::stub $fc [draw::padtop $m] [dict get $line $gate,high]
         } else {
-            ota::stub [expr {$fc + $half}] [expr {[ota::top $m] - 0.3}] [dict get $line $drain,high]
-            ota::stub $fc [ota::padbottom $m] [dict get $line $gate,low]
+            ota::stub [expr {$fc + $half}] [expr {[draw::top $m] - 0.3}] [dict get $line $drain,high]
+            ota::stub $fc [draw::padbottom $m] [dict get $line $gate,low]
         }
     }
 
@@ -981,8 +860,8 @@ proc draw_ota {} {
     lassign [dict get $m bb] bx0 by0 bx1 by1
     set fc0 [expr {[dict get $m x] - ($nf + 1) / 2.0 * $fpitch}]
     set fcN [expr {[dict get $m x] + ($nf + 1) / 2.0 * $fpitch}]
-    ota::rect metal1 [expr {$bx0 + 0.15}] [expr {$by0 + 0.05}] [expr {$fc0 + $half + 0.115}] [expr {$by1 - 0.15}]
-    ota::rect metal1 [expr {$fcN - $half - 0.115}] [expr {$by0 + 0.05}] [expr {$bx1 - 0.15}] [expr {$by1 - 0.15}]
+    draw::rect metal1 [expr {$bx0 + 0.15}] [expr {$by0 + 0.05}] [expr {$fc0 + $half + 0.115}] [expr {$by1 - 0.15}]
+    draw::rect metal1 [expr {$fcN - $half - 0.115}] [expr {$by0 + 0.05}] [expr {$bx1 - 0.15}] [expr {$by1 - 0.15}]
 
     # source resistors, the first segment's lower end to its source track
     # and the last segment's upper end to the rail
@@ -991,16 +870,16 @@ proc draw_ota {} {
     set k 0
     foreach {name source} $ota::degeneration {
         for {set i 0} {$i < $segments} {incr i} {
-            set x [expr {[ota::cx $bbS] + ($k - ($count - 1) / 2.0) * ($resW + 0.48)}]
+            set x [draw::segment $bbS $resW $count $k]
             if {$i == 0} {
-                ota::stub $x [expr {[ota::cy $bbS] - $head}] [dict get $spanSource $source]
+                ota::stub $x [expr {[draw::cy $bbS] - $head}] [dict get $spanSource $source]
                 ota::track [expr {$reachSource($source) - 0.3}] [expr {$x + 0.3}] [dict get $spanSource $source]
             }
             if {$i == $segments - 1} {
-                ota::stub $x [expr {[ota::cy $bbS] + $head}] $rail
+                ota::stub $x [expr {[draw::cy $bbS] + $head}] $rail
             } else {
-                set y [expr {[ota::cy $bbS] + ($i % 2 ? -$head : $head)}]
-                ota::rect metal1 [expr {$x - 0.125}] [expr {$y - 1.0}] [expr {$x + $resW + 0.48 + 0.125}] [expr {$y + 1.0}]
+                set y [expr {[draw::cy $bbS] + ($i % 2 ? -$head : $head)}]
+                draw::rect metal1 [expr {$x - 0.125}] [expr {$y - 1.0}] [expr {$x + $resW + 0.48 + 0.125}] [expr {$y + 1.0}]
             }
             incr k
         }
@@ -1038,14 +917,14 @@ proc draw_ota {} {
         [list [expr {[lindex $bbL 2] - 0.38}] [lindex $bbL 2]]]
     foreach strap $straps {
         lassign $strap x0 x1
-        ota::rect metal1 $x0 [expr {$rowP + 0.15}] $x1 [expr {$railHigh - 0.1}]
-        ota::rect via1 [expr {$x0 + 0.05}] [expr {$railLow + 0.2}] [expr {$x1 - 0.05}] [expr {$railHigh - 0.2}]
+        draw::rect metal1 $x0 [expr {$rowP + 0.15}] $x1 [expr {$railHigh - 0.1}]
+        draw::rect via1 [expr {$x0 + 0.05}] [expr {$railLow + 0.2}] [expr {$x1 - 0.05}] [expr {$railHigh - 0.2}]
     }
 
     # setting switches beside what they drive
     set y5 [expr {$pinTop - 0.8}]
-    set colRef1 [expr {min([ota::cx [dict get $dev(XMRS) bb]], [ota::cx [dict get $dev(XMR) bb]]) - 0.3}]
-    set colIbias [expr {[ota::cx [dict get $dev(XMB) bb]] - 0.3}]
+    set colRef1 [expr {min([draw::cx [dict get $dev(XMRS) bb]], [draw::cx [dict get $dev(XMR) bb]]) - 0.3}]
+    set colIbias [expr {[draw::cx [dict get $dev(XMB) bb]] - 0.3}]
     set lines [dict get $setting lines]
     set groups(GRS) [ota::group $setting [dict get $ota::switches GRS] 0.5]
     set groups(GRP) [ota::group $setting [dict get $ota::switches GRP] $colRef1]
@@ -1054,22 +933,22 @@ proc draw_ota {} {
     # WIDE decode. XMPD1 and XMPD2 are the two fingers of one gencell, PD the strip between them.
     set w [ota::size XMPD1 w]
     set l [ota::size XMPD1 l]
-    set bb [ota::place XMPD $nfet $xLogic [dict get $setting base] w $w l $l nf 2 \
+    set bb [draw::device $nfet XMPD $xLogic [dict get $setting base] w $w l $l nf 2 \
         guard 1 viagl 0 viagr 0 viagb 100 viagt 0]
-    set m [ota::mos $bb $w $l 2 nfet]
+    set m [draw::mos $bb $w $l 2 nfet]
     set y [dict get $m y]
     set tapSpan [list [expr {$y - 0.28}] [expr {$y + 0.28}]]
     set colWide [expr {[lindex $bb 2] + 0.4}]
-    ota::tap [ota::strip $m 0] $tapSpan
-    ota::tap [ota::strip $m 2] $tapSpan
-    ota::track [expr {[lindex $bb 0] - 0.5}] [expr {[ota::strip $m 0] + 0.13}] $tapSpan
+    ota::tap [draw::strip $m 0] $tapSpan
+    ota::tap [draw::strip $m 2] $tapSpan
+    ota::track [expr {[lindex $bb 0] - 0.5}] [expr {[draw::strip $m 0] + 0.13}] $tapSpan
     ota::drop [expr {[lindex $bb 0] - 0.35}] $tapSpan [dict get $setting vss]
-    ota::track [expr {[ota::strip $m 2] - 0.13}] [expr {$colWide + 0.6}] $tapSpan
+    ota::track [expr {[draw::strip $m 2] - 0.13}] [expr {$colWide + 0.6}] $tapSpan
     set spansWide [list $tapSpan [dict get $lines WIDE]]
-    set py [ota::padtop $m]
-    set g1 [ota::gate $m 1]
-    ota::rect metal1 $g1 [expr {$py - 0.115}] [ota::gate $m 2] [expr {$py + 0.115}]
-    ota::rect metal1 [expr {$g1 - 0.15}] $py [expr {$g1 + 0.15}] [expr {$topS - 0.1}]
+    set py [draw::padtop $m]
+    set g1 [draw::gate $m 1]
+    draw::rect metal1 $g1 [expr {$py - 0.115}] [draw::gate $m 2] [expr {$py + 0.115}]
+    draw::rect metal1 [expr {$g1 - 0.15}] $py [expr {$g1 + 0.15}] [expr {$topS - 0.1}]
 
     set x [expr {$colWide + 1.6}]
     set inverter {}
@@ -1080,11 +959,11 @@ proc draw_ota {} {
         set y [dict get $m y]
         set tapSpan [list [expr {$y - 0.28}] [expr {$y + 0.28}]]
         set colWoff [expr {[lindex $bb 2] + 0.4}]
-        ota::tap [ota::strip $m 0] $tapSpan
-        ota::tap [ota::strip $m 1] $tapSpan
-        ota::track [expr {[lindex $bb 0] - 0.5}] [expr {[ota::strip $m 0] + 0.13}] $tapSpan
+        ota::tap [draw::strip $m 0] $tapSpan
+        ota::tap [draw::strip $m 1] $tapSpan
+        ota::track [expr {[lindex $bb 0] - 0.5}] [expr {[draw::strip $m 0] + 0.13}] $tapSpan
         ota::drop [expr {[lindex $bb 0] - 0.35}] $tapSpan [dict get $setting [expr {$type eq "pfet" ? "vdd" : "vss"}]]
-        ota::track [expr {[ota::strip $m 1] - 0.13}] [expr {$colWoff + 0.6}] $tapSpan
+        ota::track [expr {[draw::strip $m 1] - 0.13}] [expr {$colWoff + 0.6}] $tapSpan
         ota::switch_gate $m $type [dict get $lines WIDE]
         lappend inverter $tapSpan
         set wideEnd [expr {[dict get $m x] + 0.3}]
@@ -1103,18 +982,18 @@ proc draw_ota {} {
         set y [dict get $m y]
         set tapSpan [list [expr {$y - 0.28}] [expr {$y + 0.28}]]
         set supplyRail [dict get $setting [expr {$type eq "pfet" ? "vdd" : "vss"}]]
-        foreach k {0 1 2} {ota::tap [ota::strip $m $k] $tapSpan}
-        ota::track [expr {[lindex $bb 0] - 0.5}] [expr {[ota::strip $m 0] + 0.13}] $tapSpan
+        foreach k {0 1 2} {ota::tap [draw::strip $m $k] $tapSpan}
+        ota::track [expr {[lindex $bb 0] - 0.5}] [expr {[draw::strip $m 0] + 0.13}] $tapSpan
         ota::drop [expr {[lindex $bb 0] - 0.35}] $tapSpan $supplyRail
-        ota::track [expr {[ota::strip $m 2] - 0.13}] [expr {[lindex $bb 2] + 0.5}] $tapSpan
+        ota::track [expr {[draw::strip $m 2] - 0.13}] [expr {[lindex $bb 2] + 0.5}] $tapSpan
         ota::drop [expr {[lindex $bb 2] + 0.35}] $tapSpan $supplyRail
-        set xd [ota::strip $m 1]
+        set xd [draw::strip $m 1]
         if {$type eq "pfet"} {
             set out [list [expr {[lindex $bb 1] - 0.55}] [expr {[lindex $bb 1] - 0.05}]]
         } else {
             set out [list [expr {[lindex $bb 3] + 0.05}] [expr {[lindex $bb 3] + 0.55}]]
         }
-        ota::rect metal2 [expr {$xd - 0.16}] [expr {min($y - 0.16, [lindex $out 0])}] \
+        draw::rect metal2 [expr {$xd - 0.16}] [expr {min($y - 0.16, [lindex $out 0])}] \
             [expr {$xd + 0.16}] [expr {max($y + 0.16, [lindex $out 1])}]
         ota::switch_gate $m $type [dict get $lines WOFF]
         lappend inverter $out
@@ -1162,10 +1041,10 @@ proc draw_ota {} {
     set bbR [dict get $m bb]
     set xb [dict get $groups(GRP) b]
     set xg [expr {$xb + 0.3}]
-    set pb [ota::padbottom $m]
-    ota::via via1 [expr {$xg - 0.3}] [expr {$pb - 0.13}] [expr {$xg + 0.3}] [expr {$pb + 0.13}]
+    set pb [draw::padbottom $m]
+    draw::via via1 [expr {$xg - 0.3}] [expr {$pb - 0.13}] [expr {$xg + 0.3}] [expr {$pb + 0.13}]
     set grp [list [expr {[lindex $bbR 1] - 0.6}] [expr {[lindex $bbR 1] - 0.1}]]
-    ota::rect metal2 [expr {$xg - 0.33}] [lindex $grp 0] [expr {$xg + 0.33}] [expr {$pb + 0.13}]
+    draw::rect metal2 [expr {$xg - 0.33}] [lindex $grp 0] [expr {$xg + 0.33}] [expr {$pb + 0.13}]
     ota::column $xb [expr {$xb + 0.6}] [lindex $grp 0] [lindex $grp 1] \
         [concat [list $grp] [dict get $groups(GRP) spansB]]
 
@@ -1177,41 +1056,38 @@ proc draw_ota {} {
     # compensation row, XCS1 over XCC1 left of the output columns, XRZ1 and
     # XRZS1 west of them, mirrored on the right
     set rowC [expr {$railHigh + 0.8}]
-    set cap sky130_fd_pr__cap_mim_m3_1
+    set cap cap_mim_m3_1
     set capW [ota::size XCC1 w]
     set capL [ota::size XCC1 l]
-    set bbC1 [ota::place XCC1 $cap 0 [expr {$rowC + 1.6}] w $capW l $capL]
-    set bbC1 [ota::moveto XCC1 [expr {$colOutp + 2.0 - [ota::width $bbC1]}] [expr {$rowC + 1.6}]]
-    set bbC2 [ota::place XCC2 $cap $colOutn [expr {$rowC + 1.6}] w $capW l $capL]
-    set bbC2 [ota::flip XCC2]
+    set bbC1 [draw::aside $cap XCC1 w $capW l $capL]
+    set bbC1 [draw::moveto XCC1 [expr {$colOutp + 2.0 - [draw::width $bbC1]}] [expr {$rowC + 1.6}]]
+    set bbC2 [draw::device $cap XCC2 $colOutn [expr {$rowC + 1.6}] w $capW l $capL]
+    set bbC2 [draw::flip XCC2]
     set capW [ota::size XCS1 w]
     set capL [ota::size XCS1 l]
-    set bbS1 [ota::place XCS1 $cap 0 [expr {[lindex $bbC1 3] + 0.6}] w $capW l $capL]
-    set bbS1 [ota::moveto XCS1 [expr {[lindex $bbC1 2] - [ota::width $bbS1]}] [expr {[lindex $bbC1 3] + 0.6}]]
-    set bbS2 [ota::place XCS2 $cap [lindex $bbC2 0] [expr {[lindex $bbC2 3] + 0.6}] w $capW l $capL]
-    set bbS2 [ota::flip XCS2]
+    set bbS1 [draw::aside $cap XCS1 w $capW l $capL]
+    set bbS1 [draw::moveto XCS1 [expr {[lindex $bbC1 2] - [draw::width $bbS1]}] [expr {[lindex $bbC1 3] + 0.6}]]
+    set bbS2 [draw::device $cap XCS2 [lindex $bbC2 0] [expr {[lindex $bbC2 3] + 0.6}] w $capW l $capL]
+    set bbS2 [draw::flip XCS2]
     # bottom plates joined in metal3 past the smaller plate's open side,
     # because capm.2b counts any gap between plates that metal3 leaves open
     foreach bbC [list $bbC1 $bbC2] bbS [list $bbS1 $bbS2] sign {-1 1} {
         set x0 [expr {[lindex $bbS 0] - ($sign < 0 ? 1.5 : 0.0)}]
         set x1 [expr {[lindex $bbS 2] + ($sign > 0 ? 1.5 : 0.0)}]
-        ota::rect metal3 $x0 [expr {[lindex $bbC 3] - 0.2}] $x1 [expr {[lindex $bbS 1] + 0.2}]
+        draw::rect metal3 $x0 [expr {[lindex $bbC 3] - 0.2}] $x1 [expr {[lindex $bbS 1] + 0.2}]
     }
 
     set resW [ota::size XRZ1 w]
-    set resDev sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $resW]]
-    # equal cells can't be generated on one spot, so each gets its own
-    set x -100.0
+    set resDev res_high_po_[string map {. p} [format %.2f $resW]]
     foreach name {XRZ1 XRZS1 XRZ2 XRZS2} {
-        set bbZ($name) [ota::place $name $resDev $x [expr {$rowC - 0.15}] w $resW l [ota::size $name l] viagb 100]
-        set x [expr {$x - 10.0}]
+        set bbZ($name) [draw::aside $resDev $name w $resW l [ota::size $name l] viagb 100]
     }
-    set bbZ(XRZ1) [ota::moveto XRZ1 [expr {[lindex $bbC1 0] - 1.0 - [ota::width $bbZ(XRZ1)]}] [expr {$rowC - 0.15}]]
+    set bbZ(XRZ1) [draw::moveto XRZ1 [expr {[lindex $bbC1 0] - 1.0 - [draw::width $bbZ(XRZ1)]}] [expr {$rowC - 0.15}]]
     # the switched parts' upper ends stay where a 6 um part puts them, clear of the WON line
     set lift [expr {max(0.0, 6.0 - [ota::size XRZS1 l])}]
-    set bbZ(XRZS1) [ota::moveto XRZS1 [expr {[lindex $bbZ(XRZ1) 0] - 0.8 - [ota::width $bbZ(XRZS1)]}] [expr {$rowC - 0.15 + $lift}]]
-    set bbZ(XRZ2) [ota::moveto XRZ2 [expr {[lindex $bbC2 2] + 1.0}] [expr {$rowC - 0.15}]]
-    set bbZ(XRZS2) [ota::moveto XRZS2 [expr {[lindex $bbZ(XRZ2) 2] + 0.8}] [expr {$rowC - 0.15 + $lift}]]
+    set bbZ(XRZS1) [draw::moveto XRZS1 [expr {[lindex $bbZ(XRZ1) 0] - 0.8 - [draw::width $bbZ(XRZS1)]}] [expr {$rowC - 0.15 + $lift}]]
+    set bbZ(XRZ2) [draw::moveto XRZ2 [expr {[lindex $bbC2 2] + 1.0}] [expr {$rowC - 0.15}]]
+    set bbZ(XRZS2) [draw::moveto XRZS2 [expr {[lindex $bbZ(XRZ2) 2] + 0.8}] [expr {$rowC - 0.15 + $lift}]]
 
     # miller switch rows
     set widest(nfet) 0.0
@@ -1238,10 +1114,10 @@ proc draw_ota {} {
         [dict get $groups(ZN) b]]
 
     # VSS line, fed from the pin over the pair
-    ota::rect metal1 [dict get $groups(CSP) a] [lindex $vssLine 0] [expr {[dict get $groups(CSN) b] + 0.6}] [lindex $vssLine 1]
-    set colVss [expr {[ota::cx $bbPair] - 0.5}]
-    ota::rect metal2 [expr {$colVss - 1.2}] [lindex $vssLine 0] [expr {$colVss + 1.0}] [lindex $vssLine 1]
-    ota::via via1 [expr {$colVss - 1.1}] [expr {$rowC - 0.4}] [expr {$colVss - 0.3}] [expr {$rowC + 0.2}]
+    draw::rect metal1 [dict get $groups(CSP) a] [lindex $vssLine 0] [expr {[dict get $groups(CSN) b] + 0.6}] [lindex $vssLine 1]
+    set colVss [expr {[draw::cx $bbPair] - 0.5}]
+    draw::rect metal2 [expr {$colVss - 1.2}] [lindex $vssLine 0] [expr {$colVss + 1.0}] [lindex $vssLine 1]
+    draw::via via1 [expr {$colVss - 1.1}] [expr {$rowC - 0.4}] [expr {$colVss - 0.3}] [expr {$rowC + 0.2}]
     ota::column $colVss [expr {$colVss + 1.0}] $y5 [lindex $vssLine 1] [list $vssLine]
 
     # VDD comes up from the rail beside each side's switches. WON and WOFF
@@ -1268,9 +1144,9 @@ proc draw_ota {} {
                 set land [list [expr {$topC - 0.4}] $topC]
                 ota::column $x [expr {$x + 0.6}] [lindex $rail 0] $topC [list $rail $land]
                 set xv [expr {$x + ($sign < 0 ? 1.0 : -1.0)}]
-                ota::rect metal2 [expr {min($x, $xv - 0.3)}] [lindex $land 0] [expr {max($x + 0.6, $xv + 0.3)}] [lindex $land 1]
-                ota::via via1 [expr {$xv - 0.2}] [expr {$topC - 0.33}] [expr {$xv + 0.2}] [expr {$topC - 0.07}]
-                ota::rect metal1 [expr {min($xv - 0.3, $near)}] [lindex $land 0] [expr {max($xv + 0.3, $near)}] $topC
+                draw::rect metal2 [expr {min($x, $xv - 0.3)}] [lindex $land 0] [expr {max($x + 0.6, $xv + 0.3)}] [lindex $land 1]
+                draw::via via1 [expr {$xv - 0.2}] [expr {$topC - 0.33}] [expr {$xv + 0.2}] [expr {$topC - 0.07}]
+                draw::rect metal1 [expr {min($xv - 0.3, $near)}] [lindex $land 0] [expr {max($xv + 0.3, $near)}] $topC
             } else {
                 set compLine [dict get $comp lines $net]
                 ota::column $x [expr {$x + 0.6}] [lindex [dict get $lines $net] 0] [lindex $compLine 1] \
@@ -1284,54 +1160,50 @@ proc draw_ota {} {
     foreach sign {-1 1} fixed {XRZ1 XRZ2} switched {XRZS1 XRZS2} bbC [list $bbC1 $bbC2] \
             bbS [list $bbS1 $bbS2] line [list $lineVo1pHigh $lineVo1nHigh] \
             zm [list ZP ZN] cs [list CSP CSN] {
-        set zx [ota::cx $bbZ($fixed)]
-        set zy [ota::cy $bbZ($fixed)]
-        set head [expr {[ota::size $fixed l] / 2.0 - 0.055}]
+        set zx [draw::cx $bbZ($fixed)]
         ota::track [expr {min($zx - 0.5, $joinLeft - 0.3)}] [expr {max($zx + 0.5, $joinRight + 1.9)}] $line
-        set low [expr {$zy - $head - 0.2}]
-        ota::via via1 [expr {$zx - 0.4}] [expr {$low - 0.6}] [expr {$zx + 0.4}] $low
-        ota::rect metal2 [expr {$zx - 0.4}] [expr {$low - 1.9}] [expr {$zx + 0.4}] $low
-        ota::via via2 [expr {$zx - 0.35}] [expr {$low - 1.8}] [expr {$zx + 0.35}] [expr {$low - 1.2}]
+        set low [expr {[lindex [draw::head $bbZ($fixed) [ota::size $fixed l] s] 1] - 0.2}]
+        draw::via via1 [expr {$zx - 0.4}] [expr {$low - 0.6}] [expr {$zx + 0.4}] $low
+        draw::rect metal2 [expr {$zx - 0.4}] [expr {$low - 1.9}] [expr {$zx + 0.4}] $low
+        draw::via via2 [expr {$zx - 0.35}] [expr {$low - 1.8}] [expr {$zx + 0.35}] [expr {$low - 1.2}]
         ota::column [expr {$zx - 0.4}] [expr {$zx + 0.4}] [lindex $line 0] [expr {$low - 1.15}] [list $line]
 
-        set sx [ota::cx $bbZ($switched)]
-        set sy [ota::cy $bbZ($switched)]
-        set shead [expr {[ota::size $switched l] / 2.0 - 0.055}]
-        set high [expr {$zy + $head + 0.2}]
-        set join [expr {$sy + $shead + 1.3}]
-        ota::via via1 [expr {$zx - 0.4}] $high [expr {$zx + 0.4}] [expr {$high + 0.6}]
-        ota::via via1 [expr {$sx - 0.4}] [expr {$join - 0.3}] [expr {$sx + 0.4}] [expr {$join + 0.3}]
-        ota::rect metal2 [expr {$zx - 0.4}] $high [expr {$zx + 0.4}] [expr {$join + 0.3}]
+        set sx [draw::cx $bbZ($switched)]
+        set high [expr {[lindex [draw::head $bbZ($fixed) [ota::size $fixed l] n] 0] + 0.2}]
+        set join [expr {[lindex [draw::head $bbZ($switched) [ota::size $switched l] n] 0] + 1.3}]
+        draw::via via1 [expr {$zx - 0.4}] $high [expr {$zx + 0.4}] [expr {$high + 0.6}]
+        draw::via via1 [expr {$sx - 0.4}] [expr {$join - 0.3}] [expr {$sx + 0.4}] [expr {$join + 0.3}]
+        draw::rect metal2 [expr {$zx - 0.4}] $high [expr {$zx + 0.4}] [expr {$join + 0.3}]
         set xm [expr {$sign < 0 ? [dict get $groups($zm) b] : [dict get $groups($zm) a]}]
-        ota::rect metal2 [expr {min($xm, $zx - 0.4)}] [expr {$join - 0.3}] [expr {max($xm + 0.6, $zx + 0.4)}] [expr {$join + 0.3}]
+        draw::rect metal2 [expr {min($xm, $zx - 0.4)}] [expr {$join - 0.3}] [expr {max($xm + 0.6, $zx + 0.4)}] [expr {$join + 0.3}]
         set spans [dict get $groups($zm) [expr {$sign < 0 ? "spansB" : "spansA"}]]
         ota::column $xm [expr {$xm + 0.6}] [expr {$join - 0.3}] [expr {$join + 0.3}] \
             [concat $spans [list [list [expr {$join - 0.3}] [expr {$join + 0.3}]]]]
 
         # switched part to the top plate
-        set foot [expr {$sy - $shead - 1.0}]
+        set foot [expr {[lindex [draw::head $bbZ($switched) [ota::size $switched l] s] 1] - 1.0}]
         set bar [expr {[lindex $bbC 1] + 2.5}]
-        ota::via via1 [expr {$sx - 0.4}] [expr {$foot - 0.5}] [expr {$sx + 0.4}] [expr {$foot + 0.1}]
-        ota::rect metal2 [expr {$sx - 0.4}] [expr {$foot - 0.5}] [expr {$sx + 0.4}] [expr {$foot + 1.2}]
-        ota::via via2 [expr {$sx - 0.35}] [expr {$foot + 0.5}] [expr {$sx + 0.35}] [expr {$foot + 1.1}]
-        ota::rect metal3 [expr {$sx - 0.45}] [expr {$foot + 0.4}] [expr {$sx + 0.45}] [expr {$bar + 0.45}]
-        ota::via via3 [expr {$sx - 0.4}] [expr {$bar - 0.35}] [expr {$sx + 0.4}] [expr {$bar + 0.35}]
+        draw::via via1 [expr {$sx - 0.4}] [expr {$foot - 0.5}] [expr {$sx + 0.4}] [expr {$foot + 0.1}]
+        draw::rect metal2 [expr {$sx - 0.4}] [expr {$foot - 0.5}] [expr {$sx + 0.4}] [expr {$foot + 1.2}]
+        draw::via via2 [expr {$sx - 0.35}] [expr {$foot + 0.5}] [expr {$sx + 0.35}] [expr {$foot + 1.1}]
+        draw::rect metal3 [expr {$sx - 0.45}] [expr {$foot + 0.4}] [expr {$sx + 0.45}] [expr {$bar + 0.45}]
+        draw::via via3 [expr {$sx - 0.4}] [expr {$bar - 0.35}] [expr {$sx + 0.4}] [expr {$bar + 0.35}]
         set xz [expr {$sign < 0 ? [dict get $groups($zm) a] : [dict get $groups($zm) b]}]
         set spans [concat [dict get $groups($zm) [expr {$sign < 0 ? "spansA" : "spansB"}]] \
             [dict get $groups($cs) [expr {$sign < 0 ? "spansB" : "spansA"}]]]
         ota::column $xz [expr {$xz + 0.6}] $bar [expr {$bar + 0.45}] $spans
-        ota::via via3 [expr {$xz + 0.05}] [expr {$bar - 0.35}] [expr {$xz + 0.55}] [expr {$bar + 0.35}]
+        draw::via via3 [expr {$xz + 0.05}] [expr {$bar - 0.35}] [expr {$xz + 0.55}] [expr {$bar + 0.35}]
         set plate [expr {$sign < 0 ? [lindex $bbC 0] + 2.0 : [lindex $bbC 2] - 2.0}]
-        ota::rect metal4 [expr {min($xz, $plate)}] [expr {$bar - 0.45}] [expr {max($xz + 0.6, $plate)}] [expr {$bar + 0.45}]
+        draw::rect metal4 [expr {min($xz, $plate)}] [expr {$bar - 0.45}] [expr {max($xz + 0.6, $plate)}] [expr {$bar + 0.45}]
 
         # switched capacitor to its switch
         set xc [expr {$sign < 0 ? [dict get $groups($cs) a] : [dict get $groups($cs) b]}]
-        set bar [ota::cy $bbS]
+        set bar [draw::cy $bbS]
         set spans [dict get $groups($cs) [expr {$sign < 0 ? "spansA" : "spansB"}]]
         ota::column $xc [expr {$xc + 0.6}] $bar [expr {$bar + 0.45}] $spans
-        ota::via via3 [expr {$xc + 0.05}] [expr {$bar - 0.35}] [expr {$xc + 0.55}] [expr {$bar + 0.35}]
+        draw::via via3 [expr {$xc + 0.05}] [expr {$bar - 0.35}] [expr {$xc + 0.55}] [expr {$bar + 0.35}]
         set plate [expr {$sign < 0 ? [lindex $bbS 0] + 2.0 : [lindex $bbS 2] - 2.0}]
-        ota::rect metal4 [expr {min($xc, $plate)}] [expr {$bar - 0.45}] [expr {max($xc + 0.6, $plate)}] [expr {$bar + 0.45}]
+        draw::rect metal4 [expr {min($xc, $plate)}] [expr {$bar - 0.45}] [expr {max($xc + 0.6, $plate)}] [expr {$bar + 0.45}]
     }
 
     # trunks from the south edge
@@ -1360,10 +1232,11 @@ proc draw_ota {} {
         set y1 $pinTop
         if {$name eq "VSS"} {
             set y1 [expr {$rowN + 0.3}]
-            ota::via via1 [expr {$x0 + 0.1}] [expr {$pinTop + 0.4}] [expr {$x1 - 0.1}] [expr {$rowN + 0.2}]
+            draw::via via1 [expr {$x0 + 0.1}] [expr {$pinTop + 0.4}] [expr {$x1 - 0.1}] [expr {$rowN + 0.2}]
         }
-        ota::via via2 [expr {$x + 0.05}] [expr {$y5 + 0.1}] [expr {$x + $colw - 0.05}] [expr {$pinTop - 0.1}]
-        ota::pin $name $x0 $x1 $y1
+        draw::via via2 [expr {$x + 0.05}] [expr {$y5 + 0.1}] [expr {$x + $colw - 0.05}] [expr {$pinTop - 0.1}]
+        draw::rect metal2 $x0 0 $x1 $y1
+        draw::pin $name metal2 $x0 0 $x1 1
     }
 
     select top cell
