@@ -50,6 +50,15 @@ proc draw::via1 {x y} {
     square via1 $x $y 0.26
 }
 
+# via1 with the least landings for metal1 that leaves along x and metal2
+# that leaves along y. A cut on a gate contact row needs it, because a
+# square metal1 landing there comes within 0.14 um of the strip's end.
+proc draw::via1x {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 proc draw::via2 {x y} {
     square metal2 $x $y 0.4
     square metal3 $x $y 0.4
