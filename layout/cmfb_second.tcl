@@ -90,73 +90,11 @@ namespace eval cmfb_second {
 
     variable res_codes {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
 
-    proc snap {value} {
-        return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-    }
-
-    proc rect {layer x1 y1 x2 y2} {
-        box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-            [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-        paint $layer
-    }
-
-    proc square {layer x y size} {
-        set half [expr {$size / 2.0}]
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-
-    proc via1 {x y} {
-        square metal1 $x $y 0.32
-        square metal2 $x $y 0.32
-        square via1 $x $y 0.26
-    }
-
-    proc via2 {x y} {
-        square metal2 $x $y 0.4
-        square metal3 $x $y 0.4
-        square via2 $x $y 0.28
-    }
-
-    proc via3 {x y} {
-        square metal3 $x $y 0.44
-        square metal4 $x $y 0.44
-        square via3 $x $y 0.32
-    }
-
-    # the generator's poly contact pads alone are under the met1 area rule
-    proc square_pad {x y} {
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
-    }
-
-    # li ring bar to metal2
-    proc ring_tie {x y} {
-        square mcon $x $y 0.17
-        via1 $x $y
-    }
-
-    # place a generated device with its bounding box at x y
-    proc place {device name params x y} {
-        box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-        magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
-        move to [snap $x]um [snap $y]um
-        set bbox [box values]
-        select clear
-        return $bbox
-    }
-
-    proc shift {name dy} {
-        select cell $name
-        move n [snap $dy]um
-        set bbox [box values]
-        select clear
-        return $bbox
-    }
-
     # a horizontal met2 track from the net's trunk east to x
     proc track {net y x} {
         variable trunk_x
         variable trunk_taps
-        rect metal2 [expr {[dict get $trunk_x $net] - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+        draw::rect metal2 [expr {[dict get $trunk_x $net] - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
         dict lappend trunk_taps $net $y
     }
 
@@ -287,12 +225,10 @@ namespace eval cmfb_second {
         }
         if {[string match pfet* $device]} {
             set supply VDD
-            set ring_inset 0.265
-            set poly_contact 0.32
+            set type pfet
         } else {
             set supply VSS
-            set ring_inset 0.21
-            set poly_contact 0.275
+            set type nfet
         }
 
         # gate sides, alternating by finger below 0.26 um as the generator
@@ -329,7 +265,7 @@ namespace eval cmfb_second {
             set params [list w [dict get $piece w] l [dict get $piece l] \
                 nf [llength [dict get $piece fingers]] guard 1]
             set name [lindex $pieces $index 0]_[incr index]
-            lappend boxes [place [dict get $piece device] $name $params $x $y0]
+            lappend boxes [draw::device [dict get $piece device] $name $x $y0 {*}$params]
             dict set piece name $name
             lset row [expr {$index - 1}] $piece
             set x [lindex $boxes end 2]
@@ -342,7 +278,8 @@ namespace eval cmfb_second {
         foreach bbox $boxes {
             set lift [expr {($height - ([lindex $bbox 3] - [lindex $bbox 1])) / 2.0}]
             if {$lift > 0.001} {
-                lset boxes $index [shift [dict get [lindex $row $index] name] $lift]
+                lset boxes $index [draw::moveto [dict get [lindex $row $index] name] \
+                    [lindex $bbox 0] [expr {[lindex $bbox 1] + $lift}]]
             }
             incr index
         }
@@ -367,44 +304,40 @@ namespace eval cmfb_second {
         set reach {}
         set index 0
         foreach net $strip_nets {
-            dict set track_y $net [snap [expr {$y_center - $span / 2.0 + ($index + 0.5) * $pitch}]]
+            dict set track_y $net [draw::snap [expr {$y_center - $span / 2.0 + ($index + 0.5) * $pitch}]]
             dict set reach $net $x0
             incr index
         }
 
         set pads {top {} bottom {}}
         foreach piece $row bbox $boxes {
-            lassign $bbox left bottom right top
-            set x_center [expr {($left + $right) / 2.0}]
             set fingers [dict get $piece fingers]
             set alternate [dict get $piece alternate]
             set count [llength $fingers]
-            # pitch and pad offset as the generator computes them
-            set half_length [expr {[dict get $piece l] / 2.0}]
-            if {$count > 1} {set half_length [expr {max($half_length, 0.0925)}]}
-            set step [expr {2.0 * $half_length + 0.29}]
-            set pad_offset [expr {[dict get $piece w] / 2.0 + $poly_contact}]
-            set bar_west [expr {$left + $ring_inset}]
+            set m [draw::mos $bbox [dict get $piece w] [dict get $piece l] $count $type]
+            set bar_west [draw::guard $bbox w $type]
 
             # strips to their tracks
             set index 0
             foreach net [dict get $piece diffusion] {
-                set x [expr {$x_center + ($index - $count / 2.0) * $step}]
-                via1 $x [dict get $track_y $net]
+                set x [draw::strip $m $index]
+                draw::via1 $x [dict get $track_y $net]
                 dict set reach $net [expr {max([dict get $reach $net], $x)}]
                 incr index
             }
 
             # ring to the supply track
-            ring_tie $bar_west [dict get $track_y $supply]
+            draw::mcon $bar_west [dict get $track_y $supply]
+            draw::via1 $bar_west [dict get $track_y $supply]
             dict set reach $supply [expr {max([dict get $reach $supply], $bar_west)}]
 
-            # gate pads
-            # each dummy gate is tied in li to its outer strip, so that the
-            # dummy is shorted on all three terminals and LVS drops it
+            # gate pads, each widened because the generator's poly contact pad
+            # alone is under the met1 area rule. Each dummy gate is tied in li
+            # to its outer strip, so that the dummy is shorted on all three
+            # terminals and LVS drops it.
             set index 0
             foreach name $fingers {
-                set x [expr {$x_center + ($index + 0.5 - $count / 2.0) * $step}]
+                set x [draw::gate $m [expr {$index + 1}]]
                 if {$alternate} {
                     set side [expr {$index % 2 ? "top" : "bottom"}]
                 } elseif {$name eq "dummy"} {
@@ -413,14 +346,14 @@ namespace eval cmfb_second {
                     set side [dict get $side_of [lindex [dict get $nets $name] 1]]
                 }
                 set sign [expr {$side eq "top" ? 1 : -1}]
-                set pad_y [expr {$y_center + $sign * $pad_offset}]
-                foreach pad_side [expr {$alternate ? $sign : {1 -1}}] {
-                    square_pad $x [expr {$y_center + $pad_side * $pad_offset}]
+                set pad_y [expr {$side eq "top" ? [draw::padtop $m] : [draw::padbottom $m]}]
+                foreach py [expr {$alternate ? $pad_y : [list [draw::padtop $m] [draw::padbottom $m]]}] {
+                    draw::rect metal1 [expr {$x - 0.145}] [expr {$py - 0.16}] [expr {$x + 0.145}] [expr {$py + 0.16}]
                 }
                 if {$name eq "dummy"} {
-                    set outer [expr {$index == 0 ? $x - $step / 2.0 : $x + $step / 2.0}]
-                    set strip_end [expr {$y_center + $sign * ([dict get $piece w] / 2.0 - 0.3)}]
-                    rect locali [expr {$outer - 0.085}] $strip_end $x [expr {$pad_y + $sign * 0.085}]
+                    set outer [draw::strip $m [expr {$index == 0 ? 0 : $count}]]
+                    set strip_end [expr {$side eq "top" ? [draw::top $m] - 0.3 : [draw::bottom $m] + 0.3}]
+                    draw::rect locali [expr {$outer - 0.085}] $strip_end $x [expr {$pad_y + $sign * 0.085}]
                 } else {
                     dict lappend pads $side [list [lindex [dict get $nets $name] 1] $x $pad_y]
                 }
@@ -465,10 +398,10 @@ namespace eval cmfb_second {
                             error "cmfb_second: gate $net crosses an inner strap in $pieces"
                         }
                     }
-                    rect metal1 [expr {$x - 0.13}] $pad_y [expr {$x + 0.13}] $y
+                    draw::rect metal1 [expr {$x - 0.13}] $pad_y [expr {$x + 0.13}] $y
                 }
-                rect metal1 [expr {$x0 - 0.76}] [expr {$y - 0.15}] [expr {$x_end + 0.13}] [expr {$y + 0.15}]
-                via1 [expr {$x0 - 0.6}] $y
+                draw::rect metal1 [expr {$x0 - 0.76}] [expr {$y - 0.15}] [expr {$x_end + 0.13}] [expr {$y + 0.15}]
+                draw::via1 [expr {$x0 - 0.6}] $y
                 track $net $y [expr {$x0 - 0.6}]
                 lappend inner $x_end
                 incr index
@@ -539,17 +472,17 @@ namespace eval cmfb_second {
         foreach piece $resistors {
             set first [lindex $piece 0]
             set width [dict get $sizes $first w]
-            set segment [snap [expr {[dict get $sizes $first l] / double([dict get $sizes $first nx])}]]
+            set segment [draw::snap [expr {[dict get $sizes $first l] / double([dict get $sizes $first nx])}]]
             set segments 0
             foreach name $piece {
                 if {[dict get $sizes $name w] != $width
-                        || [snap [expr {[dict get $sizes $name l] / double([dict get $sizes $name nx])}]] != $segment} {
+                        || [draw::snap [expr {[dict get $sizes $name l] / double([dict get $sizes $name nx])}]] != $segment} {
                     error "cmfb_second: $piece differ in segment size"
                 }
                 incr segments [dict get $sizes $name nx]
             }
             set params [list w $width l $segment nx $segments guard 1]
-            lappend boxes [place res_high_po_[dict get $res_codes $width] $first $params $x [expr {$band_top + 0.9}]]
+            lappend boxes [draw::device res_high_po_[dict get $res_codes $width] $first $x [expr {$band_top + 0.9}] {*}$params]
             set x [lindex $boxes end 2]
         }
         set height 0
@@ -560,7 +493,7 @@ namespace eval cmfb_second {
         foreach bbox $boxes piece $resistors {
             set lift [expr {($height - ([lindex $bbox 3] - [lindex $bbox 1])) / 2.0}]
             if {$lift > 0.001} {
-                lset boxes $index [shift [lindex $piece 0] $lift]
+                lset boxes $index [draw::moveto [lindex $piece 0] [lindex $bbox 0] [expr {[lindex $bbox 1] + $lift}]]
             }
             incr index
         }
@@ -576,12 +509,9 @@ namespace eval cmfb_second {
         foreach piece $resistors bbox $boxes {
             set first [lindex $piece 0]
             set width [dict get $sizes $first w]
-            set body [expr {([snap [expr {[dict get $sizes $first l] / double([dict get $sizes $first nx])}]] - 0.16) / 2.0}]
+            set body [expr {([draw::snap [expr {[dict get $sizes $first l] / double([dict get $sizes $first nx])}]] - 0.16) / 2.0}]
             set segments 0
             foreach name $piece {incr segments [dict get $sizes $name nx]}
-            lassign $bbox left bottom right top
-            set x_center [expr {($left + $right) / 2.0}]
-            set step [expr {$width + 0.48}]
             set index 0
             foreach name $piece {
                 lassign [dict get $nets $name] from to
@@ -590,7 +520,7 @@ namespace eval cmfb_second {
                     lappend ends [list $from [llength $chain] bottom]
                 }
                 for {set k 0} {$k < [dict get $sizes $name nx]} {incr k} {
-                    lappend chain [list [expr {$x_center + ($index - ($segments - 1) / 2.0) * $step}] \
+                    lappend chain [list [draw::segment $bbox $width $segments $index] \
                         [expr {$width / 2.0 - 0.05}] $body]
                     incr index
                 }
@@ -599,19 +529,20 @@ namespace eval cmfb_second {
                 set last $to
             }
             if {$beside} {
-                set x_tie [expr {$left + 0.21}]
-                set y_tie [expr {$bottom + 0.8}]
+                set x_tie [draw::guard $bbox w res]
+                set y_tie [expr {[draw::edge $bbox s] + 0.8}]
                 set y [dict get $track_y bottom,VSS]
-                square mcon $x_tie $y_tie 0.17
-                rect metal1 [expr {$x_tie - 0.16}] [expr {$y - 0.16}] [expr {$x_tie + 0.16}] [expr {$y_tie + 0.16}]
-                via1 $x_tie $y
+                draw::mcon $x_tie $y_tie
+                draw::rect metal1 [expr {$x_tie - 0.16}] [expr {$y - 0.16}] [expr {$x_tie + 0.16}] [expr {$y_tie + 0.16}]
+                draw::via1 $x_tie $y
                 dict set reach bottom,VSS [expr {max([dict get $reach bottom,VSS], $x_tie)}]
             } else {
-                ring_tie [expr {$left + 0.21}] $y_center
+                draw::mcon [draw::guard $bbox w res] $y_center
+                draw::via1 [draw::guard $bbox w res] $y_center
             }
         }
         if {[llength $resistors] && !$beside} {
-            track VSS $y_center [expr {[lindex $boxes end 0] + 0.21}]
+            track VSS $y_center [draw::guard [lindex $boxes end] w res]
         }
 
         # links between heads in met1, spanning both heads where two
@@ -623,7 +554,7 @@ namespace eval cmfb_second {
             set near [expr {min($body_west, $body_east) + 1.6}]
             set far [expr {max($body_west, $body_east) + 2.13}]
             set sign [expr {$index % 2 ? -1 : 1}]
-            rect metal1 [expr {$x_west - $half_west}] [expr {$y_center + $sign * $near}] \
+            draw::rect metal1 [expr {$x_west - $half_west}] [expr {$y_center + $sign * $near}] \
                 [expr {$x_east + $half_east}] [expr {$y_center + $sign * $far}]
         }
 
@@ -644,8 +575,8 @@ namespace eval cmfb_second {
             }
             set y [dict get $track_y $key]
             set sign [expr {$side eq "top" ? 1 : -1}]
-            rect metal1 [expr {$x - $half}] [expr {$y_center + $sign * ($body + 1.6)}] [expr {$x + $half}] $y
-            via1 $x $y
+            draw::rect metal1 [expr {$x - $half}] [expr {$y_center + $sign * ($body + 1.6)}] [expr {$x + $half}] $y
+            draw::via1 $x $y
             dict set reach $key [expr {max([dict get $reach $key], $x)}]
         }
 
@@ -659,22 +590,22 @@ namespace eval cmfb_second {
             lassign [dict get $nets $name] top_net bottom_net
             for {set unit 1} {$unit <= [dict get $sizes $name units]} {incr unit} {
                 set params [list w [dict get $sizes $name w] l [dict get $sizes $name l]]
-                lassign [place cap_mim_m3_1 ${name}_$unit $params $x $plate_south] left bottom right top
+                lassign [draw::device cap_mim_m3_1 ${name}_$unit $x $plate_south {*}$params] left bottom right top
                 set row_top [expr {max($row_top, $top)}]
 
                 set x_top [expr {$left + 0.9}]
                 set stack [expr {$bottom + 0.2 - 1.44 - 0.22}]
                 set y [dict get $track_y bottom,$top_net]
-                rect metal4 [expr {$x_top - 0.3}] [expr {$bottom + 0.8}] [expr {$x_top + 0.3}] [expr {$stack - 0.22}]
-                via3 $x_top $stack
-                rect metal3 [expr {$x_top - 0.3}] [expr {$stack + 0.22}] [expr {$x_top + 0.3}] [expr {$y - 0.2}]
-                via2 $x_top $y
+                draw::rect metal4 [expr {$x_top - 0.3}] [expr {$bottom + 0.8}] [expr {$x_top + 0.3}] [expr {$stack - 0.22}]
+                draw::via3 $x_top $stack
+                draw::rect metal3 [expr {$x_top - 0.3}] [expr {$stack + 0.22}] [expr {$x_top + 0.3}] [expr {$y - 0.2}]
+                draw::via2 $x_top $y
                 dict set reach bottom,$top_net [expr {max([dict get $reach bottom,$top_net], $x_top)}]
 
                 set x_bottom [expr {$right - 0.9}]
                 set y [dict get $track_y bottom,$bottom_net]
-                rect metal3 [expr {$x_bottom - 0.3}] [expr {$bottom + 0.1}] [expr {$x_bottom + 0.3}] [expr {$y - 0.2}]
-                via2 $x_bottom $y
+                draw::rect metal3 [expr {$x_bottom - 0.3}] [expr {$bottom + 0.1}] [expr {$x_bottom + 0.3}] [expr {$y - 0.2}]
+                draw::via2 $x_bottom $y
                 dict set reach bottom,$bottom_net [expr {max([dict get $reach bottom,$bottom_net], $x_bottom)}]
 
                 set x [expr {$right + 1.5}]
@@ -696,14 +627,7 @@ proc draw_cmfb_second {} {
     namespace upvar cmfb_second rows rows trunks trunks ports ports \
         trunk_x trunk_x trunk_taps trunk_taps
 
-    units microns
-    snap internal
-    load cmfb_second
-
-    # clear a copy left in the folder by an earlier run
-    select top cell
-    select area
-    delete
+    draw::begin cmfb_second
 
     # trunk positions, pins 1.2 um wide and 3 um apart
     set trunk_x {}
@@ -750,19 +674,17 @@ proc draw_cmfb_second {} {
         if {$net in $ports} {
             set y_low 0.9
         }
-        cmfb_second::rect metal1 [expr {$x - $half}] [expr {$y_low - 0.2}] \
+        draw::rect metal1 [expr {$x - $half}] [expr {$y_low - 0.2}] \
             [expr {$x + $half}] [expr {[lindex $ys end] + 0.2}]
         foreach tap $ys {
-            cmfb_second::via1 $x $tap
+            draw::via1 $x $tap
         }
         if {$net in $ports} {
-            cmfb_second::via1 $x 0.9
-            cmfb_second::rect metal2 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.4
-            label $net FreeSans 0.4 0 0 0 c metal2
-            port make [expr {[lsearch $ports $net] + 1}]
+            draw::via1 $x 0.9
+            draw::pin $net metal2 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.4 [expr {[lsearch $ports $net] + 1}]
         } else {
             set y_top [lindex $ys end]
-            cmfb_second::rect metal1 [expr {$x - 0.2}] [expr {$y_top - 0.2}] [expr {$x + 0.2}] [expr {$y_top + 0.2}]
+            draw::rect metal1 [expr {$x - 0.2}] [expr {$y_top - 0.2}] [expr {$x + 0.2}] [expr {$y_top + 0.2}]
             label $net FreeSans 0.2 0 0 0 c metal1
         }
     }
