@@ -162,8 +162,9 @@ proc draw::edge {bb side} {
 # geometry of a MOSFET placed with the generator's guard ring, read from its
 # box: diffusion strips one pitch apart, each 0.23 um wide in metal1, gate
 # contact rows gpc beyond the diffusion ends. The box is 1.67 um wider than
-# the fingers; below L = 0.26 um a device of two or more fingers has a wider
-# pitch than l + 0.29, so the pitch is read from the box.
+# the fingers. Below L = 0.19 um a device of two or more fingers has a pitch
+# of 0.48 um rather than l + 0.29, so the pitch is read from the box, and
+# below L = 0.26 um its gate contacts alternate between the two rows.
 proc draw::mos {bb w l nf type} {
     set gpc [expr {$type eq "pfet" ? 0.32 : 0.275}]
     return [dict create bb $bb w $w l $l nf $nf type $type gpc $gpc \
