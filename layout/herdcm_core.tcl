@@ -9,24 +9,25 @@ namespace eval herdcm_core {
     # ports in the order of the subcircuit
     variable ports {VDD VSS INP INN OUTP OUTN IBIAS CTL1 REF1 CTL2 PGATE NGATE WIDE}
 
-    # blocks west to east, each joined by its own south-edge pins
-    variable blocks {ota cmfb_first cmfb_second}
+    # the OTA over the channel, both loops under it turned upside down, so
+    # that every block's pins face the channel
+    variable north {ota}
+    variable south {cmfb_first cmfb_second}
 
-    # channel tracks on metal3 from the blocks down, with their widths.
+    # channel tracks on metal3 from the north row down, with their widths.
     # IBIAS and REF1 keep the outputs apart and off the first-stage lines.
-    # CTL1 and CTL2 run only under the loops, so they leave gaps around VO1P.
     variable tracks {
         VDD 4.0 VSS 4.0 OUTP 1.0 IBIAS 1.0 OUTN 1.0 REF1 1.0 CTL1 1.0 VO1P 0.6
         CTL2 1.0 VO1N 0.6 PGATE 1.0 NGATE 1.0 INP 1.0 INN 1.0 WIDE 1.0
     }
-    variable gap 6.0
+    variable gap 4.0
     variable spacing 1.2
 }
 
 proc draw_herdcm_core {} {
-    namespace upvar herdcm_core blocks blocks tracks tracks gap gap spacing spacing ports ports
+    namespace upvar herdcm_core north north south south tracks tracks gap gap spacing spacing ports ports
 
-    foreach block $blocks {
+    foreach block [concat $north $south] {
         draw_$block
         set pins($block) [set ${block}::ports]
         set spans($block) [draw::pins $block $pins($block)]
@@ -38,51 +39,75 @@ proc draw_herdcm_core {} {
         set channel [expr {$channel + $width + $spacing}]
     }
 
-    draw::begin herdcm_core
-
-    # blocks side by side above the channel
-    set x 0.0
-    foreach block $blocks {
-        lassign [dict get $spans($block) bbox] bx0 by0 bx1 by1
-        set origin($block) [list [expr {$x - $bx0}] [expr {$channel - $by0}]]
-        draw::instance $block $block $x $channel
-        set x [expr {$x + $bx1 - $bx0 + $gap}]
+    # south row height
+    set low 0.0
+    foreach block $south {
+        set low [expr {max($low, [draw::height [dict get $spans($block) bbox]])}]
     }
 
-    # track y positions, the first net nearest the blocks
-    set y [expr {$channel - $spacing}]
+    draw::begin herdcm_core
+
+    # rows, each block's pin edge on the channel
+    set x 0.0
+    foreach block $north {
+        set bb [dict get $spans($block) bbox]
+        draw::instance $block $block $x [expr {$low + $channel}]
+        set origin($block) [list [expr {$x - [lindex $bb 0]}] [expr {$low + $channel + 0.5}]]
+        set x [expr {$x + [draw::width $bb] + $gap}]
+    }
+    set x 0.0
+    foreach block $south {
+        set bb [dict get $spans($block) bbox]
+        set y [expr {$low - [draw::height $bb]}]
+        draw::instance $block $block $x $y
+        draw::flip $block y
+        set origin($block) [list [expr {$x - [lindex $bb 0]}] [expr {$low - 0.5}]]
+        set x [expr {$x + [draw::width $bb] + $gap}]
+    }
+
+    # track y positions, the first net nearest the north row
+    set y [expr {$low + $channel - $spacing}]
     foreach {net width} $tracks {
         set top($net) $y
         set bottom($net) [expr {$y - $width}]
         set y [expr {$bottom($net) - $spacing}]
     }
 
-    # stubs down from every pin, one via2 where a stub meets its track
-    foreach block $blocks {
-        lassign $origin($block) ox oy
+    # stubs from every pin to its track: metal2 from the north row, metal4
+    # from the south row, so that stubs from both sides may share an x
+    foreach block [concat $north $south] {
+        lassign $origin($block) ox edge
         foreach name $pins($block) {
             lassign [dict get $spans($block) $name] px0 - px1 -
-            set net $name
             set x0 [expr {$ox + $px0}]
             set x1 [expr {$ox + $px1}]
-            draw::rect metal2 $x0 $bottom($net) $x1 [expr {$oy + 0.5}]
-            draw::rect via2 [expr {$x0 + 0.1}] [expr {$bottom($net) + 0.1}] [expr {$x1 - 0.1}] [expr {$top($net) - 0.1}]
-            lappend reach($net) $x0 $x1
+            if {$edge > $top($name)} {
+                draw::rect metal2 $x0 $bottom($name) $x1 $edge
+                draw::rect via2 [expr {$x0 + 0.1}] [expr {$bottom($name) + 0.1}] [expr {$x1 - 0.1}] [expr {$top($name) - 0.1}]
+            } else {
+                set xc [expr {($x0 + $x1) / 2.0}]
+                set half [expr {max(0.22, ($x1 - $x0) / 2.0)}]
+                set yc [expr {($top($name) + $bottom($name)) / 2.0}]
+                draw::via2 $xc $edge
+                draw::via3 $xc $edge
+                draw::square metal3 $xc $edge 0.5
+                draw::rect metal4 [expr {$xc - $half}] [expr {$edge - 0.22}] [expr {$xc + $half}] [expr {$yc + 0.22}]
+                draw::via3 $xc $yc
+            }
+            lappend reach($name) $x0 $x1
         }
     }
 
-    # tracks from the westmost to the eastmost stub of each net
+    # tracks from the west edge to the eastmost stub of each net
     foreach {net width} $tracks {
         set xs [lsort -real $reach($net)]
-        draw::rect metal3 [lindex $xs 0] $bottom($net) [lindex $xs end] $top($net)
+        draw::rect metal3 0 $bottom($net) [lindex $xs end] $top($net)
     }
 
-    # core ports labelled on their tracks
+    # core ports labelled at the west ends of their tracks
     set index 0
     foreach name $ports {
-        set xs [lsort -real $reach($name)]
-        set x0 [lindex $xs 0]
-        draw::pin $name metal3 $x0 $bottom($name) [expr {$x0 + 1.0}] $top($name) [incr index]
+        draw::pin $name metal3 0 $bottom($name) 1.0 $top($name) [incr index]
     }
 
     select top cell
