@@ -17,11 +17,11 @@ namespace eval herdcm_core {
     # channel tracks on metal3 from the north row down, with their widths.
     # IBIAS and REF1 keep the outputs apart and off the first-stage lines.
     variable tracks {
-        VDD 4.0 VSS 4.0 OUTP 1.0 IBIAS 1.0 OUTN 1.0 REF1 1.0 CTL1 1.0 VO1P 0.6
-        CTL2 1.0 VO1N 0.6 PGATE 1.0 NGATE 1.0 INP 1.0 INN 1.0 WIDE 1.0
+        VDD 2.0 VSS 2.0 OUTP 0.8 IBIAS 0.6 OUTN 0.8 REF1 0.6 CTL1 0.6 VO1P 0.6
+        CTL2 0.6 VO1N 0.6 PGATE 0.6 NGATE 0.6 INP 0.6 INN 0.6 WIDE 0.6
     }
     variable gap 4.0
-    variable spacing 1.2
+    variable spacing 0.8
 }
 
 proc draw_herdcm_core {} {
