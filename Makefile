@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
 SIM_JOBS ?= 2
 
-.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow datasheet_plots datasheet model_records test clean
+.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow view_bench datasheet_plots datasheet model_records test clean
 
 all: setup function
 
@@ -49,6 +49,10 @@ decode_bench:
 
 decode_flow:
 	flow/run.sh
+
+# the macro's verilog view in icarus
+view_bench:
+	$(PYTHON) scripts/view_bench.py
 
 # datasheet plots and table from the last whole signoff runs, outside CI
 RUN_VALUES := build/signoff/herdcm/spec/values.csv

@@ -104,6 +104,8 @@ The testbench (benches/herdcm_decode_tb.sv) compares the RTL with a reference mo
 
 flow/run.sh takes the decode through the stock ORFS flow for sky130hd on a 60 by 60 um die and runs the flow's KLayout DRC on the GDS. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), and the SDC applies a 5% derate to both. A virtual clock at the tester's 10 MHz code rate, with 30 ns input and output delays, constrains the paths from TEST to the enables. flow/slack.tcl then times the final database with its extracted parasitics at both corners. scripts/flow_report.py reads the reports and prints slack_ns, the worst setup or hold slack, and violations, the sum of the routing, DRC and antenna violations. The flow's LVS target fails as installed on a pin-count mismatch in its CDL, so it is not run. The flow takes about a minute. Its figures are in the Results table above.
 
+verilog/herdcm.v is the view of the whole macro that a digital top level instantiates, in the form of the kit's analog IP. The supplies are ports only under USE_POWER_PINS. The test decode is written with the same gate equations as the RTL, and an open WIDE reads as the specified setting. In Icarus (`__ICARUS__`) INP, INN, OUTP, OUTN and ATB are real ports. The outputs then sit at VDD/2 and carry twice the difference of INP and INN, which stand for the sources of the gain-2 network, clipped at the rails. ATB carries the selected node's level at tt (CTL1 0.605 V, or 0.559 V in the wide setting, REF1 0.948 V, CTL2 0.784 V) and reads 0.0 with the bus isolated. Every other tool, and Icarus for IBIAS and the supplies, sees plain wires. Its testbench (benches/herdcm_view_tb.sv) repeats the decode testbench's reset test and transitions on the view, checks the bus level of every code in both settings and with WIDE open, and checks the gain and both rails of the outputs. It makes 40 checks, and `make view_bench` (scripts/view_bench.py) runs it and fails on any failed check.
+
 The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch) swaps codes 01 and 10 in the RTL, and decode_bench then counts 14 failures in the faults check of the same `signoff run signoff/herdcm.toml`. In that check the quarter-size Miller capacitor (tests/faults/miller_quarter.patch) brings pm_differential down to 22.9 deg and loop one's output taken from the wrong side of its mirror brings output_cm_error to 918 mV, both on the extracted core. The fault of the wide setting (tests/faults/wide_sink_switch_inverted.patch) drives the switch of the sinks' switched fingers by the complement of the setting, so the wide setting runs with the sinks undoubled and CTL2 rises into the dead zone of its transmission gate at ss_cold: test_bus_error_wide reads 15.7 mV with code 11 there.
 
 ## Layout
@@ -119,6 +121,7 @@ make          # installs the Python packages, builds the layout, runs the whole 
 make test     # builds the layout, runs pytest on the measurement scripts, then signoff run on every configuration in signoff/
 make decode_bench   # runs the decode testbench in Icarus
 make decode_flow    # runs the decode through ORFS into build/decode_flow
+make view_bench     # runs the testbench of the Verilog view in Icarus
 make model_records  # the model bench at every corner in both bandwidth settings, HD3 over amplitude and frequency against transistor spectra, outside CI
 make datasheet      # after make test: the datasheet's plots and table of characteristics from the last signoff runs
 ```
@@ -135,10 +138,11 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file: ota, cmfb_first, cmfb_second, herdcm_core, test_mux and the top level herdcm |
 | rtl/ | the SystemVerilog of the test decode |
-| benches/ | plain ngspice decks, one for each row, the gain-2 network they share, and the testbench of the decode |
+| verilog/ | the behavioural Verilog view of the macro for a digital top level |
+| benches/ | plain ngspice decks, one for each row, the gain-2 network they share, and the testbenches of the decode and of the Verilog view |
 | flow/ | the ORFS configuration, SDC, timing script and run script of the decode |
 | layout/ | the Magic scripts of the drawn core |
-| scripts/ | phase margin, common-mode error and offset measurements, the crossing and headroom runs, the plots, and the decode's testbench and flow report readers |
+| scripts/ | phase margin, common-mode error and offset measurements, the crossing and headroom runs, the plots, the testbench runners of the decode and the Verilog view, and the flow report reader |
 | model/ | the Python model of herdcm, its block benches (model/benches/) and the command bench that feeds it, and the HD3 records |
 | tests/ | pytest cases for the scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the whole circuit (herdcm) and of the drawn core (herdcm_core), and the pending list |
