@@ -2,6 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
+FUNCTION_PNG := build/function/function_tt.png
 SIM_JOBS ?= 2
 
 .PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow view_bench datasheet_plots datasheet model_records test clean
@@ -13,8 +14,9 @@ setup:
 
 # main job: the whole circuit at tt, every test code in turn
 function: layout
-	signoff sim signoff/herdcm.toml function --corner tt
-	$(PYTHON) scripts/plot_function.py $(FUNCTION_RUN)/function.txt doc/function_tt.png
+	signoff sim signoff/herdcm.toml function --corner tt -j $(SIM_JOBS)
+	mkdir -p $(dir $(FUNCTION_PNG))
+	$(PYTHON) scripts/plot_function.py $(FUNCTION_RUN)/function.txt $(FUNCTION_PNG)
 
 # drawn blocks and the macro, built from their scripts, never committed
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -63,6 +65,8 @@ datasheet_plots:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/herdcm/spec --wide
 
 datasheet: datasheet_plots
+	test -s $(FUNCTION_PNG) || (echo "no $(FUNCTION_PNG), run make function first"; exit 1)
+	cp $(FUNCTION_PNG) doc/function_tt.png
 	mkdir -p build/datasheet
 	$(PYTHON) scripts/datasheet_table.py herdcm=$(RUN_VALUES) herdcm_core=$(CORE_VALUES) \
 		--limits signoff/herdcm.limits.toml --limits signoff/herdcm.toml --limits signoff/herdcm_core.limits.toml \

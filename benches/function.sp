@@ -72,8 +72,10 @@ end
 let outp = v(outp)
 let outn = v(outn)
 let atb = v(atb)
+let srcp = v(srcp)
+let srcn = v(srcn)
 set wr_vecnames
 set wr_singlescale
-wrdata function.txt outp outn atb
+wrdata function.txt outp outn atb srcp srcn
 .endc
 .end

@@ -117,20 +117,22 @@ herdcm_core (the OTA with both error amplifiers, their compensation, the replica
 ## Use
 
 ```
-make          # installs the Python packages, builds the layout, runs the whole circuit at tt and writes doc/function_tt.png
+make          # installs the Python packages, builds the layout, runs the whole circuit at tt and writes build/function/function_tt.png
 make test     # builds the layout, runs pytest on the measurement scripts, then signoff run on every configuration in signoff/
 make decode_bench   # runs the decode testbench in Icarus
 make decode_flow    # runs the decode through ORFS into build/decode_flow
 make view_bench     # runs the testbench of the Verilog view in Icarus
 make model_records  # the model bench at every corner in both bandwidth settings, HD3 over amplitude and frequency against transistor spectra, outside CI
-make datasheet      # after make test: the datasheet's plots and table of characteristics from the last signoff runs
+make datasheet      # after make test and make: the datasheet's plots and table of characteristics from the last signoff runs, and doc/function_tt.png
 ```
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout and the SKY130 PDK under PDK_ROOT. The decode also needs Icarus Verilog, Yosys, OpenROAD and the ORFS flow under FLOW_HOME. The Python model of herdcm and its block benches are described in the Model document. The model bench (model in signoff/herdcm.toml) holds the row model_ugf, the model's unity-gain frequency within 10 % of the extracted transistors, and gives the stretch row hd3.
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-![outputs and test bus at tt](doc/function_tt.png)
+The picture below is the one that `make` draws, copied into doc/ by `make datasheet`. It shows the outputs, their common mode and ATB from 2 us before to 6 us after each change of the test code. The outputs follow twice the source through every change, and code 11 moves the common mode furthest (28 mV), because the bus draws its charge from CTL2.
+
+![outputs and test bus at tt around each code change](doc/function_tt.png)
 
 ## Files
 
