@@ -21,13 +21,19 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT := build/layout
 CORE_SOURCES := layout/draw.tcl layout/herdcm_core.tcl layout/ota.tcl layout/cmfb_first.tcl layout/cmfb_second.tcl
+MUX_SOURCES := layout/draw.tcl layout/test_mux.tcl
 
-layout: $(LAYOUT)/herdcm_core.gds
+layout: $(LAYOUT)/herdcm_core.gds $(LAYOUT)/test_mux.gds
 
 $(LAYOUT)/herdcm_core.gds: $(CORE_SOURCES)
 	mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) ../../layout/herdcm_core.tcl < /dev/null > herdcm_core.log 2>&1 || (tail -20 herdcm_core.log; exit 1)
 	test -s $@ || (tail -20 $(LAYOUT)/herdcm_core.log; exit 1)
+
+$(LAYOUT)/test_mux.gds: $(MUX_SOURCES)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) ../../layout/test_mux.tcl < /dev/null > test_mux.log 2>&1 || (tail -20 test_mux.log; exit 1)
+	test -s $@ || (tail -20 $(LAYOUT)/test_mux.log; exit 1)
 
 # picture of the drawn core for the documents
 layout_png: layout
