@@ -24,8 +24,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT := build/layout
 CORE_SOURCES := layout/draw.tcl layout/herdcm_core.tcl layout/ota.tcl layout/cmfb_first.tcl layout/cmfb_second.tcl
 MUX_SOURCES := layout/draw.tcl layout/test_mux.tcl
+MACRO_SOURCES := layout/draw.tcl layout/herdcm.tcl
 
-layout: $(LAYOUT)/herdcm_core.gds $(LAYOUT)/test_mux.gds
+layout: $(LAYOUT)/herdcm_core.gds $(LAYOUT)/test_mux.gds $(LAYOUT)/herdcm.gds $(LAYOUT)/herdcm.lef
 
 $(LAYOUT)/herdcm_core.gds: $(CORE_SOURCES)
 	mkdir -p $(LAYOUT)
@@ -36,6 +37,14 @@ $(LAYOUT)/test_mux.gds: $(MUX_SOURCES)
 	mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) ../../layout/test_mux.tcl < /dev/null > test_mux.log 2>&1 || (tail -20 test_mux.log; exit 1)
 	test -s $@ || (tail -20 $(LAYOUT)/test_mux.log; exit 1)
+
+$(LAYOUT)/herdcm.gds: $(MACRO_SOURCES) $(LAYOUT)/herdcm_core.gds $(LAYOUT)/test_mux.gds
+	cd $(LAYOUT) && $(MAGIC) ../../layout/herdcm.tcl < /dev/null > herdcm.log 2>&1 || (tail -20 herdcm.log; exit 1)
+	test -s $@ || (tail -20 $(LAYOUT)/herdcm.log; exit 1)
+
+$(LAYOUT)/herdcm.lef: $(LAYOUT)/herdcm.gds layout/herdcm_lef.tcl
+	cd $(LAYOUT) && rm -f herdcm.lef && $(MAGIC) ../../layout/herdcm_lef.tcl < /dev/null > herdcm_lef.log 2>&1 || (tail -20 herdcm_lef.log; exit 1)
+	test -s $@ || (tail -20 $(LAYOUT)/herdcm_lef.log; exit 1)
 
 # picture of the drawn core for the documents
 layout_png: layout

@@ -1,0 +1,4 @@
+load herdcm
+select top cell
+lef write herdcm.lef -hide
+quit -noprompt
