@@ -385,11 +385,80 @@ The decode is also written as synthesisable SystemVerilog (rtl/herdcm_decode.sv)
 Layout
 ------
 
-herdcm_core is drawn in Magic from the kit's generated devices by the scripts in layout/ and measures 584 by 186 um (108,824 um2 in ``signoff run signoff/herdcm_core.toml``). The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The common-mode load's four pfets share one row in one orientation, the cross-coupled pair interdigitated between the two diodes, and their four source resistors are one group of equal segments. Loop one's split pairs are interdigitated with their partners. Loop two's split pairs form a cross quad over two rows, with their four source resistors as one group of equal segments beside it. The fingers that the wide setting switches in share the gencell of their fixed device, spread among its fingers or alternating with them, and the setting switches sit in a row of their own between the nfet row and stage two. The core passes DRC and LVS in ``signoff run signoff/herdcm_core.toml``. The test mux is not drawn.
+herdcm_core is drawn in Magic from the kit's generated devices by the scripts in layout/ and measures 584 by 186 um (108,824 um2 in ``signoff run signoff/herdcm_core.toml``). The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The common-mode load's four pfets share one row in one orientation, the cross-coupled pair interdigitated between the two diodes, and their four source resistors are one group of equal segments. Loop one's split pairs are interdigitated with their partners. Loop two's split pairs form a cross quad over two rows, with their four source resistors as one group of equal segments beside it. The fingers that the wide setting switches in share the gencell of their fixed device, spread among its fingers or alternating with them, and the setting switches sit in a row of their own between the nfet row and stage two. The core passes DRC and LVS in ``signoff run signoff/herdcm_core.toml``.
 
 .. figure:: layout.png
 
    herdcm_core as drawn.
+
+The macro herdcm places the test mux west of the core, both above a channel of five metal3 tracks that carry REF1, CTL1 (joined to PGATE), CTL2 (joined to NGATE) and the mux's supplies. Every port is taken down on metal4 to the south edge and labelled there. The macro measures 628.9 by 198.4 um (124,786 um2) and is delivered as build/layout/herdcm.gds with the abstract build/layout/herdcm.lef and the Verilog view verilog/herdcm.v. The pins below are read from the abstract, with x measured from the macro's west edge to the pin's west side. Each pin starts at the south edge (y = 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 20 20
+
+   * - Pin
+     - Layer
+     - Side
+     - x (um)
+     - Width (um)
+   * - TEST1
+     - met4
+     - south
+     - 2.400
+     - 0.6
+   * - TEST0
+     - met4
+     - south
+     - 3.600
+     - 0.6
+   * - ATB
+     - met4
+     - south
+     - 37.910
+     - 0.6
+   * - WIDE
+     - met4
+     - south
+     - 81.495
+     - 1.0
+   * - IBIAS
+     - met4
+     - south
+     - 114.195
+     - 1.0
+   * - INP
+     - met4
+     - south
+     - 170.310
+     - 1.0
+   * - VSS
+     - met4
+     - south
+     - 181.740
+     - 3.0
+   * - INN
+     - met4
+     - south
+     - 193.170
+     - 1.0
+   * - OUTP
+     - met4
+     - south
+     - 197.370
+     - 1.0
+   * - OUTN
+     - met4
+     - south
+     - 202.570
+     - 1.0
+   * - VDD
+     - met4
+     - south
+     - 257.125
+     - 3.0
+
+VDD and VSS are straps from the core's supply tracks to the edge. They are sized for 2 mA, above the 1.5 mA that the wide setting draws at ff_hot (2.94 mW at 1.98 V), at a tenth of the 6.8 mA/um of average DC current that the kit's technology LEF (sky130_fd_sc_hd__nom.tlef) allows in met3 and met4 at Tj = 90 C, so the straps keep a margin at the 125 C corners, where the allowed density is lower. The macro passes DRC, LVS and the LEF check in ``signoff run signoff/herdcm_macro.toml``, and its extracted netlist holds the closed-loop gain error of the function bench within 1 % at every corner (0.101 to 0.137 %, ff_hot worst). The area row of that run, at most 45,000 um2, is pending until the core's floorplan is tightened.
 
 Notes
 -----

@@ -114,6 +114,8 @@ herdcm_core (the OTA with both error amplifiers, their compensation, the replica
 
 ![herdcm_core layout](doc/layout.png)
 
+The macro herdcm is drawn by layout/herdcm.tcl, which places test_mux west of herdcm_core on a channel of metal3 tracks and reads every block pin from its label, so it follows a re-placement of either block. CTL1 is joined to PGATE and CTL2 to NGATE on their tracks, as in cells/herdcm.spice, and every port is taken down on metal4 to the south edge. `make layout` also builds build/layout/herdcm.gds and its abstract build/layout/herdcm.lef. The macro is 628.9 by 198.4 um (124,786 um2), and `signoff run signoff/herdcm_macro.toml -j 2` passes DRC, LVS, extraction and the LEF check and holds the function bench's gain error within 1 % at every corner on the extracted macro. Its area row (at most 45,000 um2) stays open until the core's floorplan is tightened. The pins and supply straps are given in the datasheet (Layout).
+
 ## Use
 
 ```
@@ -143,11 +145,11 @@ The picture below is the one that `make` draws, copied into doc/ by `make datash
 | verilog/ | the behavioural Verilog view of the macro for a digital top level |
 | benches/ | plain ngspice decks, one for each row, the gain-2 network they share, and the testbenches of the decode and of the Verilog view |
 | flow/ | the ORFS configuration, SDC, timing script and run script of the decode |
-| layout/ | the Magic scripts of the drawn core |
+| layout/ | the Magic scripts of the drawn blocks and of the macro, and the shared drawing procedures |
 | scripts/ | phase margin, common-mode error and offset measurements, the crossing and headroom runs, the plots, the testbench runners of the decode and the Verilog view, and the flow report reader |
 | model/ | the Python model of herdcm, its block benches (model/benches/) and the command bench that feeds it, and the HD3 records |
 | tests/ | pytest cases for the scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the locked limits, the configurations of the whole circuit (herdcm) and of the drawn core (herdcm_core), and the pending list |
+| signoff/ | the locked limits, the configurations of the whole circuit (herdcm), of the drawn core (herdcm_core) and of the drawn macro (herdcm_macro), and the pending list |
 | doc/ | the datasheet with its generated table of characteristics and plots, the model, the design review table and the design failures |
 
 herdcm_core brings out the first-stage load gates (PGATE) and the output-sink gates (NGATE) beside CTL1 and CTL2. The top level joins each pair, and the loop_cm1 and loop_cm2 benches open that joint to inject, so the drawn and extracted core is measured as it is built.
