@@ -2,9 +2,10 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_RUN := build/signoff/herdcm.sim.function/spec/function/tt
+FUNCTION_PNG := build/function/function_tt.png
 SIM_JOBS ?= 2
 
-.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow datasheet_plots datasheet model_records test clean
+.PHONY: all setup function layout layout_png crossings headroom decode_bench decode_flow view_bench datasheet_plots datasheet model_records test clean
 
 all: setup function
 
@@ -13,21 +14,37 @@ setup:
 
 # main job: the whole circuit at tt, every test code in turn
 function: layout
-	signoff sim signoff/herdcm.toml function --corner tt
-	$(PYTHON) scripts/plot_function.py $(FUNCTION_RUN)/function.txt doc/function_tt.png
+	signoff sim signoff/herdcm.toml function --corner tt -j $(SIM_JOBS)
+	mkdir -p $(dir $(FUNCTION_PNG))
+	$(PYTHON) scripts/plot_function.py $(FUNCTION_RUN)/function.txt $(FUNCTION_PNG)
 
 # drawn blocks and the macro, built from their scripts, never committed
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT := build/layout
 CORE_SOURCES := layout/draw.tcl layout/herdcm_core.tcl layout/ota.tcl layout/cmfb_first.tcl layout/cmfb_second.tcl
+MUX_SOURCES := layout/draw.tcl layout/test_mux.tcl
+MACRO_SOURCES := layout/draw.tcl layout/herdcm.tcl
 
-layout: $(LAYOUT)/herdcm_core.gds
+layout: $(LAYOUT)/herdcm_core.gds $(LAYOUT)/test_mux.gds $(LAYOUT)/herdcm.gds $(LAYOUT)/herdcm.lef
 
 $(LAYOUT)/herdcm_core.gds: $(CORE_SOURCES)
 	mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) ../../layout/herdcm_core.tcl < /dev/null > herdcm_core.log 2>&1 || (tail -20 herdcm_core.log; exit 1)
 	test -s $@ || (tail -20 $(LAYOUT)/herdcm_core.log; exit 1)
+
+$(LAYOUT)/test_mux.gds: $(MUX_SOURCES)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) ../../layout/test_mux.tcl < /dev/null > test_mux.log 2>&1 || (tail -20 test_mux.log; exit 1)
+	test -s $@ || (tail -20 $(LAYOUT)/test_mux.log; exit 1)
+
+$(LAYOUT)/herdcm.gds: $(MACRO_SOURCES) $(LAYOUT)/herdcm_core.gds $(LAYOUT)/test_mux.gds
+	cd $(LAYOUT) && $(MAGIC) ../../layout/herdcm.tcl < /dev/null > herdcm.log 2>&1 || (tail -20 herdcm.log; exit 1)
+	test -s $@ || (tail -20 $(LAYOUT)/herdcm.log; exit 1)
+
+$(LAYOUT)/herdcm.lef: $(LAYOUT)/herdcm.gds layout/herdcm_lef.tcl
+	cd $(LAYOUT) && rm -f herdcm.lef && $(MAGIC) ../../layout/herdcm_lef.tcl < /dev/null > herdcm_lef.log 2>&1 || (tail -20 herdcm_lef.log; exit 1)
+	test -s $@ || (tail -20 $(LAYOUT)/herdcm_lef.log; exit 1)
 
 # picture of the drawn core for the documents
 layout_png: layout
@@ -50,6 +67,10 @@ decode_bench:
 decode_flow:
 	flow/run.sh
 
+# the macro's verilog view in icarus
+view_bench:
+	$(PYTHON) scripts/view_bench.py
+
 # datasheet plots and table from the last whole signoff runs, outside CI
 RUN_VALUES := build/signoff/herdcm/spec/values.csv
 CORE_VALUES := build/signoff/herdcm_core/spec/values.csv
@@ -59,6 +80,8 @@ datasheet_plots:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/herdcm/spec --wide
 
 datasheet: datasheet_plots
+	test -s $(FUNCTION_PNG) || (echo "no $(FUNCTION_PNG), run make function first"; exit 1)
+	cp $(FUNCTION_PNG) doc/function_tt.png
 	mkdir -p build/datasheet
 	$(PYTHON) scripts/datasheet_table.py herdcm=$(RUN_VALUES) herdcm_core=$(CORE_VALUES) \
 		--limits signoff/herdcm.limits.toml --limits signoff/herdcm.toml --limits signoff/herdcm_core.limits.toml \
