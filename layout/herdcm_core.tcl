@@ -22,10 +22,21 @@ namespace eval herdcm_core {
     }
     variable gap 4.0
     variable spacing 0.8
+
+    # the channel's west end is kept free of stubs for the port labels and
+    # for the top level's joints, CTL1 to PGATE and CTL2 to NGATE
+    variable inlet 4.0
+
+    # room at the east end of the south row, under the channel, for the test
+    # mux, which the top level places there and joins to these tracks, run
+    # through to the east edge
+    variable room {42.0 43.0}
+    variable through {VDD VSS CTL1 REF1 CTL2}
 }
 
 proc draw_herdcm_core {} {
-    namespace upvar herdcm_core north north south south tracks tracks gap gap spacing spacing ports ports
+    namespace upvar herdcm_core north north south south tracks tracks gap gap spacing spacing ports ports \
+        inlet inlet room room through through
 
     foreach block [concat $north $south] {
         draw_$block
@@ -40,7 +51,7 @@ proc draw_herdcm_core {} {
     }
 
     # south row height
-    set low 0.0
+    set low [lindex $room 1]
     foreach block $south {
         set low [expr {max($low, [draw::height [dict get $spans($block) bbox]])}]
     }
@@ -48,14 +59,15 @@ proc draw_herdcm_core {} {
     draw::begin herdcm_core
 
     # rows, each block's pin edge on the channel
-    set x 0.0
+    set x $inlet
     foreach block $north {
         set bb [dict get $spans($block) bbox]
         draw::instance $block $block $x [expr {$low + $channel}]
         set origin($block) [list [expr {$x - [lindex $bb 0]}] [expr {$low + $channel + 0.5}]]
         set x [expr {$x + [draw::width $bb] + $gap}]
     }
-    set x 0.0
+    set east $x
+    set x $inlet
     foreach block $south {
         set bb [dict get $spans($block) bbox]
         set y [expr {$low - [draw::height $bb]}]
@@ -64,6 +76,8 @@ proc draw_herdcm_core {} {
         set origin($block) [list [expr {$x - [lindex $bb 0]}] [expr {$low - 0.5}]]
         set x [expr {$x + [draw::width $bb] + $gap}]
     }
+
+    set east [expr {max($east - $gap, $x + [lindex $room 0])}]
 
     # track y positions, the first net nearest the north row
     set y [expr {$low + $channel - $spacing}]
@@ -101,7 +115,8 @@ proc draw_herdcm_core {} {
     # tracks from the west edge to the eastmost stub of each net
     foreach {net width} $tracks {
         set xs [lsort -real $reach($net)]
-        draw::rect metal3 0 $bottom($net) [lindex $xs end] $top($net)
+        set end [expr {$net in $through ? $east : [lindex $xs end]}]
+        draw::rect metal3 0 $bottom($net) $end $top($net)
     }
 
     # core ports labelled at the west ends of their tracks
