@@ -404,8 +404,8 @@ proc draw_ota {} {
     set pfet pfet_01v8
     set ring {guard 1 viagb 0 viagt 0 viagl 100 viagr 100}
 
-    set pinTop 6.0
-    set rowN 7.0
+    set pinTop 2.0
+    set rowN 3.0
 
     # mirror group, replica source, bias diode and tail
     set x 0.0
@@ -435,10 +435,18 @@ proc draw_ota {} {
     set colVo1n [expr {[lindex $bbPair 2] + 1.0}]
     set colInn [expr {$colVo1n + 4.0}]
 
-    # output sinks, interdigitated, with the output lines above them
-    set colOutp [expr {$colInn + 4.0}]
-    set colOutn [expr {$colOutp + 2.0 + 3.2}]
-    set colNgate [expr {$colOutn + 2.0 + 3.4}]
+    # output columns, each just inside the tap strip of its Miller capacitor.
+    # XCS1 keeps clear of the VO1P column, so XCC1 ends where both fit.
+    set cap cap_mim_m3_1
+    foreach name {XCC1 XCS1 XCC2 XCS2} {
+        set bbCap($name) [draw::aside $cap $name w [ota::size $name w] l [ota::size $name l]]
+    }
+    set capEast [expr {max($colInn + 5.5,
+        $colVo1p + 2.0 + [draw::width $bbCap(XCS1)] + 0.6 + [draw::width $bbCap(XCC1)])}]
+    set colOutp [expr {$capEast - 1.5}]
+    set colOutn [expr {$colOutp + 2.0 + 2.2}]
+
+    # output sinks, interdigitated
     set w [ota::finger XM9]
     set l [ota::size XM9 l]
     set nf [expr {2 * ([ota::size XM9 nf] + [ota::size XM9W nf])}]
@@ -450,7 +458,6 @@ proc draw_ota {} {
     foreach bb [list $bbPair [dict get $dev(XM9) bb] [dict get $dev(XMT) bb] [dict get $dev(XMRS) bb]] {
         set rowNTop [expr {max($rowNTop, [lindex $bb 3])}]
     }
-    set rowNRight [expr {max([lindex [dict get $dev(XM9) bb] 2], $colNgate + 1.6)}]
 
     # setting row between the nfet row and stage two. Generated devices
     # are 2.1 (nfet) and 2.19 (pfet) taller than their fingers.
@@ -472,11 +479,19 @@ proc draw_ota {} {
             WON [list [expr {$topN + 1.5}] [expr {$topN + 2.0}]] \
             WOFF [list [expr {$topN + 2.5}] [expr {$topN + 3.0}]]]]
 
-    # channel lines under the pfet row. The first-stage ones run east of stage
-    # two only, so G5P takes the top line under stage two, well apart from G5N.
+    # sink switches between the output columns, NGATE on their west column
+    set groups(G9) [ota::group $setting [dict get $ota::switches G9] \
+        [expr {($colOutp + 2.0 + $colOutn) / 2.0 - 0.3}] east]
+    set colNgate [dict get $groups(G9) a]
+    set rowNRight [expr {max([lindex [dict get $dev(XM9) bb] 2], $colNgate + 1.6)}]
+
+    # channel lines under the pfet row. VO1P low runs east of stage two only,
+    # so G5P takes its height under stage two, and VO1P reaches the west zero
+    # resistor on a line of its own.
     set rowP [expr {$topS + 4.3}]
     set lineVo1pLow [list [expr {$rowP - 0.7}] [expr {$rowP - 0.3}]]
     set lineVo1nLow [list [expr {$rowP - 1.8}] [expr {$rowP - 1.4}]]
+    set lineVo1pMid [list [expr {$rowP - 2.9}] [expr {$rowP - 2.5}]]
     set lineG5p [list [expr {$rowP - 0.7}] [expr {$rowP - 0.3}]]
     set lineG5n [list [expr {$rowP - 3.8}] [expr {$rowP - 3.4}]]
 
@@ -528,6 +543,7 @@ proc draw_ota {} {
     set resDev res_high_po_[string map {. p} [format %.2f $resW]]
     set bbS [draw::device $resDev XRS [expr {[lindex $bb 2] + 1.6}] $rowP w $resW l $segmentL \
         nx [expr {[llength $ota::degeneration] / 2 * $segments}] viagl 100]
+    set bbS [draw::moveto XRS [lindex $bbS 0] [expr {[lindex [dict get $dev(XM5) bb] 3] - [draw::height $bbS]}]]
 
     set rowPTop [lindex $bbS 3]
     foreach name {XMR XM5 XM3 XCML} {
@@ -700,9 +716,9 @@ proc draw_ota {} {
     ota::column $colInn [expr {$colInn + 0.6}] $y5 [lindex $span(INN,1) 1] \
         [list $span(INN,0) $span(INN,1)]
     ota::column $colVo1p [expr {$colVo1p + 0.6}] $y5 [lindex $lineVo1pHigh 1] \
-        [list $span(VO1P,0) $span(VO1P,1) $lineVo1pHigh]
-    ota::column $colVo1n [expr {$colVo1n + 0.6}] $y5 [lindex $lineVo1nHigh 1] \
-        [list $span(VO1N,0) $span(VO1N,1) $lineVo1nHigh]
+        [list $span(VO1P,0) $span(VO1P,1) $lineVo1pMid $lineVo1pHigh]
+    ota::column $colVo1n [expr {$colVo1n + 0.6}] $y5 [lindex $lineVo1nLow 1] \
+        [list $span(VO1N,0) $span(VO1N,1) $lineVo1nLow]
 
     # output sinks, drain strips alternate the two sides. The switched
     # fingers are spread over each side, their gates on the lower contacts.
@@ -739,7 +755,8 @@ proc draw_ota {} {
     }
     set py [draw::padtop $m]
     set ngateLine [list [expr {$py - 0.165}] [expr {$py + 0.195}]]
-    ota::track [tcl::mathfunc::min {*}$ngate] [expr {max([tcl::mathfunc::max {*}$ngate], $colNgate + 0.9)}] $ngateLine
+    ota::track [expr {min([tcl::mathfunc::min {*}$ngate], $colNgate - 0.3)}] \
+        [expr {max([tcl::mathfunc::max {*}$ngate], $colNgate + 0.9)}] $ngateLine
     set py [draw::padbottom $m]
     set switchedLine(G9) [list [expr {$py - 0.195}] [expr {$py + 0.165}]]
 
@@ -891,7 +908,7 @@ proc draw_ota {} {
     set joinRight [expr {[lindex $bb5 2] + 0.6}]
     set lineEnd [expr {$fcN + 0.3}]
     ota::track [expr {$joinRight - 0.3}] $lineEnd $lineVo1pLow
-    ota::track [expr {$joinRight - 0.3}] $lineEnd $lineVo1nLow
+    ota::track [expr {$colVo1n - 0.3}] $lineEnd $lineVo1nLow
     ota::track [expr {$joinLeft - 0.3}] $lineEnd $lineVo1pHigh
     ota::track [expr {$joinLeft - 0.3}] $lineEnd $lineVo1nHigh
     ota::column $joinRight [expr {$joinRight + 0.6}] [lindex $lineVo1pLow 0] [lindex $lineVo1pHigh 1] \
@@ -1008,7 +1025,6 @@ proc draw_ota {} {
         [expr {[dict get $groups(GTW) east] + 1.4}]]
     set groups(G5N) [ota::group $setting [dict get $ota::switches G5N] \
         [expr {[dict get $groups(G5P) east] + 1.4}]]
-    set groups(G9) [ota::group $setting [dict get $ota::switches G9] $colNgate]
 
     # switch inputs
     foreach group {GRS GTW} {
@@ -1053,162 +1069,107 @@ proc draw_ota {} {
     ota::track 0.5 $lineEast [dict get $lines WON]
     ota::track 0.5 $lineEast [dict get $lines WOFF]
 
-    # compensation row, XCS1 over XCC1 left of the output columns, XRZ1 and
-    # XRZS1 west of them, mirrored on the right
-    set rowC [expr {$railHigh + 0.8}]
-    set cap cap_mim_m3_1
-    set capW [ota::size XCC1 w]
-    set capL [ota::size XCC1 l]
-    set bbC1 [draw::aside $cap XCC1 w $capW l $capL]
-    set bbC1 [draw::moveto XCC1 [expr {$colOutp + 2.0 - [draw::width $bbC1]}] [expr {$rowC + 1.6}]]
-    set bbC2 [draw::device $cap XCC2 $colOutn [expr {$rowC + 1.6}] w $capW l $capL]
+    # Miller capacitors over stage two, XCC on the inner side of each output
+    # column and XCS beside it. Each output column runs up into its
+    # capacitor's tap strip, so the bottom plates need no via2 of their own.
+    set bbC1 [draw::moveto XCC1 [expr {$capEast - [draw::width $bbCap(XCC1)]}] $rowP]
+    set bbS1 [draw::moveto XCS1 [expr {[lindex $bbC1 0] - 0.6 - [draw::width $bbCap(XCS1)]}] $rowP]
+    draw::moveto XCC2 [expr {$colOutn + 0.5}] $rowP
     set bbC2 [draw::flip XCC2]
-    set capW [ota::size XCS1 w]
-    set capL [ota::size XCS1 l]
-    set bbS1 [draw::aside $cap XCS1 w $capW l $capL]
-    set bbS1 [draw::moveto XCS1 [expr {[lindex $bbC1 2] - [draw::width $bbS1]}] [expr {[lindex $bbC1 3] + 0.6}]]
-    set bbS2 [draw::device $cap XCS2 [lindex $bbC2 0] [expr {[lindex $bbC2 3] + 0.6}] w $capW l $capL]
+    draw::moveto XCS2 [expr {[lindex $bbC2 2] + 0.6}] $rowP
     set bbS2 [draw::flip XCS2]
-    # bottom plates joined in metal3 past the smaller plate's open side,
-    # because capm.2b counts any gap between plates that metal3 leaves open
-    foreach bbC [list $bbC1 $bbC2] bbS [list $bbS1 $bbS2] sign {-1 1} {
-        set x0 [expr {[lindex $bbS 0] - ($sign < 0 ? 1.5 : 0.0)}]
-        set x1 [expr {[lindex $bbS 2] + ($sign > 0 ? 1.5 : 0.0)}]
-        draw::rect metal3 $x0 [expr {[lindex $bbC 3] - 0.2}] $x1 [expr {[lindex $bbS 1] + 0.2}]
-    }
+    draw::rect metal3 [expr {[lindex $bbS1 2] - 0.1}] $rowP [expr {[lindex $bbC1 0] + 0.1}] [lindex $bbS1 3]
+    draw::rect metal3 [expr {[lindex $bbC2 2] - 0.1}] $rowP [expr {[lindex $bbS2 0] + 0.1}] [lindex $bbS2 3]
 
+    # zero resistors and Miller switches in the setting row, mirrored about the
+    # middle of the output columns, the sink switches between them
+    set axis [expr {($colOutp + 2.0 + $colOutn) / 2.0}]
+    set reach [expr {max($axis - [dict get $groups(G9) a] + 1.6, [dict get $groups(G9) east] + 1.0 - $axis)}]
     set resW [ota::size XRZ1 w]
     set resDev res_high_po_[string map {. p} [format %.2f $resW]]
     foreach name {XRZ1 XRZS1 XRZ2 XRZS2} {
         set bbZ($name) [draw::aside $resDev $name w $resW l [ota::size $name l] viagb 100]
     }
-    set bbZ(XRZ1) [draw::moveto XRZ1 [expr {[lindex $bbC1 0] - 1.0 - [draw::width $bbZ(XRZ1)]}] [expr {$rowC - 0.15}]]
-    # the switched parts' upper ends stay where a 6 um part puts them, clear of the WON line
-    set lift [expr {max(0.0, 6.0 - [ota::size XRZS1 l])}]
-    set bbZ(XRZS1) [draw::moveto XRZS1 [expr {[lindex $bbZ(XRZ1) 0] - 0.8 - [draw::width $bbZ(XRZS1)]}] [expr {$rowC - 0.15 + $lift}]]
-    set bbZ(XRZ2) [draw::moveto XRZ2 [expr {[lindex $bbC2 2] + 1.0}] [expr {$rowC - 0.15}]]
-    set bbZ(XRZS2) [draw::moveto XRZS2 [expr {[lindex $bbZ(XRZ2) 2] + 0.8}] [expr {$rowC - 0.15 + $lift}]]
+    set bbZ(XRZ1) [draw::moveto XRZ1 [expr {$axis - $reach - [draw::width $bbZ(XRZ1)]}] $rowS]
+    set bbZ(XRZS1) [draw::moveto XRZS1 [expr {[lindex $bbZ(XRZ1) 0] - 0.8 - [draw::width $bbZ(XRZS1)]}] $rowS]
+    set bbZ(XRZ2) [draw::moveto XRZ2 [expr {$axis + $reach}] $rowS]
+    set bbZ(XRZS2) [draw::moveto XRZS2 [expr {[lindex $bbZ(XRZ2) 2] + 0.8}] $rowS]
+    set groups(ZP) [ota::group $setting [dict get $ota::miller ZP] [expr {[lindex $bbZ(XRZS1) 0] - 1.4}] east]
+    set groups(CSP) [ota::group $setting [dict get $ota::miller CSP] [dict get $groups(ZP) a] east]
+    set groups(ZN) [ota::group $setting [dict get $ota::miller ZN] [expr {[lindex $bbZ(XRZS2) 2] + 0.8}]]
+    set groups(CSN) [ota::group $setting [dict get $ota::miller CSN] [dict get $groups(ZN) b]]
 
-    # miller switch rows
-    set widest(nfet) 0.0
-    set widest(pfet) 0.0
-    foreach group {ZP CSP} {
-        lassign [dict get $ota::miller $group] nName pName
-        set widest(nfet) [expr {max($widest(nfet), [ota::finger $nName])}]
-        set widest(pfet) [expr {max($widest(pfet), [ota::finger $pName])}]
-    }
-    set topN [expr {$rowC - 0.15 + $widest(nfet) + 2.1}]
-    set topC [expr {$topN + 2.5 + $widest(pfet) + 2.19}]
-    set vssLine [list [expr {$rowC - 0.5}] [expr {$rowC + 0.3}]]
-    set comp [dict create base [expr {$rowC - 0.15}] top $topC vss $vssLine \
-        vdd [list [expr {$topC - 0.4}] $topC] \
-        lines [dict create WOFF [list [expr {$topN + 0.5}] [expr {$topN + 1.0}]] \
-            WON [list [expr {$topN + 1.5}] [expr {$topN + 2.0}]]]]
-    set groups(ZP) [ota::group $comp [dict get $ota::miller ZP] \
-        [expr {[lindex $bbZ(XRZS1) 0] - 1.4}] east]
-    set groups(CSP) [ota::group $comp [dict get $ota::miller CSP] \
-        [dict get $groups(ZP) a] east]
-    set groups(ZN) [ota::group $comp [dict get $ota::miller ZN] \
-        [expr {[lindex $bbZ(XRZS2) 2] + 0.8}]]
-    set groups(CSN) [ota::group $comp [dict get $ota::miller CSN] \
-        [dict get $groups(ZN) b]]
+    # plate bars under the capacitors, the outer one higher so that no riser
+    # crosses the other bar, both 1.34 um below the capacitors for capm.11
+    set barInner [expr {$rowP - 2.9}]
+    set barOuter [expr {$rowP - 1.7}]
+    set woffTop [lindex [dict get $lines WOFF] 1]
+    set yJoin [expr {$rowS + 1.9}]
+    set join [list [expr {$yJoin - 0.3}] [expr {$yJoin + 0.3}]]
+    foreach fixed {XRZ1 XRZ2} switched {XRZS1 XRZS2} zm {ZP ZN} cs {CSP CSN} \
+            bbC [list $bbC1 $bbC2] bbS [list $bbS1 $bbS2] line [list $lineVo1pMid $lineVo1nLow] \
+            mid {b a} inner {a b} outer {a b} from [list $colVo1p $colVo1n] {
+        set zx [draw::cx $bbZ($fixed)]
+        set sx [draw::cx $bbZ($switched)]
 
-    # VSS line, fed from the pin over the pair
-    draw::rect metal1 [dict get $groups(CSP) a] [lindex $vssLine 0] [expr {[dict get $groups(CSN) b] + 0.6}] [lindex $vssLine 1]
-    set colVss [expr {[draw::cx $bbPair] - 0.5}]
-    draw::rect metal2 [expr {$colVss - 1.2}] [lindex $vssLine 0] [expr {$colVss + 1.0}] [lindex $vssLine 1]
-    draw::via via1 [expr {$colVss - 1.1}] [expr {$rowC - 0.4}] [expr {$colVss - 0.3}] [expr {$rowC + 0.2}]
-    ota::column $colVss [expr {$colVss + 1.0}] $y5 [lindex $vssLine 1] [list $vssLine]
+        # lower ends joined to the switch between them
+        set xm [dict get $groups($zm) $mid]
+        foreach x [list $zx $sx] {
+            draw::via via1 [expr {$x - 0.4}] [lindex $join 0] [expr {$x + 0.4}] [lindex $join 1]
+        }
+        draw::rect metal2 [expr {min($xm, $zx - 0.43, $sx - 0.43)}] [lindex $join 0] \
+            [expr {max($xm + 0.6, $zx + 0.43, $sx + 0.43)}] [lindex $join 1]
+        ota::column $xm [expr {$xm + 0.6}] [lindex $join 0] [lindex $join 1] \
+            [concat [dict get $groups($zm) [expr {$mid eq "a" ? "spansA" : "spansB"}]] [list $join]]
 
-    # VDD comes up from the rail beside each side's switches. WON and WOFF
-    # come up from the setting row where no other column crosses stage two,
-    # so on the left through the gap west of stage two.
-    set xm5 [lindex [dict get $dev(XM5) bb] 0]
-    set westEdge [dict get $groups(CSP) a]
-    set eastEdge [dict get $groups(CSN) b]
-    set xOff [expr {$eastEdge + 1.2}]
-    if {$xOff + 1.8 > $lineEast} {
-        # past the end of the setting lines the right feeds would meet the
-        # first-stage joins, so they pass east of the pfet row instead
-        set xOff [expr {max($right, $eastEdge + 4.2) + 0.6}]
-        ota::track $lineEast [expr {$xOff + 1.8}] [dict get $lines WON]
-        ota::track $lineEast [expr {$xOff + 1.8}] [dict get $lines WOFF]
-    }
-    set feeds [list \
-        -1 [dict create VDD [expr {$westEdge - 3.6}] WON [expr {$xm5 - 3.4}] WOFF [expr {$xm5 - 2.2}]] \
-        1 [dict create VDD [expr {$eastEdge + 3.6}] WON [expr {$xOff + 1.2}] WOFF $xOff]]
-    foreach {sign at} $feeds {
-        set near [expr {$sign < 0 ? [dict get $groups(ZP) b] + 0.6 : [dict get $groups(ZN) a]}]
-        dict for {net x} $at {
-            if {$net eq "VDD"} {
-                set land [list [expr {$topC - 0.4}] $topC]
-                ota::column $x [expr {$x + 0.6}] [lindex $rail 0] $topC [list $rail $land]
-                set xv [expr {$x + ($sign < 0 ? 1.0 : -1.0)}]
-                draw::rect metal2 [expr {min($x, $xv - 0.3)}] [lindex $land 0] [expr {max($x + 0.6, $xv + 0.3)}] [lindex $land 1]
-                draw::via via1 [expr {$xv - 0.2}] [expr {$topC - 0.33}] [expr {$xv + 0.2}] [expr {$topC - 0.07}]
-                draw::rect metal1 [expr {min($xv - 0.3, $near)}] [lindex $land 0] [expr {max($xv + 0.3, $near)}] $topC
-            } else {
-                set compLine [dict get $comp lines $net]
-                ota::column $x [expr {$x + 0.6}] [lindex [dict get $lines $net] 0] [lindex $compLine 1] \
-                    [list [dict get $lines $net] $compLine]
-                ota::track [expr {min($x, $near)}] [expr {max($x + 0.6, $near)}] $compLine
+        # fixed part up to its first-stage line
+        set y [expr {[lindex [draw::head $bbZ($fixed) [ota::size $fixed l] n] 0] + 0.6}]
+        draw::via via1 [expr {$zx - 0.4}] [expr {$y - 0.3}] [expr {$zx + 0.4}] [expr {$y + 0.3}]
+        draw::rect metal2 [expr {$zx - 0.4}] [expr {$y - 0.3}] [expr {$zx + 0.4}] [expr {$y + 1.4}]
+        draw::via via2 [expr {$zx - 0.35}] [expr {$y + 0.6}] [expr {$zx + 0.35}] [expr {$y + 1.2}]
+        ota::column [expr {$zx - 0.4}] [expr {$zx + 0.4}] [expr {$y + 0.55}] [lindex $line 1] [list $line]
+        ota::track [expr {min($from - 0.3, $zx - 0.7)}] [expr {max($from + 0.9, $zx + 0.7)}] $line
+
+        # switched part's upper end taken in metal1 above the gate lines, then up to the XCC plate
+        set head [draw::head $bbZ($switched) [ota::size $switched l] n]
+        set y [expr {$woffTop + 0.5}]
+        draw::rect metal1 [expr {$sx - 0.4}] [expr {[lindex $head 1] - 0.5}] [expr {$sx + 0.4}] [expr {$y + 0.3}]
+        draw::via via1 [expr {$sx - 0.4}] [expr {$y - 0.2}] [expr {$sx + 0.4}] [expr {$y + 0.2}]
+        draw::rect metal2 [expr {$sx - 0.4}] [expr {$y - 0.2}] [expr {$sx + 0.4}] [expr {$y + 1.2}]
+        draw::via via2 [expr {$sx - 0.35}] [expr {$y + 0.5}] [expr {$sx + 0.35}] [expr {$y + 1.1}]
+        draw::rect metal3 [expr {$sx - 0.4}] [expr {$y + 0.45}] [expr {$sx + 0.4}] [expr {$barInner + 0.38}]
+        draw::via via3 [expr {$sx - 0.35}] [expr {$barInner - 0.35}] [expr {$sx + 0.35}] [expr {$barInner + 0.35}]
+
+        # switch columns, the shared one to the XCC plate and the outer one to the XCS plate
+        set xz [dict get $groups($zm) $inner]
+        set xc [dict get $groups($cs) $outer]
+        if {$zm eq "ZP"} {
+            set spansZ [concat [dict get $groups(ZP) spansA] [dict get $groups(CSP) spansB]]
+            set spansC [dict get $groups(CSP) spansA]
+        } else {
+            set spansZ [concat [dict get $groups(ZN) spansB] [dict get $groups(CSN) spansA]]
+            set spansC [dict get $groups(CSN) spansB]
+        }
+        foreach x [list $xz $xc] spans [list $spansZ $spansC] bar [list $barInner $barOuter] {
+            ota::column $x [expr {$x + 0.6}] $bar [expr {$bar + 0.38}] $spans
+            draw::via via3 [expr {$x + 0.05}] [expr {$bar - 0.35}] [expr {$x + 0.55}] [expr {$bar + 0.35}]
+        }
+        foreach bb [list $bbC $bbS] bar [list $barInner $barOuter] xs [list [list $xz $sx] [list $xc]] {
+            set tx [draw::cx $bb]
+            set x0 [expr {$tx - 0.4}]
+            set x1 [expr {$tx + 0.4}]
+            foreach x $xs {
+                set x0 [expr {min($x0, $x - 0.4)}]
+                set x1 [expr {max($x1, $x + 0.6)}]
             }
+            draw::rect metal4 $x0 [expr {$bar - 0.4}] $x1 [expr {$bar + 0.4}]
+            draw::rect metal4 [expr {$tx - 0.4}] [expr {$bar - 0.4}] [expr {$tx + 0.4}] [expr {$rowP + 1.5}]
         }
     }
 
-    # zero resistor ends
-    foreach sign {-1 1} fixed {XRZ1 XRZ2} switched {XRZS1 XRZS2} bbC [list $bbC1 $bbC2] \
-            bbS [list $bbS1 $bbS2] line [list $lineVo1pHigh $lineVo1nHigh] \
-            zm [list ZP ZN] cs [list CSP CSN] {
-        set zx [draw::cx $bbZ($fixed)]
-        ota::track [expr {min($zx - 0.5, $joinLeft - 0.3)}] [expr {max($zx + 0.5, $joinRight + 1.9)}] $line
-        set low [expr {[lindex [draw::head $bbZ($fixed) [ota::size $fixed l] s] 1] - 0.2}]
-        draw::via via1 [expr {$zx - 0.4}] [expr {$low - 0.6}] [expr {$zx + 0.4}] $low
-        draw::rect metal2 [expr {$zx - 0.4}] [expr {$low - 1.9}] [expr {$zx + 0.4}] $low
-        draw::via via2 [expr {$zx - 0.35}] [expr {$low - 1.8}] [expr {$zx + 0.35}] [expr {$low - 1.2}]
-        ota::column [expr {$zx - 0.4}] [expr {$zx + 0.4}] [lindex $line 0] [expr {$low - 1.15}] [list $line]
-
-        set sx [draw::cx $bbZ($switched)]
-        set high [expr {[lindex [draw::head $bbZ($fixed) [ota::size $fixed l] n] 0] + 0.2}]
-        set join [expr {[lindex [draw::head $bbZ($switched) [ota::size $switched l] n] 0] + 1.3}]
-        draw::via via1 [expr {$zx - 0.4}] $high [expr {$zx + 0.4}] [expr {$high + 0.6}]
-        draw::via via1 [expr {$sx - 0.4}] [expr {$join - 0.3}] [expr {$sx + 0.4}] [expr {$join + 0.3}]
-        draw::rect metal2 [expr {$zx - 0.4}] $high [expr {$zx + 0.4}] [expr {$join + 0.3}]
-        set xm [expr {$sign < 0 ? [dict get $groups($zm) b] : [dict get $groups($zm) a]}]
-        draw::rect metal2 [expr {min($xm, $zx - 0.4)}] [expr {$join - 0.3}] [expr {max($xm + 0.6, $zx + 0.4)}] [expr {$join + 0.3}]
-        set spans [dict get $groups($zm) [expr {$sign < 0 ? "spansB" : "spansA"}]]
-        ota::column $xm [expr {$xm + 0.6}] [expr {$join - 0.3}] [expr {$join + 0.3}] \
-            [concat $spans [list [list [expr {$join - 0.3}] [expr {$join + 0.3}]]]]
-
-        # switched part to the top plate
-        set foot [expr {[lindex [draw::head $bbZ($switched) [ota::size $switched l] s] 1] - 1.0}]
-        set bar [expr {[lindex $bbC 1] + 2.5}]
-        draw::via via1 [expr {$sx - 0.4}] [expr {$foot - 0.5}] [expr {$sx + 0.4}] [expr {$foot + 0.1}]
-        draw::rect metal2 [expr {$sx - 0.4}] [expr {$foot - 0.5}] [expr {$sx + 0.4}] [expr {$foot + 1.2}]
-        draw::via via2 [expr {$sx - 0.35}] [expr {$foot + 0.5}] [expr {$sx + 0.35}] [expr {$foot + 1.1}]
-        draw::rect metal3 [expr {$sx - 0.45}] [expr {$foot + 0.4}] [expr {$sx + 0.45}] [expr {$bar + 0.45}]
-        draw::via via3 [expr {$sx - 0.4}] [expr {$bar - 0.35}] [expr {$sx + 0.4}] [expr {$bar + 0.35}]
-        set xz [expr {$sign < 0 ? [dict get $groups($zm) a] : [dict get $groups($zm) b]}]
-        set spans [concat [dict get $groups($zm) [expr {$sign < 0 ? "spansA" : "spansB"}]] \
-            [dict get $groups($cs) [expr {$sign < 0 ? "spansB" : "spansA"}]]]
-        ota::column $xz [expr {$xz + 0.6}] $bar [expr {$bar + 0.45}] $spans
-        draw::via via3 [expr {$xz + 0.05}] [expr {$bar - 0.35}] [expr {$xz + 0.55}] [expr {$bar + 0.35}]
-        set plate [expr {$sign < 0 ? [lindex $bbC 0] + 2.0 : [lindex $bbC 2] - 2.0}]
-        draw::rect metal4 [expr {min($xz, $plate)}] [expr {$bar - 0.45}] [expr {max($xz + 0.6, $plate)}] [expr {$bar + 0.45}]
-
-        # switched capacitor to its switch
-        set xc [expr {$sign < 0 ? [dict get $groups($cs) a] : [dict get $groups($cs) b]}]
-        set bar [draw::cy $bbS]
-        set spans [dict get $groups($cs) [expr {$sign < 0 ? "spansA" : "spansB"}]]
-        ota::column $xc [expr {$xc + 0.6}] $bar [expr {$bar + 0.45}] $spans
-        draw::via via3 [expr {$xc + 0.05}] [expr {$bar - 0.35}] [expr {$xc + 0.55}] [expr {$bar + 0.35}]
-        set plate [expr {$sign < 0 ? [lindex $bbS 0] + 2.0 : [lindex $bbS 2] - 2.0}]
-        draw::rect metal4 [expr {min($xc, $plate)}] [expr {$bar - 0.45}] [expr {max($xc + 0.6, $plate)}] [expr {$bar + 0.45}]
-    }
-
     # trunks from the south edge
-    ota::column $colOutp [expr {$colOutp + 2.0}] $y5 [expr {[lindex $bbC1 1] + 1.0}] [list $sinkP $outP]
-    ota::column $colOutn [expr {$colOutn + 2.0}] $y5 [expr {[lindex $bbC2 1] + 1.0}] [list $sinkN $outN]
+    ota::column $colOutp [expr {$colOutp + 2.0}] $y5 [expr {$rowP + 1.0}] [list $sinkP $outP]
+    ota::column $colOutn [expr {$colOutn + 2.0}] $y5 [expr {$rowP + 1.0}] [list $sinkN $outN]
     ota::column $colNgate [expr {$colNgate + 0.6}] $y5 [lindex $ngateLine 1] \
         [concat [list $ngateLine] [dict get $groups(G9) spansA]]
     ota::column $colPgate [expr {$colPgate + 0.6}] $y5 [lindex $pgateLine 1] [list $pgateLine]
@@ -1218,7 +1179,9 @@ proc draw_ota {} {
     ota::column $colIbias [expr {$colIbias + 0.6}] $y5 [lindex $ibiasLine 1] [list $ibiasLine]
     ota::column $colWide [expr {$colWide + 0.6}] $y5 [lindex $spansWide end 1] $spansWide
 
-    # south-edge pins, each column's via2 sits on the top of its pin
+    # south-edge pins, each column's via2 sits on the top of its pin. VSS
+    # has no column, its pin lands on the rail under the nfet row.
+    set colVss [expr {[draw::cx $bbPair] - 0.5}]
     set at [dict create VDD [list $colVdd 2.0] VSS [list $colVss 1.0] INP [list $colInp 0.6] \
         INN [list $colInn 0.6] OUTP [list $colOutp 2.0] OUTN [list $colOutn 2.0] \
         IBIAS [list $colIbias 0.6] VO1P [list $colVo1p 0.6] VO1N [list $colVo1n 0.6] \
@@ -1233,8 +1196,9 @@ proc draw_ota {} {
         if {$name eq "VSS"} {
             set y1 [expr {$rowN + 0.3}]
             draw::via via1 [expr {$x0 + 0.1}] [expr {$pinTop + 0.4}] [expr {$x1 - 0.1}] [expr {$rowN + 0.2}]
+        } else {
+            draw::via via2 [expr {$x + 0.05}] [expr {$y5 + 0.1}] [expr {$x + $colw - 0.05}] [expr {$pinTop - 0.1}]
         }
-        draw::via via2 [expr {$x + 0.05}] [expr {$y5 + 0.1}] [expr {$x + $colw - 0.05}] [expr {$pinTop - 0.1}]
         draw::rect metal2 $x0 0 $x1 $y1
         draw::pin $name metal2 $x0 0 $x1 1
     }
