@@ -435,8 +435,8 @@ proc draw_ota {} {
     set colVo1n [expr {[lindex $bbPair 2] + 1.0}]
     set colInn [expr {$colVo1n + 4.0}]
 
-    # output columns, each just inside the tap strip of its Miller capacitor.
-    # XCS1 keeps clear of the VO1P column, so XCC1 ends where both fit.
+    # output columns, each 0.5 um past the tap strip of its Miller capacitor,
+    # the west capacitors 1.34 um clear of the VO1P column
     set cap cap_mim_m3_1
     foreach name {XCC1 XCS1 XCC2 XCS2} {
         set bbCap($name) [draw::aside $cap $name w [ota::size $name w] l [ota::size $name l]]
@@ -1069,9 +1069,9 @@ proc draw_ota {} {
     ota::track 0.5 $lineEast [dict get $lines WON]
     ota::track 0.5 $lineEast [dict get $lines WOFF]
 
-    # Miller capacitors over stage two, XCC on the inner side of each output
-    # column and XCS beside it. Each output column runs up into its
-    # capacitor's tap strip, so the bottom plates need no via2 of their own.
+    # Miller capacitors over stage two, each XCC next to its output column and
+    # its XCS further out. The output column overlaps the tap strip to carry
+    # the bottom plate, its via2 on stage two's track 0.2 um clear of capm (capm.8).
     set bbC1 [draw::moveto XCC1 [expr {$capEast - [draw::width $bbCap(XCC1)]}] $rowP]
     set bbS1 [draw::moveto XCS1 [expr {[lindex $bbC1 0] - 0.6 - [draw::width $bbCap(XCS1)]}] $rowP]
     draw::moveto XCC2 [expr {$colOutn + 0.5}] $rowP
@@ -1099,8 +1099,8 @@ proc draw_ota {} {
     set groups(ZN) [ota::group $setting [dict get $ota::miller ZN] [expr {[lindex $bbZ(XRZS2) 2] + 0.8}]]
     set groups(CSN) [ota::group $setting [dict get $ota::miller CSN] [dict get $groups(ZN) b]]
 
-    # plate bars under the capacitors, the outer one higher so that no riser
-    # crosses the other bar, both 1.34 um below the capacitors for capm.11
+    # plate bars under the capacitors, metal3 kept 1.34 um below capm (capm.11).
+    # The outer bar is the higher one, so that no riser crosses the other bar.
     set barInner [expr {$rowP - 2.9}]
     set barOuter [expr {$rowP - 1.7}]
     set woffTop [lindex [dict get $lines WOFF] 1]
@@ -1130,7 +1130,7 @@ proc draw_ota {} {
         ota::column [expr {$zx - 0.4}] [expr {$zx + 0.4}] [expr {$y + 0.55}] [lindex $line 1] [list $line]
         ota::track [expr {min($from - 0.3, $zx - 0.7)}] [expr {max($from + 0.9, $zx + 0.7)}] $line
 
-        # switched part's upper end taken in metal1 above the gate lines, then up to the XCC plate
+        # switched part to the XCC plate, its via1 above the gate lines
         set head [draw::head $bbZ($switched) [ota::size $switched l] n]
         set y [expr {$woffTop + 0.5}]
         draw::rect metal1 [expr {$sx - 0.4}] [expr {[lindex $head 1] - 0.5}] [expr {$sx + 0.4}] [expr {$y + 0.3}]
@@ -1140,7 +1140,7 @@ proc draw_ota {} {
         draw::rect metal3 [expr {$sx - 0.4}] [expr {$y + 0.45}] [expr {$sx + 0.4}] [expr {$barInner + 0.38}]
         draw::via via3 [expr {$sx - 0.35}] [expr {$barInner - 0.35}] [expr {$sx + 0.35}] [expr {$barInner + 0.35}]
 
-        # switch columns, the shared one to the XCC plate and the outer one to the XCS plate
+        # switch columns to the plates
         set xz [dict get $groups($zm) $inner]
         set xc [dict get $groups($cs) $outer]
         if {$zm eq "ZP"} {
