@@ -16,8 +16,10 @@ namespace eval herdcm_core {
 
     # channel tracks on metal3 from the north row down, with their widths.
     # IBIAS and REF1 keep the outputs apart and off the first-stage lines.
+    # The supplies carry 2 mA at a tenth of the 6.8 mA/um that the kit's
+    # technology LEF allows in met3 at 90 C, for margin at 125 C.
     variable tracks {
-        VDD 2.0 VSS 2.0 OUTP 0.8 IBIAS 0.6 OUTN 0.8 REF1 0.6 CTL1 0.6 VO1P 0.6
+        VDD 3.0 VSS 3.0 OUTP 0.8 IBIAS 0.6 OUTN 0.8 REF1 0.6 CTL1 0.6 VO1P 0.6
         CTL2 0.6 VO1N 0.6 PGATE 0.6 NGATE 0.6 INP 0.6 INN 0.6 WIDE 0.6
     }
     variable gap 4.0
