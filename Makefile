@@ -46,9 +46,9 @@ $(LAYOUT)/herdcm.lef: $(LAYOUT)/herdcm.gds layout/herdcm_lef.tcl
 	cd $(LAYOUT) && rm -f herdcm.lef && $(MAGIC) ../../layout/herdcm_lef.tcl < /dev/null > herdcm_lef.log 2>&1 || (tail -20 herdcm_lef.log; exit 1)
 	test -s $@ || (tail -20 $(LAYOUT)/herdcm_lef.log; exit 1)
 
-# picture of the drawn core for the documents
+# picture of the drawn macro for the documents
 layout_png: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/herdcm_core.gds doc/layout.png
+	$(PYTHON) scripts/plot_layout.py $(LAYOUT)/herdcm.gds doc/layout.png
 
 # short benches at the crossings of the specification's ranges, outside CI
 crossings: layout
