@@ -82,6 +82,7 @@ datasheet_plots:
 datasheet: datasheet_plots
 	test -s $(FUNCTION_PNG) || (echo "no $(FUNCTION_PNG), run make function first"; exit 1)
 	cp $(FUNCTION_PNG) doc/function_tt.png
+	$(PYTHON) scripts/lef_pins.py $(LAYOUT)/herdcm.lef doc/pins.rst
 	mkdir -p build/datasheet
 	$(PYTHON) scripts/datasheet_table.py herdcm=$(RUN_VALUES) herdcm_core=$(CORE_VALUES) \
 		--limits signoff/herdcm.limits.toml --limits signoff/herdcm.toml --limits signoff/herdcm_core.limits.toml \
