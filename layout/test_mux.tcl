@@ -41,8 +41,13 @@ namespace eval test_mux {
     variable gap 0.6
     variable spacing 0.55
 
-    # centre of a resistor segment's end contact from the box edge
+    # centre of the resistor's end contacts from the box edge
     variable contact 1.91
+
+    # the resistor is one snake, so it keeps the single end resistance of the
+    # schematic's device. Magic extracts it 0.385 um shorter for each bend than
+    # nx times the generator's l, so the segments are lengthened by their share.
+    variable bend 0.385
 
     proc size {key name} {
         variable sizes
@@ -209,24 +214,29 @@ namespace eval test_mux {
             iso [lsort -real $isoXs] atb $atbXs]
     }
 
-    # isolation resistor segments in series, returns the west segment's
-    # bottom contact and the east segment's top contact
+    # metal1 over one of the resistor's end contacts, which have li only
+    proc terminal {x y} {
+        draw::rect li [expr {$x - 0.125}] [expr {$y - 0.95}] [expr {$x + 0.125}] [expr {$y + 0.95}]
+        draw::rect metal1 [expr {$x - 0.145}] [expr {$y - 1.0}] [expr {$x + 0.145}] [expr {$y + 1.0}]
+        for {set k -2} {$k <= 2} {incr k} {
+            draw::mcon $x [expr {$y + 0.4 * $k}]
+        }
+    }
+
+    # isolation resistor, returns its contacts at the west segment's bottom
+    # and the east segment's top
     proc resistor {name x y} {
         variable contact
         set nx [size isolation nx]
-        set w [size isolation w]
+        set step [expr {[size isolation w] + 0.48}]
         set bb [draw::moveto $name $x $y]
-        set step [expr {$w + 0.48}]
         set x0 [expr {[draw::cx $bb] - ($nx - 1) / 2.0 * $step}]
+        set x1 [expr {$x0 + ($nx - 1) * $step}]
         set low [expr {[lindex $bb 1] + $contact}]
         set high [expr {[lindex $bb 3] - $contact}]
-        set half [expr {$w / 2.0 - 0.05}]
-        for {set k 0} {$k < $nx - 1} {incr k} {
-            set yc [expr {$k % 2 ? $low : $high}]
-            set xa [expr {$x0 + $k * $step}]
-            draw::rect metal1 [expr {$xa - $half}] [expr {$yc - 0.5}] [expr {$xa + $step + $half}] [expr {$yc + 0.5}]
-        }
-        return [dict create bb $bb iso [list $x0 $low] node [list [expr {$x0 + ($nx - 1) * $step}] $high]]
+        terminal $x0 $low
+        terminal $x1 $high
+        return [dict create bb $bb iso [list $x0 $low] node [list $x1 $high]]
     }
 }
 
@@ -234,7 +244,7 @@ proc draw_test_mux {} {
     namespace upvar test_mux inverters inverters switches switches tracks tracks \
         pitch pitch gap gap spacing spacing ports ports channel channel
     if {[test_mux::size isolation nx] % 2 == 0} {
-        error "test_mux: the isolation resistor needs an odd number of segments to end on both sides"
+        error "test_mux: the isolation resistor needs an odd number of segments to end at both sides"
     }
 
     draw::begin test_mux
@@ -245,7 +255,8 @@ proc draw_test_mux {} {
         test_mux::logic $p inverter_p pfet
         test_mux::logic $n inverter_n nfet
     }
-    set segment [draw::snap [expr {[test_mux::size isolation l] / double([test_mux::size isolation nx])}]]
+    set nx [test_mux::size isolation nx]
+    set segment [draw::snap [expr {([test_mux::size isolation l] + ($nx - 1) * $test_mux::bend) / $nx}]]
     set resistor res_high_po_[string map {. p} [format %.2f [test_mux::size isolation w]]]
     dict for {node s} $switches {
         foreach input {a b} {
@@ -260,7 +271,7 @@ proc draw_test_mux {} {
         draw::aside nfet_01v8 $n {*}[dict get $test_mux::sizes switch_n] guard 1 viagt 100
         draw::aside pfet_01v8 $p {*}[dict get $test_mux::sizes switch_p] guard 1 viagb 100
         draw::aside $resistor [dict get $s iso] w [test_mux::size isolation w] l $segment \
-            nx [test_mux::size isolation nx] guard 1 viagb 100
+            nx $nx snake 1 guard 1 viagb 100
     }
     set first [dict get $switches CTL1]
     set bbLogicP [draw::bbox XMp1]
