@@ -5,8 +5,8 @@ namespace eval test_mux {
     # ports in the order of the subcircuit
     variable ports {VDD VSS TEST1 TEST0 CTL1 REF1 CTL2 ATB}
 
-    # device sizes, w of one finger or segment as the generator takes it.
-    # The switch pfet's 16 fingers are drawn as four rows of four.
+    # device sizes, w of one finger as the generator takes it and l of the
+    # whole resistor. The switch pfet's 16 fingers are drawn as four rows of four.
     variable sizes {
         inverter_n {w 0.42 l 0.15 nf 1}
         inverter_p {w 0.84 l 0.15 nf 1}
@@ -282,7 +282,9 @@ proc draw_test_mux {} {
     set bbIso [draw::bbox [dict get $first iso]]
 
     # rows from the south: decode nfets, channel, decode pfets, VDD rail
-    # with the ATB bar, transmission gates, VSS line, resistors
+    # with the ATB bar, transmission gates, VSS line, resistors. The VDD rail
+    # is 1.4 um wide so that the decode's nwell and the switches' stay apart
+    # by their spacing rule without an nwell of the top cell.
     set channel [expr {max([draw::height $bbInverterN], [draw::height $bbNandN]) + 0.35}]
     set yp [expr {$channel + ([llength $tracks] - 1) * $pitch + 0.75}]
     set ys [expr {$yp + [draw::height $bbLogicP] + 1.4}]
