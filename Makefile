@@ -74,6 +74,8 @@ view_bench:
 # datasheet plots and table from the last whole signoff runs, outside CI
 RUN_VALUES := build/signoff/herdcm/spec/values.csv
 CORE_VALUES := build/signoff/herdcm_core/spec/values.csv
+MACRO_VALUES := build/signoff/herdcm_macro/spec/values.csv
+MUX_VALUES := build/signoff/test_mux/spec/values.csv
 
 datasheet_plots:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/herdcm/spec
@@ -85,8 +87,11 @@ datasheet: datasheet_plots
 	$(PYTHON) scripts/lef_pins.py $(LAYOUT)/herdcm.lef doc/pins.rst
 	mkdir -p build/datasheet
 	$(PYTHON) scripts/datasheet_table.py herdcm=$(RUN_VALUES) herdcm_core=$(CORE_VALUES) \
+		herdcm_macro=$(MACRO_VALUES) test_mux=$(MUX_VALUES) \
 		--limits signoff/herdcm.limits.toml --limits signoff/herdcm.toml --limits signoff/herdcm_core.limits.toml \
+		--limits signoff/herdcm_macro.toml --limits signoff/test_mux.toml \
 		--require model_ugf --require unity_gain_freq_wide --require decode_bench --require flow_slack --require core_pm_differential \
+		--require macro_gain_error --require macro_area --require mux_bus_error \
 		--date $$(date -r $(RUN_VALUES) +%F) --out doc/characteristics.rst --markdown build/datasheet/results.md
 
 # model bench at every corner in both settings, then HD3 over amplitude and frequency and transistor spectra at tt, outside CI

@@ -69,3 +69,11 @@ def test_unreadable_where_fails(tmp_path):
     assert result.returncode != 0
     assert "wide=one" in result.stderr
     assert not out.exists()
+
+
+def test_layout_figure_has_no_corner(tmp_path):
+    result, out = run(tmp_path, os.path.join(CASES, "values_macro.csv"))
+    assert result.returncode == 0, result.stderr
+    area = out.read_text().split("Macro area")[1].split("* -")[0]
+    assert "- 44123.5" in area
+    assert "drawn macro" in area
