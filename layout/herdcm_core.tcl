@@ -19,11 +19,11 @@ namespace eval herdcm_core {
     # The supplies carry 2 mA at a tenth of the 6.8 mA/um that the kit's
     # technology LEF allows in met3 at 90 C, for margin at 125 C.
     variable tracks {
-        VDD 3.0 VSS 3.0 OUTP 0.8 IBIAS 0.6 OUTN 0.8 REF1 0.6 CTL1 0.6 VO1P 0.6
-        CTL2 0.6 VO1N 0.6 PGATE 0.6 NGATE 0.6 INP 0.6 INN 0.6 WIDE 0.6
+        VDD 3.0 VSS 3.0 OUTP 0.8 IBIAS 0.5 OUTN 0.8 REF1 0.5 CTL1 0.5 VO1P 0.5
+        CTL2 0.5 VO1N 0.5 PGATE 0.5 NGATE 0.5 INP 0.5 INN 0.5 WIDE 0.5
     }
-    variable gap 4.0
-    variable spacing 0.8
+    variable gap 2.0
+    variable spacing 0.6
 
     # the channel's west end is kept free of stubs for the port labels and
     # for the top level's joints, CTL1 to PGATE and CTL2 to NGATE
