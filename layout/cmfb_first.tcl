@@ -15,7 +15,7 @@ namespace eval cmfb_first {
         XMND {device nfet_01v8     W 8    L 2    nf 2}
         XMNO {device nfet_01v8     W 8    L 2    nf 2}
         XRC  {device res_high_po   W 0.69 L 8    segments 2}
-        XCC  {device cap_mim_m3_1  W 28.7 L 28.7 units 12 rows 3}
+        XCC  {device cap_mim_m3_1  W 28.7 L 28.7 units 12 columns 4}
         XCMP {device cap_mim_m3_1  W 6.9  L 6.9}
         XCMN {device cap_mim_m3_1  W 6.9  L 6.9}
     }
@@ -23,11 +23,22 @@ namespace eval cmfb_first {
     # resistor ends, the first on segment one
     variable ends {XRC {CTL1 COMP}}
 
-    # pins in the subcircuit's port order, horizontal trunks lowest first,
-    # and the vertical tracks between the transistors and the passives
+    # pins in the subcircuit's port order and as drawn from west to east,
+    # horizontal trunks lowest first, and the vertical tracks between the
+    # transistors and the resistor
     variable ports {VDD VSS IBIAS VO1P VO1N REF1 CTL1}
-    variable trunks {IBIAS REF1 VO1P VO1N CTL1 COMP VDD VSS}
+    variable pin_order {VSS VO1P IBIAS CTL1 REF1 VO1N VDD}
+    variable trunks {IBIAS REF1 VO1P VO1N CTL1 VDD VSS}
     variable tracks {TAILA TAILB SENSE REFSIDE NMIR CTL1 VO1P VO1N REF1 IBIAS VDD}
+
+    # MIM spacing (capm.2a), MIM to other metal3 (capm.11) and metal4 beside
+    # a wide plate (met4.5b)
+    variable mim_space 0.84
+    variable mim_clear 1.34
+    variable wide_space 0.4
+
+    # the core's nearest channel track runs this far beyond the pin edge
+    variable channel_gap 0.8
 }
 
 proc cmfb_first::size {name key} {
@@ -145,36 +156,36 @@ proc cmfb_first::snake {name bb} {
     return $points
 }
 
-proc cmfb_first::mim {name key rows} {
-    return [draw::aside cap_mim_m3_1 $name w [size $key W] l [size $key L] nx 1 ny $rows]
+proc cmfb_first::mim {name key} {
+    return [draw::aside cap_mim_m3_1 $name w [size $key W] l [size $key L]]
 }
 
-# metal4 down from a plate to a landing under the cap, then via3, metal3, via2 and metal2
-proc cmfb_first::plate_stack {x half y_plate y_land} {
-    draw::rect metal4 [expr {$x - $half}] $y_land [expr {$x + $half}] $y_plate
-    draw::rect metal4 [expr {$x - 0.5}] $y_land [expr {$x + 0.5}] [expr {$y_land + 2.6}]
-    draw::rect metal3 [expr {$x - 0.5}] $y_land [expr {$x + 0.5}] [expr {$y_land + 2.6}]
-    draw::rect via3 [expr {$x - 0.4}] [expr {$y_land + 1.7}] [expr {$x + 0.4}] [expr {$y_land + 2.5}]
-    draw::rect via2 [expr {$x - 0.4}] [expr {$y_land + 0.1}] [expr {$x + 0.4}] [expr {$y_land + 0.9}]
-    draw::rect metal2 [expr {$x - 0.5}] $y_land [expr {$x + 0.5}] [expr {$y_land + 1.0}]
+# turns a placed cell clockwise by a multiple of 90 degrees
+proc cmfb_first::turn {name degrees} {
+    select cell $name
+    clockwise $degrees
+    select clear
+    return [draw::bbox $name]
 }
 
-# the top plate lands near the cap's left edge, the bottom plate under the
-# generator's metal4 strip on its right edge
-proc cmfb_first::cap_stacks {bb y_land} {
-    set top [expr {[draw::edge $bb w] + 1.5}]
-    set bottom [expr {[draw::edge $bb e] - 0.26}]
-    plate_stack $top 0.5 [expr {[draw::edge $bb s] + 1.0}] $y_land
-    plate_stack $bottom 0.26 [expr {[draw::edge $bb s] + 0.5}] $y_land
-    return [list $top $bottom]
+# metal3 under a plate's metal4, via3 at y3 and via2 at y2 on one x
+proc cmfb_first::landing {x y2 y3} {
+    draw::rect metal3 [expr {$x - 0.3}] [expr {min($y2, $y3) - 0.35}] [expr {$x + 0.3}] [expr {max($y2, $y3) + 0.35}]
+    draw::via2 $x $y2
+    draw::via3 $x $y3
 }
 
 proc cmfb_first::draw {} {
     variable sizes
     variable ends
     variable ports
+    variable pin_order
     variable trunks
     variable tracks
+    variable mim_space
+    variable mim_clear
+    variable wide_space
+    variable channel_gap
 
     draw::begin cmfb_first
 
@@ -196,24 +207,47 @@ proc cmfb_first::draw {} {
     }
     set bbox(XRC) [res XRC]
     set units [size XCC units]
-    set rows [size XCC rows]
-    set columns {}
-    for {set c 0} {$c * $rows < $units} {incr c} {
-        set bbox(XCC$c) [mim XCC$c XCC [expr {min($rows, $units - $c * $rows)}]]
-        lappend columns XCC$c
+    for {set k 0} {$k < $units} {incr k} {
+        mim XCC$k XCC
     }
     foreach name {XCMP XCMN} {
-        set bbox($name) [mim $name $name 1]
+        mim $name $name
     }
+
+    # loop capacitor array over the whole block, every unit turned so that
+    # its bottom plate contact runs along its north edge. The generator's top
+    # plate metal4 lies 0.195 um inside the MIM and its contact strip 0.02 um
+    # inside the plate's edge, which sets the row pitch by met4.5b.
+    set w [size XCC W]
+    set columns [size XCC columns]
+    set rows [expr {$units / $columns}]
+    set unit [turn XCC0 270]
+    set unit_w [draw::width $unit]
+    set unit_h [draw::height $unit]
+    set margin [expr {($unit_w - $w) / 2.0}]
+    set pitch_x [expr {$w + $mim_space}]
+    set pitch_y [expr {$unit_h - 0.02 + $wide_space - $margin - 0.195}]
+    set y_cap [expr {$mim_clear - $channel_gap - $margin}]
+    for {set k 0} {$k < $units} {incr k} {
+        if {$k > 0} {turn XCC$k 270}
+        draw::moveto XCC$k [expr {($k % $columns) * $pitch_x}] [expr {$y_cap + ($k / $columns) * $pitch_y}]
+    }
+    set array_e [expr {($columns - 1) * $pitch_x + $unit_w}]
+    set array_n [expr {$y_cap + ($rows - 1) * $pitch_y + $unit_h}]
+
+    # strip east of the array for the small caps, their landings and the pins
+    set strip [expr {$array_e + $mim_clear - $margin}]
+    set spine [expr {$array_e + 0.55}]
 
     # trunks and pins along the south edge
     foreach net $trunks {
         set trunk_y($net) [expr {1.0 + 0.9 * [lsearch $trunks $net]}]
         set reach($net) {}
     }
-    foreach net $ports {
-        set pin_x($net) [expr {1.5 + 4.0 * [lsearch $ports $net]}]
-        lappend reach($net) [expr {$pin_x($net) + 0.5}]
+    foreach net $pin_order {
+        set pin_x($net) [expr {$strip + 0.5 + 1.0 * [lsearch $pin_order $net]}]
+        set pin_top($net) [expr {$trunk_y($net) + 0.25}]
+        lappend reach($net) $pin_x($net)
     }
     set y_dev [expr {$trunk_y([lindex $trunks end]) + 1.2}]
 
@@ -258,11 +292,20 @@ proc cmfb_first::draw {} {
         set x [expr {$x + [draw::width $bb]}]
     }
 
-    # channel
-    set right [expr {$pin_x([lindex $ports end]) + 1.0}]
+    # rows slid east, so that the resistor beyond their tracks ends under
+    # the array's east edge, close to the strip
+    set right 0.0
     foreach name {XMTB XMB XMOR} {
         set right [expr {max($right, [draw::edge [dict get $dev($name) bb] e])}]
     }
+    set shift [expr {$array_e - 1.0 - [draw::width $bbox(XRC)] - 1.5 - 0.8 * ([llength $tracks] - 1) - 1.0 - $right}]
+    foreach name [array names dev] {
+        lassign [dict get $dev($name) bb] x0 y0
+        set dev($name) [draw::place $name $dev($name) [expr {$x0 + $shift}] $y0]
+    }
+    set right [expr {$right + $shift}]
+
+    # channel
     set x [expr {$right + 1.0}]
     foreach net $tracks {
         set track_x($net) $x
@@ -379,29 +422,6 @@ proc cmfb_first::draw {} {
             $level($bus) 0.2
     }
 
-    # miller caps over the transistors, with jogs to the tracks under them
-    set jog(VO1P) [expr {$r3_top + 0.6}]
-    set jog(VO1N) [expr {$r3_top + 1.4}]
-    set jog(CTL1) [expr {$r3_top + 2.2}]
-    set x 1.0
-    foreach {name net} {XCMP VO1P XCMN VO1N} {
-        set bbox($name) [draw::moveto $name $x [expr {$jog(CTL1) + 2.6}]]
-        set y_land [expr {$jog($net) - 0.5}]
-        foreach xs [cap_stacks $bbox($name) $y_land] n [list $net CTL1] {
-            draw::rect metal2 [expr {$xs - 0.5}] $y_land [expr {$xs + 0.5}] $jog($n)
-            draw::via1x $xs $jog($n)
-            lappend jog_x($n) $xs
-        }
-        set x [expr {[draw::edge $bbox($name) e] + 2.0}]
-    }
-    if {$x - 2.0 > $track_x([lindex $tracks 0]) - 1.0} {
-        error "the miller caps are wider than the transistor rows under them"
-    }
-    foreach net {VO1P VO1N CTL1} {
-        draw::hwire metal1 [tcl::mathfunc::min {*}$jog_x($net)] $track_x($net) $jog($net) 0.2
-        lappend track_y($net) $jog($net)
-    }
-
     # tracks, down to their trunks
     foreach net $tracks {
         set x $track_x($net)
@@ -414,30 +434,75 @@ proc cmfb_first::draw {} {
         draw::vwire metal2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.13
     }
 
-    # series resistor
+    # series resistor, its COMP end run east on metal2 to the strip
     set bbox(XRC) [draw::moveto XRC [expr {$track_x([lindex $tracks end]) + 1.5}] $y_dev]
     foreach {xe ye} [snake XRC $bbox(XRC)] net [dict get $ends XRC] {
         draw::via1x $xe $ye
-        draw::vwire metal2 $xe $ye $trunk_y($net) 0.13
-        lappend reach($net) $xe
+        if {$net eq "COMP"} {
+            set comp [list $xe $ye]
+        } else {
+            draw::vwire metal2 $xe $ye $trunk_y($net) 0.13
+            lappend reach($net) $xe
+        }
     }
     set xr [draw::cx $bbox(XRC)]
     set yr [draw::guard $bbox(XRC) s res]
     draw::via1x $xr $yr
     draw::vwire metal2 $xr $yr $trunk_y(VSS) 0.13
     lappend reach(VSS) $xr
-    set x [expr {[draw::edge $bbox(XRC) e] + 1.0}]
 
-    # loop capacitor array, one generated column each
-    set x [expr {$x + 1.0}]
-    foreach name $columns {
-        set bbox($name) [draw::moveto $name $x [expr {$y_dev + 4.0}]]
-        foreach xs [cap_stacks $bbox($name) $y_dev] net {COMP VDD} {
-            draw::vwire metal2 $xs $y_dev $trunk_y($net) 0.13
-            lappend reach($net) $xs
-        }
-        set x [expr {[draw::edge $bbox($name) e] + 1.5}]
+    # the array's top plates joined along each row and up a metal4 spine in
+    # the strip, which drops to COMP's landing
+    lassign $comp xe ye
+    set x_comp [expr {$strip + 0.4}]
+    landing $x_comp $ye [expr {$ye + 0.7}]
+    draw::hwire metal2 $xe $x_comp $ye 0.15
+    draw::hwire metal4 $spine $x_comp [expr {$ye + 0.7}] 0.22
+    set y_spine {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$y_cap + $r * $pitch_y + $margin + $w / 2.0}]
+        draw::rect metal4 [expr {$margin + $w / 2.0}] [expr {$y - 1.0}] [expr {$spine + 0.25}] [expr {$y + 1.0}]
+        lappend y_spine $y
     }
+    draw::vwire metal4 $spine [expr {$ye + 0.7}] [tcl::mathfunc::max {*}$y_spine] 0.25
+
+    # bottom plates merged across the gaps between columns, and taken to VDD
+    # through the first gap, west of the transistors
+    for {set c 1} {$c < $columns} {incr c} {
+        draw::rect metal3 [expr {($c - 1) * $pitch_x + $unit_w}] $y_cap [expr {$c * $pitch_x}] $array_n
+    }
+    set x_vdd [expr {($unit_w + $pitch_x) / 2.0}]
+    if {$x_vdd + 1.0 > [draw::edge [dict get $dev(XMND) bb] w]} {
+        error "the array's supply via is under the transistors"
+    }
+    draw::vwire metal2 $x_vdd $trunk_y(VDD) [expr {$trunk_y(VDD) + 1.2}] 0.2
+    foreach dy {0.7 1.2} {draw::via2 $x_vdd [expr {$trunk_y(VDD) + $dy}]}
+    lappend reach(VDD) $x_vdd
+
+    # miller caps in the strip, mirror images about the landings of their
+    # top plates, their bottom plate contacts outermost
+    set bb [turn XCMP 90]
+    set small_w [size XCMP W]
+    set small_margin [expr {([draw::width $bb] - $small_w) / 2.0}]
+    set extension [expr {[draw::height $bb] - $small_w - $small_margin}]
+    set y0 [expr {$ye + 1.05 + $wide_space}]
+    set bbox(XCMP) [draw::moveto XCMP $strip $y0]
+    set band [expr {$y0 + $extension + $small_w + $mim_clear + 0.05}]
+    set bbox(XCMN) [turn XCMN 270]
+    set bbox(XCMN) [draw::moveto XCMN $strip [expr {$band + 1.4 + $mim_clear + 0.05 - $small_margin}]]
+    set east [draw::edge $bbox(XCMP) e]
+
+    set plate_p [expr {[draw::edge $bbox(XCMP) n] - $small_margin - 0.4}]
+    set plate_n [expr {[draw::edge $bbox(XCMN) s] + $small_margin + 0.4}]
+    foreach {net y2 y3 plate} [list VO1P [expr {$band + 1.05}] [expr {$band + 0.35}] $plate_p \
+                                   VO1N [expr {$band + 0.35}] [expr {$band + 1.05}] $plate_n] {
+        landing $pin_x($net) $y2 $y3
+        draw::vwire metal4 $pin_x($net) $y3 $plate 0.25
+        set pin_top($net) $y2
+    }
+    set ctl [list [expr {[draw::edge $bbox(XCMP) s] + 1.0}] [expr {[draw::edge $bbox(XCMN) n] - 1.0}]]
+    foreach y $ctl {draw::via2 $pin_x(CTL1) $y}
+    set pin_top(CTL1) [lindex $ctl 1]
 
     # trunks, with a via where each wire lands; a wire that lands beside
     # its own pin is merged with it in metal2 to leave no narrow gap
@@ -446,23 +511,21 @@ proc cmfb_first::draw {} {
         set y $trunk_y($net)
         draw::hwire metal1 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.25
         foreach xv $xs {
-            if {[info exists pin_x($net)]} {
-                set xp [expr {$pin_x($net) + 0.5}]
-                if {$xv == $xp} continue
-                if {abs($xv - $xp) < 1.5} {draw::hwire metal2 $xv $xp $y 0.25}
-            }
+            set xp $pin_x($net)
+            if {$xv != $xp && abs($xv - $xp) < 1.5} {draw::hwire metal2 $xv $xp $y 0.25}
             draw::via1x $xv $y
         }
     }
 
-    # pins on the south edge
+    # pins on the south edge, those of the miller caps' nets run on up to them
     foreach net $ports {
-        set x1 $pin_x($net)
-        set x2 [expr {$x1 + 1.0}]
-        set y $trunk_y($net)
-        draw::rect metal2 $x1 0 $x2 [expr {$y + 0.25}]
-        draw::rect via1 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+        set x1 [expr {$pin_x($net) - 0.25}]
+        set x2 [expr {$pin_x($net) + 0.25}]
+        draw::rect metal2 $x1 0 $x2 $pin_top($net)
         draw::pin $net metal2 $x1 0 $x2 1
+    }
+    if {$pin_x([lindex $pin_order end]) + 0.25 > $east} {
+        error "the pins run past the strip"
     }
 
     select top cell
