@@ -217,7 +217,8 @@ proc cmfb_first::draw {} {
     # loop capacitor array over the whole block, every unit turned so that
     # its bottom plate contact runs along its north edge. The generator's top
     # plate metal4 lies 0.195 um inside the MIM and its contact strip 0.02 um
-    # inside the plate's edge, which sets the row pitch by met4.5b.
+    # inside the plate's edge, which sets the row pitch by met4.5b. The lowest
+    # row keeps capm.11 clearance from the core's channel.
     set w [size XCC W]
     set columns [size XCC columns]
     set rows [expr {$units / $columns}]
@@ -235,7 +236,9 @@ proc cmfb_first::draw {} {
     set array_e [expr {($columns - 1) * $pitch_x + $unit_w}]
     set array_n [expr {$y_cap + ($rows - 1) * $pitch_y + $unit_h}]
 
-    # strip east of the array for the small caps, their landings and the pins
+    # strip east of the array for the small caps, their landings and the
+    # pins. The core lands each pin on metal3 just inside the south edge, which
+    # must not touch the array's bottom plate, so no pin may sit under it.
     set strip [expr {$array_e + $mim_clear - $margin}]
     set spine [expr {$array_e + 0.55}]
 
@@ -488,7 +491,7 @@ proc cmfb_first::draw {} {
     set y0 [expr {$ye + 1.05 + $wide_space}]
     set bbox(XCMP) [draw::moveto XCMP $strip $y0]
     set band [expr {$y0 + $extension + $small_w + $mim_clear + 0.05}]
-    set bbox(XCMN) [turn XCMN 270]
+    turn XCMN 270
     set bbox(XCMN) [draw::moveto XCMN $strip [expr {$band + 1.4 + $mim_clear + 0.05 - $small_margin}]]
     set east [draw::edge $bbox(XCMP) e]
 
