@@ -23,11 +23,11 @@ namespace eval cmfb_first {
     # resistor ends, the first on segment one
     variable ends {XRC {CTL1 COMP}}
 
-    # pins in the subcircuit's port order and as drawn from west to east,
-    # horizontal trunks lowest first, and the vertical tracks between the
-    # transistors and the resistor
+    # pins in the subcircuit's port order and outward from the capacitor
+    # array, horizontal trunks lowest first, and the vertical tracks between
+    # the transistors and the resistor
     variable ports {VDD VSS IBIAS VO1P VO1N REF1 CTL1}
-    variable pin_order {VSS VO1P IBIAS CTL1 REF1 VO1N VDD}
+    variable pin_order {VSS VO1P IBIAS REF1 VDD VO1N CTL1}
     variable trunks {IBIAS REF1 VO1P VO1N CTL1 VDD VSS}
     variable tracks {TAILA TAILB SENSE REFSIDE NMIR CTL1 VO1P VO1N REF1 IBIAS VDD}
 
@@ -530,6 +530,18 @@ proc cmfb_first::draw {} {
     if {$pin_x([lindex $pin_order end]) + 0.25 > $east} {
         error "the pins run past the strip"
     }
+
+    # the block is drawn with its strip east and then turned over, so that
+    # its pins come nearest the core's west end, where the CTL1 track starts.
+    # Its cells are unexpanded first, because an area selection would
+    # otherwise copy their paint into the block.
+    select top cell
+    lassign [box values] x0 y0
+    unexpand
+    select area
+    sideways
+    move to [draw::um $x0] [draw::um $y0]
+    select clear
 
     select top cell
     save cmfb_first
