@@ -2,7 +2,7 @@ namespace eval cmfb_second {
 
     # device sizes, as in cells/cmfb_second.spice
     # MOS w is the total width over nf fingers, a resistor is drawn as nx
-    # equal segments in series, a capacitor as units of w by l in parallel
+    # equal segments in series, a capacitor as one plate of w by l
     variable sizes {
         XMTA {type nfet_01v8     w 32   l 1    nf 4}
         XMTB {type nfet_01v8     w 32   l 1    nf 4}
@@ -16,8 +16,8 @@ namespace eval cmfb_second {
         XMOS {type pfet_01v8     w 144  l 1    nf 16}
         XMDR {type pfet_01v8     w 144  l 1    nf 16}
         XMOR {type pfet_01v8     w 144  l 1    nf 16}
-        XRD1 {type res_high_po   w 1.41 l 172  nx 8}
-        XRD2 {type res_high_po   w 1.41 l 172  nx 8}
+        XRD1 {type res_high_po   w 1.41 l 172  nx 6}
+        XRD2 {type res_high_po   w 1.41 l 172  nx 6}
         XRTP {type res_high_po   w 0.35 l 270  nx 10}
         XRTM {type res_high_po   w 0.35 l 108  nx 4}
         XRTN {type res_high_po   w 0.35 l 270  nx 10}
@@ -27,12 +27,12 @@ namespace eval cmfb_second {
         XRB2 {type res_high_po   w 0.35 l 20   nx 2}
         XRMP {type res_high_po   w 0.35 l 5    nx 1}
         XRMN {type res_high_po   w 0.35 l 5    nx 1}
-        XCTP {type cap_mim_m3_1  w 15.7 l 15.7 units 1}
-        XCTM {type cap_mim_m3_1  w 24.9 l 24.9 units 1}
-        XCTN {type cap_mim_m3_1  w 15.7 l 15.7 units 1}
-        XCD  {type cap_mim_m3_1  w 9.8  l 9.8  units 1}
-        XCMP {type cap_mim_m3_1  w 30   l 30   units 1}
-        XCMN {type cap_mim_m3_1  w 30   l 30   units 1}
+        XCTP {type cap_mim_m3_1  w 15.7 l 15.7}
+        XCTM {type cap_mim_m3_1  w 24.9 l 24.9}
+        XCTN {type cap_mim_m3_1  w 15.7 l 15.7}
+        XCD  {type cap_mim_m3_1  w 9.8  l 9.8}
+        XCMP {type cap_mim_m3_1  w 30   l 30}
+        XCMN {type cap_mim_m3_1  w 30   l 30}
     }
 
     # MOS drain gate source, resistor ends, capacitor c0 (top plate) and c1
@@ -68,29 +68,53 @@ namespace eval cmfb_second {
         XCMN {MILN OUTN}
     }
 
-    # rows from the south edge up, each a list of generated pieces. A device
-    # named in several pieces has its fingers shared among them, so the split
-    # pairs form a cross quad over two rows. A beside entry stacks its rows
-    # east of its passive row, whose tracks all stay in the band below it.
-    variable rows {
-        {mos {XMTA XMTB} {XMND XMNO}}
+    # The block is a channel of trunks on the west, a column of resistor
+    # strings and a column of transistor rows, split by one band of tracks
+    # across the whole width. The strings under the band end on it from
+    # below, those over it from above, and the capacitors lie over the
+    # transistors on both sides with their plates dropped into the band.
+
+    # transistor rows under and over the band, from the south edge up. A
+    # device named in several pieces has its fingers shared among them, so
+    # the split pairs form a cross quad over two rows. A beside entry stacks
+    # its rows east of its resistor row, whose tracks stay in a band below it.
+    variable lower {
         {beside
             {passive {XRA1 XRA2 XRB2 XRB1}}
-            {mos {XMA1 XMB1} {XMA2 XMB2}}
+            {mos {XMA1 XMB1} {XMA2 XMB2} {XMTA XMTB}}
             {mos {XMA2 XMB2} {XMA1 XMB1}}}
-        {mos {XMDS XMOS} {XMDR XMOR}}
-        {passive XRD1 XRD2 XCTP XCTM XCTN XCD}
-        {passive XRTP XRTM XRTN {XRMP XRMN} XCMP XCMN}
+    }
+    variable upper {
+        {mos {XMDS XMOS}}
+        {mos {XMDR XMOR}}
+        {mos {XMND XMNO}}
+        {mos {XMND XMNO}}
     }
 
-    # vertical met1 trunks in the west channel, west to east
-    variable trunks {VSS TAILA TAILB SA1 SA2 SB1 SB2 IBIAS REF2 TAPP OUTP TAPN SENSE OUTN REFSIDE NMIR
-        CTL2 MILP MILN VDD}
+    # resistor pieces under and over the band, west to east
+    variable under {XRD1 XRD2}
+    variable over {{XRTP XRTM XRTN} {XRMP XRMN}}
+
+    # band tracks from the south up: the divider's first, then those that
+    # both sides reach, then those reached from above only
+    variable band {VDD REF2 VSS TAPP OUTP OUTN TAPN CTL2 MILP MILN}
+    variable pairs {{OUTP OUTN} {TAPP TAPN}}
+
+    # capacitors under and over the band, west to east; a mirrored one has
+    # its plates' drops swapped, so that each row is symmetric
+    variable roof_under {XCTP XCTM {XCTN mirror}}
+    variable roof_over {XCMP XCD {XCMN mirror}}
+
+    # trunk columns in the channel, west to east; nets in one column must
+    # not overlap in y
+    variable trunks {
+        VSS {IBIAS NMIR} TAILA OUTP TAILB OUTN SA1 VDD SA2 TAPP SB1 TAPN SB2 CTL2 REF2 SENSE REFSIDE
+    }
     variable ports {VDD VSS IBIAS OUTP OUTN CTL2}
 
     variable res_codes {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
 
-    # a horizontal met2 track from the net's trunk east to x
+    # a horizontal met2 track from the net's trunk to x
     proc track {net y x} {
         variable trunk_x
         variable trunk_taps
@@ -98,11 +122,12 @@ namespace eval cmfb_second {
         dict lappend trunk_taps $net $y
     }
 
-    # every row, those of beside entries included
+    # every transistor row, those of beside entries included
     proc all_rows {} {
-        variable rows
+        variable lower
+        variable upper
         set result {}
-        foreach row $rows {
+        foreach row [concat $lower $upper] {
             if {[lindex $row 0] eq "beside"} {
                 lappend result {*}[lrange $row 1 end]
             } else {
@@ -188,6 +213,7 @@ namespace eval cmfb_second {
     proc mos_row {pieces x0 y0} {
         variable sizes
         variable nets
+        variable serial
 
         # fingers, strips and gate nets of each piece
         set row {}
@@ -264,7 +290,8 @@ namespace eval cmfb_second {
         foreach piece $row {
             set params [list w [dict get $piece w] l [dict get $piece l] \
                 nf [llength [dict get $piece fingers]] guard 1]
-            set name [lindex $pieces $index 0]_[incr index]
+            incr index
+            set name [lindex $pieces [expr {$index - 1}] 0]_[incr serial]
             lappend boxes [draw::device [dict get $piece device] $name $x $y0 {*}$params]
             dict set piece name $name
             lset row [expr {$index - 1}] $piece
@@ -410,281 +437,423 @@ namespace eval cmfb_second {
         return $row_top
     }
 
-    # resistor strings west, capacitors east, all tracks in one band below.
-    # Given extent_var, the row is drawn for rows beside it: the rings tie
-    # down into the band, and extent_var is set to the band top and the x
-    # where those rows start.
-    proc passive_row {pieces x0 y0 {extent_var {}}} {
+    # segment length of a resistor as drawn
+    proc segment_length {name} {
+        variable sizes
+        return [draw::snap [expr {[dict get $sizes $name l] / double([dict get $sizes $name nx])}]]
+    }
+
+    # width and height of a row of resistor pieces, each one generated cell
+    proc passive_size {pieces} {
+        variable sizes
+        set width 0.0
+        set height 0.0
+        foreach piece $pieces {
+            set segments 0
+            foreach name $piece {incr segments [dict get $sizes $name nx]}
+            set w [dict get $sizes [lindex $piece 0] w]
+            set width [expr {$width + $segments * ($w + 0.48) + 1.07}]
+            set height [expr {max($height, [segment_length [lindex $piece 0]] + 5.71)}]
+        }
+        return [list $width $height]
+    }
+
+    # resistor strings side by side from x0 with their cells' south edge at
+    # y0. Side is the way to the band, south or north: every string starts
+    # and ends on heads facing it, but for a far end, which is kept for a
+    # track beyond the block's rows. With local_var the row has a band of
+    # its own under it, which sets the name to the band's top and the x
+    # where rows beside it start; else it ends on the common band.
+    proc passive_row {pieces x0 y0 side {local_var {}}} {
         variable sizes
         variable nets
         variable res_codes
+        variable band_y
+        variable far_ends
 
-        set resistors {}
-        set capacitors {}
-        foreach piece $pieces {
-            if {[dict get $sizes [lindex $piece 0] type] eq "res_high_po"} {
-                lappend resistors $piece
-            } else {
-                lappend capacitors $piece
-            }
-        }
+        set sign [expr {$side eq "south" ? -1 : 1}]
+        set local [expr {$local_var ne ""}]
 
-        # south tracks: string ends at the south heads, then every plate.
-        # A new string starts where a resistor does not go on from the last.
-        set south {}
+        # strings and their ends; a new string starts where a resistor does
+        # not go on from the last
+        set ends {}
+        set starts {}
         set count 0
         set last {}
-        foreach name [concat {*}$resistors] {
+        foreach name [concat {*}$pieces] {
             lassign [dict get $nets $name] from to
             if {$from ne $last} {
                 if {$count % 2} {
-                    error "cmfb_second: $name would start a string at a north head"
+                    error "cmfb_second: $name would start a string away from the band"
                 }
-                if {$from ni $south} {lappend south $from}
+                lappend starts $count
+                lappend ends [list $from $count band]
             }
             incr count [dict get $sizes $name nx]
-            if {$count % 2 == 0 && $to ni $south} {lappend south $to}
+            set end [expr {$count - 1}]
+            lappend ends [list $to $end [expr {$end % 2 ? "band" : "far"}]]
             set last $to
         }
-        foreach name $capacitors {
-            foreach net [dict get $nets $name] {
-                if {$net ni $south} {lappend south $net}
-            }
-        }
-        set beside [expr {$extent_var ne ""}]
-        if {$beside && "VSS" ni $south} {
-            lappend south VSS
-        }
-        set track_y {}
-        set reach {}
-        set index 0
-        foreach net $south {
-            dict set track_y bottom,$net [expr {$y0 + 0.5 + $index * 0.8}]
-            dict set reach bottom,$net $x0
-            incr index
-        }
-        set band_top [expr {$y0 + 0.5 + ([llength $south] - 1) * 0.8}]
 
-        # resistors side by side, centres aligned, each piece in one
-        # generated cell of equal segments
+        # a band of its own under the row
+        set track_y {}
+        if {$local} {
+            set index 0
+            foreach end $ends {
+                set net [lindex $end 0]
+                if {[lindex $end 2] eq "far"} {
+                    error "cmfb_second: $net would end away from the band under $pieces"
+                }
+                if {![dict exists $track_y $net]} {
+                    dict set track_y $net [expr {$y0 + 0.5 + $index * 0.8}]
+                    incr index
+                }
+            }
+            if {![dict exists $track_y VSS]} {
+                dict set track_y VSS [expr {$y0 + 0.5 + $index * 0.8}]
+                incr index
+            }
+            set band_top [expr {$y0 + 0.5 + ($index - 1) * 0.8}]
+            set y0 [expr {$band_top + 0.9}]
+        } else {
+            set track_y $band_y
+        }
+        set reach {}
+
+        # cells side by side, centres aligned
         set boxes {}
         set x $x0
-        foreach piece $resistors {
+        foreach piece $pieces {
             set first [lindex $piece 0]
             set width [dict get $sizes $first w]
-            set segment [draw::snap [expr {[dict get $sizes $first l] / double([dict get $sizes $first nx])}]]
+            set segment [segment_length $first]
             set segments 0
             foreach name $piece {
-                if {[dict get $sizes $name w] != $width
-                        || [draw::snap [expr {[dict get $sizes $name l] / double([dict get $sizes $name nx])}]] != $segment} {
+                if {[dict get $sizes $name w] != $width || [segment_length $name] != $segment} {
                     error "cmfb_second: $piece differ in segment size"
                 }
                 incr segments [dict get $sizes $name nx]
             }
             set params [list w $width l $segment nx $segments guard 1]
-            lappend boxes [draw::device res_high_po_[dict get $res_codes $width] $first $x [expr {$band_top + 0.9}] {*}$params]
+            lappend boxes [draw::device res_high_po_[dict get $res_codes $width] $first $x $y0 {*}$params]
             set x [lindex $boxes end 2]
         }
         set height 0
         foreach bbox $boxes {
-            set height [expr {max($height, [lindex $bbox 3] - [lindex $bbox 1])}]
+            set height [expr {max($height, [draw::height $bbox])}]
         }
         set index 0
-        foreach bbox $boxes piece $resistors {
-            set lift [expr {($height - ([lindex $bbox 3] - [lindex $bbox 1])) / 2.0}]
+        foreach bbox $boxes piece $pieces {
+            set lift [expr {($height - [draw::height $bbox]) / 2.0}]
             if {$lift > 0.001} {
                 lset boxes $index [draw::moveto [lindex $piece 0] [lindex $bbox 0] [expr {[lindex $bbox 1] + $lift}]]
             }
             incr index
         }
-        set y_center [expr {$band_top + 0.9 + $height / 2.0}]
-        set y_north [expr {$band_top + 0.9 + $height}]
-        set row_top $y_north
+        set y_center [expr {$y0 + $height / 2.0}]
 
-        # every segment of the strings, west to east
+        # every segment, west to east
         set chain {}
-        set ends {}
-        set starts {}
-        set last {}
-        foreach piece $resistors bbox $boxes {
+        foreach piece $pieces bbox $boxes {
             set first [lindex $piece 0]
             set width [dict get $sizes $first w]
-            set body [expr {([draw::snap [expr {[dict get $sizes $first l] / double([dict get $sizes $first nx])}]] - 0.16) / 2.0}]
+            set body [expr {([segment_length $first] - 0.16) / 2.0}]
             set segments 0
             foreach name $piece {incr segments [dict get $sizes $name nx]}
-            set index 0
-            foreach name $piece {
-                lassign [dict get $nets $name] from to
-                if {$from ne $last} {
-                    lappend starts [llength $chain]
-                    lappend ends [list $from [llength $chain] bottom]
-                }
-                for {set k 0} {$k < [dict get $sizes $name nx]} {incr k} {
-                    lappend chain [list [draw::segment $bbox $width $segments $index] \
-                        [expr {$width / 2.0 - 0.05}] $body]
-                    incr index
-                }
-                set end [expr {[llength $chain] - 1}]
-                lappend ends [list $to $end [expr {$end % 2 ? "bottom" : "top"}]]
-                set last $to
-            }
-            if {$beside} {
-                set x_tie [draw::guard $bbox w res]
-                set y_tie [expr {[draw::edge $bbox s] + 0.8}]
-                set y [dict get $track_y bottom,VSS]
-                draw::mcon $x_tie $y_tie
-                draw::rect metal1 [expr {$x_tie - 0.16}] [expr {$y - 0.16}] [expr {$x_tie + 0.16}] [expr {$y_tie + 0.16}]
-                draw::via1 $x_tie $y
-                dict set reach bottom,VSS [expr {max([dict get $reach bottom,VSS], $x_tie)}]
-            } else {
-                draw::mcon [draw::guard $bbox w res] $y_center
-                draw::via1 [draw::guard $bbox w res] $y_center
+            for {set k 0} {$k < $segments} {incr k} {
+                lappend chain [list [draw::segment $bbox $width $segments $k] [expr {$width / 2.0 - 0.05}] $body]
             }
         }
-        if {[llength $resistors] && !$beside} {
-            track VSS $y_center [draw::guard [lindex $boxes end] w res]
+
+        # the rings share the substrate, so only the westmost is tied to
+        # VSS. A tie on an inner side would cross the link between two cells.
+        foreach bbox [lrange $boxes 0 0] {
+            set x_tie [draw::guard $bbox w res]
+            set y_tie [expr {$sign > 0 ? [draw::edge $bbox n] - 0.8 : [draw::edge $bbox s] + 0.8}]
+            set y [dict get $track_y VSS]
+            draw::mcon $x_tie $y_tie
+            draw::rect metal1 [expr {$x_tie - 0.16}] [expr {$y + $sign * 0.16}] [expr {$x_tie + 0.16}] [expr {$y_tie - $sign * 0.16}]
+            draw::via1 $x_tie $y
+            dict lappend reach VSS $x_tie
         }
 
         # links between heads in met1, spanning both heads where two
-        # resistors of different segment length meet
+        # resistors of different segment length meet; the first link of a
+        # string is on the far side
         for {set index 0} {$index < [llength $chain] - 1} {incr index} {
             if {$index + 1 in $starts} continue
             lassign [lindex $chain $index] x_west half_west body_west
             lassign [lindex $chain [expr {$index + 1}]] x_east half_east body_east
             set near [expr {min($body_west, $body_east) + 1.6}]
             set far [expr {max($body_west, $body_east) + 2.13}]
-            set sign [expr {$index % 2 ? -1 : 1}]
-            draw::rect metal1 [expr {$x_west - $half_west}] [expr {$y_center + $sign * $near}] \
-                [expr {$x_east + $half_east}] [expr {$y_center + $sign * $far}]
+            set way [expr {$index % 2 ? $sign : -$sign}]
+            draw::rect metal1 [expr {$x_west - $half_west}] [expr {$y_center + $way * $near}] \
+                [expr {$x_east + $half_east}] [expr {$y_center + $way * $far}]
         }
 
-        # string ends to their tracks, north ones above the row
-        set north 0
+        # string ends to the band, far ends kept for later
         foreach end $ends {
-            lassign $end net index side
+            lassign $end net index where
             lassign [lindex $chain $index] x half body
-            set key $side,$net
-            if {$beside && $side eq "top"} {
-                error "cmfb_second: $net would end north of a row with rows beside it"
+            set way [expr {$where eq "band" ? $sign : -$sign}]
+            set y_head [expr {$y_center + $way * ($body + 1.6)}]
+            if {$where eq "far"} {
+                lappend far_ends [list $net $x $half $y_head]
+                continue
             }
-            if {![dict exists $track_y $key]} {
-                dict set track_y $key [expr {$y_north + 0.5 + $north * 0.8}]
-                dict set reach $key $x
-                set row_top [expr {max($row_top, [dict get $track_y $key] + 0.4)}]
-                incr north
-            }
-            set y [dict get $track_y $key]
-            set sign [expr {$side eq "top" ? 1 : -1}]
-            draw::rect metal1 [expr {$x - $half}] [expr {$y_center + $sign * ($body + 1.6)}] [expr {$x + $half}] $y
+            set y [dict get $track_y $net]
+            draw::rect metal1 [expr {$x - $half}] $y_head [expr {$x + $half}] $y
             draw::via1 $x $y
-            dict set reach $key [expr {max([dict get $reach $key], $x)}]
+            dict lappend reach $net $x
         }
 
-        # the top plate leaves in met4 for a via stack 1.34 um clear of
-        # capm, the bottom plate leaves in met3 from its south edge
-        set plate_south [expr {$band_top + 2.6}]
-        if {[llength $resistors]} {
-            set x [expr {$x + 1.5}]
-        }
-        foreach name $capacitors {
-            lassign [dict get $nets $name] top_net bottom_net
-            for {set unit 1} {$unit <= [dict get $sizes $name units]} {incr unit} {
-                set params [list w [dict get $sizes $name w] l [dict get $sizes $name l]]
-                lassign [draw::device cap_mim_m3_1 ${name}_$unit $x $plate_south {*}$params] left bottom right top
-                set row_top [expr {max($row_top, $top)}]
-
-                set x_top [expr {$left + 0.9}]
-                set stack [expr {$bottom + 0.2 - 1.44 - 0.22}]
-                set y [dict get $track_y bottom,$top_net]
-                draw::rect metal4 [expr {$x_top - 0.3}] [expr {$bottom + 0.8}] [expr {$x_top + 0.3}] [expr {$stack - 0.22}]
-                draw::via3 $x_top $stack
-                draw::rect metal3 [expr {$x_top - 0.3}] [expr {$stack + 0.22}] [expr {$x_top + 0.3}] [expr {$y - 0.2}]
-                draw::via2 $x_top $y
-                dict set reach bottom,$top_net [expr {max([dict get $reach bottom,$top_net], $x_top)}]
-
-                set x_bottom [expr {$right - 0.9}]
-                set y [dict get $track_y bottom,$bottom_net]
-                draw::rect metal3 [expr {$x_bottom - 0.3}] [expr {$bottom + 0.1}] [expr {$x_bottom + 0.3}] [expr {$y - 0.2}]
-                draw::via2 $x_bottom $y
-                dict set reach bottom,$bottom_net [expr {max([dict get $reach bottom,$bottom_net], $x_bottom)}]
-
-                set x [expr {$right + 1.5}]
+        if {$local} {
+            dict for {net xs} $reach {
+                track $net [dict get $track_y $net] [tcl::mathfunc::max {*}$xs]
+            }
+            upvar 1 $local_var extent
+            set extent [list [expr {$band_top + 0.4}] [expr {$x + 1.5}]]
+        } else {
+            dict for {net xs} $reach {
+                foreach x_tap $xs {band_tap $net $x_tap}
             }
         }
+        return [expr {$y0 + $height}]
+    }
 
-        dict for {key y} $track_y {
-            track [lindex [split $key ,] 1] $y [dict get $reach $key]
+    # a point on the common band that a track must reach
+    proc band_tap {net x} {
+        variable band_x
+        dict lappend band_x $net $x
+    }
+
+    # capacitors in a row centred on x_center, next to the band on side
+    # south or north of it, each plate dropped into the band: the top plate
+    # in met4 to a via stack 1.34 um clear of capm, the bottom plate in met3
+    proc roof {caps side x_center} {
+        variable sizes
+        variable nets
+        variable band_y
+        variable drops
+
+        set total -1.5
+        foreach entry $caps {
+            set total [expr {$total + [dict get $sizes [lindex $entry 0] w] + 1.86 + 1.5}]
         }
-        if {$beside} {
-            upvar 1 $extent_var extent
-            set extent [list [expr {$band_top + 0.4}] $x]
+        set ys [lsort -real [dict values $band_y]]
+        set x [expr {$x_center - $total / 2.0}]
+        foreach entry $caps {
+            lassign $entry name mirror
+            lassign [dict get $nets $name] top_net bottom_net
+            set w [dict get $sizes $name w]
+            set l [dict get $sizes $name l]
+            if {$side eq "south"} {
+                set y [expr {[lindex $ys 0] - 2.6 - ($l + 0.4)}]
+                if {$y < 2.5} {
+                    error "cmfb_second: $name would come within reach of the pins"
+                }
+            } else {
+                set y [expr {[lindex $ys end] + 2.6}]
+            }
+            set bbox [draw::device cap_mim_m3_1 $name $x $y w $w l $l]
+            if {$mirror eq "mirror"} {
+                set bbox [draw::flip $name x]
+            }
+            lassign $bbox left bottom right top
+
+            set x_top [expr {$mirror eq "mirror" ? $right - 0.9 : $left + 0.9}]
+            set x_bottom [expr {$mirror eq "mirror" ? $left + 0.9 : $right - 0.9}]
+            set y_top [dict get $band_y $top_net]
+            set y_bottom [dict get $band_y $bottom_net]
+            if {$side eq "south"} {
+                set stack [expr {$top - 0.2 + 1.44 + 0.22}]
+                draw::rect metal4 [expr {$x_top - 0.3}] [expr {$top - 0.8}] [expr {$x_top + 0.3}] [expr {$stack + 0.22}]
+                set plate [expr {$top - 0.1}]
+            } else {
+                set stack [expr {$bottom + 0.2 - 1.44 - 0.22}]
+                draw::rect metal4 [expr {$x_top - 0.3}] [expr {$bottom + 0.8}] [expr {$x_top + 0.3}] [expr {$stack - 0.22}]
+                set plate [expr {$bottom + 0.1}]
+            }
+            draw::via3 $x_top $stack
+            set reach [expr {$side eq "south" ? -0.22 : 0.22}]
+            set toward [expr {$y_top > $stack ? 0.2 : -0.2}]
+            draw::rect metal3 [expr {$x_top - 0.3}] [expr {$stack + $reach}] [expr {$x_top + 0.3}] [expr {$y_top + $toward}]
+            draw::via2 $x_top $y_top
+            lappend drops [list $top_net $x_top $stack $y_top]
+            band_tap $top_net $x_top
+
+            set toward [expr {$y_bottom > $plate ? 0.2 : -0.2}]
+            draw::rect metal3 [expr {$x_bottom - 0.3}] $plate [expr {$x_bottom + 0.3}] [expr {$y_bottom + $toward}]
+            draw::via2 $x_bottom $y_bottom
+            lappend drops [list $bottom_net $x_bottom $plate $y_bottom]
+            band_tap $bottom_net $x_bottom
+
+            set x [expr {$right + 1.5}]
         }
-        return $row_top
+    }
+
+    # a stack of row entries from y up at x0; returns the top
+    proc stack {entries x0 y} {
+        foreach row $entries {
+            set pieces [lassign $row kind]
+            if {$kind eq "mos"} {
+                set y [mos_row $pieces $x0 $y]
+                continue
+            }
+            set stacked [lassign $pieces passive]
+            set top [passive_row [lrange $passive 1 end] $x0 $y south extent]
+            lassign $extent band x_beside
+            set y $band
+            foreach inner $stacked {
+                set y [mos_row [lrange $inner 1 end] $x_beside $y]
+            }
+            set y [expr {max($y, $top + 0.4)}]
+        }
+        return $y
     }
 }
 
 proc draw_cmfb_second {} {
-    namespace upvar cmfb_second rows rows trunks trunks ports ports \
-        trunk_x trunk_x trunk_taps trunk_taps
+    namespace upvar cmfb_second lower lower upper upper under under over over band band pairs pairs \
+        roof_under roof_under roof_over roof_over trunks trunks ports ports \
+        trunk_x trunk_x trunk_taps trunk_taps band_y band_y band_x band_x far_ends far_ends \
+        drops drops serial serial
 
     draw::begin cmfb_second
-
-    # trunk positions, pins 1.2 um wide and 3 um apart
     set trunk_x {}
     set trunk_taps {}
-    set x 0.0
-    set last_port -1e9
-    foreach net $trunks {
-        set width [expr {$net in {VDD VSS} ? 1.2 : 0.4}]
-        set x [expr {$x + $width / 2.0}]
-        if {$net in $ports} {
-            set x [expr {max($x, $last_port + 4.4)}]
-            set last_port $x
-        }
-        dict set trunk_x $net $x
-        set x [expr {$x + $width / 2.0 + 0.6}]
-    }
-    set x_rows [expr {$x + 1.5}]
+    set band_y {}
+    set band_x {}
+    set far_ends {}
+    set drops {}
+    set serial 0
 
-    # device rows
-    set y 6.0
-    foreach row $rows {
-        set pieces [lassign $row kind]
-        if {$kind ne "beside"} {
-            set y [expr {[cmfb_second::${kind}_row $pieces $x_rows $y] + 1.6}]
-            continue
+    # trunk columns, pins 0.8 um wide and 0.6 um apart
+    set column {}
+    set x 0.1
+    set last_port -1e9
+    foreach nets $trunks {
+        set width [expr {[llength [lsearch -all -inline -regexp $nets {^VDD$|^VSS$}]] ? 0.6 : 0.4}]
+        set x [expr {$x + $width / 2.0}]
+        foreach net $nets {
+            if {$net in $ports} {
+                set x [expr {max($x, $last_port + 1.4)}]
+                set last_port $x
+            }
         }
-        set stacked [lassign $pieces passive]
-        set top [cmfb_second::passive_row [lrange $passive 1 end] $x_rows $y extent]
-        lassign $extent band x_beside
-        set y [expr {$band + 1.6}]
-        foreach inner $stacked {
-            set inner_pieces [lassign $inner inner_kind]
-            set y [expr {[cmfb_second::${inner_kind}_row $inner_pieces $x_beside $y] + 1.6}]
+        foreach net $nets {
+            dict set trunk_x $net $x
+            dict set column $net $nets
         }
-        set y [expr {max($y, $top + 1.6)}]
+        set x [expr {$x + $width / 2.0 + 0.3}]
+    }
+    set x_passive [expr {$x + 0.7}]
+
+    # transistor rows under the band, east of the resistor column
+    lassign [cmfb_second::passive_size $under] width_under height_under
+    lassign [cmfb_second::passive_size $over] width_over height_over
+    set x_rows [expr {$x_passive + max($width_under, $width_over) + 1.0}]
+    set y_base 2.0
+    set top_lower [cmfb_second::stack $lower $x_rows $y_base]
+
+    # the band, then the strings on both sides of it
+    set y [expr {max($top_lower + 0.4, $y_base + $height_under + 0.9)}]
+    foreach net $band {
+        dict set band_y $net $y
+        set y [expr {$y + 0.8}]
+    }
+    set band_top [expr {$y - 0.8}]
+    cmfb_second::passive_row $under $x_passive [expr {[dict get $band_y [lindex $band 0]] - 0.9 - $height_under}] north
+    set top_over [cmfb_second::passive_row $over $x_passive [expr {$band_top + 0.9}] south]
+
+    # transistor rows over the band
+    set top_upper [cmfb_second::stack $upper $x_rows [expr {$band_top + 0.4}]]
+
+    # far ends of strings on tracks over everything
+    set y [expr {max($top_over, $top_upper) + 0.5}]
+    foreach far $far_ends {
+        lassign $far net x half y_head
+        draw::rect metal1 [expr {$x - $half}] $y_head [expr {$x + $half}] $y
+        draw::via1 $x $y
+        cmfb_second::track $net $y $x
+        set y [expr {$y + 0.8}]
+    }
+
+    # capacitors over the rows on both sides of the band
+    select top cell
+    set x_east [lindex [box values] 2]
+    cmfb_second::roof $roof_under south [expr {$x_east / 2.0}]
+    cmfb_second::roof $roof_over north [expr {$x_east / 2.0}]
+
+    # band tracks, a pair's two drawn alike
+    set span {}
+    dict for {net xs} $band_x {
+        if {[dict exists $trunk_x $net]} {
+            lappend xs [dict get $trunk_x $net]
+        }
+        dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    foreach pair $pairs {
+        lassign $pair first second
+        lassign [dict get $span $first] west_first east_first
+        lassign [dict get $span $second] west_second east_second
+        set both [list [expr {min($west_first, $west_second)}] [expr {max($east_first, $east_second)}]]
+        dict set span $first $both
+        dict set span $second $both
+    }
+    dict for {net ends} $span {
+        lassign $ends west east
+        set y [dict get $band_y $net]
+        draw::rect metal2 [expr {$west - 0.2}] [expr {$y - 0.2}] [expr {$east + 0.2}] [expr {$y + 0.2}]
+        if {[dict exists $trunk_x $net]} {
+            dict lappend trunk_taps $net $y
+        }
+    }
+
+    # drops of different nets must not meet in met3
+    foreach first $drops {
+        foreach second $drops {
+            lassign $first net_a x_a from_a to_a
+            lassign $second net_b x_b from_b to_b
+            if {$net_a eq $net_b || abs($x_a - $x_b) >= 0.9} continue
+            if {max(min($from_a, $to_a), min($from_b, $to_b)) < min(max($from_a, $to_a), max($from_b, $to_b)) + 0.6} {
+                error "cmfb_second: the drops of $net_a and $net_b meet at x $x_a"
+            }
+        }
     }
 
     # trunks, pins and labels
-    foreach net $trunks {
-        set x [dict get $trunk_x $net]
-        set ys [lsort -real [dict get $trunk_taps $net]]
-        set half [expr {$net in {VDD VSS} ? 0.6 : 0.2}]
-        set y_low [lindex $ys 0]
-        if {$net in $ports} {
-            set y_low 0.9
+    set spans {}
+    dict for {net ys} $trunk_taps {
+        set ys [lsort -real $ys]
+        set y_low [expr {$net in $ports ? 0.9 : [lindex $ys 0]}]
+        dict set spans $net [list $y_low [lindex $ys end]]
+    }
+    foreach net $ports {
+        if {![dict exists $spans $net]} {
+            error "cmfb_second: port $net reaches no trunk"
         }
-        draw::rect metal1 [expr {$x - $half}] [expr {$y_low - 0.2}] \
-            [expr {$x + $half}] [expr {[lindex $ys end] + 0.2}]
-        foreach tap $ys {
+    }
+    dict for {net range} $spans {
+        lassign $range y_low y_high
+        foreach other [dict get $column $net] {
+            if {$other eq $net || ![dict exists $spans $other]} continue
+            lassign [dict get $spans $other] other_low other_high
+            if {$y_low < $other_high + 1.0 && $other_low < $y_high + 1.0} {
+                error "cmfb_second: trunks $net and $other overlap"
+            }
+        }
+        set x [dict get $trunk_x $net]
+        set half [expr {$net in {VDD VSS} ? 0.3 : 0.2}]
+        draw::rect metal1 [expr {$x - $half}] [expr {$y_low - 0.2}] [expr {$x + $half}] [expr {$y_high + 0.2}]
+        foreach tap [dict get $trunk_taps $net] {
             draw::via1 $x $tap
         }
         if {$net in $ports} {
             draw::via1 $x 0.9
-            draw::pin $net metal2 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.4 [expr {[lsearch $ports $net] + 1}]
+            draw::pin $net metal2 [expr {$x - 0.4}] 0 [expr {$x + 0.4}] 1.4 [expr {[lsearch $ports $net] + 1}]
         } else {
-            set y_top [lindex $ys end]
-            draw::rect metal1 [expr {$x - 0.2}] [expr {$y_top - 0.2}] [expr {$x + 0.2}] [expr {$y_top + 0.2}]
+            draw::rect metal1 [expr {$x - 0.2}] [expr {$y_high - 0.2}] [expr {$x + 0.2}] [expr {$y_high + 0.2}]
             label $net FreeSans 0.2 0 0 0 c metal1
         }
     }
