@@ -76,28 +76,29 @@ namespace eval cmfb_second {
 
     # transistor rows under and over the band, from the south edge up. A
     # device named in several pieces has its fingers shared among them, so
-    # the split pairs form a cross quad over two rows. A beside entry stacks
-    # its rows east of its resistor row, whose tracks stay in a band below it.
+    # the split pairs form a cross quad over two rows, and so do the tails
+    # east of them. A beside entry stacks its rows east of its resistor row,
+    # whose tracks stay in a band below it.
     variable lower {
-        {beside
-            {passive {XRA1 XRA2 XRB2 XRB1}}
-            {mos {XMA1 XMB1} {XMA2 XMB2} {XMTA XMTB}}
-            {mos {XMA2 XMB2} {XMA1 XMB1}}}
-    }
-    variable upper {
         {mos {XMDS XMOS}}
         {mos {XMDR XMOR}}
         {mos {XMND XMNO}}
         {mos {XMND XMNO}}
     }
+    variable upper {
+        {beside
+            {passive {XRA1 XRA2 XRB2 XRB1}}
+            {mos {XMA1 XMB1} {XMA2 XMB2} {XMTA XMTB}}
+            {mos {XMA2 XMB2} {XMA1 XMB1} {XMTB XMTA}}}
+    }
 
     # resistor pieces under and over the band, west to east
-    variable under {XRD1 XRD2}
+    variable under {{XRD1 XRD2}}
     variable over {{XRTP XRTM XRTN} {XRMP XRMN}}
 
-    # band tracks from the south up: the divider's first, then those that
-    # both sides reach, then those reached from above only
-    variable band {VDD REF2 VSS TAPP OUTP OUTN TAPN CTL2 MILP MILN}
+    # band tracks from the south up: those reached from below first, so
+    # that no two ends meet on their way in
+    variable band {VDD REF2 VSS OUTP OUTN TAPP TAPN CTL2 MILP MILN}
     variable pairs {{OUTP OUTN} {TAPP TAPN}}
 
     # capacitors under and over the band, west to east; a mirrored one has
@@ -105,10 +106,10 @@ namespace eval cmfb_second {
     variable roof_under {XCTP XCTM {XCTN mirror}}
     variable roof_over {XCMP XCD {XCMN mirror}}
 
-    # trunk columns in the channel, west to east; nets in one column must
-    # not overlap in y
+    # trunk columns in the channel, west to east. Nets in one column must
+    # not overlap in y: those under the band share with those over it.
     variable trunks {
-        VSS {IBIAS NMIR} TAILA OUTP TAILB OUTN SA1 VDD SA2 TAPP SB1 TAPN SB2 CTL2 REF2 SENSE REFSIDE
+        VSS SENSE IBIAS REFSIDE CTL2 SA1 {VDD TAILB} SA2 {OUTP TAPP} REF2 {OUTN TAPN} {NMIR TAILA} SB1 SB2
     }
     variable ports {VDD VSS IBIAS OUTP OUTN CTL2}
 
@@ -538,6 +539,7 @@ namespace eval cmfb_second {
             lappend boxes [draw::device res_high_po_[dict get $res_codes $width] $first $x $y0 {*}$params]
             set x [lindex $boxes end 2]
         }
+        set x_east $x
         set height 0
         foreach bbox $boxes {
             set height [expr {max($height, [draw::height $bbox])}]
@@ -612,7 +614,7 @@ namespace eval cmfb_second {
                 track $net [dict get $track_y $net] [tcl::mathfunc::max {*}$xs]
             }
             upvar 1 $local_var extent
-            set extent [list [expr {$band_top + 0.4}] [expr {$x + 1.5}]]
+            set extent [list [expr {$band_top + 0.4}] [expr {$x_east + 1.1}]]
         } else {
             dict for {net xs} $reach {
                 foreach x_tap $xs {band_tap $net $x_tap}
@@ -728,16 +730,16 @@ proc draw_cmfb_second {} {
     set drops {}
     set serial 0
 
-    # trunk columns, pins 0.8 um wide and 0.6 um apart
+    # trunk columns 0.6 um apart, pins 0.6 um wide and as far apart
     set column {}
-    set x 0.1
+    set x 0.05
     set last_port -1e9
     foreach nets $trunks {
-        set width [expr {[llength [lsearch -all -inline -regexp $nets {^VDD$|^VSS$}]] ? 0.6 : 0.4}]
+        set width [expr {[llength [lsearch -all -inline -regexp $nets {^VDD$|^VSS$}]] ? 0.5 : 0.34}]
         set x [expr {$x + $width / 2.0}]
         foreach net $nets {
             if {$net in $ports} {
-                set x [expr {max($x, $last_port + 1.4)}]
+                set x [expr {max($x, $last_port + 1.2)}]
                 set last_port $x
             }
         }
@@ -745,15 +747,15 @@ proc draw_cmfb_second {} {
             dict set trunk_x $net $x
             dict set column $net $nets
         }
-        set x [expr {$x + $width / 2.0 + 0.3}]
+        set x [expr {$x + $width / 2.0 + 0.26}]
     }
-    set x_passive [expr {$x + 0.7}]
+    set x_passive [expr {$x - 0.06}]
 
     # transistor rows under the band, east of the resistor column
     lassign [cmfb_second::passive_size $under] width_under height_under
     lassign [cmfb_second::passive_size $over] width_over height_over
     set x_rows [expr {$x_passive + max($width_under, $width_over) + 1.0}]
-    set y_base 2.0
+    set y_base 1.5
     set top_lower [cmfb_second::stack $lower $x_rows $y_base]
 
     # the band, then the strings on both sides of it
@@ -844,16 +846,16 @@ proc draw_cmfb_second {} {
             }
         }
         set x [dict get $trunk_x $net]
-        set half [expr {$net in {VDD VSS} ? 0.3 : 0.2}]
+        set half [expr {$net in {VDD VSS} ? 0.25 : 0.17}]
         draw::rect metal1 [expr {$x - $half}] [expr {$y_low - 0.2}] [expr {$x + $half}] [expr {$y_high + 0.2}]
         foreach tap [dict get $trunk_taps $net] {
             draw::via1 $x $tap
         }
         if {$net in $ports} {
             draw::via1 $x 0.9
-            draw::pin $net metal2 [expr {$x - 0.4}] 0 [expr {$x + 0.4}] 1.4 [expr {[lsearch $ports $net] + 1}]
+            draw::pin $net metal2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.4 [expr {[lsearch $ports $net] + 1}]
         } else {
-            draw::rect metal1 [expr {$x - 0.2}] [expr {$y_high - 0.2}] [expr {$x + 0.2}] [expr {$y_high + 0.2}]
+            draw::rect metal1 [expr {$x - 0.17}] [expr {$y_high - 0.2}] [expr {$x + 0.17}] [expr {$y_high + 0.2}]
             label $net FreeSans 0.2 0 0 0 c metal1
         }
     }
