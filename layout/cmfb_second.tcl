@@ -68,11 +68,11 @@ namespace eval cmfb_second {
         XCMN {MILN OUTN}
     }
 
-    # The block is a channel of trunks on the west, a column of resistor
-    # strings and a column of transistor rows, split by one band of tracks
-    # across the whole width. The strings under the band end on it from
-    # below, those over it from above, and the capacitors lie over the
-    # transistors on both sides with their plates dropped into the band.
+    # West to east the block holds a channel of trunks, a column of resistor
+    # strings and a column of transistor rows, all split by one band of
+    # tracks across the whole width. The strings end on the band from both
+    # sides, and the capacitors lie over the rows with their plates dropped
+    # into it.
 
     # transistor rows under and over the band, from the south edge up. A
     # device named in several pieces has its fingers shared among them, so
@@ -459,12 +459,11 @@ namespace eval cmfb_second {
         return [list $width $height]
     }
 
-    # resistor strings side by side from x0 with their cells' south edge at
-    # y0. Side is the way to the band, south or north: every string starts
-    # and ends on heads facing it, but for a far end, which is kept for a
-    # track beyond the block's rows. With local_var the row has a band of
-    # its own under it, which sets the name to the band's top and the x
-    # where rows beside it start; else it ends on the common band.
+    # resistor strings from x0 with their cells' south edge at y0, every end
+    # on a head facing the band on side south or north. An end on the far
+    # side is kept for a track over the whole block. With local_var the row
+    # gets a band of its own under it and the name is set to the band's top
+    # and the x where rows beside it start.
     proc passive_row {pieces x0 y0 side {local_var {}}} {
         variable sizes
         variable nets
@@ -629,9 +628,9 @@ namespace eval cmfb_second {
         dict lappend band_x $net $x
     }
 
-    # capacitors in a row centred on x_center, next to the band on side
-    # south or north of it, each plate dropped into the band: the top plate
-    # in met4 to a via stack 1.34 um clear of capm, the bottom plate in met3
+    # capacitors in a row centred on x_center on side south or north of the
+    # band, each plate dropped into it: the top plate in met4 to a via stack
+    # 1.34 um clear of capm, the bottom plate in met3
     proc roof {caps side x_center} {
         variable sizes
         variable nets
@@ -677,15 +676,15 @@ namespace eval cmfb_second {
                 set plate [expr {$bottom + 0.1}]
             }
             draw::via3 $x_top $stack
-            set reach [expr {$side eq "south" ? -0.22 : 0.22}]
-            set toward [expr {$y_top > $stack ? 0.2 : -0.2}]
-            draw::rect metal3 [expr {$x_top - 0.3}] [expr {$stack + $reach}] [expr {$x_top + 0.3}] [expr {$y_top + $toward}]
+            set landing [expr {$side eq "south" ? -0.22 : 0.22}]
+            set beyond [expr {$y_top > $stack ? 0.2 : -0.2}]
+            draw::rect metal3 [expr {$x_top - 0.3}] [expr {$stack + $landing}] [expr {$x_top + 0.3}] [expr {$y_top + $beyond}]
             draw::via2 $x_top $y_top
             lappend drops [list $top_net $x_top $stack $y_top]
             band_tap $top_net $x_top
 
-            set toward [expr {$y_bottom > $plate ? 0.2 : -0.2}]
-            draw::rect metal3 [expr {$x_bottom - 0.3}] $plate [expr {$x_bottom + 0.3}] [expr {$y_bottom + $toward}]
+            set beyond [expr {$y_bottom > $plate ? 0.2 : -0.2}]
+            draw::rect metal3 [expr {$x_bottom - 0.3}] $plate [expr {$x_bottom + 0.3}] [expr {$y_bottom + $beyond}]
             draw::via2 $x_bottom $y_bottom
             lappend drops [list $bottom_net $x_bottom $plate $y_bottom]
             band_tap $bottom_net $x_bottom
