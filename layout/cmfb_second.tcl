@@ -734,7 +734,7 @@ proc draw_cmfb_second {} {
     set x 0.05
     set last_port -1e9
     foreach nets $trunks {
-        set width [expr {[llength [lsearch -all -inline -regexp $nets {^VDD$|^VSS$}]] ? 0.5 : 0.34}]
+        set width [expr {"VDD" in $nets || "VSS" in $nets ? 0.5 : 0.34}]
         set x [expr {$x + $width / 2.0}]
         foreach net $nets {
             if {$net in $ports} {
