@@ -385,7 +385,7 @@ The decode is also written as synthesisable SystemVerilog (rtl/herdcm_decode.sv)
 Layout
 ------
 
-herdcm_core is drawn in Magic from the kit's generated devices by the scripts in layout/ and measures 584 by 186 um (108,824 um2 in ``signoff run signoff/herdcm_core.toml``). The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The common-mode load's four pfets share one row in one orientation, the cross-coupled pair interdigitated between the two diodes, and their four source resistors are one group of equal segments. Loop one's split pairs are interdigitated with their partners, and its compensation capacitor is one 4 by 3 array of MIM units over its own transistors, with XCMP, XCMN and its pins in a strip beside it (126.2 by 92.0 um in all). Loop two's split pairs form a cross quad over two rows, with their four source resistors as one group of equal segments beside it. The fingers that the wide setting switches in share the gencell of their fixed device, spread among its fingers or alternating with them, and the setting switches sit in a row of their own between the nfet row and stage two. The core passes DRC and LVS in ``signoff run signoff/herdcm_core.toml``.
+herdcm_core is drawn in Magic from the kit's generated devices by the scripts in layout/ and measures 584 by 186 um (108,824 um2 in ``signoff run signoff/herdcm_core.toml``). The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The common-mode load's four pfets share one row in one orientation, the cross-coupled pair interdigitated between the two diodes, and their four source resistors are one group of equal segments. Loop one's split pairs are interdigitated with their partners, and its compensation capacitor is one 4 by 3 array of MIM units over its own transistors, with XCMP, XCMN and its pins in a strip beside it (126.2 by 91.7 um in all). Loop two's split pairs form a cross quad over two rows, with their four source resistors as one group of equal segments beside it. The fingers that the wide setting switches in share the gencell of their fixed device, spread among its fingers or alternating with them, and the setting switches sit in a row of their own between the nfet row and stage two. The core passes DRC and LVS in ``signoff run signoff/herdcm_core.toml``.
 
 .. figure:: layout.png
 

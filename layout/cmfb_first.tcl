@@ -36,9 +36,6 @@ namespace eval cmfb_first {
     variable mim_space 0.84
     variable mim_clear 1.34
     variable wide_space 0.4
-
-    # the core's nearest channel track runs this far beyond the pin edge
-    variable channel_gap 0.8
 }
 
 proc cmfb_first::size {name key} {
@@ -185,7 +182,6 @@ proc cmfb_first::draw {} {
     variable mim_space
     variable mim_clear
     variable wide_space
-    variable channel_gap
 
     draw::begin cmfb_first
 
@@ -215,26 +211,26 @@ proc cmfb_first::draw {} {
     }
 
     # loop capacitor array over the whole block, every unit turned so that
-    # its bottom plate contact runs along its north edge. The generator's top
+    # its bottom plate contact runs along its south edge. The generator's top
     # plate metal4 lies 0.195 um inside the MIM and its contact strip 0.02 um
-    # inside the plate's edge, which sets the row pitch by met4.5b. The lowest
-    # row keeps capm.11 clearance from the core's channel.
+    # inside the plate's edge, which sets the row pitch by met4.5b. The contact
+    # strips of the lowest row keep the MIMs more than 1.34 um from the pin
+    # edge, so that the core's channel tracks may run close beyond it.
     set w [size XCC W]
     set columns [size XCC columns]
     set rows [expr {$units / $columns}]
-    set unit [turn XCC0 270]
+    set unit [turn XCC0 90]
     set unit_w [draw::width $unit]
     set unit_h [draw::height $unit]
     set margin [expr {($unit_w - $w) / 2.0}]
     set pitch_x [expr {$w + $mim_space}]
     set pitch_y [expr {$unit_h - 0.02 + $wide_space - $margin - 0.195}]
-    set y_cap [expr {$mim_clear - $channel_gap - $margin}]
     for {set k 0} {$k < $units} {incr k} {
-        if {$k > 0} {turn XCC$k 270}
-        draw::moveto XCC$k [expr {($k % $columns) * $pitch_x}] [expr {$y_cap + ($k / $columns) * $pitch_y}]
+        if {$k > 0} {turn XCC$k 90}
+        draw::moveto XCC$k [expr {($k % $columns) * $pitch_x}] [expr {($k / $columns) * $pitch_y}]
     }
     set array_e [expr {($columns - 1) * $pitch_x + $unit_w}]
-    set array_n [expr {$y_cap + ($rows - 1) * $pitch_y + $unit_h}]
+    set array_n [expr {($rows - 1) * $pitch_y + $unit_h}]
 
     # strip east of the array for the small caps, their landings and the
     # pins. The core lands each pin on metal3 just inside the south edge, which
@@ -463,7 +459,7 @@ proc cmfb_first::draw {} {
     draw::hwire metal4 $spine $x_comp [expr {$ye + 0.7}] 0.22
     set y_spine {}
     for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$y_cap + $r * $pitch_y + $margin + $w / 2.0}]
+        set y [expr {$r * $pitch_y + $unit_h - $margin - $w / 2.0}]
         draw::rect metal4 [expr {$margin + $w / 2.0}] [expr {$y - 1.0}] [expr {$spine + 0.25}] [expr {$y + 1.0}]
         lappend y_spine $y
     }
@@ -472,7 +468,7 @@ proc cmfb_first::draw {} {
     # bottom plates merged across the gaps between columns, and taken to VDD
     # through the first gap, west of the transistors
     for {set c 1} {$c < $columns} {incr c} {
-        draw::rect metal3 [expr {($c - 1) * $pitch_x + $unit_w}] $y_cap [expr {$c * $pitch_x}] $array_n
+        draw::rect metal3 [expr {($c - 1) * $pitch_x + $unit_w}] 0 [expr {$c * $pitch_x}] $array_n
     }
     set x_vdd [expr {($unit_w + $pitch_x) / 2.0}]
     if {$x_vdd + 1.0 > [draw::edge [dict get $dev(XMND) bb] w]} {

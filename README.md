@@ -110,7 +110,7 @@ The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch)
 
 ## Layout
 
-herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The four pfets of the first stage's common-mode load share one row in one orientation, the cross-coupled pair interdigitated between the diodes. Loop one's split pairs are interdigitated with their partners, and loop two's form a cross quad over two rows with their source resistors beside it. Loop one's compensation capacitor is one array of its twelve MIM units, 4 by 3, laid over the block's own transistors and resistor, which are wired on metal2 and below under its VDD bottom plate. XCMP and XCMN, drawn as mirror images of each other, and the block's pins sit in a 7.3 um strip along the block's west edge. The pins must stay clear of the array, because the core lands each of them on metal3 just inside the edge, and the strip is placed west so that the CTL1 track from the core's west end stays short. Loop one's block is 126.2 by 92.0 um. The fingers that the wide setting switches in are drawn in the gencell of their fixed device. The tail's, the replica source's and the sinks' are spread among the fixed fingers so that both sets share their centroid, and the replica pfet's and stage two's alternate with the fixed fingers one by one, stage two keeping its two sides common-centroid in either setting. The setting switches, the weak pull-down on WIDE and the two inverters that make WOFF and WON sit in a row of their own between the nfet row and stage two, each switch beside the gate line it drives. The Miller capacitors are placed over stage two, each switched one beside its fixed one, and their switches and zero resistors sit in the setting row under them, mirrored about the output columns. The strips of stage two, the sinks and the stage-one loads carry metal1 only where they meet their own track, so no output strip runs beside a supply strip in metal1. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 584 by 186 um, and `signoff run signoff/herdcm_core.toml` gives its area as 108,824 um2.
+herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The four pfets of the first stage's common-mode load share one row in one orientation, the cross-coupled pair interdigitated between the diodes. Loop one's split pairs are interdigitated with their partners, and loop two's form a cross quad over two rows with their source resistors beside it. Loop one's compensation capacitor is one array of its twelve MIM units, 4 by 3, laid over the block's own transistors and resistor, which are wired on metal2 and below under its VDD bottom plate. XCMP and XCMN, drawn as mirror images of each other, and the block's pins sit in a 7.3 um strip along the block's west edge. The pins must stay clear of the array, because the core lands each of them on metal3 just inside the edge, and the strip is placed west so that the CTL1 track from the core's west end stays short. Loop one's block is 126.2 by 91.7 um. The fingers that the wide setting switches in are drawn in the gencell of their fixed device. The tail's, the replica source's and the sinks' are spread among the fixed fingers so that both sets share their centroid, and the replica pfet's and stage two's alternate with the fixed fingers one by one, stage two keeping its two sides common-centroid in either setting. The setting switches, the weak pull-down on WIDE and the two inverters that make WOFF and WON sit in a row of their own between the nfet row and stage two, each switch beside the gate line it drives. The Miller capacitors are placed over stage two, each switched one beside its fixed one, and their switches and zero resistors sit in the setting row under them, mirrored about the output columns. The strips of stage two, the sinks and the stage-one loads carry metal1 only where they meet their own track, so no output strip runs beside a supply strip in metal1. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 584 by 186 um, and `signoff run signoff/herdcm_core.toml` gives its area as 108,824 um2.
 
 ![herdcm_core layout](doc/layout.png)
 
