@@ -232,9 +232,10 @@ proc cmfb_first::draw {} {
     set array_e [expr {($columns - 1) * $pitch_x + $unit_w}]
     set array_n [expr {($rows - 1) * $pitch_y + $unit_h}]
 
-    # strip east of the array for the small caps, their landings and the
-    # pins. The core lands each pin on metal3 just inside the south edge, which
-    # must not touch the array's bottom plate, so no pin may sit under it.
+    # strip east of the array, as drawn before the block is turned over, for
+    # the small caps, their landings and the pins. The core lands each pin on
+    # metal3 just inside the south edge, which must not touch the array's
+    # bottom plate, so no pin may sit under it.
     set strip [expr {$array_e + $mim_clear - $margin}]
     set spine [expr {$array_e + 0.55}]
 
