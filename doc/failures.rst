@@ -135,3 +135,15 @@ The first drawing of the wide setting put stage two's 320 fingers in one row, an
 Wide setting at the crossings
 -----------------------------
 The crossing run of the drawn core (``make crossings``) found three own rows of the wide setting missed, while the five corners meet them. Loop two's loop gain a decade above its crossover reads -9.4 dB at ss, 1.62 V, -40 C with res and cap low, against -12.0 dB at ss_cold. In the integrator network the gain-2 loop reads 48.0 deg at ss, 1.98 V, -40 C with res and cap high, and loop one 49.0 deg at ff, 1.98 V, -40 C with res and cap high. The integrator's gain-2 loop crosses close to the amplifier's own unity-gain frequency, which the cold corners at high supply push furthest up, and every change of the wide Miller network tried so far (three sizes of the capacitor and zero resistor, and the tail's share) traded this margin one for one against the wide unity-gain frequency at ss_hot and ff_hot, which keeps only 3.5 % above its 3 sigma limit. One attempt on the extracted decks of the crossing run (ngspice on the decks that signoff wrote, with the Miller capacitors' size changed in the extracted netlist) took the fixed capacitor to 20 um square, which leaves a 3 um switched section for the specified setting's 0.84 pF. It lifted loop one's integrator margin at ff, 1.98 V, -40 C by 2.1 deg but the gain-2 loop's at ss, 1.98 V, -40 C by only 0.4 deg, and cost 1.2 MHz at ff_hot, so it was not taken. Loop two's roll-off has had no attempt of its own. The three cases stand in the pending list.
+
+Stubs of both rows on one metal
+-------------------------------
+The first two-row floorplan of the core dropped every pin to its channel track on metal2, from the OTA above and from both loops below. LVS found OUTP shorted to PGATE: where a pin of the north row and a pin of the south row share an x, a stub that runs down to a low track overlaps one that runs up to a high track. The south row's stubs now rise on metal4, with a via2 and via3 stack at the pin and a via3 onto the track, so stubs from both rows may share an x.
+
+Isolation resistors in straight segments
+----------------------------------------
+The first drawing of the test mux made each 95 kOhm isolation resistor from nine straight res_high_po segments joined in series. Each segment carries the model's end resistance, about 8 % more in all, and the worst test bus error of the mux alone rose from 0.49 to 1.0 mV. Shorter segments to make up for it failed LVS, which compares the resistor's length. Each resistor is now one snake from the generator (nx 9). Magic extracts a snake 0.385 um short at each bend, so the segments are drawn that much longer, and the resistor extracts at 94.98 um.
+
+Loop one's capacitor against the narrower channel
+-------------------------------------------------
+With the channel's spacing cut from 0.8 to 0.6 um, DRC found two of loop one's MIM units within 1.34 um of the metal3 pads at its pins' via stacks (capm.11, and capm.2b in KLayout's deck), because the block lies upside down with its pins on the channel and the units' plates reached the pin edge. The units are now turned so that their contact strips face the pin edge, which keeps the plates clear of the pads.
