@@ -125,7 +125,7 @@ The rows hold with the sources of the gain-2 network at a common mode of VDD/2 p
 Electrical characteristics
 --------------------------
 
-The table below holds every row of ``signoff run signoff/herdcm.toml`` and ``signoff run signoff/herdcm_core.toml`` as they were run in the work tree on 2026-12-25 on the design of this release. Minimum and maximum are taken over the five corners (tt at 1.8 V and 27 C, ss at 1.62 V and 125 C or -40 C, ff at 1.98 V and -40 C or 125 C, with the passives' corner following the transistors'), over every test code and over the input common-mode range where the row asks for them. Typical is the tt value with code 00. The columns headed wide hold the own rows of the wide setting, with WIDE high. The netlist column says whether a figure comes from the model, the netlist extracted from the layout of herdcm_core (capacitance only), or the SPICE netlist of the test mux, which is not drawn. The run column names the configuration of the ``signoff run`` that made the figure.
+The table below holds every row of ``signoff run`` of signoff/herdcm.toml, herdcm_core.toml, herdcm_macro.toml and test_mux.toml as they were run in the work tree on 2026-12-26 on the design of this release. Minimum and maximum are taken over the five corners (tt at 1.8 V and 27 C, ss at 1.62 V and 125 C or -40 C, ff at 1.98 V and -40 C or 125 C, with the passives' corner following the transistors'), over every test code and over the input common-mode range where the row asks for them. Typical is the tt value with code 00. The columns headed wide hold the own rows of the wide setting, with WIDE high. The netlist column says whether a figure comes from the model or from the netlists extracted from the layouts of herdcm_core and test_mux (capacitance only), or of the whole macro. The run column names the configuration of the ``signoff run`` that made the figure.
 
 .. include:: characteristics.rst
 
@@ -171,7 +171,7 @@ Test bus
 
 TEST1 and TEST0 select one node at a time through a 95 kOhm res_high_po isolation resistor and a transmission gate. The resistor sits on the node side, so the 20 pF bus never loads a loop node directly. A bus that the tester has parked at a rail charges to the selected node with a time constant near 2 us. The outputs leave VDD/2 for a short time while the bus draws current from the node, and the recovery time below is measured until both outputs stay within 20 mV of VDD/2. With code 00 every gate is off, and the bus stays where the tester parked it.
 
-The levels and times below come from the test_bus bench in ``signoff run signoff/herdcm.toml`` (extracted core, schematic mux). Settling is the time after the code is applied until ATB stays within 5 mV of the node, with the bus parked at either rail, and the range is taken over the five corners.
+The levels and times below come from the test_bus bench in ``signoff run signoff/herdcm.toml`` (extracted core and mux). Settling is the time after the code is applied until ATB stays within 5 mV of the node, with the bus parked at either rail, and the range is taken over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -385,80 +385,40 @@ The decode is also written as synthesisable SystemVerilog (rtl/herdcm_decode.sv)
 Layout
 ------
 
-herdcm_core is drawn in Magic from the kit's generated devices by the scripts in layout/ and measures 584 by 186 um (108,824 um2 in ``signoff run signoff/herdcm_core.toml``). The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The common-mode load's four pfets share one row in one orientation, the cross-coupled pair interdigitated between the two diodes, and their four source resistors are one group of equal segments. Loop one's split pairs are interdigitated with their partners, and its compensation capacitor is one 4 by 3 array of MIM units over its own transistors, with XCMP, XCMN and its pins in a strip beside it (126.2 by 91.7 um in all). Loop two's split pairs form a cross quad over two rows, with their four source resistors as one group of equal segments beside it. The fingers that the wide setting switches in share the gencell of their fixed device, spread among its fingers or alternating with them, and the setting switches sit in a row of their own between the nfet row and stage two. The core passes DRC and LVS in ``signoff run signoff/herdcm_core.toml``.
-
-.. figure:: layout.png
-
-   herdcm_core as drawn.
-
-The macro herdcm places the test mux west of the core, both above a channel of five metal3 tracks that carry REF1, CTL1 (joined to PGATE), CTL2 (joined to NGATE) and the mux's supplies. Every port is taken down on metal4 to the south edge and labelled there. The macro measures 628.9 by 198.4 um (124,786 um2) and is delivered as build/layout/herdcm.gds with the abstract build/layout/herdcm.lef and the Verilog view verilog/herdcm.v. The pins below are read from the abstract, with x measured from the macro's west edge to the pin's west side. Each pin starts at the south edge (y = 0).
+herdcm is one drawn macro of 256.1 by 175.1 um (44,848 um2 in ``signoff run signoff/herdcm_macro.toml``), delivered as build/layout/herdcm.gds with its abstract build/layout/herdcm.lef and the Verilog view verilog/herdcm.v. ``make layout`` builds the GDS and the abstract, which Magic writes from the built layout. The OTA lies in a north row over a channel of metal3 tracks, and loop one and loop two lie upside down in a south row under it, so every block's pins face the channel. The test mux sits in a room at the south east corner, under the tracks of CTL1, REF1 and CTL2, which run through to the east edge. CTL1 is joined to PGATE and CTL2 to NGATE on metal4 at the channel's west end.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 20 20
+   :widths: 14 16 70
 
-   * - Pin
-     - Layer
-     - Side
-     - x (um)
-     - Width (um)
-   * - TEST1
-     - met4
-     - south
-     - 2.400
-     - 0.6
-   * - TEST0
-     - met4
-     - south
-     - 3.600
-     - 0.6
-   * - ATB
-     - met4
-     - south
-     - 37.910
-     - 0.6
-   * - WIDE
-     - met4
-     - south
-     - 81.495
-     - 1.0
-   * - IBIAS
-     - met4
-     - south
-     - 114.195
-     - 1.0
-   * - INP
-     - met4
-     - south
-     - 170.310
-     - 1.0
-   * - VSS
-     - met4
-     - south
-     - 181.740
-     - 3.0
-   * - INN
-     - met4
-     - south
-     - 193.170
-     - 1.0
-   * - OUTP
-     - met4
-     - south
-     - 197.370
-     - 1.0
-   * - OUTN
-     - met4
-     - south
-     - 202.570
-     - 1.0
-   * - VDD
-     - met4
-     - south
-     - 257.125
-     - 3.0
+   * - Block
+     - Size (um)
+     - Floorplan
+   * - OTA
+     - 238.7 by 60.8
+     - Stage two in one row with the replica beside it and the Miller capacitors over it, the setting switches with the Miller switches and zero resistors in a row under it, and the nfet row (mirror group, tail, input pair and sinks) along the channel.
+   * - Loop one
+     - 126.2 by 91.7
+     - The compensation capacitor as one 4 by 3 array of MIM units over the split pairs, mirrors and tails, with XCMP, XCMN and the pins in a strip beside it.
+   * - Loop two
+     - 79.9 by 86.3
+     - A band of tracks across the block, the capacitors over the transistor rows on either side of it, and the divider and tap string in a column beside the pins.
+   * - Test mux
+     - 38.5 by 36.6
+     - The decode's nfet and pfet rows, three alike switches in one orientation with each pfet beside its nfet, and the isolation resistors as snakes.
 
-VDD and VSS are straps from the core's supply tracks to the edge. They are sized for 2 mA, above the 1.5 mA that the wide setting draws at ff_hot (2.94 mW at 1.98 V), at a tenth of the 6.8 mA/um of average DC current that the kit's technology LEF (sky130_fd_sc_hd__nom.tlef) allows in met3 and met4 at Tj = 90 C, so the straps keep a margin at the 125 C corners, where the allowed density is lower. The macro passes DRC, LVS and the LEF check in ``signoff run signoff/herdcm_macro.toml``, and its extracted netlist holds the closed-loop gain error of the function bench within 1 % at every corner (0.101 to 0.137 %, ff_hot worst). The area row of that run, at most 45,000 um2, is pending until the core's floorplan is tightened.
+The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The common-mode load's four pfets share one row in one orientation, the cross-coupled pair interdigitated between the two diodes, and their four source resistors are one group of equal segments. Loop one's split pairs are interdigitated with their partners. Loop two's split pairs form a cross quad over two rows, with their four source resistors as one group of equal segments beside it. The fingers that the wide setting switches in share the gencell of their fixed device, spread among its fingers or alternating with them. Every MIM capacitor lies over wiring on metal2 or below only. The macro, the core and the mux each pass DRC (KLayout's deck and Magic's full rules) and LVS in their own ``signoff run``.
+
+.. figure:: layout.png
+
+   herdcm as drawn, each block outlined.
+
+Pin positions
+~~~~~~~~~~~~~
+
+.. include:: pins.rst
+
+The core's ports leave on metal3 at the west edge and the mux's code and bus pins on metal3 at the south edge. VDD and VSS are 3 um tracks, sized for 2 mA, above the 1.5 mA that the wide setting draws at ff_hot (2.94 mW at 1.98 V), at a tenth of the 6.8 mA/um of average DC current that the kit's technology LEF (sky130_fd_sc_hd__nom.tlef) allows in met3 at Tj = 90 C, so the supplies keep a margin at the 125 C corners, where the allowed density is lower.
 
 Notes
 -----

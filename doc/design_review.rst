@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who received only the requirements and the plan. Three later reviews worked cases through the landed circuit. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the run or bench that covers it. DR1 to DR8 come from the first review, R2-1 from the second, R3-1 to R3-8 from the third and R4-1 to R4-7 from the fourth, which read the loop gains over their whole band. W-1 to W-11 come from the reviews of the plan for the second bandwidth setting and from a feasibility run of that plan on schematic copies, and R5-1 to R5-4 from a review of the landed margin work. Figures named "the signoff run" come from ``signoff run signoff/herdcm.toml`` with herdcm_core extracted from its layout and test_mux simulated from its netlist, unless the entry says otherwise.
+The plan was reviewed before any design work by reviewers who received only the requirements and the plan. Three later reviews worked cases through the landed circuit. Each finding below has its failing case, its severity, the fix taken or the reason for none, and the run or bench that covers it. DR1 to DR8 come from the first review, R2-1 from the second, R3-1 to R3-8 from the third and R4-1 to R4-7 from the fourth, which read the loop gains over their whole band. W-1 to W-11 come from the reviews of the plan for the second bandwidth setting and from a feasibility run of that plan on schematic copies, and R5-1 to R5-4 from a review of the landed margin work. Figures named "the signoff run" come from ``signoff run signoff/herdcm.toml`` as it stood when the entry was written, with herdcm_core extracted from its layout of that time and test_mux simulated from its netlist, unless the entry says otherwise. The drawn macro, with every block re-placed and the mux drawn, was signed off afterwards, and its figures are in the datasheet.
 
 .. list-table::
    :header-rows: 1

@@ -110,11 +110,18 @@ The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch)
 
 ## Layout
 
-herdcm_core (the OTA with both error amplifiers, their compensation, the replica and the divider) is drawn in Magic from the kit's generated devices by the scripts in layout/: one for each block and layout/herdcm_core.tcl, which places the three blocks and joins their south-edge pins by metal3 tracks under them. The input pair is a two-row common-centroid array with dummies, and the replica sits beside the stage-two pfets. The four pfets of the first stage's common-mode load share one row in one orientation, the cross-coupled pair interdigitated between the diodes. Loop one's split pairs are interdigitated with their partners, and loop two's form a cross quad over two rows with their source resistors beside it. Loop one's compensation capacitor is one array of its twelve MIM units, 4 by 3, laid over the block's own transistors and resistor, which are wired on metal2 and below under its VDD bottom plate. XCMP and XCMN, drawn as mirror images of each other, and the block's pins sit in a 7.3 um strip along the block's west edge. The pins must stay clear of the array, because the core lands each of them on metal3 just inside the edge, and the strip is placed west so that the CTL1 track from the core's west end stays short. Loop one's block is 126.2 by 91.7 um. The fingers that the wide setting switches in are drawn in the gencell of their fixed device. The tail's, the replica source's and the sinks' are spread among the fixed fingers so that both sets share their centroid, and the replica pfet's and stage two's alternate with the fixed fingers one by one, stage two keeping its two sides common-centroid in either setting. The setting switches, the weak pull-down on WIDE and the two inverters that make WOFF and WON sit in a row of their own between the nfet row and stage two, each switch beside the gate line it drives. The Miller capacitors are placed over stage two, each switched one beside its fixed one, and their switches and zero resistors sit in the setting row under them, mirrored about the output columns. The strips of stage two, the sinks and the stage-one loads carry metal1 only where they meet their own track, so no output strip runs beside a supply strip in metal1. `make layout` builds build/layout/herdcm_core.gds, which is not committed, and `make layout_png` draws the picture below from it. The core is 584 by 186 um, and `signoff run signoff/herdcm_core.toml` gives its area as 108,824 um2.
+herdcm is one drawn macro of 256.1 by 175.1 um (44,848 um2), drawn in Magic from the kit's generated devices by the scripts in layout/. Every block script (ota, cmfb_first, cmfb_second, test_mux) holds only its placement, matching and wiring and draws through the procedures of layout/draw.tcl, which place generated devices, read their terminals and draw rectangles, vias and pins. layout/herdcm_core.tcl puts the OTA in a north row over a channel of metal3 tracks and both loops upside down in a south row under it, so that every block's pins face the channel. The north row's pins drop to their tracks on metal2 and the south row's rise on metal4. The channel's west end carries the core's ports, and layout/herdcm.tcl places the test mux in a room at the south east corner, joins its node pins to the tracks of CTL1, REF1 and CTL2, and joins CTL1 to PGATE and CTL2 to NGATE on metal4 as cells/herdcm.spice does. The core's ports are the macro's pins on the west edge and the mux's TEST1, TEST0 and ATB on the south edge.
 
-![herdcm_core layout](doc/layout.png)
+| block | size (um) | floorplan |
+|---|---|---|
+| OTA | 238.7 by 60.8 | stage two in one row with the replica beside it and the Miller capacitors over it, the setting switches with the Miller switches and zero resistors in a row under it, and the nfet row (mirror group, tail, input pair and sinks) along the channel |
+| loop one | 126.2 by 91.7 | the compensation capacitor as one 4 by 3 array of MIM units over the split pairs, mirrors and tails, XCMP, XCMN and the pins in a strip beside it |
+| loop two | 79.9 by 86.3 | a band of tracks across the block, the capacitors over the transistor rows on either side of it, the divider and the tap string in a column beside the pins |
+| test mux | 38.5 by 36.6 | the decode's two rows, three alike switches in one orientation (each pfet beside its nfet), the three isolation resistors as snakes |
 
-The macro herdcm is drawn by layout/herdcm.tcl, which places test_mux west of herdcm_core on a channel of metal3 tracks and reads every block pin from its label, so it follows a re-placement of either block. CTL1 is joined to PGATE and CTL2 to NGATE on their tracks, as in cells/herdcm.spice, and every port is taken down on metal4 to the south edge. `make layout` also builds build/layout/herdcm.gds and its abstract build/layout/herdcm.lef. The macro is 628.9 by 198.4 um (124,786 um2), and `signoff run signoff/herdcm_macro.toml -j 2` passes DRC, LVS, extraction and the LEF check and holds the function bench's gain error within 1 % at every corner on the extracted macro. Its area row (at most 45,000 um2) stays open until the core's floorplan is tightened. The pins and supply straps are given in the datasheet (Layout).
+The input pair is a two-row common-centroid array with dummies. The four pfets of the first stage's common-mode load share one row in one orientation, the cross-coupled pair interdigitated between the diodes. Loop one's split pairs are interdigitated with their partners, and loop two's form a cross quad over two rows with their source resistors beside it. The fingers that the wide setting switches in are drawn in the gencell of their fixed device, spread among the fixed fingers or alternating with them one by one, stage two keeping its two sides common-centroid in either setting. A MIM capacitor lies only over wiring on metal2 or below. `make layout` builds build/layout/herdcm.gds and its abstract build/layout/herdcm.lef, which Magic writes from the built layout, and neither is committed. `make layout_png` draws the picture below. The pins, with their layers and places read from the abstract, are in the datasheet (Layout).
+
+![herdcm layout](doc/layout.png)
 
 ## Use
 
