@@ -147,3 +147,13 @@ The first drawing of the test mux made each 95 kOhm isolation resistor from nine
 Loop one's capacitor against the narrower channel
 -------------------------------------------------
 With the channel's spacing cut from 0.8 to 0.6 um, DRC found two of loop one's MIM units within 1.34 um of the metal3 pads at its pins' via stacks (capm.11, and capm.2b in KLayout's deck), because the block lies upside down with its pins on the channel and the units' plates reached the pin edge. The units are now turned so that their contact strips face the pin edge, which keeps the plates clear of the pads.
+
+Loop one's wide margin in the tightened core
+--------------------------------------------
+Once the blocks were re-placed for the macro, loop one in the wide setting read 48.0 deg at ss_cold with the input common mode at VDD/2 - 100 mV (row pm_cm_first_wide, at least 50 deg) and 47.7 deg in the integrator network (pm_cm_first_integrator), against 51.0 and 50.9 deg on the core of the bandwidth issue. The joined CTL1 and PGATE carried 154 fF of wiring against 84 fF before, because both tracks ran from the channel's west end, where the top level joined them, and CTL1 lay beside REF1, loop one's reference, over its whole length. Three attempts followed, each through ``signoff sim`` of loop_cm1 at ss_cold with WIDE high.
+
+1. The joints moved to just east of the PGATE and NGATE stubs, every track that is no port of the macro spans only its own stubs, and loop one was turned back so that its CTL1 pin faces the channel's middle: 49.9 and 49.6 deg.
+2. The tracks reordered so that no control line runs beside REF1 or a sensed line: 49.8 and 49.6 deg, so the first order was kept.
+3. Loop two and loop one exchanged in the south row, which puts loop one's CTL1 pin under the OTA's PGATE pin and brings the joined net back to 87 fF: 49.9 and 49.7 deg. Loop two keeps 66.4 deg and a roll-off of -12.6 dB at ss_cold in the wide setting, and the wide unity-gain frequency reads 87.5 MHz at ss_hot, so this floorplan was kept.
+
+The rest of the loss is in loop one itself. Its compensation capacitor now lies over its split pairs and tails, and SENSE, REFSIDE and both tails each carry about 15 fF more to the capacitor's VDD plate. With 30 % of those nodes' capacitance taken out of the extracted deck, the integrator case gained 0.6 deg, which would meet both rows. A drawing that keeps the plate off those nodes has not been tried, and both rows stand in the pending list.

@@ -27,8 +27,9 @@ namespace eval herdcm {
     variable south {TEST1 TEST0 ATB}
     variable room {42.0 43.0}
 
-    # joints on metal4 in the channel's free west end
-    variable joints {CTL1 PGATE 1.9 CTL2 NGATE 3.1}
+    # joints on metal4 just east of each gate line's stub, where its
+    # control track runs beside it
+    variable joints {CTL1 PGATE CTL2 NGATE}
 
     proc shift {bb dx dy} {
         lassign $bb x0 y0 x1 y1
@@ -94,7 +95,10 @@ proc draw_herdcm {} {
     }
 
     # the core's control joints
-    foreach {a b x} $joints {
+    foreach {a b} $joints {
+        lassign $track($b) x0 y0 x1 y1
+        set x [expr {$x1 + 0.8}]
+        draw::rect metal3 $x0 $y0 [expr {$x + 0.3}] $y1
         herdcm::drop $x [herdcm::middle $track($b) y] [herdcm::middle $track($a) y]
     }
 
