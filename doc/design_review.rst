@@ -708,6 +708,8 @@ In the wide setting every group keeps at least 30 mV at ss_cold and its crossing
 Crossings
 ---------
 
+``make crossings`` has not been run again on the re-placed core of the drawn macro, so the table below describes the core before re-placement.
+
 ``make crossings`` writes a configuration under build/crossings with the corners below in place of the five of the limits file, and runs the short benches (open_loop, loop_diff, loop_cm1, loop_cm2, output_cm and test_bus) on the extracted core with every row that reads them. It is not part of CI.
 
 .. list-table::
@@ -774,7 +776,7 @@ Crossings
      - -40 C
      - nominal
 
-The crossing run of this design (``make crossings``, on the extracted core with the schematic mux, every row of both settings that reads the short benches) ended with SIGNOFF FAIL: three own rows of the wide setting are missed at a crossing, and every other row is met at every one of the eleven crossings, every code and input common mode. The worst figures were:
+The crossing run of the core of the bandwidth issue, before it was re-placed for the macro (``make crossings``, on the extracted core with the schematic mux, every row of both settings that reads the short benches) ended with SIGNOFF FAIL: three own rows of the wide setting are missed at a crossing, and every other row is met at every one of the eleven crossings, every code and input common mode. The worst figures were:
 
 .. list-table::
    :header-rows: 1
