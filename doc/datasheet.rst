@@ -385,7 +385,7 @@ The decode is also written as synthesisable SystemVerilog (rtl/herdcm_decode.sv)
 Layout
 ------
 
-herdcm is one drawn macro of 256.1 by 175.1 um (44,848 um2 in ``signoff run signoff/herdcm_macro.toml``), delivered as build/layout/herdcm.gds with its abstract build/layout/herdcm.lef and the Verilog view verilog/herdcm.v. ``make layout`` builds the GDS and the abstract, which Magic writes from the built layout. The OTA lies in a north row over a channel of metal3 tracks, and loop one and loop two lie upside down in a south row under it, so every block's pins face the channel. The test mux sits in a room at the south east corner, under the tracks of CTL1, REF1 and CTL2, which run through to the east edge. CTL1 is joined to PGATE and CTL2 to NGATE on metal4 at the channel's west end.
+herdcm is one drawn macro of 256.1 by 175.1 um (44,848 um2 in ``signoff run signoff/herdcm_macro.toml``), delivered as build/layout/herdcm.gds with its abstract build/layout/herdcm.lef and the Verilog view verilog/herdcm.v. ``make layout`` builds the GDS and the abstract, which Magic writes from the built layout. The OTA lies in a north row over a channel of metal3 tracks, and loop two and loop one lie upside down in a south row under it, loop one turned so that its CTL1 pin comes under the OTA's PGATE pin, so every block's pins face the channel. The test mux sits in a room at the south east corner, under the tracks of CTL1, REF1 and CTL2, which run through to the east edge. CTL1 is joined to PGATE and CTL2 to NGATE on metal4 beside the OTA's PGATE and NGATE stubs, and each loop's control line runs beside its joint partner or a quiet line, never beside a line that a loop senses.
 
 .. list-table::
    :header-rows: 1

@@ -110,7 +110,7 @@ The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch)
 
 ## Layout
 
-herdcm is one drawn macro of 256.1 by 175.1 um (44,848 um2), drawn in Magic from the kit's generated devices by the scripts in layout/. Every block script (ota, cmfb_first, cmfb_second, test_mux) holds only its placement, matching and wiring and draws through the procedures of layout/draw.tcl, which place generated devices, read their terminals and draw rectangles, vias and pins. layout/herdcm_core.tcl puts the OTA in a north row over a channel of metal3 tracks and both loops upside down in a south row under it, so that every block's pins face the channel. The north row's pins drop to their tracks on metal2 and the south row's rise on metal4. The channel's west end carries the core's ports, and layout/herdcm.tcl places the test mux in a room at the south east corner, joins its node pins to the tracks of CTL1, REF1 and CTL2, and joins CTL1 to PGATE and CTL2 to NGATE on metal4 as cells/herdcm.spice does. The core's ports are the macro's pins on the west edge and the mux's TEST1, TEST0 and ATB on the south edge.
+herdcm is one drawn macro of 256.1 by 175.1 um (44,848 um2), drawn in Magic from the kit's generated devices by the scripts in layout/. Every block script (ota, cmfb_first, cmfb_second, test_mux) holds only its placement, matching and wiring and draws through the procedures of layout/draw.tcl, which place generated devices, read their terminals and draw rectangles, vias and pins. layout/herdcm_core.tcl puts the OTA in a north row over a channel of metal3 tracks and both loops upside down in a south row under it, so that every block's pins face the channel, with loop one turned so that its CTL1 pin comes under the OTA's PGATE pin. The north row's pins drop to their tracks on metal2 and the south row's rise on metal4. The channel's west end carries the core's ports, and layout/herdcm.tcl places the test mux in a room at the south east corner, joins its node pins to the tracks of CTL1, REF1 and CTL2, and joins CTL1 to PGATE and CTL2 to NGATE on metal4 beside the OTA's gate stubs, as cells/herdcm.spice does. The core's ports are the macro's pins on the west edge and the mux's TEST1, TEST0 and ATB on the south edge.
 
 | block | size (um) | floorplan |
 |---|---|---|
