@@ -171,7 +171,7 @@ Test bus
 
 TEST1 and TEST0 select one node at a time through a 95 kOhm res_high_po isolation resistor and a transmission gate. The resistor sits on the node side, so the 20 pF bus never loads a loop node directly. A bus that the tester has parked at a rail charges to the selected node with a time constant near 2 us. The outputs leave VDD/2 for a short time while the bus draws current from the node, and the recovery time below is measured until both outputs stay within 20 mV of VDD/2. With code 00 every gate is off, and the bus stays where the tester parked it.
 
-The levels and times below come from the test_bus bench in ``signoff run signoff/herdcm.toml`` (extracted core and mux). Settling is the time after the code is applied until ATB stays within 5 mV of the node, with the bus parked at either rail, and the range is taken over the five corners.
+The times and errors below come from the test_bus bench in ``signoff run signoff/herdcm.toml`` of 2026-12-26 (extracted core and mux), and the levels from the same bench in the run of 2026-12-25, before the core was re-placed and the mux drawn. Settling is the time after the code is applied until ATB stays within 5 mV of the node, with the bus parked at either rail, and the range is taken over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -190,32 +190,32 @@ The levels and times below come from the test_bus bench in ``signoff run signoff
      - 
      - 
      - 
-     - 1.15 drift (ff_hot)
+     - 1.02 drift (ff_hot)
    * - 01
      - CTL1
      - 0.605
      - 0.329 to 0.926
-     - 10.6, 12.1 (ss_hot)
-     - 0.08, 0.12 (ss_hot)
-     - 0.28 (ss_cold)
+     - 10.6, 12.2 (ss_hot)
+     - 0.09, 0.13 (ss_hot)
+     - 0.20 (tt)
    * - 10
      - REF1
      - 0.948
      - 0.597 to 1.364
-     - 10.2, 12.1 (ss_hot)
+     - 10.9, 12.3 (ss_hot)
      - 0.03, 0.06 (ff_hot)
-     - 0.19 (ss_hot)
+     - 0.29 (ss_cold)
    * - 11
      - CTL2
      - 0.784
      - 0.754 to 0.816
-     - 10.4, 15.1 (ss_cold)
-     - 4.11, 4.76 (ss_hot)
-     - 0.50 (ss_cold)
+     - 10.4, 15.2 (ss_cold)
+     - 4.10, 4.73 (ss_hot)
+     - 0.58 (ss_cold)
 
-In the wide setting REF1 and CTL2 read as in the specified setting (0.948 and 0.785 V at tt), because the replica and the sinks switch in fingers at their own density. CTL1 sits lower (0.559 V at tt, 0.290 to 0.871 V over the corners), because the first-stage loads carry the larger tail current. The worst error at 20 us is 0.52 mV (code 11, ss_cold), the largest output excursion 243 mV (code 11, ff_hot) and the longest recovery 4.76 us (code 11, ss_hot), from the same run.
+In the wide setting REF1 and CTL2 read as in the specified setting (0.948 and 0.785 V at tt), because the replica and the sinks switch in fingers at their own density. CTL1 sits lower (0.559 V at tt, 0.290 to 0.871 V over the corners), because the first-stage loads carry the larger tail current. The worst error at 20 us is 0.59 mV (code 11, ss_cold), the largest output excursion 251 mV (code 11, ff_hot) and the longest recovery 4.74 us (code 11, ss_hot), from the run of 2026-12-26.
 
-Code 11 disturbs the outputs most, because the bus draws its charge from CTL2 and so from the sinks of stage two. The largest output excursion is 246 mV (ff_hot), and the outputs are back within 20 mV of VDD/2 after at most 4.76 us (ss_hot). Loop two's degenerated split pairs need a larger output error than before to deliver the bus current, so code 11 moves the outputs further and for longer than it did with undegenerated pairs (107 mV and 1.98 us). The transmission gates' pfets are 0.5 um long, so the off gates leak at most a few nanoamperes at 125 C. The nfets carry the mid-rail levels at ss and -40 C, where the long pfets are off.
+Code 11 disturbs the outputs most, because the bus draws its charge from CTL2 and so from the sinks of stage two. The largest output excursion is 254 mV (ff_hot), and the outputs are back within 20 mV of VDD/2 after at most 4.73 us (ss_hot). Loop two's degenerated split pairs need a larger output error than before to deliver the bus current, so code 11 moves the outputs further and for longer than it did with undegenerated pairs (107 mV and 1.98 us). The transmission gates' pfets are 0.5 um long, so the off gates leak at most a few nanoamperes at 125 C. The nfets carry the mid-rail levels at ss and -40 C, where the long pfets are off.
 
 Offset and common mode under mismatch
 -------------------------------------
@@ -236,46 +236,46 @@ Mismatch runs use the kit's mismatch models with fixed seeds at the typical corn
      - tt, 50
      - 
      - 
-     - 2.06 (sigma)
+     - 1.98 (sigma)
      - mV
    * - Output common mode less VDD/2
      - tt, 30
-     - 1.95
-     - -8.15
-     - 12.06
+     - 2.52
+     - -7.40
+     - 12.44
      - mV
    * - Output common mode less VDD/2, outputs 0.6 V apart
      - tt, 30
-     - 1.80
-     - -8.50
-     - 12.11
+     - 2.40
+     - -7.62
+     - 12.42
      - mV
    * - Supply power
      - tt, 30
-     - 1.39
-     - 1.26
-     - 1.51
+     - 1.37
+     - 1.29
+     - 1.46
      - mW
    * - Unity-gain frequency
      - ss_hot, 30
-     - 48.5
-     - 46.1
-     - 50.9
+     - 48.2
+     - 46.4
+     - 50.0
      - MHz
    * - Unity-gain frequency, wide setting
      - ss_hot, 30
-     - 88.1
-     - 82.8
-     - 93.4
+     - 87.2
+     - 83.3
+     - 91.0
      - MHz
    * - Least in-band phase margin of loop two
      - ss_cold, VDD/2 - 100 mV, 30
      - 
-     - 68.9 (least)
+     - 68.8 (least)
      - 
      - deg
 
-The figures come from ``signoff run signoff/herdcm.toml`` on the extracted core. The common-mode spread is set by loop one's split pairs and loop two's, whose offsets move the first-stage and output common modes, and it is wider than with undegenerated loop-two pairs, which held it within -5.3 to 7.1 mV. No trim is provided.
+The figures come from ``signoff run signoff/herdcm.toml`` of 2026-12-26 on the extracted core and mux. The common-mode spread is set by loop one's split pairs and loop two's, whose offsets move the first-stage and output common modes, and it is wider than with undegenerated loop-two pairs, which held it within -5.3 to 7.1 mV. No trim is provided.
 
 Model
 -----
@@ -385,7 +385,7 @@ The decode is also written as synthesisable SystemVerilog (rtl/herdcm_decode.sv)
 Layout
 ------
 
-herdcm is one drawn macro of 256.1 by 175.1 um (44,848 um2 in ``signoff run signoff/herdcm_macro.toml``), delivered as build/layout/herdcm.gds with its abstract build/layout/herdcm.lef and the Verilog view verilog/herdcm.v. ``make layout`` builds the GDS and the abstract, which Magic writes from the built layout. The OTA lies in a north row over a channel of metal3 tracks, and loop two and loop one lie upside down in a south row under it, loop one turned so that its CTL1 pin comes under the OTA's PGATE pin, so every block's pins face the channel. The test mux sits in a room at the south east corner, under the tracks of CTL1, REF1 and CTL2, which run through to the east edge. CTL1 is joined to PGATE and CTL2 to NGATE on metal4 beside the OTA's PGATE and NGATE stubs, and each loop's control line runs beside its joint partner or a quiet line, never beside a line that a loop senses.
+herdcm is one drawn macro of 254.1 by 176.2 um (44,777 um2 in ``signoff run signoff/herdcm_macro.toml``), delivered as build/layout/herdcm.gds with its abstract build/layout/herdcm.lef and the Verilog view verilog/herdcm.v. ``make layout`` builds the GDS and the abstract, which Magic writes from the built layout. The OTA lies in a north row over a channel of metal3 tracks, and loop two and loop one lie upside down in a south row under it, loop one turned so that its CTL1 pin comes under the OTA's PGATE pin, so every block's pins face the channel. The test mux sits in a room at the south east corner, under the tracks of CTL1, REF1 and CTL2, which run through to the east edge. CTL1 is joined to PGATE and CTL2 to NGATE on metal4 beside the OTA's PGATE and NGATE stubs, and each loop's control line runs beside its joint partner or a quiet line, never beside a line that a loop senses.
 
 .. list-table::
    :header-rows: 1
@@ -423,4 +423,4 @@ The core's ports leave on metal3 at the west edge and the mux's code and bus pin
 Notes
 -----
 
-Every figure of the specification's table is met, and so is every own row of the project in both settings, among them the DC gain margin of 63 dB, the in-band phase margin, gain margin and roll-off of every loop, the loops in the integrator network, and the power budget of 1.4 mW at tt. The wide setting meets 80 MHz at every corner and at 3 sigma of 30 mismatch samples at ss_hot. In the wide setting loop one's tails keep 14.3 mV of VDS - VDSAT at ss_cold, 0.2 mV less than in the specified setting (design review, W-9).
+Every figure of the specification's table is met, and so is every own row of the project in both settings but two, among them the DC gain margin of 63 dB, the in-band phase margin, gain margin and roll-off of every loop, and the power budget of 1.4 mW at tt. The wide setting meets 80 MHz at every corner and at 3 sigma of 30 mismatch samples at ss_hot. On the core as re-placed for the macro, loop one misses 50 deg in the wide setting at ss_cold by 0.1 deg with the input common mode at VDD/2 - 100 mV and by 0.3 deg in the integrator network, and both rows are open. In the wide setting loop one's tails keep 14.3 mV of VDS - VDSAT at ss_cold, 0.2 mV less than in the specified setting (design review, W-9).

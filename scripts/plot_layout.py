@@ -90,7 +90,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        pixels, view = render(args.layout, 1000, 700)
+        pixels, view = render(args.layout, 760, 530)
         outline, found = blocks(args.layout)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"plot_layout: {error}", file=sys.stderr)
@@ -100,7 +100,7 @@ def main(argv=None):
         print(f"plot_layout: {args.layout} has no instance of {', '.join(missing)}", file=sys.stderr)
         return 1
 
-    figure, axes = plt.subplots(figsize=(7.5, 5.2))
+    figure, axes = plt.subplots(figsize=(6.4, 4.6))
     axes.imshow(pixels, extent=(view.left, view.right, view.bottom, view.top), interpolation="bilinear")
     for name, box in found:
         axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(),
@@ -114,7 +114,7 @@ def main(argv=None):
     axes.set_ylabel("um")
     axes.set_title(f"herdcm, {outline.width():.1f} x {outline.height():.1f} um", fontsize=10)
     figure.tight_layout()
-    figure.savefig(args.image, dpi=110)
+    figure.savefig(args.image, dpi=90)
     print(f"wrote {args.image}")
     return 0
 

@@ -28,64 +28,68 @@ A second bandwidth setting serves a wider channel whose filter keeps its resisto
 
 ## Results
 
-The table follows the table of electrical characteristics in the datasheet (doc/datasheet.rst) and is written with it by scripts/datasheet_table.py (`make datasheet`). Its figures come from `signoff run signoff/herdcm.toml` and `signoff run signoff/herdcm_core.toml` as they were run in the work tree on 2026-12-25 on the design of this commit, at the five corners of the limits file, with every test code and input common mode that a row asks for. Minimum and maximum are taken over those runs, and typical is the tt value with code 00. The wide columns hold the own rows of the wide setting (WIDE high). herdcm_core is simulated from the netlist that Magic extracts from its layout (capacitance only) and test_mux from its SPICE netlist, so signoff labels the rows "met on the schematic" because test_mux has no layout.
+The table follows the table of electrical characteristics in the datasheet (doc/datasheet.rst) and is written with it by scripts/datasheet_table.py (`make datasheet`). Its figures come from `signoff run` of signoff/herdcm.toml, herdcm_core.toml, herdcm_macro.toml and test_mux.toml as they were run in the work tree on 2026-12-26 on the design of this commit (`make test`), at the five corners of the limits file, with every test code and input common mode that a row asks for. Minimum and maximum are taken over those runs, and typical is the tt value with code 00. The wide columns hold the own rows of the wide setting (WIDE high). herdcm_core and test_mux are simulated from the netlists that Magic extracts from their layouts (capacitance only), and the rows of herdcm_macro from the netlist of the whole drawn macro.
 
 | parameter | condition | unit | min | typ | max | limit | wide min | wide typ | wide max | wide limit | netlist | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Differential DC gain | open loop, gain-2 network as load | dB | 65.8 | 67.5 | 68.2 | at least 60 | 65.5 | 67.6 | 68.6 | at least 60 | extracted core, schematic mux | herdcm |
-| Unity-gain frequency | open loop, gain-2 network as load | MHz | 48.5 | 62.2 | 75.6 | at least 40 | 86.5 | 107.5 | 133.8 | at least 80 | extracted core, schematic mux | herdcm |
-| Unity-gain frequency under mismatch | ss_hot, 30 samples, mean and 3 sigma | MHz | 46.1 | 48.5 | 50.9 | at least 40 | 82.8 | 88.1 | 93.4 | at least 80 | extracted core, schematic mux | herdcm |
-| Model unity-gain frequency error | model against the transistors' open-loop AC | % | 1.44 | 1.74 | 1.88 | at most 10 | 0.129 | 1.34 | 3.9 | at most 10 | model and extracted core, schematic mux | herdcm |
-| Phase margin, gain-2 loop | every test code | deg | 62.7 | 66.4 | 69.2 | at least 50 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Phase margin, gain-2 loop | input common mode VDD/2 +-100 mV | deg | 62.5 |  | 69.3 | at least 50 | 65 | 67.2 | 70.4 | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, gain-2 loop, core alone | no test mux | deg | 62.7 | 66.4 | 69.2 | at least 50 |  |  |  |  | extracted core | herdcm_core |
-| Phase margin, common-mode loop one | loop two closed, every test code | deg | 60 | 62.9 | 67.2 | at least 50 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop one | input common mode VDD/2 +-100 mV | deg | 59.7 |  | 67.4 | at least 50 | 51 | 60.7 | 63.9 | at least 50 | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop two | loop one closed, every test code | deg | 81.4 | 87.1 | 94.7 | at least 50 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop two | input common mode VDD/2 +-100 mV | deg | 79.2 |  | 94.7 | at least 50 | 68.5 | 92.1 | 102.4 | at least 50 | extracted core, schematic mux | herdcm |
-| In-band phase margin, gain-2 loop | least wherever the loop gain exceeds 1, every code and input common mode | deg | 62.5 | 66.4 | 69.3 | at least 30 | 65 | 67.2 | 70.4 | at least 30 | extracted core, schematic mux | herdcm |
-| In-band phase margin, common-mode loop one | least wherever the loop gain exceeds 1, every code and input common mode | deg | 58.7 | 62.9 | 66.7 | at least 30 | 44.9 | 60.6 | 63.9 | at least 30 | extracted core, schematic mux | herdcm |
-| In-band phase margin, common-mode loop two | least wherever the loop gain exceeds 1, every code and input common mode | deg | 70 | 79.5 | 84.2 | at least 30 | 53.4 | 82.5 | 88.8 | at least 30 | extracted core, schematic mux | herdcm |
-| In-band phase margin, common-mode loop two, under mismatch | ss_cold, input common mode VDD/2 - 100 mV, 30 samples, least | deg | 68.9 |  | 72.2 | at least 30 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Gain margin, gain-2 loop | every code and input common mode | dB | 17.4 | 17.9 | 18.9 | at least 10 | 12.6 | 13.7 | 16.3 | at least 10 | extracted core, schematic mux | herdcm |
-| Gain margin, common-mode loop one | every code and input common mode | dB | 28.7 | 32.8 | 45.1 | at least 10 | 30.6 | 33 | 39.7 | at least 10 | extracted core, schematic mux | herdcm |
-| Gain margin, common-mode loop two | every code and input common mode | dB | 35.5 | 39 | 42.4 | at least 10 | 34 | 38.3 | 42.2 | at least 10 | extracted core, schematic mux | herdcm |
-| Loop gain a decade above the crossover, gain-2 loop | every code and input common mode | dB | -33.4 | -31.6 | -29.8 | at most -10 | -35.2 | -34.8 | -31.8 | at most -10 | extracted core, schematic mux | herdcm |
-| Loop gain a decade above the crossover, common-mode loop one | every code and input common mode | dB | -47.3 | -42 | -33.1 | at most -10 | -39.5 | -39.2 | -34.3 | at most -10 | extracted core, schematic mux | herdcm |
-| Loop gain a decade above the crossover, common-mode loop two | every code and input common mode | dB | -15.4 | -15.1 | -13.4 | at most -10 | -16.8 | -16.2 | -12 | at most -10 | extracted core, schematic mux | herdcm |
-| Phase margin, gain-2 loop, integrator | 2 pF across each 40 kOhm, code 00 | deg | 67 | 71.1 | 74.4 | at least 50 | 51.2 | 59.1 | 70.7 | at least 50 | extracted core, schematic mux | herdcm |
-| In-band phase margin, gain-2 loop, integrator | 2 pF across each 40 kOhm, code 00 | deg | 67 | 71.1 | 74.4 | at least 30 | 51.2 | 59.1 | 70.7 | at least 30 | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop one, integrator | 2 pF across each 40 kOhm, code 00 | deg | 58.4 | 61.3 | 63.4 | at least 50 | 50.9 | 58.1 | 59.8 | at least 50 | extracted core, schematic mux | herdcm |
-| In-band phase margin, common-mode loop one, integrator | 2 pF across each 40 kOhm, code 00 | deg | 58.4 | 61.3 | 63.4 | at least 30 | 50.9 | 58.1 | 59.1 | at least 30 | extracted core, schematic mux | herdcm |
-| Phase margin, common-mode loop two, integrator | 2 pF across each 40 kOhm, code 00 | deg | 79.4 | 86.6 | 92.7 | at least 50 | 70.8 | 90.4 | 100.3 | at least 50 | extracted core, schematic mux | herdcm |
-| In-band phase margin, common-mode loop two, integrator | 2 pF across each 40 kOhm, code 00 | deg | 75.7 | 82.6 | 83.1 | at least 30 | 61.2 | 79.4 | 86.7 | at least 30 | extracted core, schematic mux | herdcm |
-| Output common-mode error, abs(VOCM - VDD/2) | input common mode VDD/2 +-100 mV | mV | 1.89 | 2.25 | 2.92 | at most 20 | 1.91 | 2.26 | 2.94 | at most 20 | extracted core, schematic mux | herdcm |
-| Output common-mode error at full swing | outputs 0.6 V apart | mV | 1.8 | 2.15 | 2.81 | at most 20 | 1.81 | 2.17 | 2.84 | at most 20 | extracted core, schematic mux | herdcm |
-| Output common mode after a source common-mode step | 300 mV step either way, from 2 us after | mV | 1.91 | 2.27 | 2.94 | at most 20 | 1.92 | 2.27 | 2.95 | at most 20 | extracted core, schematic mux | herdcm |
-| Output common-mode error under mismatch | tt, 30 samples, mean and 3 sigma | mV | -8.15 | 1.95 | 12.1 | at least -20, at most 20 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Output common-mode error at full swing under mismatch | tt, 30 samples, mean and 3 sigma | mV | -8.5 | 1.8 | 12.1 | at least -20, at most 20 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Input-referred offset, sigma | tt, 50 samples, no trim | mV |  | 2.06 |  | at most 3 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Input-referred noise density | 1 MHz, from .noise | nV/rtHz | 13.3 | 13.3 | 13.3 | at most 20 (stretch) | 11.9 | 11.9 | 11.9 | at most 20 | extracted core, schematic mux | herdcm |
+| Differential DC gain | open loop, gain-2 network as load | dB | 65.8 | 67.5 | 68.2 | at least 60 | 65.5 | 67.6 | 68.6 | at least 60 | extracted core and mux | herdcm |
+| Unity-gain frequency | open loop, gain-2 network as load | MHz | 48.3 | 62 | 75.3 | at least 40 | 86 | 106.6 | 132.6 | at least 80 | extracted core and mux | herdcm |
+| Unity-gain frequency under mismatch | ss_hot, 30 samples, mean and 3 sigma | MHz | 46.4 | 48.2 | 50 | at least 40 | 83.3 | 87.2 | 91 | at least 80 | extracted core and mux | herdcm |
+| Model unity-gain frequency error | model against the transistors' open-loop AC | % | 1.22 | 1.47 | 1.65 | at most 10 | 0.591 | 1.81 | 4.38 | at most 10 | model and extracted core and mux | herdcm |
+| Phase margin, gain-2 loop | every test code | deg | 60 | 63.9 | 66.8 | at least 50 |  |  |  |  | extracted core and mux | herdcm |
+| Phase margin, gain-2 loop | input common mode VDD/2 +-100 mV | deg | 59.8 |  | 66.9 | at least 50 | 61.7 | 64.1 | 67.4 | at least 50 | extracted core and mux | herdcm |
+| Phase margin, gain-2 loop, core alone | no test mux | deg | 60 | 63.9 | 66.8 | at least 50 |  |  |  |  | extracted core | herdcm_core |
+| Phase margin, common-mode loop one | loop two closed, every test code | deg | 59 | 61.9 | 66.3 | at least 50 |  |  |  |  | extracted core and mux | herdcm |
+| Phase margin, common-mode loop one | input common mode VDD/2 +-100 mV | deg | 58.7 |  | 66.5 | at least 50 | 49.9 | 59.6 | 62.8 | at least 50 | extracted core and mux | herdcm |
+| Phase margin, common-mode loop two | loop one closed, every test code | deg | 79.4 | 84.9 | 92.5 | at least 50 |  |  |  |  | extracted core and mux | herdcm |
+| Phase margin, common-mode loop two | input common mode VDD/2 +-100 mV | deg | 77.2 |  | 92.4 | at least 50 | 66.4 | 89.7 | 99.9 | at least 50 | extracted core and mux | herdcm |
+| In-band phase margin, gain-2 loop | least wherever the loop gain exceeds 1, every code and input common mode | deg | 59.8 | 63.9 | 66.9 | at least 30 | 61.7 | 64.1 | 67.4 | at least 30 | extracted core and mux | herdcm |
+| In-band phase margin, common-mode loop one | least wherever the loop gain exceeds 1, every code and input common mode | deg | 58.2 | 61.9 | 66.4 | at least 30 | 43.3 | 59.6 | 62.8 | at least 30 | extracted core and mux | herdcm |
+| In-band phase margin, common-mode loop two | least wherever the loop gain exceeds 1, every code and input common mode | deg | 70.6 | 79.9 | 84.2 | at least 30 | 53.2 | 80.8 | 87.4 | at least 30 | extracted core and mux | herdcm |
+| In-band phase margin, common-mode loop two, under mismatch | ss_cold, input common mode VDD/2 - 100 mV, 30 samples, least | deg | 68.8 |  | 72.5 | at least 30 |  |  |  |  | extracted core and mux | herdcm |
+| Gain margin, gain-2 loop | every code and input common mode | dB | 16.9 | 17.6 | 18.6 | at least 10 | 12.9 | 13.7 | 16.2 | at least 10 | extracted core and mux | herdcm |
+| Gain margin, common-mode loop one | every code and input common mode | dB | 29.1 | 33.7 | 36.8 | at least 10 | 31.2 | 34 | 41.7 | at least 10 | extracted core and mux | herdcm |
+| Gain margin, common-mode loop two | every code and input common mode | dB | 35.3 | 38.6 | 41.8 | at least 10 | 33.8 | 37.9 | 41.5 | at least 10 | extracted core and mux | herdcm |
+| Loop gain a decade above the crossover, gain-2 loop | every code and input common mode | dB | -34.7 | -32.9 | -31.1 | at most -10 | -36.2 | -36 | -33.2 | at most -10 | extracted core and mux | herdcm |
+| Loop gain a decade above the crossover, common-mode loop one | every code and input common mode | dB | -49.5 | -42.1 | -33.4 | at most -10 | -40.2 | -39.9 | -34.8 | at most -10 | extracted core and mux | herdcm |
+| Loop gain a decade above the crossover, common-mode loop two | every code and input common mode | dB | -15.5 | -15.1 | -13.5 | at most -10 | -16.6 | -16 | -12.3 | at most -10 | extracted core and mux | herdcm |
+| Phase margin, gain-2 loop, integrator | 2 pF across each 40 kOhm, code 00 | deg | 66.6 | 70.7 | 74.1 | at least 50 | 51.5 | 59.2 | 70.4 | at least 50 | extracted core and mux | herdcm |
+| In-band phase margin, gain-2 loop, integrator | 2 pF across each 40 kOhm, code 00 | deg | 66.6 | 70.7 | 74.1 | at least 30 | 51.5 | 59.2 | 70.4 | at least 30 | extracted core and mux | herdcm |
+| Phase margin, common-mode loop one, integrator | 2 pF across each 40 kOhm, code 00 | deg | 57.4 | 60.3 | 62.4 | at least 50 | 49.7 | 57 | 58.7 | at least 50 | extracted core and mux | herdcm |
+| In-band phase margin, common-mode loop one, integrator | 2 pF across each 40 kOhm, code 00 | deg | 57.4 | 60.3 | 62.4 | at least 30 | 49.7 | 57 | 58.6 | at least 30 | extracted core and mux | herdcm |
+| Phase margin, common-mode loop two, integrator | 2 pF across each 40 kOhm, code 00 | deg | 77.4 | 84.5 | 90.6 | at least 50 | 68.6 | 87.6 | 97.6 | at least 50 | extracted core and mux | herdcm |
+| In-band phase margin, common-mode loop two, integrator | 2 pF across each 40 kOhm, code 00 | deg | 74.1 | 80.9 | 84.4 | at least 30 | 60 | 77.5 | 84.6 | at least 30 | extracted core and mux | herdcm |
+| Output common-mode error, abs(VOCM - VDD/2) | input common mode VDD/2 +-100 mV | mV | 1.89 | 2.25 | 2.92 | at most 20 | 1.9 | 2.26 | 2.94 | at most 20 | extracted core and mux | herdcm |
+| Output common-mode error at full swing | outputs 0.6 V apart | mV | 1.8 | 2.15 | 2.82 | at most 20 | 1.81 | 2.17 | 2.84 | at most 20 | extracted core and mux | herdcm |
+| Output common mode after a source common-mode step | 300 mV step either way, from 2 us after | mV | 1.91 | 2.27 | 2.94 | at most 20 | 1.92 | 2.27 | 2.95 | at most 20 | extracted core and mux | herdcm |
+| Output common-mode error under mismatch | tt, 30 samples, mean and 3 sigma | mV | -7.4 | 2.52 | 12.4 | at least -20, at most 20 |  |  |  |  | extracted core and mux | herdcm |
+| Output common-mode error at full swing under mismatch | tt, 30 samples, mean and 3 sigma | mV | -7.62 | 2.4 | 12.4 | at least -20, at most 20 |  |  |  |  | extracted core and mux | herdcm |
+| Input-referred offset, sigma | tt, 50 samples, no trim | mV |  | 1.98 |  | at most 3 |  |  |  |  | extracted core and mux | herdcm |
+| Input-referred noise density | 1 MHz, from .noise | nV/rtHz | 13.3 | 13.3 | 13.3 | at most 20 (stretch) | 11.9 | 11.9 | 11.9 | at most 20 | extracted core and mux | herdcm |
 | HD3 | 1.2 Vpp differential output at 2 MHz, gain-2 loop | dBc | -96.4 | -87.8 | -82.8 | at most -60 (stretch) |  |  |  |  | model | herdcm |
-| Supply power | idle, 20 uA bias | mW | 1.38 | 1.38 | 1.38 | at most 1.6 | 2.44 | 2.44 | 2.44 | at most 3.2 | extracted core, schematic mux | herdcm |
-| Supply power under mismatch | tt, 30 samples, mean and 3 sigma | mW | 1.26 | 1.39 | 1.51 | at most 1.6 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Closed-loop gain error against 2 | 1.2 Vpp at 1 MHz, TEST stepping through every code | % | 0.116 | 0.116 | 0.116 | at most 1 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Closed-loop gain error against 2 | differential step | % | 0.124 | 0.135 | 0.163 | at most 1 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Output common-mode excursion at a code change | 1.2 Vpp at 1 MHz, first 5 us after each change | mV | 28.3 | 28.3 | 28.3 | at most 300 | 28 | 28 | 28 | at most 300 | extracted core, schematic mux | herdcm |
-| Output common mode after a code change | 1.2 Vpp at 1 MHz, from 10 us after each change | mV | 2.71 | 2.71 | 2.71 | at most 20 | 2.76 | 2.76 | 2.76 | at most 20 | extracted core, schematic mux | herdcm |
-| Output common mode after WIDE changes | 1.2 Vpp at 1 MHz, from 5 us after a change either way | mV | 2.76 | 2.76 | 2.76 | at most 20 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Gain shift after WIDE changes | against the settled gain, 5 us after a change either way | % | 6.67e-05 | 6.67e-05 | 6.67e-05 | at most 0.1 |  |  |  |  | extracted core, schematic mux | herdcm |
-| Start-up time | outputs within 20 mV of VDD/2 after the supply ramp | us | 0.025 | 0.585 | 1.57 | at most 10 | 0.045 | 0.618 | 1.61 | at most 10 | extracted core, schematic mux | herdcm |
-| Test bus error, abs(ATB - node) | codes 01 to 11, 20 us into 20 pF | mV | 0.0071 |  | 0.503 | at most 5 | 0.007 |  | 0.52 | at most 5 | extracted core, schematic mux | herdcm |
-| Output excursion while the bus settles | bus parked at either rail | mV | 1.88 | 2.23 | 246.2 | at most 300 | 1.9 | 2.26 | 243.4 | at most 300 | extracted core, schematic mux | herdcm |
-| Output recovery after a code change | bus parked at either rail | us | 0 | 0 | 4.76 | at most 10 | 0 | 0 | 4.76 | at most 10 | extracted core, schematic mux | herdcm |
-| Test bus drift with TEST at 00 | parked at either rail, 20 us into 20 pF | mV | 0.0137 | 0.0352 | 1.15 | at most 5 |  |  |  |  | extracted core, schematic mux | herdcm |
+| Supply power | idle, 20 uA bias | mW | 1.38 | 1.38 | 1.38 | at most 1.6 | 2.44 | 2.44 | 2.44 | at most 3.2 | extracted core and mux | herdcm |
+| Supply power under mismatch | tt, 30 samples, mean and 3 sigma | mW | 1.29 | 1.37 | 1.46 | at most 1.6 |  |  |  |  | extracted core and mux | herdcm |
+| Closed-loop gain error against 2 | 1.2 Vpp at 1 MHz, TEST stepping through every code | % | 0.105 | 0.105 | 0.105 | at most 1 |  |  |  |  | extracted core and mux | herdcm |
+| Closed-loop gain error against 2 | differential step | % | 0.124 | 0.135 | 0.163 | at most 1 |  |  |  |  | extracted core and mux | herdcm |
+| Output common-mode excursion at a code change | 1.2 Vpp at 1 MHz, first 5 us after each change | mV | 49.7 | 49.7 | 49.7 | at most 300 | 59.8 | 59.8 | 59.8 | at most 300 | extracted core and mux | herdcm |
+| Output common mode after a code change | 1.2 Vpp at 1 MHz, from 10 us after each change | mV | 4.07 | 4.07 | 4.07 | at most 20 | 4.04 | 4.04 | 4.04 | at most 20 | extracted core and mux | herdcm |
+| Output common mode after WIDE changes | 1.2 Vpp at 1 MHz, from 5 us after a change either way | mV | 4.06 | 4.06 | 4.06 | at most 20 |  |  |  |  | extracted core and mux | herdcm |
+| Gain shift after WIDE changes | against the settled gain, 5 us after a change either way | % | 6.23e-08 | 6.23e-08 | 6.23e-08 | at most 0.1 |  |  |  |  | extracted core and mux | herdcm |
+| Start-up time | outputs within 20 mV of VDD/2 after the supply ramp | us | 0.225 | 0.585 | 1.57 | at most 10 | 0.275 | 0.614 | 1.61 | at most 10 | extracted core and mux | herdcm |
+| Test bus error, abs(ATB - node) | codes 01 to 11, 20 us into 20 pF | mV | 0.01 |  | 0.575 | at most 5 | 0.01 |  | 0.594 | at most 5 | extracted core and mux | herdcm |
+| Output excursion while the bus settles | bus parked at either rail | mV | 1.88 | 2.23 | 254.0 | at most 300 | 1.9 | 2.26 | 250.9 | at most 300 | extracted core and mux | herdcm |
+| Output recovery after a code change | bus parked at either rail | us | 0 | 0 | 4.73 | at most 10 | 0 | 0 | 4.74 | at most 10 | extracted core and mux | herdcm |
+| Test bus drift with TEST at 00 | parked at either rail, 20 us into 20 pF | mV | 0.086 | 0.116 | 1.02 | at most 5 |  |  |  |  | extracted core and mux | herdcm |
+| Test bus error, mux alone | each node through its resistance, 20 us into 20 pF | mV | 0.015 |  | 0.597 | at most 5 |  |  |  |  | extracted mux | test_mux |
+| Test bus drift with TEST at 00, mux alone | parked at either rail, 20 us into 20 pF | mV | 0.086 | 0.116 | 1.02 | at most 5 |  |  |  |  | extracted mux | test_mux |
+| Closed-loop gain error against 2, whole macro | 1.2 Vpp at 1 MHz, TEST stepping through every code | % | 0.0904 | 0.105 | 0.127 | at most 1 |  |  |  |  | extracted macro | herdcm_macro |
+| Macro area | core, test mux, channel and ports | um2 | 44777.4 |  | 44777.4 | at most 45000 |  |  |  |  | drawn macro | herdcm_macro |
 | Decode testbench failures | every code, both orders of each pair |  | 0 | 0 | 0 | at most 0 |  |  |  |  | RTL in Icarus | herdcm |
 | Unknown decode outputs | TEST driven to 00 from unknown, then every code |  | 0 | 0 | 0 | at most 0 |  |  |  |  | RTL in Icarus | herdcm |
 | Decode worst slack | slow and fast corners, 5 % derate, setup and hold | ns | 38.6 | 38.6 | 38.6 | at least 0 |  |  |  |  | sky130hd flow | herdcm |
 | Decode routing, DRC and antenna violations | routed |  | 0 | 0 | 0 | at most 0 |  |  |  |  | sky130hd flow | herdcm |
 
-Every row of the specification's table is met, and so is every own row of the project in both settings, among them the DC gain margin of 63 dB (65.8 dB at worst, ff_hot), the in-band phase margin, gain margin and roll-off of each of the three loops at every corner, test code and input common mode, the loops in the integrator network of an active-RC filter, and the power budget of 1.4 mW at tt. The wide setting meets its 80 MHz at every corner (86.5 MHz at worst, ff_hot) and at 3 sigma of 30 mismatch samples at ss_hot (82.8 MHz). The crossing run (`make crossings`) and the headroom tables of both settings (`make headroom`) are recorded in the design review.
+Every row of the specification's table is met, and so is every own row of the project in both settings but two, among them the DC gain margin of 63 dB (65.8 dB at worst, ff_hot), the in-band phase margin, gain margin and roll-off of each of the three loops at every corner, test code and input common mode, and the power budget of 1.4 mW at tt. The wide setting meets its 80 MHz at every corner (86.0 MHz at worst, ff_hot) and at 3 sigma of 30 mismatch samples at ss_hot (83.3 MHz). The two rows missed are loop one's in the wide setting at ss_cold on the re-placed core: 49.9 deg with the input common mode at VDD/2 - 100 mV (pm_cm_first_wide) and 49.7 deg in the integrator network (pm_cm_first_integrator), each against at least 50 deg, so `signoff run signoff/herdcm.toml` ends SIGNOFF OPEN with both in signoff/pending. The design failures note Loop one's wide margin in the tightened core gives their three attempts. The crossing run (`make crossings`, on the core before it was re-placed) and the headroom tables of both settings (`make headroom`) are recorded in the design review.
 
 ## Test decode
 
@@ -110,7 +114,7 @@ The planted fault decode_codes_swapped (tests/faults/decode_codes_swapped.patch)
 
 ## Layout
 
-herdcm is one drawn macro of 256.1 by 175.1 um (44,848 um2), drawn in Magic from the kit's generated devices by the scripts in layout/. Every block script (ota, cmfb_first, cmfb_second, test_mux) holds only its placement, matching and wiring and draws through the procedures of layout/draw.tcl, which place generated devices, read their terminals and draw rectangles, vias and pins. layout/herdcm_core.tcl puts the OTA in a north row over a channel of metal3 tracks and both loops upside down in a south row under it, so that every block's pins face the channel, with loop one turned so that its CTL1 pin comes under the OTA's PGATE pin. The north row's pins drop to their tracks on metal2 and the south row's rise on metal4. The channel's west end carries the core's ports, and layout/herdcm.tcl places the test mux in a room at the south east corner, joins its node pins to the tracks of CTL1, REF1 and CTL2, and joins CTL1 to PGATE and CTL2 to NGATE on metal4 beside the OTA's gate stubs, as cells/herdcm.spice does. The core's ports are the macro's pins on the west edge and the mux's TEST1, TEST0 and ATB on the south edge.
+herdcm is one drawn macro of 254.1 by 176.2 um (44,777 um2), drawn in Magic from the kit's generated devices by the scripts in layout/. Every block script (ota, cmfb_first, cmfb_second, test_mux) holds only its placement, matching and wiring and draws through the procedures of layout/draw.tcl, which place generated devices, read their terminals and draw rectangles, vias and pins. layout/herdcm_core.tcl puts the OTA in a north row over a channel of metal3 tracks and both loops upside down in a south row under it, so that every block's pins face the channel, with loop one turned so that its CTL1 pin comes under the OTA's PGATE pin. The north row's pins drop to their tracks on metal2 and the south row's rise on metal4. The channel's west end carries the core's ports, and layout/herdcm.tcl places the test mux in a room at the south east corner, joins its node pins to the tracks of CTL1, REF1 and CTL2, and joins CTL1 to PGATE and CTL2 to NGATE on metal4 beside the OTA's gate stubs, as cells/herdcm.spice does. The core's ports are the macro's pins on the west edge and the mux's TEST1, TEST0 and ATB on the south edge.
 
 | block | size (um) | floorplan |
 |---|---|---|
@@ -139,7 +143,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The picture below is the one that `make` draws, copied into doc/ by `make datasheet`. It shows the outputs, their common mode and ATB from 2 us before to 6 us after each change of the test code. The outputs follow twice the source through every change, and code 11 moves the common mode furthest (28 mV), because the bus draws its charge from CTL2.
+The picture below is the one that `make` draws, copied into doc/ by `make datasheet`. It shows the outputs, their common mode and ATB from 2 us before to 6 us after each change of the test code. The outputs follow twice the source through every change. The step to code 01 kicks the common mode furthest, 49.7 mV for about 0.2 us, against 28.3 mV with the mux simulated from its schematic, and its cause has not been traced. Code 11 moves it by about 30 mV for a few microseconds while the bus draws its charge from CTL2.
 
 ![outputs and test bus at tt around each code change](doc/function_tt.png)
 
