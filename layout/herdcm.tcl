@@ -24,7 +24,6 @@ namespace eval herdcm {
     # the mux sits in the room at the core's south east corner, its code and
     # bus pins on the macro's south edge and its node pins facing the channel
     variable mux {VDD VSS TEST1 TEST0 CTL1 REF1 CTL2 ATB}
-    variable south {TEST1 TEST0 ATB}
     variable room {42.0 43.0}
 
     # joints on metal4 just east of each gate line's stub, where its
@@ -49,7 +48,7 @@ namespace eval herdcm {
 }
 
 proc draw_herdcm {} {
-    namespace upvar herdcm ports ports core core west west mux mux south south room room joints joints
+    namespace upvar herdcm ports ports core core west west mux mux room room joints joints
 
     # test_mux.tcl saves no .mag of its devices, so the mux comes from its GDS
     units microns

@@ -15,9 +15,9 @@ namespace eval herdcm_core {
     variable south {cmfb_second cmfb_first}
 
     # channel tracks on metal3 from the north row down, with their widths,
-    # a dash for an empty slot. Every loop's control line runs beside its
-    # own joint partner or a quiet line, never beside a line that a loop
-    # senses, and IBIAS keeps the outputs apart.
+    # a dash for an empty slot. Each loop's control line runs beside its
+    # joint partner, a supply, WIDE or REF1, never beside the first-stage or
+    # output lines that the loops sense, and IBIAS keeps the outputs apart.
     # The supplies carry 2 mA at a tenth of the 6.8 mA/um that the kit's
     # technology LEF allows in met3 at 90 C, for margin at 125 C.
     variable tracks {
