@@ -120,7 +120,7 @@ Operating conditions
 Input common-mode range
 -----------------------
 
-The rows hold with the sources of the gain-2 network at a common mode of VDD/2 plus or minus 100 mV in both settings, which puts the OTA's own inputs within VDD/2 plus or minus 67 mV. Above that range the loops keep their margins: a schematic sweep of loop_diff, loop_cm1 and loop_cm2 (``signoff sim --schematic``, code 00, at ss_cold, ss_hot, ff_cold and ff_hot) read at least 63.1 deg at the crossover, 56.9 deg in band and 11.9 dB of gain margin at VDD/2 + 300 mV in either setting. Below it the stage-one tail leaves saturation at the slow corners, the first stage then passes the input common mode, and the common-mode loops lose their margin. The same sweep at VDD/2 - 150 mV held in the specified setting (loop two 39.5 deg in band at ss_cold) but not in the wide one, where loop two's opened loop had an unstable pole at ss_cold. At VDD/2 - 200 mV neither setting held at ss_cold. The circuit itself stays stable there and recovers. The cm_step bench steps the sources' common mode 300 mV up and back, then 300 mV down and back, and the output common mode is back within 20 mV of VDD/2 2 us after every step at every corner in both settings (row cm_step_settle, at most 2.95 mV). The step down to VDD/2 - 300 mV kicks it furthest, 88 mV in the specified setting and 202 mV in the wide one at ss_cold (``signoff sim signoff/herdcm.toml cm_step`` on the extracted core).
+The rows hold with the sources of the gain-2 network at a common mode of VDD/2 plus or minus 100 mV in both settings, which puts the OTA's own inputs within VDD/2 plus or minus 67 mV. Above that range the loops keep their margins: a schematic sweep of loop_diff, loop_cm1 and loop_cm2 (``signoff sim --schematic``, code 00, at ss_cold, ss_hot, ff_cold and ff_hot) read at least 63.1 deg at the crossover, 56.9 deg in band and 11.9 dB of gain margin at VDD/2 + 300 mV in either setting. Below it the stage-one tail leaves saturation at the slow corners, the first stage then passes the input common mode, and the common-mode loops lose their margin. The same sweep at VDD/2 - 150 mV held in the specified setting (loop two 39.5 deg in band at ss_cold) but not in the wide one, where loop two's opened loop had an unstable pole at ss_cold. At VDD/2 - 200 mV neither setting held at ss_cold. The circuit itself stays stable there and recovers. The cm_step bench steps the sources' common mode 300 mV up and back, then 300 mV down and back, and the output common mode is back within 20 mV of VDD/2 2 us after every step at every corner in both settings (row cm_step_settle, at most 2.95 mV). The step down to VDD/2 - 300 mV kicks it furthest, 88 mV in the specified setting and 202 mV in the wide one at ss_cold (``signoff sim signoff/herdcm.toml cm_step`` on the extracted core of 2026-12-25, before it was re-placed for the macro).
 
 Electrical characteristics
 --------------------------
@@ -375,7 +375,7 @@ The Python model (model/herdcm.py) takes its parameters at each corner and in ea
      - 70.6
      - -88.2
 
-The figures come from the model bench in ``signoff run signoff/herdcm.toml``, run in each setting (rows model_ugf and model_ugf_wide). The model's output common-mode error is the systematic part only. At 1.2 Vpp the transistors themselves reach -58.5 dBc at 5 MHz in the specified setting, so -60 dBc holds up to about 4.7 MHz (Model document, HD3 records).
+The figures come from the model bench in ``signoff run signoff/herdcm.toml`` of 2026-12-25, run in each setting on the extracted core before it was re-placed for the macro. The rows model_ugf and model_ugf_wide of the run of 2026-12-26, on the re-placed core, are in the table of characteristics. The model's output common-mode error is the systematic part only. At 1.2 Vpp the transistors themselves reach -58.5 dBc at 5 MHz in the specified setting, so -60 dBc holds up to about 4.7 MHz (Model document, HD3 records).
 
 Test decode
 -----------

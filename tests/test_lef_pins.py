@@ -8,16 +8,66 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "scripts", "lef_pins.py")
 CASES = os.path.join(HERE, "cases")
 
+# a small abstract typed in here, so that no LEF is kept in the project
+MACRO = """\
+VERSION 5.7 ;
+MACRO herdcm
+  CLASS BLOCK ;
+  FOREIGN herdcm ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 100.000 BY 50.000 ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 40.000 3.000 43.000 ;
+    END
+  END VDD
+  PIN ATB
+    DIRECTION INOUT ;
+    PORT
+      LAYER met3 ;
+        RECT 90.000 0.000 90.600 0.600 ;
+    END
+  END ATB
+  PIN OUTP
+    DIRECTION OUTPUT ;
+    PORT
+      LAYER met4 ;
+        RECT 99.000 10.000 100.000 11.000 ;
+    END
+  END OUTP
+  OBS
+      LAYER met1 ;
+        RECT 0.000 0.000 100.000 50.000 ;
+  END
+END herdcm
+END LIBRARY
+"""
+
+ABSTRACTS = {
+    "macro.lef": MACRO,
+    "inner.lef": MACRO.replace("RECT 90.000 0.000 90.600 0.600 ;", "RECT 90.000 5.000 90.600 5.600 ;"),
+    "no_layer.lef": MACRO.replace("      LAYER met4 ;\n", ""),
+    "truncated.lef": "".join(MACRO.splitlines(keepends=True)[:20]),
+}
+
 
 def run(case, tmp_path, *extra):
     out = tmp_path / "pins.rst"
-    result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, case), str(out), *extra],
+    if case in ABSTRACTS:
+        source = tmp_path / case
+        source.write_text(ABSTRACTS[case])
+    else:
+        source = os.path.join(CASES, case)
+    result = subprocess.run([sys.executable, SCRIPT, str(source), str(out), *extra],
                             capture_output=True, text=True)
     return result, out
 
 
 def test_pins_by_side(tmp_path):
-    result, out = run("lef_pins_macro.lef", tmp_path)
+    result, out = run("macro.lef", tmp_path)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "100.000 by 50.000 um" in text
@@ -29,9 +79,9 @@ def test_pins_by_side(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("lef_pins_inner.lef", "pin ATB: pin does not reach the macro's edge"),
-    ("lef_pins_no_layer.lef", "pin OUTP lacks a direction, layer or shape"),
-    ("lef_pins_truncated.lef", "MACRO herdcm has no END"),
+    ("inner.lef", "pin ATB: pin does not reach the macro's edge"),
+    ("no_layer.lef", "pin OUTP lacks a direction, layer or shape"),
+    ("truncated.lef", "MACRO herdcm has no END"),
     ("empty.txt", "no MACRO herdcm"),
 ])
 def test_broken_abstract_fails(tmp_path, case, message):
@@ -42,7 +92,7 @@ def test_broken_abstract_fails(tmp_path, case, message):
 
 
 def test_other_macro_fails(tmp_path):
-    result, _ = run("lef_pins_macro.lef", tmp_path, "--macro", "nomacro")
+    result, _ = run("macro.lef", tmp_path, "--macro", "nomacro")
     assert result.returncode == 1
     assert "no MACRO nomacro" in result.stderr
 

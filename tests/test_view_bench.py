@@ -66,30 +66,22 @@ def test_unclipped_outputs_fail(tmp_path):
     assert figures["failures"] == 2
 
 
-def test_broken_view_fails(tmp_path):
+@pytest.mark.parametrize("part, old, new, message", [
+    ("verilog/herdcm.v", None, "module herdcm (\n", "iverilog exits"),
+    ("benches/herdcm_view_tb.sv", '$display("failures = %0d", failures);', "", "no failures"),
+    ("benches/herdcm_view_tb.sv", "    $finish;", '    $fatal(1, "stopped");', None),
+], ids=["broken_view", "missing_summary", "crash"])
+def test_run_without_summary_fails(tmp_path, part, old, new, message):
     project = copy_project(tmp_path)
-    (project / "verilog" / "herdcm.v").write_text("module herdcm (\n")
+    if old is None:
+        (project / part).write_text(new)
+    else:
+        edit(project / part, old, new)
     result, figures = run(project)
     assert result.returncode == 1
     assert figures == {}
-    assert "iverilog exits" in result.stderr
-
-
-def test_missing_summary_fails(tmp_path):
-    project = copy_project(tmp_path)
-    edit(project / "benches" / "herdcm_view_tb.sv", '$display("failures = %0d", failures);', "")
-    result, figures = run(project)
-    assert result.returncode == 1
-    assert figures == {}
-    assert "no failures" in result.stderr
-
-
-def test_crash_fails(tmp_path):
-    project = copy_project(tmp_path)
-    edit(project / "benches" / "herdcm_view_tb.sv", "    $finish;", '    $fatal(1, "stopped");')
-    result, figures = run(project)
-    assert result.returncode == 1
-    assert figures == {}
+    if message is not None:
+        assert message in result.stderr
 
 
 def test_missing_tool_fails(tmp_path):
