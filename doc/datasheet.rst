@@ -81,7 +81,7 @@ Operating conditions
      - 27
      - 125
      - C
-   * - Bias current into IBIAS
+   * - Bias current into IBIAS. Every characteristic is taken at exactly 20 uA, no tolerance of the bias is characterised, and the unity-gain frequency falls with a lower bias.
      -
      - 20
      -

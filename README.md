@@ -1,6 +1,6 @@
 # herdcm
 
-herdcm is a fully differential two-stage OTA in SKY130 for the active-RC channel filters and ADC drivers of a low-IF receiver. It is specified in a gain-of-2 loop (20 kOhm input resistors, 40 kOhm feedback resistors, 1 pF on each output) from 1.62 to 1.98 V and -40 to 125 C, and it takes a 20 uA bias current from outside.
+herdcm is a fully differential two-stage OTA in SKY130 for the active-RC channel filters and ADC drivers of a low-IF receiver. It is specified in a gain-of-2 loop (20 kOhm input resistors, 40 kOhm feedback resistors, 1 pF on each output) from 1.62 to 1.98 V and -40 to 125 C, and it takes a 20 uA bias current from outside. Every characteristic is taken at exactly 20 uA, no tolerance of the bias is characterised, and the unity-gain frequency falls with a lower bias.
 
 Two common-mode loops hold the two stages. Loop one senses the first-stage outputs with an nfet_01v8_lvt split pair and drives the first-stage pfet loads, so the first stage sits at the gate voltage that a diode-connected replica of the second stage needs for its current (REF1). Loop two senses the outputs through a compensated resistive tap string with a second split pair and drives the nfet sinks of the second stage, so the outputs sit at VDD/2 from a res_high_po divider. A diode-connected and a cross-coupled pfet on each first-stage output, each degenerated, give the first stage a strong common-mode load and almost no differential one, and loop two's split pairs are degenerated, so every loop keeps its phase margin across its band and not only at its crossover. A transmission-gate mux with a static CMOS decode puts either loop's control node or loop one's reference on an analog test bus (ATB) for production test.
 
